@@ -1,0 +1,175 @@
+..
+   ===========================================================================
+    design_review.rst  --  design review findings and their coverage
+   ===========================================================================
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The first-release plan was reviewed against its requirements before any
+design work, and every finding led to a change of the plan. This page keeps
+each finding of Design review of the first-release plan, section 1, with its
+severity, its fix and the test or run that covers it.
+
+The findings are listed below, most serious first. Step numbers refer to the
+order of work in geode-tiles architecture, section 7. The project is at
+step 1, so no rectifier or amplifier bench has run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The NMOS load of 4 x 2/8 at 1.6 uA shows 8.5 uVrms at its gate
+       (ss, 85 C), about 4 uV per device referred to the input. Total noise
+       reaches 7.5 uVrms at slow_hot and 6.2 uVrms at tt against the 5 uVrms
+       limit, so the quartered-pair fault has nothing left to catch.
+     - serious
+     - Load of 8/32 per side, four 2/8 units in series by four in parallel.
+       Noise budget restated at 4.0 uVrms with the noise gain of 1.19 from
+       2.2 pF of pair capacitance.
+     - noise bench at slow_hot on the schematic, then on the extracted
+       netlist. Comes with steps 4 and 5. Not run yet.
+   * - R2
+     - The rectifier tank has no tuning margin. At tt, 20 fF added from OP
+       to ON lowers PCE from 36 % to 26 %, 40 fF to 15 %, and one 120 fF
+       C_TUNE unit to about 0 %.
+     - serious
+     - C_TUNE removed. The bench's balun secondary is retuned once at tt on
+       the extracted netlist and then frozen. OP to ON wiring is budgeted in
+       femtofarads.
+     - pce24 at tt with 0, 10, 20 and 40 fF added from OP to ON, and pce24
+       on the extracted netlist. Comes with step 2, the rectifier. Not run
+       yet.
+   * - R3
+     - The plan's CMRR formula was wrong. With A_cm = G (S_1 / S_2 - 1) and
+       S = C_IN + C_FB + C_P at each OTA input, 10 fF extra on one input
+       gives 63 dB, 14 fF gives 60 dB and 1 % C_IN mismatch gives 56 dB. A
+       shield on the inverting node alone makes such an imbalance, the same
+       in all 30 samples.
+     - serious
+     - Formula corrected. Both OTA input nets drawn as mirror images with
+       the same shielding. A goal of the amplifier configuration holds their
+       extracted capacitances equal within 3 fF.
+     - cmrr bench with 10 fF added on one input, compared with the formula.
+       cmrr on the extracted netlist and the 3 fF goal. Comes with steps 4
+       and 5. Not run yet.
+   * - R4
+     - At tt and -20 C the pseudo-resistors reach petaohms. ngspice then
+       returns an OTA input bias up to 0.5 V away from VREF without an
+       error, so every amplifier figure there rests on an arbitrary
+       operating point.
+     - serious
+     - Replica-biased pseudo-resistor held between 5 and 20 TOhm. Every
+       amplifier bench prints the offset of each OTA input from VREF, held
+       within 5 mV by a goal. Tighter solver current tolerance.
+     - dc bench offsets at every corner on the schematic and extracted
+       netlists, and the pseudo_r bench at every corner. Comes with steps 4
+       and 5. Not run yet.
+   * - R5
+     - The CI budget did not close. A 40 ns transient at 24 GHz on a small
+       extracted netlist takes 75 s on one core, and 150 s at 60 GHz. Four
+       runs per corner at three corners, pce60 and the fault re-runs came to
+       about 75 minutes on 2 cores against the 60-minute limit.
+     - serious
+     - Budget kept in core-minutes. Transient of 20 ns starting from
+       V_OUT = 1 V, drive search of three runs, pce60 at the typical corner
+       only. Each configuration timed on 2 cores whenever a bench changes.
+     - ``signoff run`` of each configuration timed under ``taskset -c 0,1``
+       and kept in ``doc/ci_time.rst``. Step 1 starts the record with the
+       tile library. The block benches' timings come with steps 2 to 6.
+   * - R6
+     - An 8/5 hv PMOS pseudo-resistor has a drain-to-well floor near
+       0.5 TOhm at 85 C, which puts the lower corner at 1.3 Hz and adds
+       2.6 uVrms of noise.
+     - major
+     - Own narrow unit pmos_hv_pr, hv PMOS 0.3/10, giving 11 to 13 TOhm at
+       85 C with its gate 0.2 to 0.4 V above its source.
+     - pseudo_r bench at ss and ff, 85 C, with the gate offset swept. Comes
+       with step 4, the amplifier benches. Not run yet.
+   * - R7
+     - Without PMOS cascodes the OTA gain is 69 to 72 dB, with the pair in
+       moderate inversion (g_m / I_D = 20) and C_P = 2.2 pF. The gain error
+       becomes -0.36 dB.
+     - minor
+     - Telescopic OTA with PMOS cascodes on the input drains. Gain-error
+       budget restated.
+     - ota bench, open-loop gain at every corner. Comes with step 4, the
+       amplifier benches. Not run yet.
+   * - R8
+     - At ss, -20 C and 2.97 V a plain diode-stack cascode bias leaves the
+       tail 0.23 V short, and the tail cascode leaves saturation.
+     - minor
+     - Wide-swing cascode bias from IREF.
+     - ota bench prints the cascode saturation margins, and the corner
+       crossings run at the slow and cold case. Comes with steps 4 and 6.
+       Not run yet. See also S1.
+   * - R9
+     - pout ignored the sign of V_OUT. The swapped-gate copy gives
+       -0.178 V, scored as 0.032 mW, and P_out is not monotonic in drive
+       (0.032, 0.0045 and 0.234 mW at 10, 15 and 20 dBm).
+     - minor
+     - ``pout = V_OUT abs(V_OUT) / R_L``, vout_v printed, and a drive search
+       that assumes no monotonic curve.
+     - pytest case of the drive search on those three points. Comes with
+       step 2, the rectifier. Not run yet.
+   * - R10
+     - The ac sweep started at 0.01 Hz, above the lower corner at
+       fast_cold.
+     - minor
+     - Sweep from 0.1 mHz. The bounded pseudo-resistance keeps the corner
+       measurable.
+     - ac bench at fast_cold prints fhp_hz. Comes with step 4, the amplifier
+       benches. Not run yet.
+   * - R11
+     - The plan called the dissertation's equation 16 a bound, yet the
+       schematic gives 34.8 % PCE against its 32.4 %.
+     - minor
+     - Called an estimate. The balun's own efficiency is compared with
+       ``eta_max = k^2 Q^2 / (1 + sqrt(1 + k^2 Q^2))^2``.
+     - Test of the bench's balun alone against eta_max. Comes with step 2,
+       the rectifier. Not run yet.
+
+2 Second review
+===============
+
+The cases of a second review of the plan are numbered from S1 and are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Status
+   * - S1
+     - The corner-crossing check of geode-tiles architecture, section 5.2,
+       runs only the amplifier's shortest bench. That is the dc bench, which
+       measures the supply current and the input offsets and cannot see the
+       failures the check is meant to find. At slow process, -20 C and
+       2.97 V the tail cascode may leave saturation (geode-tiles
+       architecture, section 4.1). The supply current then falls, so its
+       5 uA limit passes, and feedback holds the inputs near VREF, so the
+       offsets pass. CMRR, gain, noise and bandwidth are never measured
+       there.
+     - serious
+     - The ac, noise, cmrr and ota benches run at every amplifier crossing.
+       The crossings are slow and cold, fast and hot at low supply, and each
+       transistor corner with the opposite passive corner. The benches run
+       on the schematic in step 4 and again on the extracted netlist, held
+       to the same rows as the corners.
+     - Not built yet. The amplifier and its benches do not exist. The case
+       stands on the pending list under the rows ``amplifier:*`` and
+       ``brief:study:corner_crossings``.

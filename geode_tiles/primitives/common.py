@@ -1,0 +1,86 @@
+# ============================================================================
+#  common.py  --  shared parts of the primitive generators
+# ============================================================================
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin
+
+from ..tech import technology
+from ..tech.grids import TRACK_X, TRACK_Y
+from ..tech.templates import LIBNAME
+
+MAX_COUNT = 256             # units in one primitive
+MAX_ROWS  = 16
+
+
+@dataclass
+class Generated:
+    """A primitive as drawn: its design, its subcircuit and its extent."""
+
+    design: Design
+    spice:  str
+    ports:  list
+    bbox:   tuple                         # x0, y0, x1, y1 in design units
+    ties:   list = field(default_factory=list)
+
+
+def whole_number(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} must be a whole number, not {value!r}")
+    if not low <= value <= high:
+        raise ValueError(f"{name} must lie from {low} to {high}, not {value}")
+    return int(value)
+
+
+def new_design(name, design=None):
+    return design if design is not None else Design(name=name, libname=LIBNAME)
+
+
+def subckt(name, ports, devices):
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines += devices
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def mos_line(name, drain, gate, source, bulk, template):
+    params = template.device_params
+    return f"X{name} {drain} {gate} {source} {bulk} {template.model} w={params['w']} l={params['l']} ng={params['ng']}"
+
+
+def pin(design, name, xy, layer):
+    xy = np.asarray(xy, dtype=int)
+    shape = Pin(xy=xy, layer=[layer, "pin"], netname=name, name=name)
+    design.append(shape)
+    return shape
+
+
+class Router:
+    """Vias and straps on the tile grids, addressed by physical point."""
+
+    def __init__(self, design, tech=None):
+        self.design = design
+        self.tech   = tech or technology()
+        self.m1m2   = self.tech.grids["routing_m1m2"]
+        self.m2m3   = self.tech.grids["routing_m2m3"]
+
+    @staticmethod
+    def mn(x, y):
+        if x % TRACK_X or y % TRACK_Y:
+            raise ValueError(f"point ({x}, {y}) is off the routing grid")
+        return [x // TRACK_X, y // TRACK_Y]
+
+    def via1(self, x, y):
+        return self.design.via(grid=self.m1m2, mn=self.mn(x, y))
+
+    def via2(self, x, y):
+        return self.design.via(grid=self.m2m3, mn=self.mn(x, y))
+
+    def metal2(self, x0, x1, y):
+        return self.design.route(grid=self.m1m2, mn=[self.mn(x0, y), self.mn(x1, y)])
+
+    def metal3(self, x, y0, y1):
+        return self.design.route(grid=self.m2m3, mn=[self.mn(x, y0), self.mn(x, y1)])

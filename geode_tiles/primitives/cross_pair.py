@@ -1,0 +1,132 @@
+# ============================================================================
+#  cross_pair.py  --  cross-coupled pair in interleaved ABBA columns
+# ============================================================================
+
+from ..tech import technology
+from ..tech.grids import TRACK_X
+from .common import MAX_COUNT, Generated, Router, mos_line, new_design, pin, subckt, whole_number
+from .mos_array import UnitFrame, place_units
+
+PORTS = ["OP", "ON", "S", "VSS"]
+SWAP  = {"A": "B", "B": "A"}
+
+# Side A drains OP and is gated by ON; side B the reverse.
+SIDES = {"A": {"drain": "OP", "gate": "ON"}, "B": {"drain": "ON", "gate": "OP"}}
+
+
+def pattern(count):
+    """Two rows; the second is the first turned by 180 degrees with sides swapped."""
+    first = [("A", "B", "B", "A")[index % 4] for index in range(count)]
+    second = [SWAP[side] for side in reversed(first)]
+    return [first, second]
+
+
+def layout(count, design, tech):
+    template = tech.templates["nmos_lv_unit"]
+    frame = UnitFrame(tech, template, count + 2, 2)
+    active, ties = place_units(design, frame, count, True, tech)
+    geometry = frame.geometry
+    router = Router(design, tech)
+    rows = pattern(count)
+    first = 1
+    last = frame.columns - 1
+    low, high = geometry.drain_rows[0], geometry.drain_rows[-1]
+    edge = geometry.columns - 1
+
+    # The pair is symmetric under a half turn that swaps OP and ON, so the
+    # two nets see the same wiring and the same neighbours.
+    strap_rows = {0: {"OP": low, "ON": high}, 1: {"ON": low, "OP": high}}
+    gate_track = {"A": 1, "B": edge}
+    joins = {"OP": (0, edge), "ON": (last, 1)}
+    source_joins = [(0, 1), (last, edge)]
+
+    straps = {(net, row): [] for net in ("OP", "ON", "S") for row in (0, 1)}
+    for column, row in active:
+        side = rows[row][column - first]
+        drain, gate = SIDES[side]["drain"], SIDES[side]["gate"]
+
+        # drain onto its strap
+        x = frame.x(column, geometry.columns // 2)
+        router.via1(x, frame.y(row, strap_rows[row][drain]))
+        straps[(drain, row)].append(x)
+
+        # gate up through Metal2 and down Metal3 to the other strap
+        x = frame.x(column, gate_track[side])
+        y_gate = frame.y(row, geometry.gate_row)
+        y_strap = frame.y(row, strap_rows[row][gate])
+        router.via1(x, y_gate)
+        router.via2(x, y_gate)
+        design.append(_metal2_stub(router, x, y_gate))
+        router.metal3(x, y_gate, y_strap)
+        router.via2(x, y_strap)
+        straps[(gate, row)].append(x)
+
+        # source on both tracks of the bar
+        for track in (1, edge):
+            x = frame.x(column, track)
+            router.via1(x, frame.y(row, frame.source_row))
+            straps[("S", row)].append(x)
+
+    # joins between the rows
+    for net, join in joins.items():
+        x = frame.x(*join)
+        for row in (0, 1):
+            router.via2(x, frame.y(row, strap_rows[row][net]))
+            straps[(net, row)].append(x)
+        router.metal3(x, frame.y(0, strap_rows[0][net]), frame.y(1, strap_rows[1][net]))
+    for join in source_joins:
+        x = frame.x(*join)
+        for row in (0, 1):
+            router.via2(x, frame.y(row, frame.source_row))
+            straps[("S", row)].append(x)
+        router.metal3(x, frame.y(0, frame.source_row), frame.y(1, frame.source_row))
+
+    for (net, row), xs in straps.items():
+        local = frame.source_row if net == "S" else strap_rows[row][net]
+        router.metal2(min(xs), max(xs), frame.y(row, local))
+
+    # pins on the row joins
+    half = 20
+    for net, join in list(joins.items()) + [("S", source_joins[0])]:
+        x = frame.x(*join)
+        local = frame.source_row if net == "S" else strap_rows[0][net]
+        y0 = frame.y(0, local)
+        y1 = frame.y(1, frame.source_row if net == "S" else strap_rows[1][net])
+        pin(design, net, [[x - half, min(y0, y1)], [x + half, max(y0, y1)]], "Metal3")
+    return frame, ties
+
+
+def _metal2_stub(router, x, y):
+    """A Metal2 piece long enough for the layer's minimum area."""
+    import numpy as np
+    from laygo2.object.physical import Rect
+
+    rules = router.tech.rules
+    width = round(rules["Mn_a"] / 0.005)
+    length = -(-round(rules["Mn_d"] / rules["Mn_a"] / 0.005) // 2) * 2
+    return Rect(xy=np.array([[x - length // 2, y - width // 2], [x + length // 2, y + width // 2]]),
+                layer=["Metal2", "drawing"])
+
+
+def netlist(name, count, tech):
+    template = tech.templates["nmos_lv_unit"]
+    devices = []
+    for side in ("A", "B"):
+        nets = SIDES[side]
+        devices += [mos_line(f"M{side}{index}", nets["drain"], nets["gate"], "S", "VSS", template)
+                    for index in range(count)]
+    return subckt(name, PORTS, devices)
+
+
+def cross_pair(template="nmos_lv_unit", count=1, design=None, name="cross_pair", tech=None):
+    """count units per side in two rows, gates crossed on Metal2 and Metal3.
+
+    The row-end dummies are always drawn, since the row joins run over them.
+    """
+    tech = tech or technology()
+    if template != "nmos_lv_unit":
+        raise ValueError(f"cross_pair draws nmos_lv_unit only in this release, not {template!r}")
+    count = whole_number("count", count, 1, MAX_COUNT // 2)
+    design = new_design(name, design)
+    frame, ties = layout(count, design, tech)
+    return Generated(design=design, spice=netlist(name, count, tech), ports=PORTS, bbox=frame.bbox, ties=ties)

@@ -1,0 +1,132 @@
+# ============================================================================
+#  mos_array.py  --  rows of unit transistors with shared straps
+# ============================================================================
+
+from ..tech import technology
+from ..tech.grids import TRACK_X, TRACK_Y
+from .common import MAX_COUNT, MAX_ROWS, Generated, Router, mos_line, new_design, pin, subckt, whole_number
+
+PORTS = ["D", "G", "S", "VSS"]
+
+
+class UnitFrame:
+    """Rows of units; odd rows are mirrored so that gates face gates."""
+
+    def __init__(self, tech, template, columns, rows):
+        self.tech     = tech
+        self.template = template
+        self.geometry = template.geometry
+        self.width    = int(template.size()[0])
+        self.height   = int(template.size()[1])
+        self.columns  = columns
+        self.rows     = rows
+
+    def mirrored(self, row):
+        return row % 2 == 1
+
+    def y(self, row, local_row):
+        """Design y of a track row given in the unit's own rows."""
+        if self.mirrored(row):
+            return (row + 1) * self.height - local_row * TRACK_Y
+        return row * self.height + local_row * TRACK_Y
+
+    def x(self, column, track):
+        return column * self.width + track * TRACK_X
+
+    def place(self, design, column, row, template):
+        grid = self.tech.grids["placement_lv"]
+        transform = "MX" if self.mirrored(row) else "R0"
+        instance = template.generate(name=f"U{row}_{column}", transform=transform)
+        return design.place(inst=instance, grid=grid, mn=[column, row + 1 if self.mirrored(row) else row])
+
+    @property
+    def source_row(self):
+        return round(self.geometry.source_y / (TRACK_Y * 0.005))
+
+    @property
+    def bbox(self):
+        return (0, 0, self.columns * self.width, self.rows * self.height)
+
+
+def check(count, rows, dummies):
+    count = whole_number("count", count, 1, MAX_COUNT)
+    rows = whole_number("rows", rows, 1, MAX_ROWS)
+    if count % rows:
+        raise ValueError(f"count {count} does not fill {rows} rows evenly")
+    if not isinstance(dummies, bool):
+        raise ValueError(f"dummies must be True or False, not {dummies!r}")
+    return count, rows
+
+
+def place_units(design, frame, per_row, dummies, tech):
+    """Active units and dummies; returns active (column, row) pairs and tie points."""
+    active, ties = [], []
+    unit = tech.templates["nmos_lv_unit"]
+    dummy = tech.templates["nmos_lv_dummy"]
+    first = 1 if dummies else 0
+    for row in range(frame.rows):
+        for index in range(per_row):
+            frame.place(design, first + index, row, unit)
+            active.append((first + index, row))
+        if dummies:
+            for column, side in ((0, -1), (frame.columns - 1, 1)):
+                frame.place(design, column, row, dummy)
+                pins = dummy.pin_shapes["VSS"].xy
+                edge = pins[0][0] if side < 0 else pins[1][0]
+                ties.append((frame.x(column, 0) + int(edge), frame.y(row, frame.source_row), side))
+    return active, ties
+
+
+def layout(name, count, rows, dummies, design, tech):
+    template = tech.templates["nmos_lv_unit"]
+    per_row = count // rows
+    frame = UnitFrame(tech, template, per_row + (2 if dummies else 0), rows)
+    active, ties = place_units(design, frame, per_row, dummies, tech)
+    geometry = frame.geometry
+    router = Router(design, tech)
+    last = frame.columns - 1
+    drain_row = geometry.drain_rows[len(geometry.drain_rows) // 2]
+    nets = {
+        "S": (frame.source_row, [1, geometry.columns - 1], (0, 1)),
+        "G": (geometry.gate_row, [1, geometry.columns - 1], (0, geometry.columns - 1)),
+        "D": (drain_row, [geometry.columns // 2], (last, geometry.columns // 2)),
+    }
+    straps = {}
+    for net, (local_row, tracks, join) in nets.items():
+        for row in range(rows):
+            y = frame.y(row, local_row)
+            xs = [frame.x(column, track) for column, unit_row in active if unit_row == row for track in tracks]
+            for x in xs:
+                router.via1(x, y)
+            if rows > 1:
+                xs.append(frame.x(*join))
+                router.via2(frame.x(*join), y)
+            router.metal2(min(xs), max(xs), y)
+            straps[(net, row)] = (min(xs), max(xs), y)
+        if rows > 1:
+            router.metal3(frame.x(*join), frame.y(0, local_row), frame.y(rows - 1, local_row))
+
+    # pins on the first row's straps
+    half = 20
+    for net in ("D", "G", "S"):
+        x0, x1, y = straps[(net, 0)]
+        pin(design, net, [[x0, y - half], [x1, y + half]], "Metal2")
+    return frame, ties
+
+
+def netlist(name, count, dummies, tech):
+    template = tech.templates["nmos_lv_unit"]
+    devices = [mos_line(f"M{index}", "D", "G", "S", "VSS", template) for index in range(count)]
+    return subckt(name, PORTS, devices)
+
+
+def mos_array(template="nmos_lv_unit", count=1, rows=1, dummies=True, design=None, name="mos_array", tech=None):
+    """count units in rows, a dummy at each row end, straps on Metal2 and Metal3."""
+    tech = tech or technology()
+    if template != "nmos_lv_unit":
+        raise ValueError(f"mos_array draws nmos_lv_unit only in this release, not {template!r}")
+    count, rows = check(count, rows, dummies)
+    design = new_design(name, design)
+    frame, ties = layout(name, count, rows, dummies, design, tech)
+    return Generated(design=design, spice=netlist(name, count, dummies, tech), ports=PORTS,
+                     bbox=frame.bbox, ties=ties)

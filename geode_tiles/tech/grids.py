@@ -1,0 +1,73 @@
+# ============================================================================
+#  grids.py  --  laygo2 placement and routing grids
+# ============================================================================
+
+import numpy as np
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
+
+from .kit import um
+
+# ----------------------------------------------------------------------------
+#  Pitches and wires
+# ----------------------------------------------------------------------------
+
+TRACK_X = um(0.48)          # vertical tracks, Metal1 and Metal3
+TRACK_Y = um(0.42)          # horizontal tracks, Metal2
+TAP_X   = um(0.48)          # substrate tie unit
+TAP_Y   = um(0.42)
+
+# Ends of a wire reach past its last track by half a via pad, so that the
+# pad's end cap is always covered by the wire. Metal3 reaches 5 nm further,
+# which lets a one-track piece meet the layer's minimum area.
+WIRES = {
+    "Metal1": {"width": um(0.16), "extension": um(0.145)},
+    "Metal2": {"width": um(0.20), "extension": um(0.145)},
+    "Metal3": {"width": um(0.20), "extension": um(0.15)},
+}
+
+
+def placement_grid(name, width, height):
+    return PlacementGrid(
+        name=name,
+        vgrid=OneDimGrid(name=name + "_x", scope=[0, width], elements=[0]),
+        hgrid=OneDimGrid(name=name + "_y", scope=[0, height], elements=[0]),
+    )
+
+
+def routing_grid(name, vertical, horizontal, via):
+    def mapping(value):
+        return CircularMapping([value])
+
+    def layers(layer, purpose):
+        return CircularMapping([[layer, purpose]], dtype=object)
+
+    return RoutingGrid(
+        name=name,
+        vgrid=OneDimGrid(name=name + "_x", scope=[0, TRACK_X], elements=[0]),
+        hgrid=OneDimGrid(name=name + "_y", scope=[0, TRACK_Y], elements=[0]),
+        vwidth=mapping(WIRES[vertical]["width"]),
+        hwidth=mapping(WIRES[horizontal]["width"]),
+        vextension=mapping(WIRES[vertical]["extension"]),
+        hextension=mapping(WIRES[horizontal]["extension"]),
+        vextension0=mapping(WIRES[vertical]["extension"]),
+        hextension0=mapping(WIRES[horizontal]["extension"]),
+        vlayer=layers(vertical, "drawing"),
+        hlayer=layers(horizontal, "drawing"),
+        pin_vlayer=layers(vertical, "pin"),
+        pin_hlayer=layers(horizontal, "pin"),
+        viamap=CircularMappingArray(np.array([[via]], dtype=object), dtype=object),
+        xcolor=CircularMapping([None], dtype=object),
+        ycolor=CircularMapping([None], dtype=object),
+        primary_grid="horizontal",
+    )
+
+
+def build_grids(templates):
+    lv = templates["nmos_lv_unit"]
+    width, height = (int(v) for v in lv.size(params={}))
+    return {
+        "placement_lv":  placement_grid("placement_lv", width, height),
+        "placement_tap": placement_grid("placement_tap", TAP_X, TAP_Y),
+        "routing_m1m2":  routing_grid("routing_m1m2", "Metal1", "Metal2", templates["via_m1m2"]),
+        "routing_m2m3":  routing_grid("routing_m2m3", "Metal3", "Metal2", templates["via_m2m3"]),
+    }

@@ -1,0 +1,287 @@
+# ============================================================================
+#  templates.py  --  unit-cell and via templates on the kit's PCells
+# ============================================================================
+
+import copy
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from laygo2.object.physical import Instance, Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from .grids import TAP_X, TAP_Y, TRACK_X, TRACK_Y
+from .kit import KitError, um
+from .pcell import LIBRARY
+
+UNITS_FILE = Path(__file__).with_name("units.toml")
+LIBNAME    = "geode_tiles"
+
+# ----------------------------------------------------------------------------
+#  Unit parameters
+# ----------------------------------------------------------------------------
+
+
+def read_units(path=UNITS_FILE):
+    try:
+        with open(path, "rb") as handle:
+            units = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"cannot read unit parameters from {path}: {error}") from None
+    wanted = {
+        "nmos_lv_unit": ("pcell", "model", "finger_width_um", "length_um", "fingers"),
+        "ptap_unit":    ("pcell", "width_um", "height_um"),
+    }
+    for unit, keys in wanted.items():
+        for key in keys:
+            if key not in units.get(unit, {}):
+                raise KitError(f"{path} lacks {unit}.{key}")
+    nmos = units["nmos_lv_unit"]
+    if not isinstance(nmos["fingers"], int) or nmos["fingers"] != 2:
+        raise KitError(f"nmos_lv_unit.fingers must be 2, the drain sits between them (got {nmos['fingers']!r})")
+    for key in ("finger_width_um", "length_um"):
+        if not isinstance(nmos[key], (int, float)) or isinstance(nmos[key], bool) or nmos[key] <= 0:
+            raise KitError(f"nmos_lv_unit.{key} must be a positive number (got {nmos[key]!r})")
+    return units
+
+
+def pcell_value(value_um):
+    return f"{value_um:.4g}u"
+
+# ----------------------------------------------------------------------------
+#  Template built from fixed shapes
+# ----------------------------------------------------------------------------
+
+
+def box(layer, x0, y0, x1, y1, purpose="drawing"):
+    return Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, purpose])
+
+
+def transformed(xy, transform):
+    xy = np.asarray(xy)
+    flip = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
+    if transform not in flip:
+        raise ValueError(f"transform {transform} is not supported")
+    result = xy * np.array(flip[transform])
+    return np.array([result.min(axis=0), result.max(axis=0)])
+
+
+class CellTemplate(UserDefinedTemplate):
+    """A fixed cell: kit PCells, shapes and Metal1 pins in a bounding box."""
+
+    def __init__(self, name, size, shapes, pcells, pins, description=""):
+        self.size_xy     = np.array(size, dtype=int)
+        self.shapes      = shapes
+        self.pcells      = pcells
+        self.pin_shapes  = pins
+        self.description = description
+        super().__init__(
+            name=name,
+            bbox_func=lambda params=None: np.array([[0, 0], self.size_xy]),
+            pins_func=lambda params=None: self._pin_objects("R0"),
+            generate_func=self._virtual_instance,
+        )
+
+    def size(self, params=None):
+        return self.size_xy
+
+    def _pin_objects(self, transform):
+        pins = {}
+        for name, rect in self.pin_shapes.items():
+            pins[name] = Pin(xy=transformed(rect.xy, transform), layer=list(rect.layer), netname=name)
+        return pins
+
+    def _virtual_instance(self, name=None, shape=None, pitch=None, transform="R0", params=None):
+        elements = {}
+        for index, rect in enumerate(self.shapes):
+            elements[f"R{index}"] = copy.deepcopy(rect)
+        for index, (cellname, xy, pcell_params) in enumerate(self.pcells):
+            elements[f"P{index}"] = Instance(
+                xy=np.array(xy), libname=LIBRARY, cellname=cellname, name=f"P{index}",
+                params={"pcell": dict(pcell_params)},
+            )
+        return VirtualInstance(
+            xy=np.array([0, 0]), libname=LIBNAME, cellname=self.name, native_elements=elements,
+            shape=shape, pitch=pitch, transform=transform, unit_size=self.size_xy,
+            pins=self._pin_objects(transform), name=name, params=params,
+        )
+
+# ----------------------------------------------------------------------------
+#  Vias
+# ----------------------------------------------------------------------------
+
+
+def via_template(rules, name, cut, lower, upper, lower_vertical):
+    """A single cut with end-capped pads, centred on the origin."""
+    side = um(rules["V1_a"] if cut == "Via1" else rules["Vn_a"])
+    lower_side = um(rules["V1_c"] if cut == "Via1" else rules["Vn_c"])
+    lower_cap  = um(rules["V1_c1"] if cut == "Via1" else rules["Vn_c1"])
+    upper_side = um(rules["Mn_c"])
+    upper_cap  = um(rules["Mn_c1"])
+    half = side // 2
+
+    def pad(layer, enclosure, endcap, vertical):
+        width, length = half + enclosure, half + endcap
+        if vertical:
+            return box(layer, -width, -length, width, length)
+        return box(layer, -length, -width, length, width)
+
+    shapes = [
+        box(cut, -half, -half, half, half),
+        pad(lower, lower_side, lower_cap, lower_vertical),
+        pad(upper, upper_side, upper_cap, not lower_vertical),
+    ]
+    if side % 2:
+        raise KitError(f"{cut} side {side} is odd in database units")
+    template = CellTemplate(name, (0, 0), shapes, [], {}, description=f"{cut} between {lower} and {upper}")
+    return template
+
+# ----------------------------------------------------------------------------
+#  NMOS unit
+# ----------------------------------------------------------------------------
+
+
+class MosGeometry:
+    """Where the PCell draws its strips and gates, and where the unit adds its own."""
+
+    def __init__(self, rules, finger_width, length, fingers):
+        self.contact     = rules["Cnt_a"]
+        self.active_cont = rules["Cnt_c"]
+        self.gate_cont   = rules["Cnt_f"]
+        self.poly_cont   = rules["Cnt_d"]
+        self.endcap      = rules["Gat_c"]
+        self.metal_space = rules["M1_b"]
+        self.pad_half    = rules["V1_a"] / 2 + rules["V1_c1"]
+        self.fingers     = fingers
+        self.length      = length
+        self.width       = finger_width
+
+        # PCell frame
+        self.sd_pitch     = length + 2 * self.gate_cont + self.contact
+        self.active_x     = fingers * self.sd_pitch + self.contact + 2 * self.active_cont
+        self.strips_x     = [self.active_cont + k * self.sd_pitch for k in range(fingers + 1)]
+        self.gates_x      = [self.active_cont + self.contact + self.gate_cont + k * self.sd_pitch
+                             for k in range(fingers)]
+
+        # unit frame, rounded to 10 nm
+        track_x, track_y = TRACK_X * 0.005, TRACK_Y * 0.005
+        columns = math.ceil((self.active_x + rules["Act_b"]) / track_x)
+        columns += columns % 2
+        self.columns     = columns
+        self.unit_x      = columns * track_x
+        self.offset_x    = round((self.unit_x - self.active_x) / 2, 3)
+        self.source_y    = track_y
+        self.offset_y    = math.ceil((self.source_y + self.pad_half + self.metal_space) * 100 - 1e-6) / 100
+        top = self.offset_y + finger_width + self.metal_space + self.pad_half
+        self.gate_row    = math.ceil(top / track_y - 1e-9)
+
+        # two drain rows at least, for the two nets of a cross-coupled pair
+        while True:
+            self.gate_y     = self.gate_row * track_y
+            low  = self.source_y + self.contact / 2 + self.metal_space + self.pad_half
+            high = self.gate_y - self.contact / 2 - self.metal_space - self.pad_half
+            self.drain_rows = [n for n in range(self.gate_row) if low - 1e-9 <= n * track_y <= high + 1e-9]
+            if len(self.drain_rows) >= 2:
+                break
+            self.gate_row += 1
+        self.rows        = self.gate_row + 1
+        self.unit_y      = self.rows * track_y
+        self.drain_x     = self.offset_x + self.active_x / 2
+        self.drain_low   = min(self.offset_y, self.drain_rows[0] * track_y - self.pad_half)
+        self.drain_high  = max(self.offset_y + finger_width, self.drain_rows[-1] * track_y + self.pad_half)
+
+
+def nmos_unit(rules, parameters, dummy=False):
+    fingers = parameters["fingers"]
+    geometry = MosGeometry(rules, parameters["finger_width_um"], parameters["length_um"], fingers)
+    g = geometry
+    ox, oy = g.offset_x, g.offset_y
+    half = g.contact / 2
+    shapes = []
+
+    def add(layer, x0, y0, x1, y1):
+        shapes.append(box(layer, um(round(x0, 4)), um(round(y0, 4)), um(round(x1, 4)), um(round(y1, 4))))
+
+    # gate fingers and poly strap
+    strap_low, strap_high = g.gate_y - half - g.poly_cont, g.gate_y + half + g.poly_cont
+    for gate in g.gates_x:
+        add("GatPoly", ox + gate, oy + g.width + g.endcap - 0.01, ox + gate + g.length, strap_low + 0.01)
+    centres = [ox + gate + g.length / 2 for gate in g.gates_x]
+    add("GatPoly", centres[0] - half - g.poly_cont, strap_low, centres[-1] + half + g.poly_cont, strap_high)
+    for centre in centres:
+        add("Cont", centre - half, g.gate_y - half, centre + half, g.gate_y + half)
+
+    # gate bar, reaching the via tracks next to each edge
+    track = TRACK_X * 0.005
+    bar_left, bar_right = track - g.pad_half, (g.columns - 1) * track + g.pad_half
+    add("Metal1", bar_left, g.gate_y - half, bar_right, g.gate_y + half)
+
+    # source strips down to the source bar
+    sources = g.strips_x[0::2]
+    for strip in sources:
+        add("Metal1", ox + strip, g.source_y - half, ox + strip + g.contact, oy)
+    source_left, source_right = ox + sources[0], ox + sources[-1] + g.contact
+    add("Metal1", source_left, g.source_y - half, source_right, g.source_y + half)
+
+    drain = ox + g.strips_x[1]
+    add("Metal1", drain, g.drain_low, drain + g.contact, g.drain_high)
+    pins = {
+        "S": box("Metal1", um(round(source_left, 4)), um(round(g.source_y - half, 4)),
+                 um(round(source_right, 4)), um(round(g.source_y + half, 4)), "pin"),
+        "G": box("Metal1", um(round(bar_left, 4)), um(round(g.gate_y - half, 4)),
+                 um(round(bar_right, 4)), um(round(g.gate_y + half, 4)), "pin"),
+        "D": box("Metal1", um(round(drain, 4)), um(round(g.drain_low, 4)),
+                 um(round(drain + g.contact, 4)), um(round(g.drain_high, 4)), "pin"),
+    }
+    name = "nmos_lv_unit"
+    if dummy:
+        # drain column carries gate and drain down to the source bar
+        add("Metal1", drain, g.source_y - half, drain + g.contact, g.gate_y + half)
+        pins = {"VSS": pins["S"]}
+        name = "nmos_lv_dummy"
+
+    pcell = (parameters["pcell"], (um(ox), um(oy)), {
+        "model": parameters["model"],
+        "w":     pcell_value(fingers * g.width),
+        "l":     pcell_value(g.length),
+        "ng":    str(fingers),
+    })
+    template = CellTemplate(name, (um(round(g.unit_x, 4)), um(round(g.unit_y, 4))), shapes, [pcell], pins,
+                            description=f"{parameters['model']} {fingers} x {g.width}/{g.length}")
+    template.geometry = geometry
+    template.model = parameters["model"]
+    template.device_params = {"w": pcell_value(fingers * g.width), "l": pcell_value(g.length), "ng": fingers}
+    return template
+
+# ----------------------------------------------------------------------------
+#  Substrate tie
+# ----------------------------------------------------------------------------
+
+
+def ptap_unit(parameters):
+    width, height = um(parameters["width_um"]), um(parameters["height_um"])
+    if (width, height) != (TAP_X, TAP_Y):
+        raise KitError(f"ptap_unit must be {TAP_X * 0.005} by {TAP_Y * 0.005} um, the tie placement pitch")
+    # Metal1 covers the whole unit, so abutted units form one strap
+    shapes = [box("Metal1", 0, 0, width, height)]
+    pcell = (parameters["pcell"], (0, 0), {
+        "w": pcell_value(parameters["width_um"]),
+        "l": pcell_value(parameters["height_um"]),
+    })
+    return CellTemplate("ptap_unit", (width, height), shapes, [pcell], {"VSS": box("Metal1", 0, 0, width, height, "pin")},
+                        description="substrate tie")
+
+# ----------------------------------------------------------------------------
+#  Library
+# ----------------------------------------------------------------------------
+
+
+def build_templates(rules, units):
+    return {
+        "nmos_lv_unit":  nmos_unit(rules, units["nmos_lv_unit"]),
+        "nmos_lv_dummy": nmos_unit(rules, units["nmos_lv_unit"], dummy=True),
+        "ptap_unit":     ptap_unit(units["ptap_unit"]),
+        "via_m1m2":      via_template(rules, "via_m1m2", "Via1", "Metal1", "Metal2", lower_vertical=True),
+        "via_m2m3":      via_template(rules, "via_m2m3", "Via2", "Metal2", "Metal3", lower_vertical=False),
+    }

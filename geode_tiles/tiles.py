@@ -1,0 +1,97 @@
+# ============================================================================
+#  tiles.py  --  tile cells of the library, each signed off alone
+# ============================================================================
+
+import tomllib
+from pathlib import Path
+
+from laygo2.object.database import Design
+
+from .primitives import cross_pair, guard_ring, mos_array
+from .primitives.guard_ring import tie
+from .tech import technology
+from .tech.templates import LIBNAME
+
+CELLS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "tiles.cells.toml"
+
+
+def read_cells(path=CELLS_FILE):
+    """The tile list that the Makefile, the sign-off configuration and the tests share."""
+    try:
+        with open(path, "rb") as handle:
+            cells = tomllib.load(handle)["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"cannot read the tile list from {path}: {error}") from None
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise ValueError(f"{path} must list tile names as strings")
+    unknown = [cell for cell in cells if cell not in BUILDERS]
+    if unknown:
+        raise ValueError(f"{path} names tiles that no generator draws: {', '.join(unknown)}")
+    return cells
+
+# ----------------------------------------------------------------------------
+#  Tile builders
+# ----------------------------------------------------------------------------
+
+
+def _with_ring(name, generated, tech):
+    ring = guard_ring("p", generated.bbox, width=1, design=generated.design, name=name, tech=tech)
+    inner = ring.ties[0]
+    tie(generated.design, inner, generated.ties, width=round(tech.rules["Cnt_a"] / 0.005))
+    spice = generated.spice
+    return generated.design, spice
+
+
+def nmos_unit_tile(name, tech):
+    from .primitives.common import Generated, mos_line, pin, subckt
+
+    design = Design(name=name, libname=LIBNAME)
+    template = tech.templates["nmos_lv_unit"]
+    design.place(inst=template.generate(name="U0"), grid=tech.grids["placement_lv"], mn=[0, 0])
+    for net, shape in template.pin_shapes.items():
+        pin(design, net, shape.xy, "Metal1")
+    width, height = (int(v) for v in template.size())
+    generated = Generated(design=design, ports=["D", "G", "S", "VSS"], bbox=(0, 0, width, height),
+                          spice=subckt(name, ["D", "G", "S", "VSS"], [mos_line("M0", "D", "G", "S", "VSS", template)]))
+    return _with_ring(name, generated, tech)
+
+
+def array_tile(count, rows):
+    def build(name, tech):
+        generated = mos_array("nmos_lv_unit", count=count, rows=rows, dummies=True,
+                              design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
+        return _with_ring(name, generated, tech)
+    return build
+
+
+def cross_pair_tile(count):
+    def build(name, tech):
+        generated = cross_pair("nmos_lv_unit", count=count, design=Design(name=name, libname=LIBNAME),
+                               name=name, tech=tech)
+        return _with_ring(name, generated, tech)
+    return build
+
+
+def ring_tile(name, tech):
+    from .tech.grids import TRACK_X, TRACK_Y
+
+    # a ring around an empty box of four by four tracks
+    ring = guard_ring("p", (0, 0, 4 * TRACK_X, 4 * TRACK_Y), width=1,
+                      design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
+    return ring.design, ring.spice
+
+
+BUILDERS = {
+    "tile_nmos_unit":    nmos_unit_tile,
+    "tile_nmos_array8":  array_tile(8, 1),
+    "tile_nmos_array16": array_tile(16, 2),
+    "tile_nmos_xpair8":  cross_pair_tile(8),
+    "tile_pring":        ring_tile,
+}
+
+
+def build_tile(name, tech=None):
+    """The laygo2 design and the SPICE subcircuit of one tile."""
+    if name not in BUILDERS:
+        raise ValueError(f"no tile is called {name!r}")
+    return BUILDERS[name](name, tech or technology())

@@ -1,0 +1,184 @@
+# ============================================================================
+#  test_balance.py  --  balance bench deck and its post script
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+DECK    = ROOT / "benches" / "tiles" / "balance.sp"
+SCRIPT  = ROOT / "benches" / "tiles" / "balance.py"
+CASES   = ROOT / "tests" / "cases"
+TILE    = "tile_nmos_xpair8"
+SECOND  = "tile_nmos_xpair4"
+SECONDS = 60
+
+
+# ----------------------------------------------------------------------------
+#  Helpers
+# ----------------------------------------------------------------------------
+
+def simulate(folder, fixtures, deck=None):
+    """Run the deck on the fixture cells in its own folder, as signoff would."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH, and the bench cannot run without it"
+
+    title, rest = (deck or DECK.read_text()).split("\n", 1)
+    includes = "".join(f".include {CASES / name}\n" for name in fixtures)
+    (folder / "run.sp").write_text(f"{title}\n{includes}{rest}")
+
+    # A start-up file of the run's own keeps any user's settings out and
+    # holds ngspice to one thread and the digits that signoff asks for.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+
+    # Line buffering keeps a message on stderr out of a printed number.
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["stdbuf", "-oL", ngspice, "-b", "run.sp"], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, timeout=SECONDS)
+    return done.returncode, (folder / "run.log").read_text()
+
+
+def post(folder, argument=None):
+    """Run the post script from the project root, with SIGNOFF_DIR set or a log given."""
+    environment = os.environ | {"SIGNOFF_DIR": str(folder)}
+    command = [sys.executable, str(SCRIPT)] + ([str(argument)] if argument else [])
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=SECONDS)
+
+
+def printed(text, name):
+    values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+    assert len(values) == 1, f"expected one line '{name} = number', found {values}"
+    return float(values[0])
+
+
+def balance(folder, fixtures, deck=None):
+    """The deck's log and the figure dcap_ff, from a clean run of both."""
+    code, log = simulate(folder, fixtures, deck)
+    assert code == 0, log
+    assert not re.search(r"(?mi)^\s*(error|fatal|warning)", log), log
+
+    done = post(folder)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip().count("\n") == 0, done.stdout
+    return log, printed(done.stdout, "dcap_ff")
+
+
+def with_second_tile(first):
+    """The deck with tile_nmos_xpair4 added by copying every line that names the present tile."""
+    lines = []
+    for line in DECK.read_text().split("\n"):
+        if TILE in line:
+            copy = line.replace(TILE, SECOND)
+            lines += [copy, line] if first == SECOND else [line, copy]
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def write_log(folder, text):
+    (folder / "run.log").write_text(text)
+    return folder / "run.log"
+
+
+def failure(done):
+    assert done.returncode != 0, done.stdout
+    assert "dcap_ff" not in done.stdout
+    return done.stderr
+
+
+# ----------------------------------------------------------------------------
+#  Figures through ngspice
+# ----------------------------------------------------------------------------
+
+def test_capacitor_tile_balance(tmp_path):
+    _, figure = balance(tmp_path, ["balance_hand.spice"])
+    assert figure == pytest.approx(0.5, rel=0.01)
+
+
+def test_capacitance_of_whole_net(tmp_path):
+    log, _ = balance(tmp_path, ["balance_hand.spice"])
+    assert printed(log, f"{TILE}_op_ff") == pytest.approx(10.0, rel=0.01)
+    assert printed(log, f"{TILE}_on_ff") == pytest.approx(10.5, rel=0.01)
+
+
+@pytest.mark.parametrize("fixture, expected", [("balance_over.spice", 1.05), ("balance_inside.spice", 0.95)])
+def test_near_limit(tmp_path, fixture, expected):
+    _, figure = balance(tmp_path, [fixture])
+    assert figure == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("first", [TILE, SECOND])
+def test_largest_of_two_tiles(tmp_path, first):
+    log, figure = balance(tmp_path, ["balance_hand.spice", "balance_xpair4.spice"], with_second_tile(first))
+    order = re.findall(r"(?m)^(tile_\w+)_op_ff\s*=", log)
+    assert order[0] == first and len(order) == 2
+    assert figure == pytest.approx(0.8, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+#  Figures from written logs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lines", [
+    ["tile_a_op_ff = 1.0e+01", "tile_a_on_ff = 1.2e+01", "tile_b_op_ff = 2.0e+01", "tile_b_on_ff = 2.05e+01"],
+    ["tile_b_op_ff = 2.0e+01", "tile_b_on_ff = 2.05e+01", "tile_a_op_ff = 1.0e+01", "tile_a_on_ff = 1.2e+01"],
+])
+def test_largest_of_two_logged_tiles(tmp_path, lines):
+    path = write_log(tmp_path, "\n".join(["Doing analysis at TEMP = 27.000000", *lines, ""]))
+    done = post(tmp_path, path)
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout, "dcap_ff") == pytest.approx(2.0, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+#  Failures
+# ----------------------------------------------------------------------------
+
+def test_missing_log(tmp_path):
+    assert "run.log" in failure(post(tmp_path))
+
+
+def test_log_without_tiles(tmp_path):
+    write_log(tmp_path, "Doing analysis at TEMP = 27.000000\n")
+    assert "no tile" in failure(post(tmp_path))
+
+
+@pytest.mark.parametrize("value", ["1.0e+0x1", "", "nan", "1.0e+01,0.0e+00x"])
+def test_garbled_number(tmp_path, value):
+    path = write_log(tmp_path, f"{TILE}_op_ff = 1.0e+01\n{TILE}_on_ff = {value}\n")
+    assert "number" in failure(post(tmp_path, path))
+
+
+def test_one_net_missing(tmp_path):
+    path = write_log(tmp_path, f"{TILE}_op_ff = 1.0e+01\n")
+    assert "lacks its ON net" in failure(post(tmp_path, path))
+
+
+@pytest.mark.parametrize("value", ["0.000000e+00", "-1.0e+01"])
+def test_capacitance_not_positive(tmp_path, value):
+    path = write_log(tmp_path, f"{TILE}_op_ff = 1.0e+01\n{TILE}_on_ff = {value}\n")
+    assert "not positive" in failure(post(tmp_path, path))
+
+
+def test_net_printed_twice(tmp_path):
+    path = write_log(tmp_path, f"{TILE}_op_ff = 1.0e+01\n{TILE}_on_ff = 1.0e+01\n{TILE}_op_ff = 1.1e+01\n")
+    assert "twice" in failure(post(tmp_path, path))
+
+
+def test_tile_without_on_port(tmp_path):
+    code, log = simulate(tmp_path, ["balance_no_on.spice"])
+    done = post(tmp_path)
+    assert code != 0 or done.returncode != 0, log
+
+
+def test_tile_with_bare_on_port(tmp_path):
+    code, log = simulate(tmp_path, ["balance_lost_on.spice"])
+    assert code == 0, log
+    assert "not positive" in failure(post(tmp_path))
