@@ -1,0 +1,48 @@
+# geode-tiles
+
+geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier. The present state is the tile library of step 1 of the plan: the technology, the exporter, the lv NMOS unit, mos_array, cross_pair and the p guard ring, signed off tile by tile.
+
+## 1 Commands
+
+Two commands serve a fresh machine. Each sets up a Python environment in `.venv` first.
+
+| Command | What it does |
+|---|---|
+| `make` | sets up, builds every layout and schematic from source and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | sets up and runs the pytest tests |
+
+`make build` builds the layouts alone, into `build/gds` and `build/spice`. `make pictures` redraws the layout pictures in `doc/tiles`. `.ci/run` is the CI job. It runs the tests, rebuilds everything, signs off every configuration and prints `signoff/pending`.
+
+## 2 Tools
+
+The project needs the tools below on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`.
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with venv | generators, exporter, tests |
+| laygo2 0.6.9, klayout, numpy, matplotlib, PyYAML, psutil | installed from PyPI by `make setup` |
+| KLayout | the kit's DRC deck, layout pictures |
+| Magic and Netgen | extraction and LVS |
+| ngspice | benches |
+| `signoff` | the project's sign-off command |
+
+laygo2 is served by PyPI under its own name, so no substitute is used. The `signoff` command judges what the project has built and builds nothing itself. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, which is not a sign-off.
+
+## 3 Layout of the repository
+
+The folders are listed below.
+
+| Path | Holds |
+|---|---|
+| `geode_tiles/tech` | layer table, rule values, PCell loader, grids, unit-cell templates, `units.toml` |
+| `geode_tiles/primitives` | mos_array, cross_pair, guard_ring |
+| `geode_tiles/export.py` | laygo2 design to KLayout layout and GDS |
+| `geode_tiles/tiles.py`, `geode_tiles/build.py` | tile cells and their build |
+| `benches/tiles` | the balance bench of the cross-coupled pair |
+| `signoff` | configurations, locked limits, tile list, pending items |
+| `tests`, `tests/cases` | pytest tests and their own inputs |
+| `doc` | library guide, design review, CI timing, pictures |
+
+## 4 Documents
+
+The documents are in `doc/`. `doc/library.rst` describes the grids, templates, primitives and tiles with their pictures. `doc/design_review.rst` keeps the design review with the test or run that covers each finding. `doc/ci_time.rst` records the time of the sign-off and of the CI job on two cores. The datasheets of the rectifier and the amplifier come with those blocks.
