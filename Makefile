@@ -13,6 +13,13 @@ CONFIGS  := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
 LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 SOURCES  := $(shell find geode_tiles -name '*.py' -o -name '*.toml') signoff/tiles.cells.toml
 
+ifeq ($(strip $(CELLS)),)
+$(error signoff/tiles.cells.toml lists no tile)
+endif
+ifeq ($(strip $(CONFIGS)),)
+$(error signoff/ holds no configuration)
+endif
+
 .PHONY: all setup build signoff test pictures clean
 
 all: build signoff

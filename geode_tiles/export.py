@@ -110,12 +110,17 @@ class Exporter:
             cell.insert(db.CellInstArray(child.cell_index(), trans))
 
     def write(self, design, path):
+        import klayout.db as db
+
         top = self.layout.create_cell(design.cellname)
         for _, element in design.items():
             self.emit(top, element)
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        # no time stamps, so that a rebuild from the same source is identical
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
         return top
 
 

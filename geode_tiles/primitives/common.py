@@ -9,7 +9,6 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
 from ..tech import technology
-from ..tech.grids import TRACK_X, TRACK_Y
 from ..tech.templates import LIBNAME
 
 MAX_COUNT = 256             # units in one primitive
@@ -68,19 +67,20 @@ class Router:
         self.m2m3   = self.tech.grids["routing_m2m3"]
 
     @staticmethod
-    def mn(x, y):
-        if x % TRACK_X or y % TRACK_Y:
-            raise ValueError(f"point ({x}, {y}) is off the routing grid")
-        return [x // TRACK_X, y // TRACK_Y]
+    def mn(grid, x, y):
+        mn = grid.mn[np.array([x, y])]
+        if any(value is None for value in mn):
+            raise ValueError(f"point ({x}, {y}) is off the grid {grid.name}")
+        return [int(value) for value in mn]
 
     def via1(self, x, y):
-        return self.design.via(grid=self.m1m2, mn=self.mn(x, y))
+        return self.design.via(grid=self.m1m2, mn=self.mn(self.m1m2, x, y))
 
     def via2(self, x, y):
-        return self.design.via(grid=self.m2m3, mn=self.mn(x, y))
+        return self.design.via(grid=self.m2m3, mn=self.mn(self.m2m3, x, y))
 
     def metal2(self, x0, x1, y):
-        return self.design.route(grid=self.m1m2, mn=[self.mn(x0, y), self.mn(x1, y)])
+        return self.design.route(grid=self.m1m2, mn=[self.mn(self.m1m2, x0, y), self.mn(self.m1m2, x1, y)])
 
     def metal3(self, x, y0, y1):
-        return self.design.route(grid=self.m2m3, mn=[self.mn(x, y0), self.mn(x, y1)])
+        return self.design.route(grid=self.m2m3, mn=[self.mn(self.m2m3, x, y0), self.mn(self.m2m3, x, y1)])
