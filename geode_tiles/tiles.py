@@ -24,6 +24,9 @@ def read_cells(path=CELLS_FILE):
         raise ValueError(f"cannot read the tile list from {path}: {error}") from None
     if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
         raise ValueError(f"{path} must list tile names as strings")
+    repeated = sorted({cell for cell in cells if cells.count(cell) > 1})
+    if repeated:
+        raise ValueError(f"{path} names tiles twice: {', '.join(repeated)}")
     unknown = [cell for cell in cells if cell not in BUILDERS]
     if unknown:
         raise ValueError(f"{path} names tiles that no generator draws: {', '.join(unknown)}")

@@ -40,9 +40,12 @@ def read_units(path=UNITS_FILE):
     nmos = units["nmos_lv_unit"]
     if not isinstance(nmos["fingers"], int) or nmos["fingers"] != 2:
         raise KitError(f"nmos_lv_unit.fingers must be 2, the drain sits between them (got {nmos['fingers']!r})")
-    for key in ("finger_width_um", "length_um"):
-        if not isinstance(nmos[key], (int, float)) or isinstance(nmos[key], bool) or nmos[key] <= 0:
-            raise KitError(f"nmos_lv_unit.{key} must be a positive number (got {nmos[key]!r})")
+    sizes = [("nmos_lv_unit", "finger_width_um"), ("nmos_lv_unit", "length_um"),
+             ("ptap_unit", "width_um"), ("ptap_unit", "height_um")]
+    for unit, key in sizes:
+        value = units[unit][key]
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise KitError(f"{unit}.{key} must be a positive number (got {value!r})")
     return units
 
 

@@ -1,0 +1,15 @@
+# ============================================================================
+#  units_negative_width.toml  --  unit with a negative finger width
+# ============================================================================
+
+[nmos_lv_unit]
+pcell            = "nmos"
+model            = "sg13_lv_nmos"
+finger_width_um  = -1.0
+length_um        = 0.13
+fingers          = 2
+
+[ptap_unit]
+pcell            = "ptap1"
+width_um         = 0.48
+height_um        = 0.42

@@ -1,0 +1,14 @@
+# ============================================================================
+#  units_no_model.toml  --  unit parameters without the device model
+# ============================================================================
+
+[nmos_lv_unit]
+pcell            = "nmos"
+finger_width_um  = 1.0
+length_um        = 0.13
+fingers          = 2
+
+[ptap_unit]
+pcell            = "ptap1"
+width_um         = 0.48
+height_um        = 0.42

@@ -1,0 +1,15 @@
+# ============================================================================
+#  units_three_fingers.toml  --  unit with three fingers, drain off centre
+# ============================================================================
+
+[nmos_lv_unit]
+pcell            = "nmos"
+model            = "sg13_lv_nmos"
+finger_width_um  = 1.0
+length_um        = 0.13
+fingers          = 3
+
+[ptap_unit]
+pcell            = "ptap1"
+width_um         = 0.48
+height_um        = 0.42

@@ -1,0 +1,162 @@
+# ============================================================================
+#  test_primitives.py  --  primitive parameters, limits and netlists
+# ============================================================================
+
+from collections import Counter
+
+import pytest
+
+from geode_tiles.primitives import cross_pair, guard_ring, mos_array
+from geode_tiles.primitives.common import MAX_COUNT, MAX_ROWS
+from geode_tiles.primitives.cross_pair import pattern
+from geode_tiles.tech.grids import TAP_X, TAP_Y
+
+BOX = (0, 0, 4 * TAP_X, 4 * TAP_Y)     # an enclosed area of four by four ties
+
+
+# ----------------------------------------------------------------------------
+#  Helpers
+# ----------------------------------------------------------------------------
+
+def subckt_ports(spice):
+    header = [line for line in spice.splitlines() if line.startswith(".subckt")]
+    assert len(header) == 1, spice
+    return header[0].split()[2:]
+
+
+def devices(spice):
+    """(drain, gate, source, bulk) of every transistor line."""
+    return [tuple(line.split()[1:5]) for line in spice.splitlines() if line.startswith("X")]
+
+
+# ----------------------------------------------------------------------------
+#  mos_array parameters
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count, rows, message", [
+    (0,             1,            "count must lie from 1 to 256, not 0"),
+    (MAX_COUNT + 1, 1,            "count must lie from 1 to 256, not 257"),
+    (-8,            1,            "count must lie from 1 to 256, not -8"),
+    (2.5,           1,            "count must be a whole number, not 2.5"),
+    (True,          1,            "count must be a whole number, not True"),
+    ("8",           1,            "count must be a whole number, not '8'"),
+    (8,             0,            "rows must lie from 1 to 16, not 0"),
+    (34,            MAX_ROWS + 1, "rows must lie from 1 to 16, not 17"),
+    (8,             -2,           "rows must lie from 1 to 16, not -2"),
+    (8,             2.5,          "rows must be a whole number, not 2.5"),
+    (8,             True,         "rows must be a whole number, not True"),
+    (8,             "2",          "rows must be a whole number, not '2'"),
+    (8,             3,            "count 8 does not fill 3 rows evenly"),
+    (MAX_ROWS + 1,  MAX_ROWS,     "count 17 does not fill 16 rows evenly"),
+])
+def test_mos_array_refused(tech, count, rows, message):
+    with pytest.raises(ValueError, match=message):
+        mos_array(count=count, rows=rows, tech=tech)
+
+
+def test_mos_array_other_template(tech):
+    with pytest.raises(ValueError, match="nmos_lv_unit only"):
+        mos_array(template="pmos_lv_unit", count=8, tech=tech)
+
+
+def test_mos_array_without_dummies(tech):
+    generated = mos_array(count=8, rows=2, dummies=False, tech=tech)
+    width = int(tech.templates["nmos_lv_unit"].size()[0])
+    assert generated.bbox[2] == 4 * width
+    assert generated.ties == []
+    assert generated.spice.count("sg13_lv_nmos") == 8
+
+
+def test_mos_array_dummies_flag(tech):
+    with pytest.raises(ValueError, match="dummies must be True or False"):
+        mos_array(count=8, dummies=1, tech=tech)
+
+
+# The top count takes seconds to draw, so a mid count stands in for it.
+@pytest.mark.parametrize("count, rows", [(1, 1), (MAX_ROWS, MAX_ROWS), (MAX_COUNT // 4, 4)])
+def test_mos_array_within_limits(tech, count, rows):
+    generated = mos_array(count=count, rows=rows, tech=tech)
+    unit_height = int(tech.templates["nmos_lv_unit"].size()[1])
+    assert len(devices(generated.spice)) == count
+    assert generated.bbox[3] == rows * unit_height
+
+
+# ----------------------------------------------------------------------------
+#  cross_pair and guard_ring parameters
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count, message", [
+    (0,                  "count must lie from 1 to 128, not 0"),
+    (MAX_COUNT // 2 + 1, "count must lie from 1 to 128, not 129"),
+    (2.5,                "count must be a whole number, not 2.5"),
+    (True,               "count must be a whole number, not True"),
+])
+def test_cross_pair_refused(tech, count, message):
+    with pytest.raises(ValueError, match=message):
+        cross_pair(count=count, tech=tech)
+
+
+def test_cross_pair_smallest(tech):
+    generated = cross_pair(count=1, tech=tech)
+    assert sorted(devices(generated.spice)) == [("ON", "OP", "S", "VSS"), ("OP", "ON", "S", "VSS")]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"kind": "x"},            "kind must be one of \\['p'\\], not 'x'"),
+    ({"width": 0},             "width must lie from 1 to 8, not 0"),
+    ({"width": 9},             "width must lie from 1 to 8, not 9"),
+    ({"width": 1.5},           "width must be a whole number"),
+    ({"box": (0, 0, 0, 0)},    "encloses nothing"),
+    ({"box": (96, 84, 0, 0)},  "encloses nothing"),
+    ({"box": (0, 0, 96, 0)},   "encloses nothing"),
+])
+def test_guard_ring_refused(tech, arguments, message):
+    with pytest.raises(ValueError, match=message):
+        guard_ring(**({"kind": "p", "box": BOX, "width": 1} | arguments), tech=tech)
+
+
+@pytest.mark.parametrize("width", [1, 8])
+def test_guard_ring_within_limits(tech, width):
+    generated = guard_ring("p", BOX, width=width, tech=tech)
+    inner = generated.ties[0]
+    outer = generated.bbox
+    assert (inner[0] - outer[0], inner[1] - outer[1]) == (width * TAP_X, width * TAP_Y)
+    assert (outer[2] - inner[2], outer[3] - inner[3]) == (width * TAP_X, width * TAP_Y)
+
+
+# ----------------------------------------------------------------------------
+#  Netlists
+# ----------------------------------------------------------------------------
+
+def test_mos_array_netlist(tech):
+    spice = mos_array(count=8, tech=tech).spice
+    assert subckt_ports(spice) == ["D", "G", "S", "VSS"]
+    assert devices(spice) == [("D", "G", "S", "VSS")] * 8
+
+
+def test_cross_pair_netlist(tech):
+    spice = cross_pair(count=8, tech=tech).spice
+    assert subckt_ports(spice) == ["OP", "ON", "S", "VSS"]
+    found = Counter(devices(spice))
+    assert found == {("OP", "ON", "S", "VSS"): 8, ("ON", "OP", "S", "VSS"): 8}
+
+
+def test_guard_ring_netlist(tech):
+    spice = guard_ring("p", BOX, tech=tech).spice
+    assert subckt_ports(spice) == ["VSS"]
+    assert devices(spice) == []
+
+
+@pytest.mark.parametrize("count", range(1, 10))
+def test_pattern_balanced(count):
+    rows = pattern(count)
+    assert [len(row) for row in rows] == [count, count]
+    sides = Counter(side for row in rows for side in row)
+    assert sides == {"A": count, "B": count}
+
+
+@pytest.mark.parametrize("count", range(1, 10))
+def test_pattern_half_turn(count):
+    first, second = pattern(count)
+    swap = {"A": "B", "B": "A"}
+    assert second == [swap[side] for side in reversed(first)]
