@@ -320,3 +320,23 @@ def test_units_abut(tech, tmp_path):
     assert space == nanometres(0.21)
     assert first.separation_check(second, space).is_empty()
     assert second.bbox().left - first.bbox().right >= space
+
+
+# ----------------------------------------------------------------------------
+#  PCell library
+# ----------------------------------------------------------------------------
+
+def test_pcell_library_missing(monkeypatch, tmp_path):
+    from geode_tiles.tech import pcell
+
+    # an empty kit folder, and no library registered yet in this name
+    (tmp_path / "libs.tech" / "klayout").mkdir(parents=True)
+    monkeypatch.setattr(pcell, "klayout_tech", lambda name: tmp_path / "libs.tech" / "klayout")
+    monkeypatch.setattr(pcell, "_loaded", {})
+    with pytest.raises(KitError, match="PCell folder .* is missing"):
+        pcell.load_library()
+
+
+def test_pcell_unknown():
+    with pytest.raises(KitError, match="SG13_dev has no PCell 'nmosx'"):
+        create_variant(new_layout(), "nmosx", {"w": "2u"})
