@@ -237,7 +237,7 @@ the sides fill the height between them. The port is listed below.
 A tile is one primitive inside a p guard ring of width 1, signed off as a
 cell of its own. The tiles that carry a dummy tie each dummy's source bar to
 the ring on Metal1. The tiles are listed below, with the cell area that
-``signoff run signoff/tiles.toml`` reported at commit {commit}.
+``signoff run signoff/tiles.toml`` reported at commit cb2596e.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,42 @@
+..
+   ===========================================================================
+    ci_time.rst  --  sign-off and CI wall time on two cores
+   ===========================================================================
+
+=======
+CI time
+=======
+
+1 Method
+========
+
+CI must end within 60 minutes on a machine of two cores (geode-tiles
+architecture, section 5.5). Each configuration's ``signoff run`` is timed
+under ``taskset -c 0,1`` whenever a bench changes, and so is the whole CI
+job. The CI job is timed on a fresh clone with an empty HOME, as
+``taskset -c 0,1 bash .ci/run``. Its time includes the set-up of the Python
+environment from PyPI, the tests, the build of every layout and schematic
+and the sign-off.
+
+2 Results
+=========
+
+The times measured at commit cb2596e are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Run
+     - Wall time
+     - Note
+   * - ``signoff run signoff/tiles.toml``
+     - 20 to 24 s
+     - three runs, verdict SIGNOFF OPEN
+   * - ``bash .ci/run``
+     - 79 s
+     - one run, exit status 0
+
+The tile library takes well under its share of 8 core-minutes. The
+rectifier and amplifier configurations add their own rows when their
+benches exist.
