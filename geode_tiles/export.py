@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 from laygo2.object.physical import Instance, Pin, Rect, Text, VirtualInstance
 
@@ -18,8 +19,6 @@ TRANSFORMS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (
 
 
 def _box(xy, hextension=0, vextension=0):
-    import klayout.db as db
-
     xy = np.asarray(xy, dtype=int)
     x0, x1 = sorted((int(xy[0][0]), int(xy[1][0])))
     y0, y1 = sorted((int(xy[0][1]), int(xy[1][1])))
@@ -28,8 +27,6 @@ def _box(xy, hextension=0, vextension=0):
 
 
 def _trans(transform, xy):
-    import klayout.db as db
-
     if transform not in TRANSFORMS:
         raise ValueError(f"transform {transform} is not supported by the exporter")
     rotation, mirror = TRANSFORMS[transform]
@@ -65,8 +62,6 @@ class Exporter:
         return self.cells[name]
 
     def emit(self, cell, element, labels=True):
-        import klayout.db as db
-
         if isinstance(element, Pin):
             # pins of placed templates are for routing only
             if not labels:
@@ -97,8 +92,6 @@ class Exporter:
             raise TypeError(f"cannot export {type(element).__name__} {getattr(element, 'name', '')}")
 
     def insert(self, cell, child, element):
-        import klayout.db as db
-
         trans = _trans(element.transform, element.xy)
         shape = getattr(element, "shape", None)
         if shape is not None and tuple(shape) != (1, 1):
@@ -110,8 +103,6 @@ class Exporter:
             cell.insert(db.CellInstArray(child.cell_index(), trans))
 
     def write(self, design, path):
-        import klayout.db as db
-
         top = self.layout.create_cell(design.cellname)
         for _, element in design.items():
             self.emit(top, element)

@@ -8,8 +8,11 @@ from pathlib import Path
 from laygo2.object.database import Design
 
 from .primitives import cross_pair, guard_ring, mos_array
+from .primitives.common import Generated, mos_line, pin, subckt
 from .primitives.guard_ring import tie
 from .tech import technology
+from .tech.grids import TRACK_X, TRACK_Y
+from .tech.kit import um
 from .tech.templates import LIBNAME
 
 CELLS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "tiles.cells.toml"
@@ -40,14 +43,11 @@ def read_cells(path=CELLS_FILE):
 def _with_ring(name, generated, tech):
     ring = guard_ring("p", generated.bbox, width=1, design=generated.design, name=name, tech=tech)
     inner = ring.ties[0]
-    tie(generated.design, inner, generated.ties, width=round(tech.rules["Cnt_a"] / 0.005))
-    spice = generated.spice
-    return generated.design, spice
+    tie(generated.design, inner, generated.ties, width=um(tech.rules["Cnt_a"]))
+    return generated.design, generated.spice
 
 
 def nmos_unit_tile(name, tech):
-    from .primitives.common import Generated, mos_line, pin, subckt
-
     design = Design(name=name, libname=LIBNAME)
     template = tech.templates["nmos_lv_unit"]
     design.place(inst=template.generate(name="U0"), grid=tech.grids["placement_lv"], mn=[0, 0])
@@ -76,8 +76,6 @@ def cross_pair_tile(count):
 
 
 def ring_tile(name, tech):
-    from .tech.grids import TRACK_X, TRACK_Y
-
     # a ring around an empty box of four by four tracks
     ring = guard_ring("p", (0, 0, 4 * TRACK_X, 4 * TRACK_Y), width=1,
                       design=Design(name=name, libname=LIBNAME), name=name, tech=tech)

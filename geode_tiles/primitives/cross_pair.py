@@ -2,8 +2,13 @@
 #  cross_pair.py  --  cross-coupled pair in interleaved ABBA columns
 # ============================================================================
 
+import math
+
+import numpy as np
+from laygo2.object.physical import Rect
+
 from ..tech import technology
-from ..tech.grids import TRACK_X
+from ..tech.kit import um
 from .common import MAX_COUNT, Generated, Router, mos_line, new_design, pin, subckt, whole_number
 from .mos_array import UnitFrame, place_units
 
@@ -98,12 +103,9 @@ def layout(count, design, tech):
 
 def _metal2_stub(router, x, y):
     """A Metal2 piece long enough for the layer's minimum area."""
-    import numpy as np
-    from laygo2.object.physical import Rect
-
     rules = router.tech.rules
-    width = round(rules["Mn_a"] / 0.005)
-    length = -(-round(rules["Mn_d"] / rules["Mn_a"] / 0.005) // 2) * 2
+    width = um(rules["Mn_a"])
+    length = um(math.ceil(rules["Mn_d"] / rules["Mn_a"] * 100 - 1e-9) / 100)
     return Rect(xy=np.array([[x - length // 2, y - width // 2], [x + length // 2, y + width // 2]]),
                 layer=["Metal2", "drawing"])
 

@@ -49,7 +49,7 @@ def layout(kind, box, width, design, tech=None):
     return inner, outer
 
 
-def netlist(name, kind):
+def netlist(name):
     return subckt(name, ["VSS"], [])
 
 
@@ -64,7 +64,7 @@ def guard_ring(kind="p", box=(0, 0, 0, 0), width=1, design=None, name="guard_rin
     design = new_design(name, design)
     inner, outer = layout(kind, box, width, design, tech)
     pin(design, "VSS", [[outer[0], outer[1]], [inner[0], inner[1] + TAP_Y]], "Metal1")
-    return Generated(design=design, spice=netlist(name, kind), ports=["VSS"], bbox=outer, ties=[inner])
+    return Generated(design=design, spice=netlist(name), ports=["VSS"], bbox=outer, ties=[inner])
 
 
 def tie(design, ring_inner, points, width):

@@ -4,6 +4,7 @@
 
 from ..tech import technology
 from ..tech.grids import TRACK_X, TRACK_Y
+from ..tech.kit import to_um
 from .common import MAX_COUNT, MAX_ROWS, Generated, Router, mos_line, new_design, pin, subckt, whole_number
 
 PORTS = ["D", "G", "S", "VSS"]
@@ -41,7 +42,7 @@ class UnitFrame:
 
     @property
     def source_row(self):
-        return round(self.geometry.source_y / (TRACK_Y * 0.005))
+        return round(self.geometry.source_y / to_um(TRACK_Y))
 
     @property
     def bbox(self):
@@ -77,7 +78,7 @@ def place_units(design, frame, per_row, dummies, tech):
     return active, ties
 
 
-def layout(name, count, rows, dummies, design, tech):
+def layout(count, rows, dummies, design, tech):
     template = tech.templates["nmos_lv_unit"]
     per_row = count // rows
     frame = UnitFrame(tech, template, per_row + (2 if dummies else 0), rows)
@@ -114,7 +115,7 @@ def layout(name, count, rows, dummies, design, tech):
     return frame, ties
 
 
-def netlist(name, count, dummies, tech):
+def netlist(name, count, tech):
     template = tech.templates["nmos_lv_unit"]
     devices = [mos_line(f"M{index}", "D", "G", "S", "VSS", template) for index in range(count)]
     return subckt(name, PORTS, devices)
@@ -127,6 +128,6 @@ def mos_array(template="nmos_lv_unit", count=1, rows=1, dummies=True, design=Non
         raise ValueError(f"mos_array draws nmos_lv_unit only in this release, not {template!r}")
     count, rows = check(count, rows, dummies)
     design = new_design(name, design)
-    frame, ties = layout(name, count, rows, dummies, design, tech)
-    return Generated(design=design, spice=netlist(name, count, dummies, tech), ports=PORTS,
+    frame, ties = layout(count, rows, dummies, design, tech)
+    return Generated(design=design, spice=netlist(name, count, tech), ports=PORTS,
                      bbox=frame.bbox, ties=ties)

@@ -12,7 +12,7 @@ from laygo2.object.physical import Instance, Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
 from .grids import TAP_X, TAP_Y, TRACK_X, TRACK_Y
-from .kit import KitError, um
+from .kit import KitError, to_um, um
 from .pcell import LIBRARY
 
 UNITS_FILE = Path(__file__).with_name("units.toml")
@@ -168,7 +168,7 @@ class MosGeometry:
                              for k in range(fingers)]
 
         # unit frame, rounded to 10 nm
-        track_x, track_y = TRACK_X * 0.005, TRACK_Y * 0.005
+        track_x, track_y = to_um(TRACK_X), to_um(TRACK_Y)
         columns = math.ceil((self.active_x + rules["Act_b"]) / track_x)
         columns += columns % 2
         self.columns     = columns
@@ -216,7 +216,7 @@ def nmos_unit(rules, parameters, dummy=False):
         add("Cont", centre - half, g.gate_y - half, centre + half, g.gate_y + half)
 
     # gate bar, reaching the via tracks next to each edge
-    track = TRACK_X * 0.005
+    track = to_um(TRACK_X)
     bar_left, bar_right = track - g.pad_half, (g.columns - 1) * track + g.pad_half
     add("Metal1", bar_left, g.gate_y - half, bar_right, g.gate_y + half)
 
@@ -265,7 +265,7 @@ def nmos_unit(rules, parameters, dummy=False):
 def ptap_unit(parameters):
     width, height = um(parameters["width_um"]), um(parameters["height_um"])
     if (width, height) != (TAP_X, TAP_Y):
-        raise KitError(f"ptap_unit must be {TAP_X * 0.005} by {TAP_Y * 0.005} um, the tie placement pitch")
+        raise KitError(f"ptap_unit must be {to_um(TAP_X)} by {to_um(TAP_Y)} um, the tie placement pitch")
     # Metal1 covers the whole unit, so abutted units form one strap
     shapes = [box("Metal1", 0, 0, width, height)]
     pcell = (parameters["pcell"], (0, 0), {
