@@ -10,6 +10,7 @@ from laygo2.object.database import Design
 from .primitives import cross_pair, guard_ring, mos_array
 from .primitives.common import Generated, mos_line, pin, subckt
 from .primitives.guard_ring import tie
+from .primitives.mos_array import PORTS
 from .tech import technology
 from .tech.grids import TRACK_X, TRACK_Y
 from .tech.kit import um
@@ -54,8 +55,8 @@ def nmos_unit_tile(name, tech):
     for net, shape in template.pin_shapes.items():
         pin(design, net, shape.xy, "Metal1")
     width, height = (int(v) for v in template.size())
-    generated = Generated(design=design, ports=["D", "G", "S", "VSS"], bbox=(0, 0, width, height),
-                          spice=subckt(name, ["D", "G", "S", "VSS"], [mos_line("M0", "D", "G", "S", "VSS", template)]))
+    generated = Generated(design=design, ports=PORTS, bbox=(0, 0, width, height),
+                          spice=subckt(name, PORTS, [mos_line("M0", "D", "G", "S", "VSS", template)]))
     return _with_ring(name, generated, tech)
 
 

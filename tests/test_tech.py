@@ -259,20 +259,16 @@ def test_active_width_of_pcell(tech, nmos_variant):
     assert activ.bbox().height() == nanometres(geometry.width)
 
 
-def test_strips_of_pcell(tech, nmos_variant):
+@pytest.mark.parametrize("layer, positions, width", [
+    ("Metal1",  "strips_x", "contact"),
+    ("GatPoly", "gates_x",  "length"),
+])
+def test_pcell_columns(tech, nmos_variant, layer, positions, width):
     layout, cell, _ = nmos_variant
     geometry = tech.templates["nmos_lv_unit"].geometry
-    strips = sorted(layer_region(layout, cell, tech, "Metal1").each(), key=lambda p: p.bbox().left)
-    assert [p.bbox().left for p in strips] == [nanometres(x) for x in geometry.strips_x]
-    assert {p.bbox().width() for p in strips} == {nanometres(geometry.contact)}
-
-
-def test_gates_of_pcell(tech, nmos_variant):
-    layout, cell, _ = nmos_variant
-    geometry = tech.templates["nmos_lv_unit"].geometry
-    gates = sorted(layer_region(layout, cell, tech, "GatPoly").each(), key=lambda p: p.bbox().left)
-    assert [p.bbox().left for p in gates] == [nanometres(x) for x in geometry.gates_x]
-    assert {p.bbox().width() for p in gates} == {nanometres(geometry.length)}
+    shapes = sorted(layer_region(layout, cell, tech, layer).each(), key=lambda p: p.bbox().left)
+    assert [p.bbox().left for p in shapes] == [nanometres(x) for x in getattr(geometry, positions)]
+    assert {p.bbox().width() for p in shapes} == {nanometres(getattr(geometry, width))}
 
 
 def test_unit_drain_over_pcell_strip(tech, nmos_variant):

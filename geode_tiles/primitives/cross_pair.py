@@ -8,6 +8,7 @@ import numpy as np
 from laygo2.object.physical import Rect
 
 from ..tech import technology
+from ..tech.grids import WIRES
 from ..tech.kit import um
 from .common import MAX_COUNT, Generated, Router, mos_line, new_design, pin, subckt, whole_number
 from .mos_array import UnitFrame, place_units
@@ -42,8 +43,11 @@ def layout(count, design, tech):
     # two nets see the same wiring and the same neighbours.
     strap_rows = {0: {"OP": low, "ON": high}, 1: {"ON": low, "OP": high}}
     gate_track = {"A": 1, "B": edge}
-    joins = {"OP": (0, edge), "ON": (last, 1)}
-    source_joins = [(0, 1), (last, edge)]
+    joins = [("OP", (0, edge)), ("ON", (last, 1)), ("S", (0, 1)), ("S", (last, edge))]
+
+    def strap_y(net, row):
+        local = frame.source_row if net == "S" else strap_rows[row][net]
+        return frame.y(row, local)
 
     straps = {(net, row): [] for net in ("OP", "ON", "S") for row in (0, 1)}
     for column, row in active:
@@ -52,52 +56,45 @@ def layout(count, design, tech):
 
         # drain onto its strap
         x = frame.x(column, geometry.columns // 2)
-        router.via1(x, frame.y(row, strap_rows[row][drain]))
+        router.via1(x, strap_y(drain, row))
         straps[(drain, row)].append(x)
 
         # gate up through Metal2 and down Metal3 to the other strap
         x = frame.x(column, gate_track[side])
         y_gate = frame.y(row, geometry.gate_row)
-        y_strap = frame.y(row, strap_rows[row][gate])
         router.via1(x, y_gate)
         router.via2(x, y_gate)
         design.append(_metal2_stub(router, x, y_gate))
-        router.metal3(x, y_gate, y_strap)
-        router.via2(x, y_strap)
+        router.metal3(x, y_gate, strap_y(gate, row))
+        router.via2(x, strap_y(gate, row))
         straps[(gate, row)].append(x)
 
         # source on both tracks of the bar
         for track in (1, edge):
             x = frame.x(column, track)
-            router.via1(x, frame.y(row, frame.source_row))
+            router.via1(x, strap_y("S", row))
             straps[("S", row)].append(x)
 
     # joins between the rows
-    for net, join in joins.items():
+    for net, join in joins:
         x = frame.x(*join)
         for row in (0, 1):
-            router.via2(x, frame.y(row, strap_rows[row][net]))
+            router.via2(x, strap_y(net, row))
             straps[(net, row)].append(x)
-        router.metal3(x, frame.y(0, strap_rows[0][net]), frame.y(1, strap_rows[1][net]))
-    for join in source_joins:
-        x = frame.x(*join)
-        for row in (0, 1):
-            router.via2(x, frame.y(row, frame.source_row))
-            straps[("S", row)].append(x)
-        router.metal3(x, frame.y(0, frame.source_row), frame.y(1, frame.source_row))
+        router.metal3(x, strap_y(net, 0), strap_y(net, 1))
 
     for (net, row), xs in straps.items():
-        local = frame.source_row if net == "S" else strap_rows[row][net]
-        router.metal2(min(xs), max(xs), frame.y(row, local))
+        router.metal2(min(xs), max(xs), strap_y(net, row))
 
-    # pins on the row joins
-    half = 20
-    for net, join in list(joins.items()) + [("S", source_joins[0])]:
+    # pins on the first join of each net
+    half = WIRES["Metal3"]["width"] // 2
+    pinned = {}
+    for net, join in joins:
+        pinned.setdefault(net, join)
+    for net, join in pinned.items():
         x = frame.x(*join)
-        local = frame.source_row if net == "S" else strap_rows[0][net]
-        y0 = frame.y(0, local)
-        y1 = frame.y(1, frame.source_row if net == "S" else strap_rows[1][net])
-        pin(design, net, [[x - half, min(y0, y1)], [x + half, max(y0, y1)]], "Metal3")
+        y0, y1 = sorted((strap_y(net, 0), strap_y(net, 1)))
+        pin(design, net, [[x - half, y0], [x + half, y1]], "Metal3")
     return frame, ties
 
 

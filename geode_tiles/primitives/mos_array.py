@@ -3,7 +3,7 @@
 # ============================================================================
 
 from ..tech import technology
-from ..tech.grids import TRACK_X, TRACK_Y
+from ..tech.grids import TRACK_X, TRACK_Y, WIRES
 from ..tech.kit import to_um
 from .common import MAX_COUNT, MAX_ROWS, Generated, Router, mos_line, new_design, pin, subckt, whole_number
 
@@ -108,7 +108,7 @@ def layout(count, rows, dummies, design, tech):
             router.metal3(frame.x(*join), frame.y(0, local_row), frame.y(rows - 1, local_row))
 
     # pins on the first row's straps
-    half = 20
+    half = WIRES["Metal2"]["width"] // 2
     for net in ("D", "G", "S"):
         x0, x1, y = straps[(net, 0)]
         pin(design, net, [[x0, y - half], [x1, y + half]], "Metal2")

@@ -73,12 +73,11 @@ def transformed(xy, transform):
 class CellTemplate(UserDefinedTemplate):
     """A fixed cell: kit PCells, shapes and Metal1 pins in a bounding box."""
 
-    def __init__(self, name, size, shapes, pcells, pins, description=""):
+    def __init__(self, name, size, shapes, pcells, pins):
         self.size_xy     = np.array(size, dtype=int)
         self.shapes      = shapes
         self.pcells      = pcells
         self.pin_shapes  = pins
-        self.description = description
         super().__init__(
             name=name,
             bbox_func=lambda params=None: np.array([[0, 0], self.size_xy]),
@@ -122,6 +121,8 @@ def via_template(rules, name, cut, lower, upper, lower_vertical):
     lower_cap  = um(rules["V1_c1"] if cut == "Via1" else rules["Vn_c1"])
     upper_side = um(rules["Mn_c"])
     upper_cap  = um(rules["Mn_c1"])
+    if side % 2:
+        raise KitError(f"{cut} side {side} is odd in database units")
     half = side // 2
 
     def pad(layer, enclosure, endcap, vertical):
@@ -135,10 +136,7 @@ def via_template(rules, name, cut, lower, upper, lower_vertical):
         pad(lower, lower_side, lower_cap, lower_vertical),
         pad(upper, upper_side, upper_cap, not lower_vertical),
     ]
-    if side % 2:
-        raise KitError(f"{cut} side {side} is odd in database units")
-    template = CellTemplate(name, (0, 0), shapes, [], {}, description=f"{cut} between {lower} and {upper}")
-    return template
+    return CellTemplate(name, (0, 0), shapes, [], {})
 
 # ----------------------------------------------------------------------------
 #  NMOS unit
@@ -203,8 +201,11 @@ def nmos_unit(rules, parameters, dummy=False):
     half = g.contact / 2
     shapes = []
 
+    def rect(layer, x0, y0, x1, y1, purpose="drawing"):
+        return box(layer, *(um(round(value, 4)) for value in (x0, y0, x1, y1)), purpose)
+
     def add(layer, x0, y0, x1, y1):
-        shapes.append(box(layer, um(round(x0, 4)), um(round(y0, 4)), um(round(x1, 4)), um(round(y1, 4))))
+        shapes.append(rect(layer, x0, y0, x1, y1))
 
     # gate fingers and poly strap
     strap_low, strap_high = g.gate_y - half - g.poly_cont, g.gate_y + half + g.poly_cont
@@ -230,12 +231,9 @@ def nmos_unit(rules, parameters, dummy=False):
     drain = ox + g.strips_x[1]
     add("Metal1", drain, g.drain_low, drain + g.contact, g.drain_high)
     pins = {
-        "S": box("Metal1", um(round(source_left, 4)), um(round(g.source_y - half, 4)),
-                 um(round(source_right, 4)), um(round(g.source_y + half, 4)), "pin"),
-        "G": box("Metal1", um(round(bar_left, 4)), um(round(g.gate_y - half, 4)),
-                 um(round(bar_right, 4)), um(round(g.gate_y + half, 4)), "pin"),
-        "D": box("Metal1", um(round(drain, 4)), um(round(g.drain_low, 4)),
-                 um(round(drain + g.contact, 4)), um(round(g.drain_high, 4)), "pin"),
+        "S": rect("Metal1", source_left, g.source_y - half, source_right, g.source_y + half, "pin"),
+        "G": rect("Metal1", bar_left, g.gate_y - half, bar_right, g.gate_y + half, "pin"),
+        "D": rect("Metal1", drain, g.drain_low, drain + g.contact, g.drain_high, "pin"),
     }
     name = "nmos_lv_unit"
     if dummy:
@@ -244,17 +242,13 @@ def nmos_unit(rules, parameters, dummy=False):
         pins = {"VSS": pins["S"]}
         name = "nmos_lv_dummy"
 
-    pcell = (parameters["pcell"], (um(ox), um(oy)), {
-        "model": parameters["model"],
-        "w":     pcell_value(fingers * g.width),
-        "l":     pcell_value(g.length),
-        "ng":    str(fingers),
-    })
-    template = CellTemplate(name, (um(round(g.unit_x, 4)), um(round(g.unit_y, 4))), shapes, [pcell], pins,
-                            description=f"{parameters['model']} {fingers} x {g.width}/{g.length}")
+    device = {"w": pcell_value(fingers * g.width), "l": pcell_value(g.length), "ng": fingers}
+    pcell = (parameters["pcell"], (um(ox), um(oy)),
+             {"model": parameters["model"], "w": device["w"], "l": device["l"], "ng": str(fingers)})
+    template = CellTemplate(name, (um(round(g.unit_x, 4)), um(round(g.unit_y, 4))), shapes, [pcell], pins)
     template.geometry = geometry
     template.model = parameters["model"]
-    template.device_params = {"w": pcell_value(fingers * g.width), "l": pcell_value(g.length), "ng": fingers}
+    template.device_params = device
     return template
 
 # ----------------------------------------------------------------------------
@@ -272,8 +266,7 @@ def ptap_unit(parameters):
         "w": pcell_value(parameters["width_um"]),
         "l": pcell_value(parameters["height_um"]),
     })
-    return CellTemplate("ptap_unit", (width, height), shapes, [pcell], {"VSS": box("Metal1", 0, 0, width, height, "pin")},
-                        description="substrate tie")
+    return CellTemplate("ptap_unit", (width, height), shapes, [pcell], {"VSS": box("Metal1", 0, 0, width, height, "pin")})
 
 # ----------------------------------------------------------------------------
 #  Library
