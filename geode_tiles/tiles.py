@@ -8,9 +8,9 @@ from pathlib import Path
 from laygo2.object.database import Design
 
 from .primitives import cross_pair, guard_ring, mos_array
-from .primitives.common import Generated, mos_line, pin, subckt
+from .primitives.common import Generated, mos_kind, mos_line, pin, subckt
 from .primitives.guard_ring import tie
-from .primitives.mos_array import PORTS
+from .primitives.mos_array import ports
 from .tech import technology
 from .tech.grids import TRACK_X, TRACK_Y
 from .tech.kit import um
@@ -42,53 +42,63 @@ def read_cells(path=CELLS_FILE):
 
 
 def _with_ring(name, generated, tech):
-    ring = guard_ring("p", generated.bbox, width=1, design=generated.design, name=name, tech=tech)
+    kind, net = generated.ring
+    ring = guard_ring(kind, generated.bbox, net=net, design=generated.design, name=name, tech=tech)
     inner = ring.ties[0]
     tie(generated.design, inner, generated.ties, width=um(tech.rules["Cnt_a"]))
     return generated.design, generated.spice
 
 
-def nmos_unit_tile(name, tech):
-    design = Design(name=name, libname=LIBNAME)
-    template = tech.templates["nmos_lv_unit"]
-    design.place(inst=template.generate(name="U0"), grid=tech.grids["placement_lv"], mn=[0, 0])
-    for net, shape in template.pin_shapes.items():
-        pin(design, net, shape.xy, "Metal1")
-    width, height = (int(v) for v in template.size())
-    generated = Generated(design=design, ports=PORTS, bbox=(0, 0, width, height),
-                          spice=subckt(name, PORTS, [mos_line("M0", "D", "G", "S", "VSS", template)]))
-    return _with_ring(name, generated, tech)
-
-
-def array_tile(count, rows):
+def unit_tile(template):
     def build(name, tech):
-        generated = mos_array("nmos_lv_unit", count=count, rows=rows, dummies=True,
+        kind = mos_kind("unit_tile", template)
+        unit = tech.templates[template]
+        design = Design(name=name, libname=LIBNAME)
+        design.place(inst=unit.generate(name="U0"), grid=tech.grids["placement_lv"], mn=[0, 0])
+        for net, shape in unit.pin_shapes.items():
+            pin(design, net, shape.xy, "Metal1")
+        width, height = (int(v) for v in unit.size())
+        generated = Generated(design=design, ports=ports(kind), bbox=(0, 0, width, height),
+                              spice=subckt(name, ports(kind), [mos_line("M0", "D", "G", "S", kind.bulk, unit)]),
+                              ring=(kind.ring, kind.bulk))
+        return _with_ring(name, generated, tech)
+    return build
+
+
+def array_tile(template, count, rows):
+    def build(name, tech):
+        generated = mos_array(template, count=count, rows=rows, dummies=True,
                               design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
         return _with_ring(name, generated, tech)
     return build
 
 
-def cross_pair_tile(count):
+def cross_pair_tile(template, count):
     def build(name, tech):
-        generated = cross_pair("nmos_lv_unit", count=count, design=Design(name=name, libname=LIBNAME),
+        generated = cross_pair(template, count=count, design=Design(name=name, libname=LIBNAME),
                                name=name, tech=tech)
         return _with_ring(name, generated, tech)
     return build
 
 
-def ring_tile(name, tech):
+def ring_tile(kind, net):
     # a ring around an empty box of four by four tracks
-    ring = guard_ring("p", (0, 0, 4 * TRACK_X, 4 * TRACK_Y), width=1,
-                      design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
-    return ring.design, ring.spice
+    def build(name, tech):
+        ring = guard_ring(kind, (0, 0, 4 * TRACK_X, 4 * TRACK_Y), net=net,
+                          design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
+        return ring.design, ring.spice
+    return build
 
 
 BUILDERS = {
-    "tile_nmos_unit":    nmos_unit_tile,
-    "tile_nmos_array8":  array_tile(8, 1),
-    "tile_nmos_array16": array_tile(16, 2),
-    "tile_nmos_xpair8":  cross_pair_tile(8),
-    "tile_pring":        ring_tile,
+    "tile_nmos_unit":     unit_tile("nmos_lv_unit"),
+    "tile_nmos_array8":   array_tile("nmos_lv_unit", 8, 1),
+    "tile_nmos_array16":  array_tile("nmos_lv_unit", 16, 2),
+    "tile_nmos_xpair8":   cross_pair_tile("nmos_lv_unit", 8),
+    "tile_pring":         ring_tile("p", "VSS"),
+    "tile_pmos_unit":     unit_tile("pmos_lv_unit"),
+    "tile_pmos_xpair16":  cross_pair_tile("pmos_lv_unit", 16),
+    "tile_nring":         ring_tile("n", "W"),
 }
 
 

@@ -17,6 +17,7 @@ SCRIPT  = ROOT / "benches" / "tiles" / "balance.py"
 CASES   = ROOT / "tests" / "cases"
 TILE    = "tile_nmos_xpair8"
 SECOND  = "tile_nmos_xpair4"
+PMOS    = "tile_pmos_xpair16"
 SECONDS = 60
 
 
@@ -29,6 +30,9 @@ def simulate(folder, fixtures, deck=None):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH, and the bench cannot run without it"
 
+    # the PMOS pair of the deck, 0.2 fF apart, unless the case brings its own
+    if not any(name.startswith("balance_pmos") for name in fixtures):
+        fixtures = [*fixtures, "balance_pmos.spice"]
     title, rest = (deck or DECK.read_text()).split("\n", 1)
     includes = "".join(f".include {CASES / name}\n" for name in fixtures)
     (folder / "run.sp").write_text(f"{title}\n{includes}{rest}")
@@ -118,8 +122,15 @@ def test_near_limit(tmp_path, fixture, expected):
 def test_largest_of_two_tiles(tmp_path, first):
     log, figure = balance(tmp_path, ["balance_hand.spice", "balance_xpair4.spice"], with_second_tile(first))
     order = re.findall(r"(?m)^(tile_\w+)_op_ff\s*=", log)
-    assert order[0] == first and len(order) == 2
+    assert order[0] == first and sorted(order) == sorted([TILE, SECOND, PMOS])
     assert figure == pytest.approx(0.8, rel=0.01)
+
+
+@pytest.mark.parametrize("fixture, expected", [("balance_pmos.spice", 0.5), ("balance_pmos_worse.spice", 0.9)])
+def test_pmos_pair_counted(tmp_path, fixture, expected):
+    log, figure = balance(tmp_path, ["balance_hand.spice", fixture])
+    assert printed(log, f"{PMOS}_op_ff") == pytest.approx(5.0, rel=0.01)
+    assert figure == pytest.approx(expected, rel=0.01)
 
 
 # ----------------------------------------------------------------------------

@@ -24,7 +24,7 @@ TILES  = read_cells()
 def pcell_cells(layout):
     """PCell variant cells by PCell name, whether live or read back from GDS."""
     return Counter(cell.name.split("$")[0] for cell in layout.each_cell()
-                   if cell.name.split("$")[0] in ("nmos", "ptap1"))
+                   if cell.name.split("$")[0] in ("nmos", "pmos", "ptap1", "ntap1"))
 
 
 def labels(layout, top, tech):
@@ -55,16 +55,24 @@ def label_faults(layout, tech, ports):
 #  PCell variants
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["tile_nmos_unit", "tile_nmos_array8", "tile_nmos_array16", "tile_nmos_xpair8"])
-def test_one_variant_per_parameter_set(tiles, name):
+@pytest.mark.parametrize("name, device, tie", [
+    ("tile_nmos_unit",    "nmos", "ptap1"),
+    ("tile_nmos_array8",  "nmos", "ptap1"),
+    ("tile_nmos_array16", "nmos", "ptap1"),
+    ("tile_nmos_xpair8",  "nmos", "ptap1"),
+    ("tile_pmos_unit",    "pmos", "ntap1"),
+    ("tile_pmos_xpair16", "pmos", "ntap1"),
+])
+def test_one_variant_per_parameter_set(tiles, name, device, tie):
     tile = tiles[name]
     live = Counter(cell.basic_name() for cell in tile.layout.each_cell() if cell.is_proxy())
-    assert live == {"nmos": 1, "ptap1": 1}
-    assert pcell_cells(tile.read()) == {"nmos": 1, "ptap1": 1}
+    assert live == {device: 1, tie: 1}
+    assert pcell_cells(tile.read()) == {device: 1, tie: 1}
 
 
-def test_ring_has_one_variant(tiles):
-    assert pcell_cells(tiles["tile_pring"].read()) == {"ptap1": 1}
+@pytest.mark.parametrize("name, tie", [("tile_pring", "ptap1"), ("tile_nring", "ntap1")])
+def test_ring_has_one_variant(tiles, name, tie):
+    assert pcell_cells(tiles[name].read()) == {tie: 1}
 
 
 def test_variant_shared_and_split(tech):

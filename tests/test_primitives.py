@@ -54,9 +54,11 @@ def test_mos_array_refused(tech, count, rows, message):
         mos_array(count=count, rows=rows, tech=tech)
 
 
-def test_mos_array_other_template(tech):
-    with pytest.raises(ValueError, match="nmos_lv_unit only"):
-        mos_array(template="pmos_lv_unit", count=8, tech=tech)
+@pytest.mark.parametrize("make", [mos_array, cross_pair])
+@pytest.mark.parametrize("template", ["ptap_unit", "pmos_hv_unit", "nmos_lv_dummy"])
+def test_other_template_refused(tech, make, template):
+    with pytest.raises(ValueError, match=f"draws nmos_lv_unit or pmos_lv_unit, not '{template}'"):
+        make(template=template, count=8, tech=tech)
 
 
 def test_mos_array_without_dummies(tech):
@@ -91,9 +93,20 @@ def test_mos_array_within_limits(tech, count, rows):
     (2.5,                "count must be a whole number, not 2.5"),
     (True,               "count must be a whole number, not True"),
 ])
-def test_cross_pair_refused(tech, count, message):
+@pytest.mark.parametrize("template", ["nmos_lv_unit", "pmos_lv_unit"])
+def test_cross_pair_refused(tech, template, count, message):
     with pytest.raises(ValueError, match=message):
-        cross_pair(count=count, tech=tech)
+        cross_pair(template=template, count=count, tech=tech)
+
+
+@pytest.mark.parametrize("template, well, message", [
+    ("pmos_lv_unit", "VSS", "well of a pmos_lv_unit pair sits on S, not 'VSS'"),
+    ("pmos_lv_unit", "OUT", "well of a pmos_lv_unit pair sits on S, not 'OUT'"),
+    ("nmos_lv_unit", "S",   "well of a nmos_lv_unit pair sits on VSS, not 'S'"),
+])
+def test_cross_pair_wrong_well(tech, template, well, message):
+    with pytest.raises(ValueError, match=message):
+        cross_pair(template=template, count=2, well=well, tech=tech)
 
 
 def test_cross_pair_smallest(tech):
@@ -102,26 +115,47 @@ def test_cross_pair_smallest(tech):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    ({"kind": "x"},            "kind must be one of \\['p'\\], not 'x'"),
-    ({"width": 0},             "width must lie from 1 to 8, not 0"),
-    ({"width": 9},             "width must lie from 1 to 8, not 9"),
-    ({"width": 1.5},           "width must be a whole number"),
-    ({"box": (0, 0, 0, 0)},    "encloses nothing"),
-    ({"box": (96, 84, 0, 0)},  "encloses nothing"),
-    ({"box": (0, 0, 96, 0)},   "encloses nothing"),
+    ({"kind": "x"},                          "kind must be one of \\['n', 'p'\\], not 'x'"),
+    ({"width": 0},                           "width must lie from 1 to 8, not 0"),
+    ({"width": 9},                           "width must lie from 1 to 8, not 9"),
+    ({"width": 1.5},                         "width must be a whole number"),
+    ({"box": (0, 0, 0, 0)},                  "encloses nothing"),
+    ({"box": (96, 84, 0, 0)},                "encloses nothing"),
+    ({"box": (0, 0, 96, 0)},                 "encloses nothing"),
+    ({"net": "OUT"},                         "a p ring ties the substrate, which is VSS, not 'OUT'"),
+    ({"kind": "n", "width": 1, "net": "W"},  "width must lie from 2 to 8, not 1"),
+    ({"kind": "n", "width": 9, "net": "W"},  "width must lie from 2 to 8, not 9"),
+    ({"kind": "n", "width": 2},              "an n ring needs the name of its well's net, other than VSS, not None"),
+    ({"kind": "n", "width": 2, "net": "VSS"}, "other than VSS, not 'VSS'"),
+    ({"kind": "n", "width": 2, "net": "O T"}, "other than VSS, not 'O T'"),
+    ({"kind": "n", "width": 2, "net": ""},   "other than VSS, not ''"),
+    ({"kind": "n", "width": 2, "net": 5},    "other than VSS, not 5"),
 ])
 def test_guard_ring_refused(tech, arguments, message):
     with pytest.raises(ValueError, match=message):
         guard_ring(**({"kind": "p", "box": BOX, "width": 1} | arguments), tech=tech)
 
 
-@pytest.mark.parametrize("width", [1, 8])
-def test_guard_ring_within_limits(tech, width):
-    generated = guard_ring("p", BOX, width=width, tech=tech)
+@pytest.mark.parametrize("kind, net, width", [("p", "VSS", 1), ("p", "VSS", 8), ("n", "OUT", 2), ("n", "W", 8)])
+def test_guard_ring_within_limits(tech, kind, net, width):
+    generated = guard_ring(kind, BOX, width=width, net=net, tech=tech)
     inner = generated.ties[0]
     outer = generated.bbox
     assert (inner[0] - outer[0], inner[1] - outer[1]) == (width * TAP_X, width * TAP_Y)
     assert (outer[2] - inner[2], outer[3] - inner[3]) == (width * TAP_X, width * TAP_Y)
+    assert generated.ring == (kind, net) and generated.ports == [net]
+
+
+def test_n_ring_draws_its_well(tech):
+    def wells(kind, net):
+        design = guard_ring(kind, BOX, net=net, tech=tech).design
+        return [element.xy.tolist() for _, element in design.items() if getattr(element, "layer", None) is not None
+                and list(element.layer) == ["NWell", "drawing"]]
+
+    outer = guard_ring("n", BOX, net="W", tech=tech).bbox
+    margin = round(tech.rules["NW_e"] / 0.005)
+    assert wells("n", "W") == [[[outer[0] - margin, outer[1] - margin], [outer[2] + margin, outer[3] + margin]]]
+    assert wells("p", "VSS") == []
 
 
 # ----------------------------------------------------------------------------
@@ -145,6 +179,21 @@ def test_guard_ring_netlist(tech):
     spice = guard_ring("p", BOX, tech=tech).spice
     assert subckt_ports(spice) == ["VSS"]
     assert devices(spice) == []
+    assert subckt_ports(guard_ring("n", BOX, net="OUT", tech=tech).spice) == ["OUT"]
+
+
+def test_pmos_array_netlist(tech):
+    generated = mos_array("pmos_lv_unit", count=4, tech=tech)
+    assert subckt_ports(generated.spice) == ["D", "G", "S", "W"]
+    assert devices(generated.spice) == [("D", "G", "S", "W")] * 4
+    assert generated.spice.count("sg13_lv_pmos") == 4 and generated.ring == ("n", "W")
+
+
+def test_pmos_cross_pair_netlist(tech):
+    generated = cross_pair("pmos_lv_unit", count=16, tech=tech)
+    assert subckt_ports(generated.spice) == ["OP", "ON", "S"]
+    assert Counter(devices(generated.spice)) == {("OP", "ON", "S", "S"): 16, ("ON", "OP", "S", "S"): 16}
+    assert generated.spice.count("sg13_lv_pmos") == 32 and generated.ring == ("n", "S")
 
 
 @pytest.mark.parametrize("count", range(1, 10))

@@ -13,7 +13,7 @@ from geode_tiles.export import export
 from geode_tiles.tech import KIT_NAME, KitError, LayerTable, Rules, Technology
 from geode_tiles.tech.kit import RESOLUTION, kit_root
 from geode_tiles.tech.pcell import create_variant, new_layout
-from geode_tiles.tech.templates import LIBNAME, UNITS_FILE, ptap_unit, read_units
+from geode_tiles.tech.templates import LIBNAME, UNITS_FILE, ntap_unit, ptap_unit, read_units
 
 CASES = Path(__file__).resolve().parent / "cases"
 NM    = round(RESOLUTION * 1000)       # nanometres per design unit
@@ -159,6 +159,17 @@ def test_units_file_reads():
     units = read_units(UNITS_FILE)
     assert units["nmos_lv_unit"]["fingers"] == 2
     assert units["ptap_unit"]["pcell"] == "ptap1"
+    assert units["ntap_unit"]["pcell"] == "ntap1"
+
+
+def test_pmos_sizes_follow_nmos(tmp_path):
+    text = UNITS_FILE.read_text().replace("finger_width_um  = 1.0", "finger_width_um  = 2.0")
+    assert text != UNITS_FILE.read_text()
+    (tmp_path / "units.toml").write_text(text)
+    units = read_units(tmp_path / "units.toml")
+    for key in ("finger_width_um", "length_um", "fingers"):
+        assert units["pmos_lv_unit"][key] == units["nmos_lv_unit"][key]
+    assert units["pmos_lv_unit"]["finger_width_um"] == 2.0
 
 
 @pytest.mark.parametrize("case, message", [
@@ -170,6 +181,10 @@ def test_units_file_reads():
     ("units_nan_width.toml",      "finger_width_um must be a positive number"),
     ("units_endless_width.toml",  "finger_width_um must be a positive number"),
     ("units_text_tie.toml",       "ptap_unit.width_um must be a positive number"),
+    ("units_text_ntap.toml",      "ntap_unit.height_um must be a positive number"),
+    ("units_no_ntap.toml",        "lacks ntap_unit.pcell"),
+    ("units_pmos_own_width.toml", "pmos_lv_unit sets finger_width_um itself"),
+    ("units_pmos_other_sizes.toml", "pmos_lv_unit.sizes must name nmos_lv_unit"),
 ])
 def test_units_file_refused(case, message):
     with pytest.raises(KitError, match=message):
@@ -181,9 +196,12 @@ def test_units_file_missing(tmp_path):
         read_units(tmp_path / "absent.toml")
 
 
-def test_tie_off_pitch():
+@pytest.mark.parametrize("make, pcell, name", [(ptap_unit, "ptap1", "ptap_unit"), (ntap_unit, "ntap1", "ntap_unit")])
+def test_tie_off_pitch(make, pcell, name):
+    with pytest.raises(KitError, match=f"{name} must be 0.48 by 0.42 um, the tie placement pitch"):
+        make({"pcell": pcell, "width_um": 0.96, "height_um": 0.42})
     with pytest.raises(KitError, match="tie placement pitch"):
-        ptap_unit({"pcell": "ptap1", "width_um": 0.96, "height_um": 0.42})
+        make({"pcell": pcell, "width_um": 0.48, "height_um": 0.425})
 
 
 # ----------------------------------------------------------------------------
@@ -231,10 +249,44 @@ def test_drain_on_routing_track(tech):
     assert x % track_x == 0
 
 
-def test_tie_is_tie_pitch(tech):
-    size = tuple(int(v) for v in tech.templates["ptap_unit"].size())
+@pytest.mark.parametrize("name", ["ptap_unit", "ntap_unit"])
+def test_tie_is_tie_pitch(tech, name):
+    size = tuple(int(v) for v in tech.templates[name].size())
     assert size == grid_pitch(tech.grids["placement_tap"])
     assert size == (96, 84)
+
+
+def test_pmos_unit_follows_nmos(tech):
+    nmos, pmos = tech.templates["nmos_lv_unit"], tech.templates["pmos_lv_unit"]
+    assert tuple(pmos.size()) == tuple(nmos.size())
+    assert {net: rect.xy.tolist() for net, rect in pmos.pin_shapes.items()} == \
+        {net: rect.xy.tolist() for net, rect in nmos.pin_shapes.items()}
+    (n_cell, n_xy, n_params), (p_cell, p_xy, p_params) = nmos.pcells[0], pmos.pcells[0]
+    assert (n_cell, p_cell) == ("nmos", "pmos")
+    assert (n_params["model"], p_params["model"]) == ("sg13_lv_nmos", "sg13_lv_pmos")
+    assert {key: n_params[key] for key in ("w", "l", "ng")} == {key: p_params[key] for key in ("w", "l", "ng")}
+    assert n_xy == p_xy
+
+
+def test_pmos_unit_whole_in_psd(tech):
+    def implant(name):
+        return [rect.xy.tolist() for rect in tech.templates[name].shapes if list(rect.layer) == ["pSD", "drawing"]]
+
+    width, height = (int(v) for v in tech.templates["pmos_lv_unit"].size())
+    assert implant("pmos_lv_unit") == [[[0, 0], [width, height]]]
+    assert implant("pmos_lv_dummy") == [[[0, 0], [width, height]]]
+    assert implant("nmos_lv_unit") == []
+
+
+def test_pmos_variant_active(tech):
+    cellname, _, params = tech.templates["pmos_lv_unit"].pcells[0]
+    layout = new_layout()
+    cell = create_variant(layout, cellname, params)
+    geometry = tech.templates["pmos_lv_unit"].geometry
+    activ = layer_region(layout, cell, tech, "Activ")
+    assert activ.bbox().width() == nanometres(geometry.active_x)
+    assert activ.bbox().height() == nanometres(geometry.width)
+    assert not layer_region(layout, cell, tech, "NWell").is_empty()
 
 
 @pytest.fixture(scope="module")

@@ -115,8 +115,8 @@ def test_tile_list_not_names(tmp_path, text):
 
 
 def test_tile_without_generator(tmp_path):
-    path = write_cells(tmp_path / "cells.toml", CELLS_HEADER + '["tile_nmos_unit", "tile_pmos_unit"]\n')
-    with pytest.raises(ValueError, match="no generator draws: tile_pmos_unit$"):
+    path = write_cells(tmp_path / "cells.toml", CELLS_HEADER + '["tile_nmos_unit", "tile_nmos_array3"]\n')
+    with pytest.raises(ValueError, match="no generator draws: tile_nmos_array3$"):
         read_cells(path)
 
 
@@ -132,8 +132,8 @@ def test_tile_list_small(tmp_path):
 
 
 def test_unknown_tile(tech):
-    with pytest.raises(ValueError, match="no tile is called 'tile_pmos_unit'"):
-        build_tile("tile_pmos_unit", tech)
+    with pytest.raises(ValueError, match="no tile is called 'tile_nmos_array3'"):
+        build_tile("tile_nmos_array3", tech)
 
 
 # ----------------------------------------------------------------------------
@@ -197,8 +197,9 @@ def test_ring_label_off_metal(tiles, tech):
 #  Cross-pair symmetry
 # ----------------------------------------------------------------------------
 
-def test_cross_pair_half_turn(tiles, tech):
-    layout = tiles["tile_nmos_xpair8"].read()
+@pytest.mark.parametrize("name", ["tile_nmos_xpair8", "tile_pmos_xpair16"])
+def test_cross_pair_half_turn(tiles, tech, name):
+    layout = tiles[name].read()
     assert half_turn_faults(layout, tech) == []
 
 

@@ -15,6 +15,27 @@ MAX_COUNT = 256             # units in one primitive
 MAX_ROWS  = 16
 
 
+@dataclass(frozen=True)
+class MosKind:
+    """What a transistor unit brings along: its dummy, its ring and its bulk net."""
+
+    dummy: str
+    ring:  str
+    bulk:  str
+
+
+MOS_UNITS = {
+    "nmos_lv_unit": MosKind(dummy="nmos_lv_dummy", ring="p", bulk="VSS"),
+    "pmos_lv_unit": MosKind(dummy="pmos_lv_dummy", ring="n", bulk="W"),
+}
+
+
+def mos_kind(primitive, template):
+    if template not in MOS_UNITS:
+        raise ValueError(f"{primitive} draws {' or '.join(MOS_UNITS)}, not {template!r}")
+    return MOS_UNITS[template]
+
+
 @dataclass
 class Generated:
     """A primitive as drawn: its design, its subcircuit and its extent."""
@@ -24,6 +45,7 @@ class Generated:
     ports:  list
     bbox:   tuple                         # x0, y0, x1, y1 in design units
     ties:   list = field(default_factory=list)
+    ring:   tuple = ("p", "VSS")          # kind and net of the ring around it
 
 
 def whole_number(name, value, low, high):
@@ -50,9 +72,10 @@ def mos_line(name, drain, gate, source, bulk, template):
     return f"X{name} {drain} {gate} {source} {bulk} {template.model} w={params['w']} l={params['l']} ng={params['ng']}"
 
 
-def pin(design, name, xy, layer):
+def pin(design, name, xy, layer, key=None):
+    """A labelled pin; key tells apart two pins of one net."""
     xy = np.asarray(xy, dtype=int)
-    shape = Pin(xy=xy, layer=[layer, "pin"], netname=name, name=name)
+    shape = Pin(xy=xy, layer=[layer, "pin"], netname=name, name=key or name)
     design.append(shape)
     return shape
 

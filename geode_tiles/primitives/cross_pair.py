@@ -10,11 +10,15 @@ from laygo2.object.physical import Rect
 from ..tech import technology
 from ..tech.grids import WIRES
 from ..tech.kit import um
-from .common import MAX_COUNT, Generated, Router, mos_line, new_design, pin, subckt, whole_number
+from .common import MAX_COUNT, Generated, Router, mos_kind, mos_line, new_design, pin, subckt, whole_number
 from .mos_array import UnitFrame, place_units
 
-PORTS = ["OP", "ON", "S", "VSS"]
-SWAP  = {"A": "B", "B": "A"}
+NETS = ["OP", "ON", "S"]
+SWAP = {"A": "B", "B": "A"}
+
+# An NMOS pair sits in the substrate on VSS. A PMOS pair's n-well and ring
+# sit on its source net, as in the rectifier, where S is OUT.
+WELLS = {"p": "VSS", "n": "S"}
 
 # Side A drains OP and is gated by ON; side B the reverse.
 SIDES = {"A": {"drain": "OP", "gate": "ON"}, "B": {"drain": "ON", "gate": "OP"}}
@@ -27,8 +31,13 @@ def pattern(count):
     return [first, second]
 
 
-def layout(count, design, tech):
-    template = tech.templates["nmos_lv_unit"]
+def ports(well):
+    return NETS if well in NETS else NETS + [well]
+
+
+def layout(template, count, design, tech):
+    template = tech.templates[template]
+    well = WELLS[mos_kind("cross_pair", template.name).ring]
     frame = UnitFrame(tech, template, count + 2, 2)
     active, ties = place_units(design, frame, count, True, tech)
     geometry = frame.geometry
@@ -83,6 +92,13 @@ def layout(count, design, tech):
             straps[(net, row)].append(x)
         router.metal3(x, strap_y(net, 0), strap_y(net, 1))
 
+    # a well on the source net reaches the ring through the dummies
+    if well == "S":
+        for net, join in joins:
+            if net == "S":
+                for row in (0, 1):
+                    router.via1(frame.x(*join), strap_y(net, row))
+
     for (net, row), xs in straps.items():
         router.metal2(min(xs), max(xs), strap_y(net, row))
 
@@ -107,25 +123,29 @@ def _metal2_stub(router, x, y):
                 layer=["Metal2", "drawing"])
 
 
-def netlist(name, count, tech):
-    template = tech.templates["nmos_lv_unit"]
+def netlist(name, template, count, well, tech):
+    unit = tech.templates[template]
     devices = []
     for side in ("A", "B"):
         nets = SIDES[side]
-        devices += [mos_line(f"M{side}{index}", nets["drain"], nets["gate"], "S", "VSS", template)
+        devices += [mos_line(f"M{side}{index}", nets["drain"], nets["gate"], "S", well, unit)
                     for index in range(count)]
-    return subckt(name, PORTS, devices)
+    return subckt(name, ports(well), devices)
 
 
-def cross_pair(template="nmos_lv_unit", count=1, design=None, name="cross_pair", tech=None):
+def cross_pair(template="nmos_lv_unit", count=1, well=None, design=None, name="cross_pair", tech=None):
     """count units per side in two rows, gates crossed on Metal2 and Metal3.
 
     The row-end dummies are always drawn, since the row joins run over them.
     """
     tech = tech or technology()
-    if template != "nmos_lv_unit":
-        raise ValueError(f"cross_pair draws nmos_lv_unit only in this release, not {template!r}")
+    kind = mos_kind("cross_pair", template)
+    expected = WELLS[kind.ring]
+    well = expected if well is None else well
+    if well != expected:
+        raise ValueError(f"the well of a {template} pair sits on {expected}, not {well!r}")
     count = whole_number("count", count, 1, MAX_COUNT // 2)
     design = new_design(name, design)
-    frame, ties = layout(count, design, tech)
-    return Generated(design=design, spice=netlist(name, count, tech), ports=PORTS, bbox=frame.bbox, ties=ties)
+    frame, ties = layout(template, count, design, tech)
+    return Generated(design=design, spice=netlist(name, template, count, well, tech), ports=ports(well),
+                     bbox=frame.bbox, ties=ties, ring=(kind.ring, well))

@@ -2,14 +2,22 @@
 #  guard_ring.py  --  closed ring of substrate ties
 # ============================================================================
 
+import re
+
 import numpy as np
 from laygo2.object.physical import Rect
 
 from ..tech import technology
 from ..tech.grids import TAP_X, TAP_Y
+from ..tech.kit import um
 from .common import Generated, new_design, pin, subckt, whole_number
 
-KINDS = {"p": "ptap_unit"}
+KINDS = {"p": "ptap_unit", "n": "ntap_unit"}
+NET   = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+# The ntap1 PCell draws nBuLay 0.24 um beyond its Activ, so a band of one
+# tie (0.42 um) leaves nBuLay 0.90 um wide, under NBL.a. Two ties pass.
+LEAST_WIDTH = {"p": 1, "n": 2}
 
 
 def _outward(value, pitch, down):
@@ -49,22 +57,44 @@ def layout(kind, box, width, design, tech=None):
     return inner, outer
 
 
-def netlist(name):
-    return subckt(name, ["VSS"], [])
+def well(design, outer, tech):
+    """One NWell over the ring and all that it encloses."""
+    margin = um(tech.rules["NW_e"])
+    x0, y0, x1, y1 = outer
+    design.append(Rect(xy=np.array([[x0 - margin, y0 - margin], [x1 + margin, y1 + margin]]),
+                       layer=["NWell", "drawing"]))
 
 
-def guard_ring(kind="p", box=(0, 0, 0, 0), width=1, design=None, name="guard_ring", tech=None):
-    """Closed ring of ties around box (design units); the ring is the VSS port."""
+def netlist(name, net):
+    return subckt(name, [net], [])
+
+
+def guard_ring(kind="p", box=(0, 0, 0, 0), width=None, net=None, design=None, name="guard_ring", tech=None):
+    """Closed ring of ties around box (design units); the ring is the port net.
+
+    A p ring sits on VSS. An n ring carries its NWell and sits on the net
+    that the caller names, the well's net.
+    """
+    tech = tech or technology()
     if kind not in KINDS:
         raise ValueError(f"guard ring kind must be one of {sorted(KINDS)}, not {kind!r}")
-    width = whole_number("width", width, 1, 8)
+    width = whole_number("width", LEAST_WIDTH[kind] if width is None else width, LEAST_WIDTH[kind], 8)
+    if kind == "p":
+        net = "VSS" if net is None else net
+        if net != "VSS":
+            raise ValueError(f"a p ring ties the substrate, which is VSS, not {net!r}")
+    elif not isinstance(net, str) or not NET.match(net) or net == "VSS":
+        raise ValueError(f"an n ring needs the name of its well's net, other than VSS, not {net!r}")
     x0, y0, x1, y1 = box
     if not (x1 > x0 and y1 > y0):
         raise ValueError(f"box {box} encloses nothing")
     design = new_design(name, design)
     inner, outer = layout(kind, box, width, design, tech)
-    pin(design, "VSS", [[outer[0], outer[1]], [inner[0], inner[1] + TAP_Y]], "Metal1")
-    return Generated(design=design, spice=netlist(name), ports=["VSS"], bbox=outer, ties=[inner])
+    if kind == "n":
+        well(design, outer, tech)
+    pin(design, net, [[outer[0], outer[1]], [inner[0], inner[1] + TAP_Y]], "Metal1", key=f"{net}_ring")
+    return Generated(design=design, spice=netlist(name, net), ports=[net], bbox=outer, ties=[inner],
+                     ring=(kind, net))
 
 
 def tie(design, ring_inner, points, width):

@@ -5,9 +5,14 @@
 from ..tech import technology
 from ..tech.grids import TRACK_X, TRACK_Y, WIRES
 from ..tech.kit import to_um
-from .common import MAX_COUNT, MAX_ROWS, Generated, Router, mos_line, new_design, pin, subckt, whole_number
+from .common import (MAX_COUNT, MAX_ROWS, Generated, Router, mos_kind, mos_line, new_design, pin, subckt,
+                     whole_number)
 
-PORTS = ["D", "G", "S", "VSS"]
+NETS = ["D", "G", "S"]
+
+
+def ports(kind):
+    return NETS + [kind.bulk]
 
 
 class UnitFrame:
@@ -62,8 +67,8 @@ def check(count, rows, dummies):
 def place_units(design, frame, per_row, dummies, tech):
     """Active units and dummies; returns active (column, row) pairs and tie points."""
     active, ties = [], []
-    unit = tech.templates["nmos_lv_unit"]
-    dummy = tech.templates["nmos_lv_dummy"]
+    unit = frame.template
+    dummy = tech.templates[mos_kind("place_units", unit.name).dummy]
     first = 1 if dummies else 0
     for row in range(frame.rows):
         for index in range(per_row):
@@ -72,14 +77,14 @@ def place_units(design, frame, per_row, dummies, tech):
         if dummies:
             for column, side in ((0, -1), (frame.columns - 1, 1)):
                 frame.place(design, column, row, dummy)
-                pins = dummy.pin_shapes["VSS"].xy
+                pins = dummy.pin_shapes["B"].xy
                 edge = pins[0][0] if side < 0 else pins[1][0]
                 ties.append((frame.x(column, 0) + int(edge), frame.y(row, frame.source_row), side))
     return active, ties
 
 
-def layout(count, rows, dummies, design, tech):
-    template = tech.templates["nmos_lv_unit"]
+def layout(template, count, rows, dummies, design, tech):
+    template = tech.templates[template]
     per_row = count // rows
     frame = UnitFrame(tech, template, per_row + (2 if dummies else 0), rows)
     active, ties = place_units(design, frame, per_row, dummies, tech)
@@ -115,19 +120,19 @@ def layout(count, rows, dummies, design, tech):
     return frame, ties
 
 
-def netlist(name, count, tech):
-    template = tech.templates["nmos_lv_unit"]
-    devices = [mos_line(f"M{index}", "D", "G", "S", "VSS", template) for index in range(count)]
-    return subckt(name, PORTS, devices)
+def netlist(name, template, count, tech):
+    kind = mos_kind("mos_array", template)
+    unit = tech.templates[template]
+    devices = [mos_line(f"M{index}", "D", "G", "S", kind.bulk, unit) for index in range(count)]
+    return subckt(name, ports(kind), devices)
 
 
 def mos_array(template="nmos_lv_unit", count=1, rows=1, dummies=True, design=None, name="mos_array", tech=None):
     """count units in rows, a dummy at each row end, straps on Metal2 and Metal3."""
     tech = tech or technology()
-    if template != "nmos_lv_unit":
-        raise ValueError(f"mos_array draws nmos_lv_unit only in this release, not {template!r}")
+    kind = mos_kind("mos_array", template)
     count, rows = check(count, rows, dummies)
     design = new_design(name, design)
-    frame, ties = layout(count, rows, dummies, design, tech)
-    return Generated(design=design, spice=netlist(name, count, tech), ports=PORTS,
-                     bbox=frame.bbox, ties=ties)
+    frame, ties = layout(template, count, rows, dummies, design, tech)
+    return Generated(design=design, spice=netlist(name, template, count, tech), ports=ports(kind),
+                     bbox=frame.bbox, ties=ties, ring=(kind.ring, kind.bulk))

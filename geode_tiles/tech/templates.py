@@ -23,6 +23,9 @@ LIBNAME    = "geode_tiles"
 # ----------------------------------------------------------------------------
 
 
+SIZE_KEYS = ("finger_width_um", "length_um", "fingers")
+
+
 def read_units(path=UNITS_FILE):
     try:
         with open(path, "rb") as handle:
@@ -30,18 +33,30 @@ def read_units(path=UNITS_FILE):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise KitError(f"cannot read unit parameters from {path}: {error}") from None
     wanted = {
-        "nmos_lv_unit": ("pcell", "model", "finger_width_um", "length_um", "fingers"),
+        "nmos_lv_unit": ("pcell", "model") + SIZE_KEYS,
+        "pmos_lv_unit": ("pcell", "model", "sizes"),
         "ptap_unit":    ("pcell", "width_um", "height_um"),
+        "ntap_unit":    ("pcell", "width_um", "height_um"),
     }
     for unit, keys in wanted.items():
         for key in keys:
             if key not in units.get(unit, {}):
                 raise KitError(f"{path} lacks {unit}.{key}")
+
+    # the PMOS unit borrows its sizes, so that one edit changes both units
+    pmos = units["pmos_lv_unit"]
+    if own := [key for key in SIZE_KEYS if key in pmos]:
+        raise KitError(f"pmos_lv_unit sets {', '.join(own)} itself; it takes its sizes from nmos_lv_unit")
+    if pmos["sizes"] != "nmos_lv_unit":
+        raise KitError(f"pmos_lv_unit.sizes must name nmos_lv_unit (got {pmos['sizes']!r})")
+    pmos.update({key: units["nmos_lv_unit"][key] for key in SIZE_KEYS})
+
     nmos = units["nmos_lv_unit"]
     if not isinstance(nmos["fingers"], int) or nmos["fingers"] != 2:
         raise KitError(f"nmos_lv_unit.fingers must be 2, the drain sits between them (got {nmos['fingers']!r})")
     sizes = [("nmos_lv_unit", "finger_width_um"), ("nmos_lv_unit", "length_um"),
-             ("ptap_unit", "width_um"), ("ptap_unit", "height_um")]
+             ("ptap_unit", "width_um"), ("ptap_unit", "height_um"),
+             ("ntap_unit", "width_um"), ("ntap_unit", "height_um")]
     for unit, key in sizes:
         value = units[unit][key]
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
@@ -139,7 +154,7 @@ def via_template(rules, name, cut, lower, upper, lower_vertical):
     return CellTemplate(name, (0, 0), shapes, [], {})
 
 # ----------------------------------------------------------------------------
-#  NMOS unit
+#  MOS units
 # ----------------------------------------------------------------------------
 
 
@@ -193,7 +208,7 @@ class MosGeometry:
         self.drain_high  = max(self.offset_y + finger_width, self.drain_rows[-1] * track_y + self.pad_half)
 
 
-def nmos_unit(rules, parameters, dummy=False):
+def mos_unit(rules, parameters, name, dummy=False):
     fingers = parameters["fingers"]
     geometry = MosGeometry(rules, parameters["finger_width_um"], parameters["length_um"], fingers)
     g = geometry
@@ -230,17 +245,21 @@ def nmos_unit(rules, parameters, dummy=False):
 
     drain = ox + g.strips_x[1]
     add("Metal1", drain, g.drain_low, drain + g.contact, g.drain_high)
+
+    # The PCell's own pSD stops 0.18 um past Activ, which leaves a notch
+    # under pSD.b between abutted units. The whole unit is therefore pSD.
+    if parameters["pcell"] == "pmos":
+        add("pSD", 0, 0, g.unit_x, g.unit_y)
+
     pins = {
         "S": rect("Metal1", source_left, g.source_y - half, source_right, g.source_y + half, "pin"),
         "G": rect("Metal1", bar_left, g.gate_y - half, bar_right, g.gate_y + half, "pin"),
         "D": rect("Metal1", drain, g.drain_low, drain + g.contact, g.drain_high, "pin"),
     }
-    name = "nmos_lv_unit"
     if dummy:
         # drain column carries gate and drain down to the source bar
         add("Metal1", drain, g.source_y - half, drain + g.contact, g.gate_y + half)
-        pins = {"VSS": pins["S"]}
-        name = "nmos_lv_dummy"
+        pins = {"B": pins["S"]}
 
     device = {"w": pcell_value(fingers * g.width), "l": pcell_value(g.length), "ng": fingers}
     pcell = (parameters["pcell"], (um(ox), um(oy)),
@@ -256,17 +275,25 @@ def nmos_unit(rules, parameters, dummy=False):
 # ----------------------------------------------------------------------------
 
 
-def ptap_unit(parameters):
+def tap_unit(parameters, name="ptap_unit", net="VSS"):
     width, height = um(parameters["width_um"]), um(parameters["height_um"])
     if (width, height) != (TAP_X, TAP_Y):
-        raise KitError(f"ptap_unit must be {to_um(TAP_X)} by {to_um(TAP_Y)} um, the tie placement pitch")
+        raise KitError(f"{name} must be {to_um(TAP_X)} by {to_um(TAP_Y)} um, the tie placement pitch")
     # Metal1 covers the whole unit, so abutted units form one strap
     shapes = [box("Metal1", 0, 0, width, height)]
     pcell = (parameters["pcell"], (0, 0), {
         "w": pcell_value(parameters["width_um"]),
         "l": pcell_value(parameters["height_um"]),
     })
-    return CellTemplate("ptap_unit", (width, height), shapes, [pcell], {"VSS": box("Metal1", 0, 0, width, height, "pin")})
+    return CellTemplate(name, (width, height), shapes, [pcell], {net: box("Metal1", 0, 0, width, height, "pin")})
+
+
+def ptap_unit(parameters):
+    return tap_unit(parameters, "ptap_unit", "VSS")
+
+
+def ntap_unit(parameters):
+    return tap_unit(parameters, "ntap_unit", "W")
 
 # ----------------------------------------------------------------------------
 #  Library
@@ -275,9 +302,12 @@ def ptap_unit(parameters):
 
 def build_templates(rules, units):
     return {
-        "nmos_lv_unit":  nmos_unit(rules, units["nmos_lv_unit"]),
-        "nmos_lv_dummy": nmos_unit(rules, units["nmos_lv_unit"], dummy=True),
+        "nmos_lv_unit":  mos_unit(rules, units["nmos_lv_unit"], "nmos_lv_unit"),
+        "nmos_lv_dummy": mos_unit(rules, units["nmos_lv_unit"], "nmos_lv_dummy", dummy=True),
+        "pmos_lv_unit":  mos_unit(rules, units["pmos_lv_unit"], "pmos_lv_unit"),
+        "pmos_lv_dummy": mos_unit(rules, units["pmos_lv_unit"], "pmos_lv_dummy", dummy=True),
         "ptap_unit":     ptap_unit(units["ptap_unit"]),
+        "ntap_unit":     ntap_unit(units["ntap_unit"]),
         "via_m1m2":      via_template(rules, "via_m1m2", "Via1", "Metal1", "Metal2", lower_vertical=True),
         "via_m2m3":      via_template(rules, "via_m2m3", "Via2", "Metal2", "Metal3", lower_vertical=False),
     }

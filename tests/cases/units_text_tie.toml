@@ -13,3 +13,13 @@ fingers          = 2
 pcell            = "ptap1"
 width_um         = "0.48u"
 height_um        = 0.42
+
+[pmos_lv_unit]
+pcell            = "pmos"
+model            = "sg13_lv_pmos"
+sizes            = "nmos_lv_unit"
+
+[ntap_unit]
+pcell            = "ntap1"
+width_um         = 0.48
+height_um        = 0.42

@@ -1,0 +1,26 @@
+# ============================================================================
+#  units_pmos_own_width.toml  --  PMOS unit with a finger width of its own
+# ============================================================================
+
+[nmos_lv_unit]
+pcell            = "nmos"
+model            = "sg13_lv_nmos"
+finger_width_um  = 1.0
+length_um        = 0.13
+fingers          = 2
+
+[ptap_unit]
+pcell            = "ptap1"
+width_um         = 0.48
+height_um        = 0.42
+
+[pmos_lv_unit]
+pcell            = "pmos"
+model            = "sg13_lv_pmos"
+sizes            = "nmos_lv_unit"
+finger_width_um  = 2.0
+
+[ntap_unit]
+pcell            = "ntap1"
+width_um         = 0.48
+height_um        = 0.42
