@@ -16,8 +16,9 @@ each finding of Design review of the first-release plan, section 1, with its
 severity, its fix and the test or run that covers it.
 
 The findings are listed below, most serious first. Step numbers refer to the
-order of work in geode-tiles architecture, section 7. The project is at
-step 1, so no rectifier or amplifier bench has run yet.
+order of work in geode-tiles architecture, section 7. The project is in
+step 2a with the rectifier's tiles, so no rectifier or amplifier bench has
+run yet.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +174,46 @@ below.
      - Not built yet. The amplifier and its benches do not exist. The case
        stands on the pending list under the rows ``amplifier:*`` and
        ``brief:study:corner_crossings``.
+
+3 Library findings
+==================
+
+The cases below were found while the tiles were drawn and signed off. They
+are numbered from L1 and listed most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - A whole tie cut out of the p ring of tile_nmos_array8, every layer
+       from (9.12, 2.94) to (9.60, 3.36) um, passes DRC and LVS. The ring
+       stays one net, so neither check sees that Activ and Metal1 of the
+       ring are open.
+     - major
+     - The ring check of the library (geode_tiles/rings.py) runs on the
+       built layout of every tile in CI, through ``make rings``. It fails a
+       tie ring whose Activ or Metal1 does not close around the devices of
+       its kind.
+     - tests/test_rings.py with the open-ring case, and ``make rings`` in
+       .ci/run
+   * - L2
+     - The kit's ntap1 PCell draws nBuLay 0.24 um beyond its Activ. An n
+       ring one tie wide leaves a band of nBuLay 0.90 um wide, under the
+       1.0 um of NBL.a.
+     - minor
+     - An n ring is at least two ties wide, and guard_ring refuses less.
+     - tests/test_primitives.py, and DRC of tile_nring and the PMOS tiles
+   * - L3
+     - The pmos PCell's own pSD stops 0.18 um beyond Activ. Abutted PMOS
+       units then leave a notch of pSD under the 0.31 um of pSD.b, which
+       the kit's DRC found 34 times in tile_pmos_xpair16.
+     - minor
+     - pmos_lv_unit and pmos_lv_dummy lie wholly in pSD, so abutted units
+       form one implant.
+     - tests/test_tech.py, and DRC of tile_pmos_xpair16
