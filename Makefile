@@ -20,9 +20,9 @@ ifeq ($(strip $(CONFIGS)),)
 $(error signoff/ holds no configuration)
 endif
 
-.PHONY: all setup build signoff test pictures clean
+.PHONY: all setup build rings signoff test pictures clean
 
-all: build signoff
+all: build rings signoff
 
 # ----------------------------------------------------------------------------
 #  Set-up
@@ -44,6 +44,14 @@ build: $(LAYOUTS)
 
 $(BUILD)/gds/%.gds: $(SOURCES) $(STAMP)
 	$(PYTHON) -m geode_tiles.build --out $(BUILD) $*
+
+# ----------------------------------------------------------------------------
+#  Tie rings
+# ----------------------------------------------------------------------------
+# A tile whose tie ring is open or unlabelled stops the job before sign-off.
+
+rings: build
+	$(PYTHON) -m geode_tiles.rings $(LAYOUTS)
 
 # ----------------------------------------------------------------------------
 #  Sign-off

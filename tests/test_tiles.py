@@ -5,9 +5,12 @@
 import klayout.db as db
 import pytest
 
+from geode_tiles.rings import judge
 from geode_tiles.tiles import BUILDERS, CELLS_FILE, build_tile, read_cells
 
 CELLS_HEADER = "[library]\ncells = "
+OPEN_RING    = "p ties form no closed loop (1 open piece)"
+NO_LABEL     = "the p ring at (-0.960, -0.840) um carries no Metal1 label"
 
 
 # ----------------------------------------------------------------------------
@@ -15,38 +18,11 @@ CELLS_HEADER = "[library]\ncells = "
 # ----------------------------------------------------------------------------
 
 def merged(layout, cell, tech, name, purpose="drawing"):
-    """Shapes of one layer in cell and below, flattened and merged.
-
-    Shapes that only touch at a corner stay apart, since a corner contact
-    does not join two pieces of a ring.
-    """
+    """Shapes of one layer in cell and below, flattened and merged."""
     index = layout.layer(*tech.layers[(name, purpose)])
     region = db.Region(cell.begin_shapes_rec(index))
     region.min_coherence = True
     return region.merged()
-
-
-def ring_faults(layout, tech):
-    """Why the top cell is not one closed tie ring under the VSS label.
-
-    This stands in for LVS of tile_pring, which the sign-off tool refuses
-    because the ring's schematic holds no device.
-    """
-    top = layout.top_cell()
-    faults = []
-    for name in ("Metal1", "Activ"):
-        region = merged(layout, top, tech, name)
-        holes = [polygon.holes() for polygon in region.each()]
-        if holes != [1]:
-            faults.append(f"{name} merges to hole counts {holes}, not [1]")
-    metal1 = merged(layout, top, tech, "Metal1")
-    text = layout.layer(*tech.layers[("Metal1", "text")])
-    labels = [shape.text_pos for shape in top.shapes(text).each(db.Shapes.STexts) if shape.text_string == "VSS"]
-    if len(labels) != 1:
-        faults.append(f"{len(labels)} VSS labels on Metal1")
-    elif not any(polygon.inside(labels[0]) for polygon in metal1.each()):
-        faults.append(f"the VSS label at {labels[0]} is off the ring's Metal1")
-    return faults
 
 
 def half_turn_faults(layout, tech, names=("Metal2", "Metal3")):
@@ -137,12 +113,17 @@ def test_unknown_tile(tech):
 
 
 # ----------------------------------------------------------------------------
-#  Guard ring closure
+#  Guard ring closure, judged by geode_tiles.rings
 # ----------------------------------------------------------------------------
 
+def ring_faults(layout, tech):
+    return judge(layout, tech.layers).faults
+
+
 def test_ring_closed(tiles, tech):
-    layout = tiles["tile_pring"].read()
-    assert ring_faults(layout, tech) == []
+    verdict = judge(tiles["tile_pring"].read(), tech.layers)
+    assert verdict.passed, verdict.line()
+    assert [str(ring) for ring in verdict.rings] == ["p on VSS (1 hole)"]
 
 
 # The bottom-left corner lies under the VSS pin, which keeps Metal1 closed
@@ -163,10 +144,7 @@ def test_ring_without_one_tie(tiles, tech, place):
     assert len(chosen) == 1
     chosen[0].delete()
     assert len(tie_instances(top)) == len(ties) - 1
-
-    faults = ring_faults(layout, tech)
-    assert "Metal1 merges to hole counts [0], not [1]" in faults, faults
-    assert "Activ merges to hole counts [0], not [1]" in faults, faults
+    assert ring_faults(layout, tech) == [OPEN_RING]
 
 
 def test_ring_open_at_corner_activ(tiles, tech):
@@ -175,13 +153,13 @@ def test_ring_open_at_corner_activ(tiles, tech):
     ties = tie_instances(top)
     corner = min(ties, key=lambda instance: (instance.trans.disp.x, instance.trans.disp.y))
     corner.delete()
-    assert ring_faults(layout, tech) == ["Activ merges to hole counts [0], not [1]"]
+    assert ring_faults(layout, tech) == [OPEN_RING]
 
 
 def test_ring_without_label(tiles, tech):
     layout = tiles["tile_pring"].layout.dup()
     layout.top_cell().shapes(layout.layer(*tech.layers[("Metal1", "text")])).clear()
-    assert ring_faults(layout, tech) == ["0 VSS labels on Metal1"]
+    assert ring_faults(layout, tech) == [NO_LABEL]
 
 
 def test_ring_label_off_metal(tiles, tech):
@@ -190,7 +168,7 @@ def test_ring_label_off_metal(tiles, tech):
     text = layout.layer(*tech.layers[("Metal1", "text")])
     top.shapes(text).clear()
     top.shapes(text).insert(db.Text("VSS", db.Trans(top.bbox().center())))
-    assert ring_faults(layout, tech) == [f"the VSS label at {top.bbox().center()} is off the ring's Metal1"]
+    assert ring_faults(layout, tech) == [NO_LABEL]
 
 
 # ----------------------------------------------------------------------------
