@@ -333,5 +333,88 @@ listed below.
 
 The LVS of tile_pring is open in signoff/pending. The sign-off's LVS refuses
 a schematic that holds no device, and the ring tile by design holds only
-ties. tests/test_tiles.py stands in for it and checks that the ring's Metal1
-and Activ each form one closed loop under the VSS label.
+ties. The ring check of section 6.1 stands in for it.
+
+6.1 Ring check
+--------------
+
+A ring that has lost one tie can pass DRC and LVS, because the rest of the
+ring still holds it on one net. ``make rings`` therefore runs
+``python -m geode_tiles.rings`` on every built tile, after the build and
+before the sign-off, and CI runs it in the same place. The check reads each
+GDS, flattens its one top cell and judges the rings from the drawn layers
+alone. The layer numbers come from the kit's layer table. The shapes it
+derives are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Shape
+     - Drawn as
+   * - p tie
+     - Activ under pSD and outside NWell, less GatPoly
+   * - n tie
+     - Activ inside NWell and not under pSD, less GatPoly
+   * - NMOS gate
+     - GatPoly over Activ, outside NWell
+   * - PMOS gate
+     - GatPoly over Activ, inside NWell
+   * - closed ring
+     - A merged tie polygon with at least one hole. Pieces that meet only
+       at a corner stay apart.
+
+A tile passes when every rule below holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Rule
+     - Requirement
+   * - 1
+     - The file reads as a layout with one top cell, which holds shapes on
+       the kit's layers only.
+   * - 2
+     - The ties of each kind that the tile holds form at least one closed
+       ring.
+   * - 3
+     - Every NMOS gate lies in the hole of a closed p ring. Every PMOS gate
+       lies in the hole of a closed n ring and in the NWell that holds the
+       ring's ties. A transistor with no tie of its kind fails.
+   * - 4
+     - No gate touches a tie of its kind. A gate on a ring notches the
+       ring's hole and would otherwise count as inside it.
+   * - 5
+     - The Metal1 inside each closed ring closes around the ring's hole.
+   * - 6
+     - Each closed ring holds at least one Cont.
+   * - 7
+     - The Metal1 of each closed ring, or Metal1 joined to it, carries
+       exactly one net label in the top cell, as text on Metal1 of text or
+       pin purpose.
+
+A tile with neither ties nor transistors, such as a capacitor, passes with
+the note that it needs no ring. The check prints one line for each tile,
+with the rings found by kind, net and hole count and the reason of each
+fault, and exits with status 1 when any tile fails. A missing, garbled or
+empty file fails.
+
+The check does not judge spacing, latch-up distance or tie density, which
+the sign-off's DRC covers. It reports the net of each ring but does not
+compare it with the schematic. It requires one contact on a ring, not a
+contact on every tie. Ties in isolated p-wells, and rings closed on a
+metal other than Metal1, are not recognised. The n ring rules were run on
+a ring of ntap1 units built in tests/test_rings.py, not on a tile, since no
+PMOS tile is in the tile list yet.
+
+``make rings`` at commit b1209ad printed the lines below.
+
+.. code-block:: text
+
+   tile_nmos_unit       PASS  rings: p on VSS (1 hole)
+   tile_nmos_array8     PASS  rings: p on VSS (1 hole)
+   tile_nmos_array16    PASS  rings: p on VSS (1 hole)
+   tile_nmos_xpair8     PASS  rings: p on VSS (1 hole)
+   tile_pring           PASS  rings: p on VSS (1 hole)
+   RINGS PASS: 5 of 5 cells pass
