@@ -187,6 +187,17 @@ def test_ring_with_two_labels_fails(tiles, tech):
     assert faults_of(layout, tech) == "the p ring at (-0.960, -0.840) um joins labels GND, VSS"
 
 
+def test_label_on_pin_purpose(tiles, tech):
+    layout = tiles["tile_pring"].layout.dup()
+    top = layout.top_cell()
+    text = layer(layout, tech, "Metal1", "text")
+    label = next(top.shapes(text).each(db.Shapes.STexts)).text
+    top.shapes(text).clear()
+    top.shapes(layer(layout, tech, "Metal1", "pin")).insert(label)
+    verdict = judge(layout, tech.layers)
+    assert verdict.passed and [str(ring) for ring in verdict.rings] == ["p on VSS (1 hole)"], verdict.line()
+
+
 # ----------------------------------------------------------------------------
 #  n ring
 # ----------------------------------------------------------------------------
