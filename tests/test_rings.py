@@ -93,11 +93,25 @@ def written(tmp_path, boxes, name="probe"):
 #  Built tiles
 # ----------------------------------------------------------------------------
 
+# every tile of the list, with the rings it must carry
+TILE_RINGS = {
+    "tile_nmos_unit":     ["p on VSS (1 hole)"],
+    "tile_nmos_array8":   ["p on VSS (1 hole)"],
+    "tile_nmos_array16":  ["p on VSS (1 hole)"],
+    "tile_nmos_xpair8":   ["p on VSS (1 hole)"],
+    "tile_pring":         ["p on VSS (1 hole)"],
+    "tile_pmos_unit":     ["n on W (1 hole)"],
+    "tile_pmos_xpair16":  ["n on S (1 hole)"],
+    "tile_nring":         ["n on W (1 hole)"],
+}
+
+
 def test_every_tile_passes(tiles, tech):
+    assert sorted(tiles) == sorted(TILE_RINGS)
     for name, tile in tiles.items():
         verdict = check(tile.gds, tech.layers)
         assert verdict.passed, verdict.line()
-        assert [str(ring) for ring in verdict.rings] == ["p on VSS (1 hole)"], verdict.line()
+        assert [str(ring) for ring in verdict.rings] == TILE_RINGS[name], verdict.line()
         assert verdict.cell == name
 
 
@@ -212,6 +226,22 @@ def test_n_ring_cut(tech):
     assert faults_of(n_ring(tech, cut=True), tech) == (
         "n ties form no closed loop (1 open piece) | "
         "1 PMOS gate outside every closed n ring, within (1.855, 1.200) to (1.985, 2.160) um")
+
+
+# The n ring is two ties wide, so a cut of one tie leaves it closed and a
+# cut across the band opens it.
+@pytest.mark.parametrize("ties, passes", [(1, True), (2, False)])
+def test_pmos_pair_ring_cut(tiles, tech, ties, passes):
+    layout = tiles["tile_pmos_xpair16"].layout.dup()
+    hole = ring_hole(layout, tech)
+    outer = layout.top_cell().bbox()
+    y = hole.center().y
+    tie = round(0.48 / layout.dbu), round(0.42 / layout.dbu)
+    left = hole.left - ties * tie[0]
+    clip(layout, db.Box(left, y - tie[1] // 2, hole.left, y + tie[1] // 2))
+    assert left >= outer.left
+    verdict = judge(layout, tech.layers)
+    assert verdict.passed == passes, verdict.line()
 
 
 def test_n_ring_around_other_well(tech):
