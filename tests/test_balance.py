@@ -193,3 +193,25 @@ def test_tile_with_bare_on_port(tmp_path):
     code, log = simulate(tmp_path, ["balance_lost_on.spice"])
     assert code == 0, log
     assert "not positive" in failure(post(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+#  Deck coverage
+# ----------------------------------------------------------------------------
+
+def test_deck_measures_every_cross_pair(tiles):
+    pairs = [name for name, tile in tiles.items() if {"OP", "ON"} <= set(tile.ports)]
+    assert sorted(pairs) == ["tile_nmos_xpair8", "tile_pmos_xpair16"]
+    deck = DECK.read_text()
+    for name in pairs:
+        ports = len(tiles[name].ports)
+        for net in ("op", "on"):
+            instance = re.search(rf"(?m)^X{name}_{net}\s+(.*)$", deck)
+            assert instance, f"{name} {net.upper()} is not instantiated"
+            # the driven net on its own port, every other port on ground
+            driven = tiles[name].ports.index(net.upper())
+            nodes = ["0"] * ports
+            nodes[driven] = f"{name}_{net}"
+            assert instance[1].split() == nodes + [name]
+            assert re.search(rf"(?m)^let {name}_{net}_ff\s*=\s*abs\(imag\(i\(v{name}_{net}\)\)\)", deck)
+            assert re.search(rf"(?m)^print .*\b{name}_{net}_ff\b", deck)
