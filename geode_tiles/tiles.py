@@ -7,7 +7,7 @@ from pathlib import Path
 
 from laygo2.object.database import Design
 
-from .primitives import cross_pair, guard_ring, mos_array
+from .primitives import cap_array, cross_pair, guard_ring, mos_array
 from .primitives.common import Generated, mos_line, pin, subckt
 from .primitives.guard_ring import tie
 from .primitives.mos_array import PORTS
@@ -83,12 +83,39 @@ def ring_tile(name, tech):
     return ring.design, ring.spice
 
 
+# ----------------------------------------------------------------------------
+#  Capacitor tiles
+# ----------------------------------------------------------------------------
+
+
+def cmim_unit_tile(name, tech):
+    design = Design(name=name, libname=LIBNAME)
+    template = tech.templates["cmim_unit"]
+    design.place(inst=template.generate(name="U0"), grid=tech.grids["placement_cmim"], mn=[0, 0])
+    pin(design, "TOP", template.pin_shapes["TOP"].xy, "TopMetal1")
+    pin(design, "BOT", template.pin_shapes["BOT"].xy, "Metal5")
+    size = f"w={template.device_params['w']} l={template.device_params['l']}"
+    return design, subckt(name, ["TOP", "BOT"], [f"XC0 TOP BOT {template.model} {size}"])
+
+
+def cap_tile(capacitors, order, dummies, bottom, rows):
+    def build(name, tech):
+        generated = cap_array(capacitors, order=order, dummies=dummies, bottom=bottom, rows=rows,
+                              design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
+        return generated.design, generated.spice
+    return build
+
+
 BUILDERS = {
     "tile_nmos_unit":    nmos_unit_tile,
     "tile_nmos_array8":  array_tile(8, 1),
     "tile_nmos_array16": array_tile(16, 2),
     "tile_nmos_xpair8":  cross_pair_tile(8),
     "tile_pring":        ring_tile,
+    "tile_cmim_unit":    cmim_unit_tile,
+    "tile_cap_pair":     cap_tile({"A": 8, "B": 8}, "common_centroid", True, "BOT", 4),
+    "tile_cap_binary":   cap_tile({"C0": 1, "C1": 1, "C2": 2, "C3": 4, "C4": 8}, "binary", True, "BOT", 2),
+    "tile_cap_cstr":     cap_tile({"OUT": 16}, "plain", False, "VSS", 4),
 }
 
 

@@ -2,9 +2,10 @@
 #  __init__.py  --  primitive generators of the tile library
 # ============================================================================
 
+from .cap_array import cap_array
 from .common import Generated
 from .cross_pair import cross_pair
 from .guard_ring import guard_ring
 from .mos_array import mos_array
 
-__all__ = ["Generated", "cross_pair", "guard_ring", "mos_array"]
+__all__ = ["Generated", "cap_array", "cross_pair", "guard_ring", "mos_array"]

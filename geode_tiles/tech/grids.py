@@ -15,6 +15,7 @@ TRACK_X = um(0.48)          # vertical tracks, Metal1 and Metal3
 TRACK_Y = um(0.42)          # horizontal tracks, Metal2
 TAP_X   = um(0.48)          # substrate tie unit
 TAP_Y   = um(0.42)
+TOP     = um(4.0)           # TopMetal1 and TopMetal2 tracks, both ways
 
 # Ends of a wire reach past its last track by half a via pad, so that the
 # pad's end cap is always covered by the wire. Metal3 reaches 5 nm further,
@@ -23,6 +24,8 @@ WIRES = {
     "Metal1": {"width": um(0.16), "extension": um(0.145)},
     "Metal2": {"width": um(0.20), "extension": um(0.145)},
     "Metal3": {"width": um(0.20), "extension": um(0.15)},
+    "TopMetal1": {"width": um(2.0), "extension": um(1.0)},
+    "TopMetal2": {"width": um(2.0), "extension": um(1.0)},
 }
 
 
@@ -34,7 +37,7 @@ def placement_grid(name, width, height):
     )
 
 
-def routing_grid(name, vertical, horizontal, via):
+def routing_grid(name, vertical, horizontal, via, pitch=(TRACK_X, TRACK_Y)):
     def mapping(value):
         return CircularMapping([value])
 
@@ -43,8 +46,8 @@ def routing_grid(name, vertical, horizontal, via):
 
     return RoutingGrid(
         name=name,
-        vgrid=OneDimGrid(name=name + "_x", scope=[0, TRACK_X], elements=[0]),
-        hgrid=OneDimGrid(name=name + "_y", scope=[0, TRACK_Y], elements=[0]),
+        vgrid=OneDimGrid(name=name + "_x", scope=[0, pitch[0]], elements=[0]),
+        hgrid=OneDimGrid(name=name + "_y", scope=[0, pitch[1]], elements=[0]),
         vwidth=mapping(WIRES[vertical]["width"]),
         hwidth=mapping(WIRES[horizontal]["width"]),
         vextension=mapping(WIRES[vertical]["extension"]),
@@ -65,9 +68,12 @@ def routing_grid(name, vertical, horizontal, via):
 def build_grids(templates):
     lv = templates["nmos_lv_unit"]
     width, height = (int(v) for v in lv.size(params={}))
+    cmim_size = [int(v) for v in templates["cmim_unit"].size()]
     return {
         "placement_lv":  placement_grid("placement_lv", width, height),
         "placement_tap": placement_grid("placement_tap", TAP_X, TAP_Y),
         "routing_m1m2":  routing_grid("routing_m1m2", "Metal1", "Metal2", templates["via_m1m2"]),
         "routing_m2m3":  routing_grid("routing_m2m3", "Metal3", "Metal2", templates["via_m2m3"]),
+        "placement_cmim": placement_grid("placement_cmim", *cmim_size),
+        "routing_top":   routing_grid("routing_top", "TopMetal2", "TopMetal1", templates["via_tm1tm2"], (TOP, TOP)),
     }

@@ -46,6 +46,7 @@ def read_units(path=UNITS_FILE):
         value = units[unit][key]
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
             raise KitError(f"{unit}.{key} must be a positive number (got {value!r})")
+    check_cmim(units, path)
     return units
 
 
@@ -280,4 +281,9 @@ def build_templates(rules, units):
         "ptap_unit":     ptap_unit(units["ptap_unit"]),
         "via_m1m2":      via_template(rules, "via_m1m2", "Via1", "Metal1", "Metal2", lower_vertical=True),
         "via_m2m3":      via_template(rules, "via_m2m3", "Via2", "Metal2", "Metal3", lower_vertical=False),
+        **cmim_templates(rules, units),
     }
+
+
+# The cmim module builds on the shapes above, so it is imported last.
+from .cmim import check_entry as check_cmim, cmim_templates  # noqa: E402
