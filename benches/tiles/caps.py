@@ -20,6 +20,7 @@ UNIT     = ("unit_top_ff", "unit_bot_ff", "unit_both_ff")
 PAIR     = ("pair_a_ff", "pair_b_ff")
 BINARY   = tuple(f"binary_c{index}_ff" for index in range(5))
 WANTED   = UNIT + PAIR + BINARY + ("cstr_out_ff", "carea_ff_um2")
+TILES    = ("tile_cmim_unit", "tile_cap_pair", "tile_cap_binary", "tile_cap_cstr")
 
 
 class CapsError(Exception):
@@ -146,11 +147,12 @@ def figures(values, schematics, sidewall):
 
 
 def main(arguments):
+    """Arguments: the bench log and the folder of tile schematics, both optional."""
     try:
-        path = log_path(arguments)
+        path = log_path(arguments[:1])
+        folder = Path(arguments[1]) if len(arguments) > 1 else ROOT / "build" / "spice"
         values = read_log(read_text(path, "bench log"), path)
-        schematics = {name: read_text(ROOT / "build" / "spice" / f"{name}.spice", "schematic")
-                      for name in ("tile_cmim_unit", "tile_cap_pair", "tile_cap_binary", "tile_cap_cstr")}
+        schematics = {name: read_text(folder / f"{name}.spice", "schematic") for name in TILES}
         kit = os.environ.get("PDK_ROOT")
         if not kit:
             raise CapsError("PDK_ROOT is not set, so the kit's cmim model cannot be read")

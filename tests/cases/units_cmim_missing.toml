@@ -1,0 +1,20 @@
+# ============================================================================
+#  units.toml  --  unit-cell sizes, the one place they are set
+# ============================================================================
+# The finger study of the rectifier changes finger_width_um here and nowhere
+# else. Two fingers per unit keep the drain in the middle of each unit.
+
+[nmos_lv_unit]
+pcell            = "nmos"
+model            = "sg13_lv_nmos"
+finger_width_um  = 1.0
+length_um        = 0.13
+fingers          = 2
+
+[ptap_unit]
+pcell            = "ptap1"
+width_um         = 0.48
+height_um        = 0.42
+
+# 8.9 um square gives 1.5 fF/um2 x 79.21 um2 + 40 aF/um x 35.6 um = 120.2 fF
+# in the kit's cap_cmim model at 27 C.
