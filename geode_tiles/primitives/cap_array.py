@@ -41,7 +41,7 @@ def check(capacitors, order, dummies, bottom, rows):
     wanted = {"plain": (1, 1), "common_centroid": (2, 2), "binary": (2, MAX_CAPACITORS)}[order]
     if not wanted[0] <= len(capacitors) <= wanted[1]:
         span = str(wanted[0]) if wanted[0] == wanted[1] else f"{wanted[0]} to {wanted[1]}"
-        raise ValueError(f"order {order} takes {span} capacitors, not {len(capacitors)}")
+        raise ValueError(f"{len(capacitors)} capacitors do not suit order {order}, which takes {span}")
     counts = [(name, whole_number(f"count of {name}", count, 1, MAX_COUNT)) for name, count in capacitors.items()]
     total = sum(count for _, count in counts)
     if total > MAX_COUNT:
