@@ -56,12 +56,24 @@ and routes on them.
      - Metal3 vertical, 0.20 wide. Metal2 horizontal, 0.20 wide. Via2 at
        the crossings.
      - Metal3 joins between rows and gate crossings
+   * - placement_cmim
+     - placement
+     - 12.0 by 12.0
+     - none
+     - cmim units and their dummies
+   * - routing_top
+     - routing
+     - 4.0 by 4.0
+     - TopMetal2 vertical, 2.0 wide. TopMetal1 horizontal, 2.0 wide.
+       TopVia2 at the crossings.
+     - top plates of capacitor arrays
 
 The pitch of placement_lv is the size of nmos_lv_unit, which is four
-vertical tracks by six horizontal tracks. A wire ends half a via pad beyond
-its last track, so that the pad's end cap is always covered. The hv
-placement grid, routing_m3m4 and routing_top of the plan come with the
-blocks that need them.
+vertical tracks by six horizontal tracks. The pitch of placement_cmim is the
+size of cmim_unit, three top tracks each way. A wire ends half a via pad
+beyond its last track, so that the pad's end cap is always covered. The hv
+placement grid and routing_m3m4 of the plan come with the blocks that need
+them.
 
 3 Templates
 ===========
@@ -104,12 +116,72 @@ The templates of this release are listed below.
      - 0 by 0
      - Via2 cut centred on a track crossing, with a horizontal Metal2 pad
        and a vertical Metal3 pad.
+   * - cmim_unit
+     - cmim, cap_cmim, 8.9 by 8.9
+     - 12.0 by 12.0
+     - Metal5 over the whole unit, so that abutted units form one bottom
+       plate. Pins TOP on the TopMetal1 plate and BOT on Metal5 below MIM.
+   * - cmim_dummy
+     - as cmim_unit
+     - 12.0 by 12.0
+     - As cmim_unit, with a TopMetal1 tab and one TopVia1 outside MIM that
+       tie the top plate to the Metal5 sheet. Pin BOT.
+   * - via_tm1tm2
+     - none
+     - 0 by 0
+     - TopVia2 cut centred on a track crossing, with square TopMetal1 and
+       TopMetal2 pads as wide as the top wires.
 
 The unit parameters (PCell, model, finger width, length and finger count)
 are set in geode_tiles/tech/units.toml and nowhere else. The rule values
 behind every added shape are read from the kit's technology file, and the
 layers from the kit's layer properties, so that no rule or layer number is
 typed in the library.
+
+3.1 cmim unit
+-------------
+
+The side of cmim_unit is set by the kit's cap_cmim model. Its core is an
+ngspice capacitor with an area density CJ of cap_carea, 1.5 fF/um² at the
+typical corner and 10 % lower or higher at the bcs and wcs corners, and a
+sidewall density CJSW of 40 aF/um. One unit of side s holds
+s² CJ + 4 s CJSW. The side of 8.9 um gives 118.82 fF + 1.42 fF = 120.24 fF
+at tt, the nearest 5 nm step to the 120 fF of the plan.
+
+The PCell draws MIM of the given side, Metal5 0.6 um beyond it (MIM.c), a
+field of Vmim cuts and a TopMetal1 plate that reaches 0.04 um inside MIM on
+each side. The template computes these positions with the PCell's own
+arithmetic, and tests/test_caps.py holds them against a drawn variant. The
+pitch follows from the rules below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Rule
+     - Value (um)
+     - Effect on the unit
+   * - TM1.b, TopMetal1 space
+     - 1.64
+     - Plates of 8.82 um need a pitch of 10.46 um at least.
+   * - MIM.b, MIM space
+     - 0.60
+     - Met by 3.1 um between MIM edges.
+   * - TV2.a and TV2.c, TopVia2 and its TopMetal1 enclosure
+     - 0.90, 0.50
+     - Two via columns 4 um apart must land inside the plate.
+   * - MIM.e and TV1.d, for the dummy tab
+     - 0.60, 0.42
+     - The TopVia1 of a dummy lies 0.6 um outside MIM, and its tab ends
+       1.70 um from the next plate.
+
+The pitch is rounded up to an odd number of 4 um top tracks, here three, so
+that the unit's centre lies halfway between two tracks. Two TopVia2 columns
+on the tracks 4 and 8 um into the unit then land on every plate, and the
+track on the unit's edge runs over the gap between plates. The side is set
+in geode_tiles/tech/units.toml with the PCell and model names. A missing or
+garbled entry, or a side that is under the MIM width or too small for two
+via columns, raises KitError.
 
 4 Primitives
 ============
@@ -161,6 +233,27 @@ subcircuit. Their parameters and limits are listed below.
      - width
      - 1 to 8 tie units
      - 1
+   * - cap_array
+     - capacitors
+     - names mapped to unit counts, 1 to 256 each and 256 in all
+     - none
+   * - cap_array
+     - order
+     - plain with one capacitor, common_centroid with two of even count,
+       binary with 2 to 8
+     - plain
+   * - cap_array
+     - rows
+     - 1 to 16, and a divisor of the total count
+     - 1
+   * - cap_array
+     - dummies
+     - true or false
+     - true
+   * - cap_array
+     - bottom
+     - name of the common bottom-plate net
+     - BOT
 
 4.1 mos_array
 -------------
@@ -231,13 +324,87 @@ the sides fill the height between them. The port is listed below.
    * - VSS
      - The ring. Metal1 pin at its lower left corner.
 
+4.4 cap_array
+-------------
+
+cap_array places cmim units on placement_cmim in rows, with a ring of
+cmim_dummy around them when dummies is true. Every unit and dummy carries
+Metal5 over its whole cell, so the array has one continuous bottom plate,
+the bottom port. Each capacitor has its own top-plate net. The order
+decides which capacitor owns each position, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Order
+     - Rule
+   * - plain
+     - One capacitor fills the array row by row. It serves C_STR.
+   * - common_centroid
+     - Two capacitors of even count. The lower half of the array is
+       visited in serpentine order, and each position takes its image under
+       a half turn about the centre along, so both centroids lie at the
+       centre. The pairs are shared in proportion to the counts, which gives
+       a checkerboard for equal counts.
+   * - binary
+     - Positions are paired under the same half turn and sorted by their
+       distance from the centre. The smallest capacitor takes the nearest
+       positions, the next one the following ones, and so on, so that every
+       smaller capacitor lies between the units of the larger ones, as in
+       Millimeter-Wave Wireless Power Transfer Systems for the Internet of
+       Things, section 2.1 and Fig. 2.1.4. Every capacitor of even count
+       whose predecessors pair up has its centroid at the centre.
+
+Each column has two TopMetal2 tracks on routing_top, and each unit has one
+TopVia2 on each track inside its plate. A column of one capacitor gives
+both tracks to it. A column of two gives the left track to the capacitor
+named first. A column of three or more is refused with a request for other
+rows. Each track runs from its capacitor's bus to the furthest unit of its
+capacitor in that column. The buses are TopMetal1 lines across the whole
+array, 4 um apart, the first capacitor's below the array, the second's
+above, and so on alternately, so that the two nets of a pair see the same
+wiring.
+
+The bottom plate is the common net, because one Metal5 sheet then needs no
+wiring of its own and shields every top plate and track from the
+substrate. The top plates, each a net of its own, run only on the two top
+metals, where nothing else is routed. The price is that the common node
+carries the sheet's capacitance to the substrate, 50 fF for tile_cap_pair
+at tt, which a block that puts an amplifier input on it must count.
+
+Each dummy ties its top plate to the sheet, so its MIM is a capacitor with
+both plates on the bottom net. signoff drops such shorted devices on both
+sides before it compares. The LVS of tile_cap_pair matched with the 20
+dummies written in the schematic and also with them left out, so the
+schematic lists them, to match the drawing. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Description
+   * - one per capacitor
+     - Top plates of its units. TopMetal1 bus below or above the array,
+       labelled over its length.
+   * - bottom
+     - Bottom plate of every unit and both plates of every dummy. Metal5
+       pin along the lower edge of the first cell, outside MIM.
+
+Each unit is one line of the subcircuit, top plate first, as in
+``XA_0 A BOT cap_cmim w=8.9u l=8.9u``.
+
 5 Tiles
 =======
 
-A tile is one primitive inside a p guard ring of width 1, signed off as a
-cell of its own. The tiles that carry a dummy tie each dummy's source bar to
-the ring on Metal1. The tiles are listed below, with the cell area that
-``signoff run signoff/tiles.toml`` reported at commit cb2596e.
+A transistor tile is one primitive inside a p guard ring of width 1,
+signed off as a cell of its own. The tiles that carry a dummy tie each
+dummy's source bar to the ring on Metal1. A capacitor tile has no ring,
+since nothing in it touches the substrate. The tiles are listed below, with
+the cell area that ``signoff run signoff/tiles.toml`` reported at commit
+cb2596e for the transistor tiles and at commit ecb4ca8 for the capacitor
+tiles.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +429,21 @@ the ring on Metal1. The tiles are listed below, with the cell area that
      - guard_ring, kind p, width 1, around an empty box of four by four
        tracks
      - 13.338
+   * - tile_cmim_unit
+     - One cmim_unit with its pins TOP and BOT
+     - 144
+   * - tile_cap_pair
+     - cap_array, A and B of 8 units, common_centroid, rows 4, dummies,
+       bottom BOT
+     - 6068
+   * - tile_cap_binary
+     - cap_array, C0 to C4 of 1, 1, 2, 4 and 8 units, binary, rows 2,
+       dummies, bottom BOT
+     - 8540
+   * - tile_cap_cstr
+     - cap_array, OUT of 16 units, plain, rows 4, no dummies, bottom VSS.
+       C_STR of the rectifier, about 1.9 pF.
+     - 2650
 
 The pictures below show each tile with the kit's layer colours, every
 hierarchy level drawn, and the tile's own port labels. doc/render_tiles.py
@@ -301,14 +483,45 @@ tile_pring shows the ring alone, eight tie units on each side.
    :width: 45%
    :alt: tile_pring layout
 
+tile_cmim_unit shows the Vmim field under the TopMetal1 plate and the
+Metal5 margin around MIM.
+
+.. image:: tiles/tile_cmim_unit.png
+   :width: 45%
+   :alt: tile_cmim_unit layout
+
+tile_cap_pair shows the checkerboard of A and B inside the dummy ring, the
+bus of A below and that of B above, and the TopMetal2 tracks with their
+vias on the plates they join.
+
+.. image:: tiles/tile_cap_pair.png
+   :width: 100%
+   :alt: tile_cap_pair layout
+
+tile_cap_binary shows C0, C1 and C2 in the two middle columns, C3 in the
+next two and C4 in the outer four, with the buses of C0, C2 and C4 below and
+those of C1 and C3 above.
+
+.. image:: tiles/tile_cap_binary.png
+   :width: 100%
+   :alt: tile_cap_binary layout
+
+tile_cap_cstr shows the four by four array with both tracks of every column
+on OUT.
+
+.. image:: tiles/tile_cap_cstr.png
+   :width: 70%
+   :alt: tile_cap_cstr layout
+
 6 Sign-off status
 =================
 
 ``signoff run signoff/tiles.toml`` checks every tile by DRC with the kit's
 deck, LVS through Magic and netgen, and parasitic extraction. The balance
 bench drives each cross-coupled net of the extracted tile_nmos_xpair8 alone
-and compares their capacitances. The results of the run of section 5 are
-listed below.
+and compares their capacitances. The caps bench measures the capacitor
+tiles (section 7). The results of the run at commit ecb4ca8 are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -318,20 +531,117 @@ listed below.
      - Result
      - Status
    * - DRC
-     - Five of five tiles clean
+     - Nine of nine tiles clean
      - pass
    * - LVS
-     - Four of five tiles match. tile_pring is open.
+     - Eight of nine tiles match. tile_pring is open.
      - open
    * - Extraction
-     - Five of five tiles extracted
+     - Nine of nine tiles extracted
      - pass
    * - xpair_balance
      - 0 fF difference at every corner against a limit of 1.0 fF. Each net
        carries 43.24 fF at tt.
+     - pass
+   * - Goals
+     - Nine of nine bounds on the caps bench met at tt
      - pass
 
 The LVS of tile_pring is open in signoff/pending. The sign-off's LVS refuses
 a schematic that holds no device, and the ring tile by design holds only
 ties. tests/test_tiles.py stands in for it and checks that the ring's Metal1
 and Activ each form one closed loop under the VSS label.
+
+A unit written in the schematic with its plates swapped fails the LVS of
+tile_cmim_unit with the message "in the layout, port TOP lacks 1 cap_cmim
+bottom plate and also has 1 cap_cmim top plate", and the same for BOT. This
+was seen once on an edited copy of the built schematic.
+
+7 Capacitance check
+===================
+
+The caps bench (benches/tiles/caps.sp) runs on the extracted capacitor
+tiles at 1 MHz, where the wire resistance plays no part. It drives each top
+net alone with every other port at AC ground and reads each capacitance
+from the source current. It drives the unit three times, by its top plate,
+by its bottom plate and by both, which separates the plate-to-plate
+capacitance from each plate's capacitance to the substrate. The post script
+(benches/tiles/caps.py) reads the drawn units and their size from the tile
+schematics and CJSW from the kit's model file. The deck prints cap_carea of
+the corner that ran, so the hand figure follows the corner.
+
+Each figure has a stretch row in signoff/tiles.toml, which gates nothing
+and reports the spread over the corners, and a goal, which gates the value
+at tt. The figures of ``signoff run signoff/tiles.toml`` at commit ecb4ca8
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 22 28
+
+   * - Figure
+     - tt
+     - Over the corners
+     - Goal at tt
+   * - Unit, extracted, plate to plate
+     - 121.57 fF
+     -
+     -
+   * - Unit, hand, s² CJ + 4 s CJSW
+     - 120.24 fF
+     -
+     -
+   * - unit_vs_hand
+     - 1.0111
+     - 1.0103 to 1.0122
+     - 0.97 to 1.05
+   * - Unit, top plate to substrate
+     - 1.17 fF
+     -
+     -
+   * - Unit, bottom plate to substrate
+     - 2.35 fF
+     -
+     -
+   * - unit_plate_margin_ff
+     - 1.18 fF
+     - 1.18 fF
+     - at least 0.5 fF
+   * - A and B of tile_cap_pair
+     - 1024.00 fF and 1024.06 fF
+     -
+     -
+   * - pair_ratio_error_pct, against the drawn 8 to 8
+     - -0.006 %
+     - -0.007 to -0.006 %
+     - -0.5 to 0.5 %
+   * - cstr_vs_hand, OUT against 16 hand units
+     - 1.0214
+     - 1.0197 to 1.0236
+     - 0.97 to 1.08
+   * - binary_ratio_error_pct, worst per-unit error against C4
+     - 14.8 %
+     - 13.6 to 16.4 %
+     - -20 to 20 %
+
+The extracted unit lies 1.1 % above the hand figure. Magic reports the
+device with w and l of 8.9 um, which ngspice turns into the 120.24 fF of
+the hand figure, and adds 1.33 fF of fringe between the TopMetal1 plate and
+the Metal5 around MIM. A factor of 2 in area or density would move the
+ratio to about 0.5 or 2.
+
+A swapped plate shows as a negative plate margin. The bottom plate faces
+the substrate and the top plate is shielded by it, so the bottom plate
+carries twice the substrate capacitance of the top plate. The margin is the
+same at every corner, because the wire capacitance that Magic extracts does
+not follow the corner.
+
+The pair agrees with its drawn ratio within 0.01 %. Each net carries 62 fF
+more than eight hand units, 6.1 % of its capacitance, and the checkerboard
+gives both nets the same share of it.
+
+The wiring of a binary capacitor does not grow with its count. C0 carries
+24 fF beyond its one extracted unit and C4 42 fF beyond its eight, so C0
+reads 14.8 % high per unit against C4. A block that needs these weights to
+better than that must add wiring in proportion to the count or trim the
+small capacitors, and its own bench must hold the result.
