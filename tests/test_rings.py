@@ -103,6 +103,10 @@ TILE_RINGS = {
     "tile_pmos_unit":     ["n on W (1 hole)"],
     "tile_pmos_xpair16":  ["n on S (1 hole)"],
     "tile_nring":         ["n on W (1 hole)"],
+    "tile_cmim_unit":     [],
+    "tile_cap_pair":      [],
+    "tile_cap_binary":    [],
+    "tile_cap_cstr":      [],
 }
 
 

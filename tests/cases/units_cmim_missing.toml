@@ -18,3 +18,13 @@ height_um        = 0.42
 
 # 8.9 um square gives 1.5 fF/um2 x 79.21 um2 + 40 aF/um x 35.6 um = 120.2 fF
 # in the kit's cap_cmim model at 27 C.
+
+[pmos_lv_unit]
+pcell            = "pmos"
+model            = "sg13_lv_pmos"
+sizes            = "nmos_lv_unit"
+
+[ntap_unit]
+pcell            = "ntap1"
+width_um         = 0.48
+height_um        = 0.42

@@ -22,3 +22,13 @@ height_um        = 0.42
 pcell            = "cmim"
 model            = 8
 side_um          = 8.9
+
+[pmos_lv_unit]
+pcell            = "pmos"
+model            = "sg13_lv_pmos"
+sizes            = "nmos_lv_unit"
+
+[ntap_unit]
+pcell            = "ntap1"
+width_um         = 0.48
+height_um        = 0.42

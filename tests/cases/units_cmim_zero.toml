@@ -22,3 +22,13 @@ height_um        = 0.42
 pcell            = "cmim"
 model            = "cap_cmim"
 side_um          = 0
+
+[pmos_lv_unit]
+pcell            = "pmos"
+model            = "sg13_lv_pmos"
+sizes            = "nmos_lv_unit"
+
+[ntap_unit]
+pcell            = "ntap1"
+width_um         = 0.48
+height_um        = 0.42
