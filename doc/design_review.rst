@@ -191,17 +191,19 @@ are numbered from L1 and listed most serious first.
      - Fix
      - Test or run that covers it
    * - L1
-     - A whole tie cut out of the p ring of tile_nmos_array8, every layer
-       from (9.12, 2.94) to (9.60, 3.36) um, passes DRC and LVS. The ring
-       stays one net, so neither check sees that Activ and Metal1 of the
-       ring are open.
+     - The tie unit at (9.12, 2.94) um deleted from the p ring of
+       tile_nmos_array8 passes the kit's DRC and signoff's LVS, as
+       ``signoff run signoff/tiles.toml --only drc,lvs`` showed on such a
+       copy at commit c04a582. The ring stays one net, so neither check
+       sees that Activ and Metal1 of the ring are open. Clipping every
+       layer in that box instead leaves pSD slivers, which DRC fails.
      - major
      - The ring check of the library (geode_tiles/rings.py) runs on the
        built layout of every tile in CI, through ``make rings``. It fails a
        tie ring whose Activ or Metal1 does not close around the devices of
        its kind.
-     - tests/test_rings.py with the open-ring case, and ``make rings`` in
-       .ci/run
+     - tests/test_rings.py with the deleted and the clipped tie, and
+       ``make rings`` in .ci/run
    * - L2
      - The kit's ntap1 PCell draws nBuLay 0.24 um beyond its Activ. An n
        ring one tie wide leaves a band of nBuLay 0.90 um wide, under the
@@ -217,3 +219,23 @@ are numbered from L1 and listed most serious first.
      - pmos_lv_unit and pmos_lv_dummy lie wholly in pSD, so abutted units
        form one implant.
      - tests/test_tech.py, and DRC of tile_pmos_xpair16
+   * - L4
+     - In tile_cap_binary the wiring of each capacitor does not grow with
+       its count. C0 carries 24 fF beyond its one unit and C4 42 fF beyond
+       its eight, so C0 reads 13.6 to 16.4 % high per unit against C4 over
+       the corners.
+     - minor
+     - None in the library. The row cap_binary_ratio holds the present
+       drawing within 20 %. A block that needs the weights closer adds
+       wiring in proportion to the count or trims the small capacitors,
+       and its own bench holds the result.
+     - caps bench, row cap_binary_ratio
+   * - L5
+     - The cmim pitch is 12 um, set by the 1.64 um TopMetal1 space between
+       the PCell's plates and rounded up to three 4 um top tracks. C_STR
+       of 16 units then takes 2650 um² against the plan's estimate of
+       about 1700 um².
+     - minor
+     - None yet. The area is no row of the specification. A pitch between
+       10.46 um and 12 um needs the top tracks off the 4 um grid.
+     - area of tile_cap_cstr in ``signoff run signoff/tiles.toml``

@@ -100,12 +100,24 @@ The templates of this release are listed below.
    * - nmos_lv_dummy
      - as nmos_lv_unit
      - 1.92 by 2.52
-     - As nmos_lv_unit, with gate and drain tied to the source bar. Pin VSS.
+     - As nmos_lv_unit, with gate and drain tied to the source bar. Pin B.
+   * - pmos_lv_unit
+     - pmos, sg13_lv_pmos, the sizes of nmos_lv_unit
+     - 1.92 by 2.52
+     - As nmos_lv_unit, and pSD over the whole unit. Pins G, S and D.
+   * - pmos_lv_dummy
+     - as pmos_lv_unit
+     - 1.92 by 2.52
+     - As pmos_lv_unit, with gate and drain tied to the source bar. Pin B.
    * - ptap_unit
      - ptap1
      - 0.48 by 0.42
      - Metal1 over the whole unit, so that abutted units form one strap.
        Pin VSS.
+   * - ntap_unit
+     - ntap1
+     - 0.48 by 0.42
+     - Metal1 over the whole unit, as ptap_unit. Pin W.
    * - via_m1m2
      - none
      - 0 by 0
@@ -133,7 +145,16 @@ The templates of this release are listed below.
        TopMetal2 pads as wide as the top wires.
 
 The unit parameters (PCell, model, finger width, length and finger count)
-are set in geode_tiles/tech/units.toml and nowhere else. The rule values
+are set in geode_tiles/tech/units.toml and nowhere else. The entry of
+pmos_lv_unit names only its PCell and model and takes its sizes from the
+entry of nmos_lv_unit, so that the finger study changes both units in one
+place. An entry of its own for a PMOS size is refused.
+
+The pmos PCell draws its pSD 0.18 um beyond Activ. Two abutted units would
+then leave a notch of pSD narrower than the 0.31 um of pSD.b, so the PMOS
+templates draw pSD over their whole outline. The PCell also draws an NWell
+of its own, and the n ring that surrounds every PMOS tile draws the well
+that joins them. The rule values
 behind every added shape are read from the kit's technology file, and the
 layers from the kit's layer properties, so that no rule or layer number is
 typed in the library.
@@ -199,7 +220,7 @@ subcircuit. Their parameters and limits are listed below.
      - Default
    * - mos_array
      - template
-     - nmos_lv_unit, the only unit in this release
+     - nmos_lv_unit or pmos_lv_unit
      - nmos_lv_unit
    * - mos_array
      - count
@@ -215,15 +236,19 @@ subcircuit. Their parameters and limits are listed below.
      - true
    * - cross_pair
      - template
-     - nmos_lv_unit, the only unit in this release
+     - nmos_lv_unit or pmos_lv_unit
      - nmos_lv_unit
    * - cross_pair
      - count
      - 1 to 128 units per side
      - 1
+   * - cross_pair
+     - well
+     - VSS for nmos_lv_unit, S for pmos_lv_unit
+     - as the template
    * - guard_ring
      - kind
-     - p, the only kind in this release
+     - p or n
      - p
    * - guard_ring
      - box
@@ -231,8 +256,12 @@ subcircuit. Their parameters and limits are listed below.
      - none
    * - guard_ring
      - width
-     - 1 to 8 tie units
-     - 1
+     - 1 to 8 tie units for p, 2 to 8 for n
+     - 1 for p, 2 for n
+   * - guard_ring
+     - net
+     - VSS for p, the well's net for n, a name other than VSS
+     - VSS for p, none for n
    * - cap_array
      - capacitors
      - names mapped to unit counts, 1 to 256 each and 256 in all
@@ -276,9 +305,9 @@ connects the straps of all rows. The ports are listed below.
      - Gate of every unit. Metal2 strap of the first row.
    * - S
      - Source of every unit. Metal2 strap of the first row.
-   * - VSS
-     - Substrate. The dummies' source bars end at the row ends, where a tile
-       ties them to its guard ring.
+   * - VSS or W
+     - Substrate of NMOS units, or n-well of PMOS units. The dummies' source
+       bars end at the row ends, where a tile ties them to its guard ring.
 
 4.2 cross_pair
 --------------
@@ -303,17 +332,25 @@ between the rows run over them. The ports are listed below.
      - Drains of side B and gates of side A. Metal3 join at the right row
        end.
    * - S
-     - Common source. Metal3 join at the left row end.
+     - Common source. Metal3 join at the left row end. In a PMOS pair also
+       the n-well and its ring.
    * - VSS
-     - Substrate, reached through the dummies as in mos_array.
+     - Substrate of an NMOS pair, reached through the dummies as in
+       mos_array. A PMOS pair has no such port.
+
+A PMOS pair holds its n-well on its source net, as the rectifier holds its
+PMOS well on OUT. Via1 at both S joins then ties the S straps to the
+dummies' source bars, which the tile ties to the n ring, so that source,
+well and ring are one net. A well on any other net is refused.
 
 4.3 guard_ring
 --------------
 
-guard_ring places a closed ring of ptap_unit on placement_tap around a box.
-The ring keeps one tie pitch of space from the box, after the box is rounded
-outward to the tie pitch. The bottom and top bands span the full width, and
-the sides fill the height between them. The port is listed below.
+guard_ring places a closed ring of tie units on placement_tap around a box,
+ptap_unit for kind p and ntap_unit for kind n. The ring keeps one tie pitch
+of space from the box, after the box is rounded outward to the tie pitch.
+The bottom and top bands span the full width, and the sides fill the height
+between them. The port is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -321,8 +358,14 @@ the sides fill the height between them. The port is listed below.
 
    * - Port
      - Description
-   * - VSS
-     - The ring. Metal1 pin at its lower left corner.
+   * - VSS or the named net
+     - The ring. Metal1 pin at its lower left corner. A p ring is on VSS,
+       and an n ring on the net that the caller names.
+
+An n ring draws one NWell over the ring and everything inside it, 0.24 um
+beyond the ring's Activ (NW.e). The ntap1 PCell draws nBuLay 0.24 um beyond
+its Activ, so a band one tie wide would leave nBuLay 0.90 um wide, under
+the 1.0 um of NBL.a. An n ring is therefore at least two ties wide.
 
 4.4 cap_array
 -------------
@@ -398,13 +441,13 @@ Each unit is one line of the subcircuit, top plate first, as in
 5 Tiles
 =======
 
-A transistor tile is one primitive inside a p guard ring of width 1,
-signed off as a cell of its own. The tiles that carry a dummy tie each
-dummy's source bar to the ring on Metal1. A capacitor tile has no ring,
-since nothing in it touches the substrate. The tiles are listed below, with
-the cell area that ``signoff run signoff/tiles.toml`` reported at commit
-cb2596e for the transistor tiles and at commit ecb4ca8 for the capacitor
-tiles.
+A transistor tile is one primitive inside a guard ring, signed off as a
+cell of its own. An NMOS tile sits in a p ring of width 1 on VSS, and a
+PMOS tile in an n ring of width 2 with its NWell. The tiles that carry a
+dummy tie each dummy's source bar to the ring on Metal1. A capacitor tile
+has no ring, since nothing in it touches the substrate. The tiles are
+listed below, with the cell area that ``signoff run signoff/tiles.toml``
+reported at commit c04a582.
 
 .. list-table::
    :header-rows: 1
@@ -429,6 +472,17 @@ tiles.
      - guard_ring, kind p, width 1, around an empty box of four by four
        tracks
      - 13.338
+   * - tile_pmos_unit
+     - One pmos_lv_unit with its pins G, D and S, in an n ring on W
+     - 29.146
+   * - tile_pmos_xpair16
+     - cross_pair of pmos_lv_unit, count 16 per side, n ring on S. The
+       PMOS pair of the rectifier.
+     - 304.88
+   * - tile_nring
+     - guard_ring, kind n, width 2, net W, around an empty box of four by
+       four tracks
+     - 24.71
    * - tile_cmim_unit
      - One cmim_unit with its pins TOP and BOT
      - 144
@@ -483,6 +537,28 @@ tile_pring shows the ring alone, eight tie units on each side.
    :width: 45%
    :alt: tile_pring layout
 
+tile_pmos_unit shows the unit of tile_nmos_unit under pSD, inside an n ring
+two ties wide and its NWell.
+
+.. image:: tiles/tile_pmos_unit.png
+   :width: 45%
+   :alt: tile_pmos_unit layout
+
+tile_pmos_xpair16 shows two rows of 16 units per side in ABBA columns, with
+the ring on S. The label S appears twice, on the Metal3 join and on the
+ring.
+
+.. image:: tiles/tile_pmos_xpair16.png
+   :width: 100%
+   :alt: tile_pmos_xpair16 layout
+
+tile_nring shows the n ring alone, two ties wide, with its NWell over the
+ring and the empty box.
+
+.. image:: tiles/tile_nring.png
+   :width: 45%
+   :alt: tile_nring layout
+
 tile_cmim_unit shows the Vmim field under the TopMetal1 plate and the
 Metal5 margin around MIM.
 
@@ -518,9 +594,9 @@ on OUT.
 
 ``signoff run signoff/tiles.toml`` checks every tile by DRC with the kit's
 deck, LVS through Magic and netgen, and parasitic extraction. The balance
-bench drives each cross-coupled net of the extracted tile_nmos_xpair8 alone
+bench drives each cross-coupled net of the extracted cross-pair tiles alone
 and compares their capacitances. The caps bench measures the capacitor
-tiles (section 7). The results of the run at commit ecb4ca8 are listed
+tiles (section 7). The results of the run at commit c04a582 are listed
 below.
 
 .. list-table::
@@ -531,31 +607,123 @@ below.
      - Result
      - Status
    * - DRC
-     - Nine of nine tiles clean
+     - Twelve of twelve tiles clean, latch-up rules LU.a and LU.b included
      - pass
    * - LVS
-     - Eight of nine tiles match. tile_pring is open.
+     - Ten of twelve tiles match. tile_pring and tile_nring are open.
      - open
    * - Extraction
-     - Nine of nine tiles extracted
+     - Twelve of twelve tiles extracted
      - pass
    * - xpair_balance
-     - 0 fF difference at every corner against a limit of 1.0 fF. Each net
-       carries 43.24 fF at tt.
+     - 0 fF difference at every corner against a limit of 1.0 fF.
+       tile_nmos_xpair8 carries 43.24 fF on each net at tt, and
+       tile_pmos_xpair16 72.72 fF.
      - pass
-   * - Goals
-     - Nine of nine bounds on the caps bench met at tt
+   * - Capacitor rows
+     - The five rows of section 7 met at every corner
+     - pass
+   * - Ring check
+     - Twelve of twelve tiles pass ``make rings`` (section 6.1)
      - pass
 
-The LVS of tile_pring is open in signoff/pending. The sign-off's LVS refuses
-a schematic that holds no device, and the ring tile by design holds only
-ties. tests/test_tiles.py stands in for it and checks that the ring's Metal1
-and Activ each form one closed loop under the VSS label.
+The LVS of tile_pring and of tile_nring is open in signoff/pending. The
+sign-off's LVS refuses a schematic that holds no device, and the ring tiles
+by design hold only ties. The ring check of section 6.1 stands in for it.
 
 A unit written in the schematic with its plates swapped fails the LVS of
 tile_cmim_unit with the message "in the layout, port TOP lacks 1 cap_cmim
 bottom plate and also has 1 cap_cmim top plate", and the same for BOT. This
 was seen once on an edited copy of the built schematic.
+
+6.1 Ring check
+--------------
+
+A ring that has lost one tie can pass DRC and LVS, because the rest of the
+ring still holds it on one net. ``make rings`` therefore runs
+``python -m geode_tiles.rings`` on every built tile, after the build and
+before the sign-off, and CI runs it in the same place. The check reads each
+GDS, flattens its one top cell and judges the rings from the drawn layers
+alone. The layer numbers come from the kit's layer table. The shapes it
+derives are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Shape
+     - Drawn as
+   * - p tie
+     - Activ under pSD and outside NWell, less GatPoly
+   * - n tie
+     - Activ inside NWell and not under pSD, less GatPoly
+   * - NMOS gate
+     - GatPoly over Activ, outside NWell
+   * - PMOS gate
+     - GatPoly over Activ, inside NWell
+   * - closed ring
+     - A merged tie polygon with at least one hole. Pieces that meet only
+       at a corner stay apart.
+
+A tile passes when every rule below holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Rule
+     - Requirement
+   * - 1
+     - The file reads as a layout with one top cell, which holds shapes on
+       the kit's layers only.
+   * - 2
+     - The ties of each kind that the tile holds form at least one closed
+       ring.
+   * - 3
+     - Every NMOS gate lies in the hole of a closed p ring. Every PMOS gate
+       lies in the hole of a closed n ring and in the NWell that holds the
+       ring's ties. A transistor with no tie of its kind fails.
+   * - 4
+     - No gate touches a tie of its kind. A gate on a ring notches the
+       ring's hole and would otherwise count as inside it.
+   * - 5
+     - The Metal1 inside each closed ring closes around the ring's hole.
+   * - 6
+     - Each closed ring holds at least one Cont.
+   * - 7
+     - The Metal1 of each closed ring, or Metal1 joined to it, carries
+       exactly one net label in the top cell, as text on Metal1 of text or
+       pin purpose.
+
+A tile with neither ties nor transistors, such as a capacitor, passes with
+the note that it needs no ring. The check prints one line for each tile,
+with the rings found by kind, net and hole count and the reason of each
+fault, and exits with status 1 when any tile fails. A missing, garbled or
+empty file fails.
+
+The check does not judge spacing, latch-up distance or tie density, which
+the sign-off's DRC covers. It reports the net of each ring but does not
+compare it with the schematic. It requires one contact on a ring, not a
+contact on every tie. Ties in isolated p-wells, and rings closed on a
+metal other than Metal1, are not recognised.
+
+``make rings`` at commit c04a582 printed the lines below.
+
+.. code-block:: text
+
+   tile_nmos_unit       PASS  rings: p on VSS (1 hole)
+   tile_nmos_array8     PASS  rings: p on VSS (1 hole)
+   tile_nmos_array16    PASS  rings: p on VSS (1 hole)
+   tile_nmos_xpair8     PASS  rings: p on VSS (1 hole)
+   tile_pring           PASS  rings: p on VSS (1 hole)
+   tile_pmos_unit       PASS  rings: n on W (1 hole)
+   tile_pmos_xpair16    PASS  rings: n on S (1 hole)
+   tile_nring           PASS  rings: n on W (1 hole)
+   tile_cmim_unit       PASS  no tie and no transistor, so no ring is needed
+   tile_cap_pair        PASS  no tie and no transistor, so no ring is needed
+   tile_cap_binary      PASS  no tie and no transistor, so no ring is needed
+   tile_cap_cstr        PASS  no tie and no transistor, so no ring is needed
+   RINGS PASS: 12 of 12 cells pass
 
 7 Capacitance check
 ===================
@@ -570,10 +738,10 @@ capacitance from each plate's capacitance to the substrate. The post script
 schematics and CJSW from the kit's model file. The deck prints cap_carea of
 the corner that ran, so the hand figure follows the corner.
 
-Each figure has a stretch row in signoff/tiles.toml, which gates nothing
-and reports the spread over the corners, and a goal, which gates the value
-at tt. The figures of ``signoff run signoff/tiles.toml`` at commit ecb4ca8
-are listed below.
+Each figure is held by a row of the library's own in signoff/tiles.toml,
+at every corner like the locked row xpair_balance. The figures of
+``signoff run signoff/tiles.toml`` at commit ecb4ca8 are listed below. The
+run at commit c04a582 gave the same range over the corners for each row.
 
 .. list-table::
    :header-rows: 1
@@ -582,7 +750,7 @@ are listed below.
    * - Figure
      - tt
      - Over the corners
-     - Goal at tt
+     - Row bounds
    * - Unit, extracted, plate to plate
      - 121.57 fF
      -

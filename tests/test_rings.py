@@ -135,6 +135,18 @@ def test_cut_tie_fails(tiles, tech, layers, expected):
     assert faults_of(layout, tech) == expected
 
 
+# Deleting the whole tie unit there passes the kit's DRC and signoff's LVS,
+# which is why the check exists.
+def test_deleted_tie_fails(tiles, tech):
+    layout = tiles["tile_nmos_array8"].layout.dup()
+    top = layout.top_cell()
+    corner = CUT_TIE.to_itype(layout.dbu).p1
+    chosen = [instance for instance in tie_instances(top) if instance.trans.disp == corner.to_v()]
+    assert len(chosen) == 1
+    chosen[0].delete()
+    assert faults_of(layout, tech) == OPEN_ARRAY8
+
+
 def test_ring_without_contact_fails(tiles, tech):
     layout = tiles["tile_nmos_array8"].layout.dup()
     clip(layout, layout.top_cell().bbox(), [layer(layout, tech, "Cont")])
