@@ -233,8 +233,9 @@ are numbered from L1 and listed most serious first.
    * - L5
      - The cmim pitch is 12 um, set by the 1.64 um TopMetal1 space between
        the PCell's plates and rounded up to three 4 um top tracks. C_STR
-       of 16 units then takes 2650 um² against the plan's estimate of
-       about 1700 um².
+       of 16 units then takes 2650 um². The area per unit behind the
+       9,000 um² for 10 pF in geode-tiles architecture, section 3.1, gives
+       about 1,700 um².
      - minor
      - None yet. The area is no row of the specification. A pitch between
        10.46 um and 12 um needs the top tracks off the 4 um grid.
