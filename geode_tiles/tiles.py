@@ -14,7 +14,7 @@ from .primitives.mos_array import ports
 from .tech import technology
 from .tech.grids import TRACK_X, TRACK_Y
 from .tech.kit import um
-from .tech.templates import LIBNAME
+from .tech.cells import LIBNAME
 
 CELLS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "tiles.cells.toml"
 

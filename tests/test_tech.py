@@ -13,7 +13,8 @@ from geode_tiles.export import export
 from geode_tiles.tech import KIT_NAME, KitError, LayerTable, Rules, Technology
 from geode_tiles.tech.kit import RESOLUTION, kit_root
 from geode_tiles.tech.pcell import create_variant, new_layout
-from geode_tiles.tech.templates import LIBNAME, UNITS_FILE, ntap_unit, ptap_unit, read_units
+from geode_tiles.tech.cells import LIBNAME
+from geode_tiles.tech.templates import UNITS_FILE, ntap_unit, ptap_unit, read_units
 
 CASES = Path(__file__).resolve().parent / "cases"
 NM    = round(RESOLUTION * 1000)       # nanometres per design unit

@@ -9,7 +9,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
 from ..tech import technology
-from ..tech.templates import LIBNAME
+from ..tech.cells import LIBNAME
 
 MAX_COUNT = 256             # units in one primitive
 MAX_ROWS  = 16

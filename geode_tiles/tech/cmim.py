@@ -6,7 +6,7 @@ import math
 
 from .grids import TOP, WIRES
 from .kit import KitError, to_um, um
-from .templates import CellTemplate, box, pcell_value
+from .cells import CellTemplate, box, pcell_value
 
 KEYS = ("pcell", "model", "side_um")
 

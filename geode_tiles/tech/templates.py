@@ -2,21 +2,17 @@
 #  templates.py  --  unit-cell and via templates on the kit's PCells
 # ============================================================================
 
-import copy
 import math
 import tomllib
 from pathlib import Path
 
-import numpy as np
-from laygo2.object.physical import Instance, Pin, Rect, VirtualInstance
-from laygo2.object.template import UserDefinedTemplate
-
+from .cells import CellTemplate, box, pcell_value
+from .cmim import check_entry as check_cmim
+from .cmim import cmim_templates
 from .grids import TAP_X, TAP_Y, TRACK_X, TRACK_Y
 from .kit import KitError, to_um, um
-from .pcell import LIBRARY
 
 UNITS_FILE = Path(__file__).with_name("units.toml")
-LIBNAME    = "geode_tiles"
 
 # ----------------------------------------------------------------------------
 #  Unit parameters
@@ -64,66 +60,6 @@ def read_units(path=UNITS_FILE):
     check_cmim(units, path)
     return units
 
-
-def pcell_value(value_um):
-    return f"{value_um:.4g}u"
-
-# ----------------------------------------------------------------------------
-#  Template built from fixed shapes
-# ----------------------------------------------------------------------------
-
-
-def box(layer, x0, y0, x1, y1, purpose="drawing"):
-    return Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, purpose])
-
-
-def transformed(xy, transform):
-    xy = np.asarray(xy)
-    flip = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
-    if transform not in flip:
-        raise ValueError(f"transform {transform} is not supported")
-    result = xy * np.array(flip[transform])
-    return np.array([result.min(axis=0), result.max(axis=0)])
-
-
-class CellTemplate(UserDefinedTemplate):
-    """A fixed cell: kit PCells, shapes and Metal1 pins in a bounding box."""
-
-    def __init__(self, name, size, shapes, pcells, pins):
-        self.size_xy     = np.array(size, dtype=int)
-        self.shapes      = shapes
-        self.pcells      = pcells
-        self.pin_shapes  = pins
-        super().__init__(
-            name=name,
-            bbox_func=lambda params=None: np.array([[0, 0], self.size_xy]),
-            pins_func=lambda params=None: self._pin_objects("R0"),
-            generate_func=self._virtual_instance,
-        )
-
-    def size(self, params=None):
-        return self.size_xy
-
-    def _pin_objects(self, transform):
-        pins = {}
-        for name, rect in self.pin_shapes.items():
-            pins[name] = Pin(xy=transformed(rect.xy, transform), layer=list(rect.layer), netname=name)
-        return pins
-
-    def _virtual_instance(self, name=None, shape=None, pitch=None, transform="R0", params=None):
-        elements = {}
-        for index, rect in enumerate(self.shapes):
-            elements[f"R{index}"] = copy.deepcopy(rect)
-        for index, (cellname, xy, pcell_params) in enumerate(self.pcells):
-            elements[f"P{index}"] = Instance(
-                xy=np.array(xy), libname=LIBRARY, cellname=cellname, name=f"P{index}",
-                params={"pcell": dict(pcell_params)},
-            )
-        return VirtualInstance(
-            xy=np.array([0, 0]), libname=LIBNAME, cellname=self.name, native_elements=elements,
-            shape=shape, pitch=pitch, transform=transform, unit_size=self.size_xy,
-            pins=self._pin_objects(transform), name=name, params=params,
-        )
 
 # ----------------------------------------------------------------------------
 #  Vias
@@ -313,7 +249,3 @@ def build_templates(rules, units):
         "via_m2m3":      via_template(rules, "via_m2m3", "Via2", "Metal2", "Metal3", lower_vertical=False),
         **cmim_templates(rules, units),
     }
-
-
-# The cmim module builds on the shapes above, so it is imported last.
-from .cmim import check_entry as check_cmim, cmim_templates  # noqa: E402
