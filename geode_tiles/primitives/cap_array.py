@@ -196,9 +196,8 @@ def netlist(name, counts, placed, bottom, dummies, template):
     params = template.device_params
     size = f"w={params['w']} l={params['l']}"
     devices = []
-    for capacitor, _ in counts:
-        units = sorted(position for position, owner in placed.items() if owner == capacitor)
-        devices += [f"X{capacitor}_{index} {capacitor} {bottom} {template.model} {size}" for index in range(len(units))]
+    for capacitor, count in counts:
+        devices += [f"X{capacitor}_{index} {capacitor} {bottom} {template.model} {size}" for index in range(count)]
     # dummies have both plates on the bottom net
     devices += [f"XDUMMY_{index} {bottom} {bottom} {template.model} {size}" for index in range(dummies)]
     return subckt(name, [capacitor for capacitor, _ in counts] + [bottom], devices)
@@ -209,7 +208,8 @@ def cap_array(capacitors, order="plain", dummies=True, bottom="BOT", rows=1, des
     """cmim units of each capacitor in the chosen order on one Metal5 bottom plate.
 
     Each capacitor's top plates are joined by TopMetal2 tracks over the
-    columns and a TopMetal1 bus below the array, which carries its port.
+    columns and a TopMetal1 bus below or above the array, which carries its
+    port.
     """
     tech = tech or technology()
     counts, rows = check(capacitors, order, dummies, bottom, rows)
