@@ -1,6 +1,6 @@
 # geode-tiles
 
-geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier. The present state is the tile library of step 1 of the plan: the technology, the exporter, the lv NMOS unit, mos_array, cross_pair and the p guard ring, signed off tile by tile.
+geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier. The present state is the tile library of steps 1 and 2a of the plan. It holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair, cap_array and the p and n guard rings, signed off tile by tile.
 
 ## 1 Commands
 
@@ -11,7 +11,7 @@ Two commands serve a fresh machine. Each sets up a Python environment in `.venv`
 | `make` | sets up, builds every layout and schematic from source and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | sets up and runs the pytest tests |
 
-`make build` builds the layouts alone, into `build/gds` and `build/spice`. `make pictures` redraws the layout pictures in `doc/tiles`. `.ci/run` is the CI job. It runs the tests, rebuilds everything, signs off every configuration and prints `signoff/pending`.
+`make build` builds the layouts alone, into `build/gds` and `build/spice`. `make rings` runs the library's ring check on every built tile. `make pictures` redraws the layout pictures in `doc/tiles`. `.ci/run` is the CI job. It runs the tests, rebuilds everything, runs the ring check, signs off every configuration and prints `signoff/pending`.
 
 ## 2 Tools
 
@@ -35,10 +35,11 @@ The folders are listed below.
 | Path | Holds |
 |---|---|
 | `geode_tiles/tech` | layer table, rule values, PCell loader, grids, unit-cell templates, `units.toml` |
-| `geode_tiles/primitives` | mos_array, cross_pair, guard_ring |
+| `geode_tiles/primitives` | mos_array, cross_pair, guard_ring, cap_array |
 | `geode_tiles/export.py` | laygo2 design to KLayout layout and GDS |
 | `geode_tiles/tiles.py`, `geode_tiles/build.py` | tile cells and their build |
-| `benches/tiles` | the balance bench of the cross-coupled pair |
+| `geode_tiles/rings.py` | ring check of the built tiles |
+| `benches/tiles` | the balance bench of the cross-coupled pairs and the caps bench of the capacitor tiles |
 | `signoff` | configurations, locked limits, tile list, pending items |
 | `tests`, `tests/cases` | pytest tests and their own inputs |
 | `doc` | library guide, design review, CI timing, pictures |
