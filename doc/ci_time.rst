@@ -21,7 +21,8 @@ and the sign-off.
 2 Results
 =========
 
-The times measured at commit cb2596e are listed below.
+The times measured at commit dfcd5db, with twelve tiles and the balance and
+caps benches, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +32,15 @@ The times measured at commit cb2596e are listed below.
      - Wall time
      - Note
    * - ``signoff run signoff/tiles.toml``
-     - 20 to 24 s
-     - three runs, verdict SIGNOFF OPEN
+     - 24 to 25 s
+     - two runs, verdict SIGNOFF OPEN
    * - ``bash .ci/run``
-     - 79 s
-     - one run, exit status 0
+     - 121 s
+     - one run, exit status 0, 326 tests
 
-The tile library takes well under its share of 8 core-minutes. The
-rectifier and amplifier configurations add their own rows when their
+The times at commit cb2596e, with five tiles and the balance bench alone,
+were 20 to 24 s for the sign-off and 79 s for the CI job. The growth of the
+CI job comes mostly from the tests, which build every tile, and from the
+ring check. The tile library takes well under its share of 8 core-minutes.
+The rectifier and amplifier configurations add their own rows when their
 benches exist.
