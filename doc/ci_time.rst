@@ -39,8 +39,8 @@ caps benches, are listed below.
      - one run, exit status 0, 326 tests
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
-were 20 to 24 s for the sign-off and 79 s for the CI job. The growth of the
-CI job comes mostly from the tests, which build every tile, and from the
-ring check. The tile library takes well under its share of 8 core-minutes.
+were 20 to 24 s for the sign-off and 79 s for the CI job. In the CI job of
+commit dfcd5db the tests took 27 s, since they build every tile, against
+about 7 s before, and seven more tiles were built. The tile library takes well under its share of 8 core-minutes.
 The rectifier and amplifier configurations add their own rows when their
 benches exist.
