@@ -33,6 +33,14 @@ class Tile:
         return header.split()[2:]
 
 
+def tie_instances(top, name="ptap_unit"):
+    """Single tie instances, with every array of ties broken up."""
+    for instance in list(top.each_inst()):
+        if instance.cell.name == name and instance.is_regular_array():
+            instance.explode()
+    return [instance for instance in top.each_inst() if instance.cell.name == name]
+
+
 @pytest.fixture(scope="session")
 def tech():
     return technology()

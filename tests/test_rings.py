@@ -10,6 +10,7 @@ import sys
 import klayout.db as db
 import pytest
 
+from conftest import tie_instances
 from geode_tiles.rings import check, judge
 from geode_tiles.tech.pcell import create_variant, new_layout
 
@@ -40,13 +41,6 @@ def clip(layout, box, indexes=None):
         for text in texts:
             shapes.insert(text)
     return layout
-
-
-def tie_instances(top, name="ptap_unit"):
-    for instance in list(top.each_inst()):
-        if instance.cell.name == name and instance.is_regular_array():
-            instance.explode()
-    return [instance for instance in top.each_inst() if instance.cell.name == name]
 
 
 def ring_hole(layout, tech):

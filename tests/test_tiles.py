@@ -5,6 +5,7 @@
 import klayout.db as db
 import pytest
 
+from conftest import tie_instances
 from geode_tiles.rings import judge
 from geode_tiles.tiles import BUILDERS, CELLS_FILE, build_tile, read_cells
 
@@ -39,14 +40,6 @@ def half_turn_faults(layout, tech, names=("Metal2", "Metal3")):
         if not difference.is_empty():
             faults.append(f"{name} differs by {difference.area()} square nm under a half turn")
     return faults
-
-
-def tie_instances(top, name="ptap_unit"):
-    """Single tie instances, with every array of ties broken up."""
-    for instance in list(top.each_inst()):
-        if instance.cell.name == name and instance.is_regular_array():
-            instance.explode()
-    return [instance for instance in top.each_inst() if instance.cell.name == name]
 
 
 def write_cells(path, text):

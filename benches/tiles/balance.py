@@ -3,31 +3,23 @@
 # ============================================================================
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+from runlog import LogError, log_path
 
 NETS     = ("op", "on")
 NET_LINE = re.compile(r"^\s*(\w+)_(op|on)_ff\s*=(.*)$", re.IGNORECASE)
 
 
-class BalanceError(Exception):
+class BalanceError(LogError):
     pass
 
 
 # ----------------------------------------------------------------------------
 #  Log
 # ----------------------------------------------------------------------------
-
-def log_path(arguments):
-    if arguments:
-        return Path(arguments[0])
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise BalanceError("give the bench log as the argument, or set SIGNOFF_DIR to its run folder")
-    return Path(folder) / "run.log"
-
 
 def read_log(path):
     if not path.is_file():
@@ -79,7 +71,7 @@ def main(arguments):
     try:
         path = log_path(arguments)
         tiles = read_tiles(read_log(path), path)
-    except BalanceError as error:
+    except LogError as error:
         sys.exit(f"balance: {error}")
 
     worst = max(abs(nets["op"] - nets["on"]) for nets in tiles.values())

@@ -8,6 +8,8 @@ import re
 import sys
 from pathlib import Path
 
+from runlog import LogError, log_path
+
 ROOT     = Path(__file__).resolve().parents[2]
 MODELS   = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models" / "capacitors_mod.lib"
 FIGURE   = re.compile(r"^\s*(\w+)\s*=(.*)$")
@@ -23,22 +25,13 @@ WANTED   = UNIT + PAIR + BINARY + ("cstr_out_ff", "carea_ff_um2")
 TILES    = ("tile_cmim_unit", "tile_cap_pair", "tile_cap_binary", "tile_cap_cstr")
 
 
-class CapsError(Exception):
+class CapsError(LogError):
     pass
 
 
 # ----------------------------------------------------------------------------
 #  Inputs
 # ----------------------------------------------------------------------------
-
-def log_path(arguments):
-    if arguments:
-        return Path(arguments[0])
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise CapsError("give the bench log as the argument, or set SIGNOFF_DIR to its run folder")
-    return Path(folder) / "run.log"
-
 
 def read_text(path, what):
     if not path.is_file():
@@ -158,7 +151,7 @@ def main(arguments):
             raise CapsError("PDK_ROOT is not set, so the kit's cmim model cannot be read")
         models = Path(kit) / MODELS
         result = figures(values, schematics, sidewall_density(read_text(models, "kit model file"), models))
-    except CapsError as error:
+    except LogError as error:
         sys.exit(f"caps: {error}")
 
     for name, value in result.items():
