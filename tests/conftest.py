@@ -2,6 +2,9 @@
 #  conftest.py  --  technology and tiles shared by the test session
 # ============================================================================
 
+import os
+import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,6 +34,26 @@ class Tile:
     def ports(self):
         header = next(line for line in self.spice.splitlines() if line.startswith(".subckt"))
         return header.split()[2:]
+
+
+def run_deck(folder, deck, includes, seconds=60):
+    """An ngspice deck in its own folder with the given files included, as signoff runs it."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH, and the bench cannot run without it"
+    title, rest = deck.split("\n", 1)
+    lines = "".join(f".include {path}\n" for path in includes)
+    (folder / "run.sp").write_text(f"{title}\n{lines}{rest}")
+
+    # A start-up file of the run's own keeps any user's settings out and
+    # holds ngspice to one thread and the digits that signoff asks for.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+
+    # Line buffering keeps a message on stderr out of a printed number.
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["stdbuf", "-oL", ngspice, "-b", "run.sp"], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, timeout=seconds)
+    return done.returncode, (folder / "run.log").read_text()
 
 
 def tie_instances(top, name="ptap_unit"):

@@ -4,12 +4,13 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from conftest import run_deck
 
 ROOT    = Path(__file__).resolve().parents[1]
 DECK    = ROOT / "benches" / "tiles" / "balance.sp"
@@ -27,26 +28,10 @@ SECONDS = 60
 
 def simulate(folder, fixtures, deck=None):
     """Run the deck on the fixture cells in its own folder, as signoff would."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH, and the bench cannot run without it"
-
     # the PMOS pair of the deck, 0.2 fF apart, unless the case brings its own
     if not any(name.startswith("balance_pmos") for name in fixtures):
         fixtures = [*fixtures, "balance_pmos.spice"]
-    title, rest = (deck or DECK.read_text()).split("\n", 1)
-    includes = "".join(f".include {CASES / name}\n" for name in fixtures)
-    (folder / "run.sp").write_text(f"{title}\n{includes}{rest}")
-
-    # A start-up file of the run's own keeps any user's settings out and
-    # holds ngspice to one thread and the digits that signoff asks for.
-    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-
-    # Line buffering keeps a message on stderr out of a printed number.
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["stdbuf", "-oL", ngspice, "-b", "run.sp"], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, timeout=SECONDS)
-    return done.returncode, (folder / "run.log").read_text()
+    return run_deck(folder, deck or DECK.read_text(), [CASES / name for name in fixtures], SECONDS)
 
 
 def post(folder, argument=None):

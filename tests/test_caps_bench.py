@@ -12,6 +12,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import run_deck
+
 ROOT    = Path(__file__).resolve().parents[1]
 DECK    = ROOT / "benches" / "tiles" / "caps.sp"
 SCRIPT  = ROOT / "benches" / "tiles" / "caps.py"
@@ -41,16 +43,7 @@ def schematics(tiles, tmp_path_factory):
 
 def simulate(folder):
     """The deck on the ideal stand-ins, in its own folder, as signoff would run it."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH, and the bench cannot run without it"
-    title, rest = DECK.read_text().split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n.include {CASES / 'caps_hand.spice'}\n{rest}")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["stdbuf", "-oL", ngspice, "-b", "run.sp"], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, timeout=SECONDS)
-    return done.returncode, (folder / "run.log").read_text()
+    return run_deck(folder, DECK.read_text(), [CASES / "caps_hand.spice"], SECONDS)
 
 
 def post(folder, schematics, log=None):
