@@ -21,11 +21,11 @@ TOP     = um(4.0)           # TopMetal1 and TopMetal2 tracks, both ways
 # pad's end cap is always covered by the wire. Metal3 reaches 5 nm further,
 # which lets a one-track piece meet the layer's minimum area.
 WIRES = {
-    "Metal1": {"width": um(0.16), "extension": um(0.145)},
-    "Metal2": {"width": um(0.20), "extension": um(0.145)},
-    "Metal3": {"width": um(0.20), "extension": um(0.15)},
-    "TopMetal1": {"width": um(2.0), "extension": um(1.0)},
-    "TopMetal2": {"width": um(2.0), "extension": um(1.0)},
+    "Metal1":    {"width": um(0.16), "extension": um(0.145)},
+    "Metal2":    {"width": um(0.20), "extension": um(0.145)},
+    "Metal3":    {"width": um(0.20), "extension": um(0.15)},
+    "TopMetal1": {"width": um(2.0),  "extension": um(1.0)},
+    "TopMetal2": {"width": um(2.0),  "extension": um(1.0)},
 }
 
 
@@ -70,10 +70,10 @@ def build_grids(templates):
     width, height = (int(v) for v in lv.size(params={}))
     cmim_size = [int(v) for v in templates["cmim_unit"].size()]
     return {
-        "placement_lv":  placement_grid("placement_lv", width, height),
-        "placement_tap": placement_grid("placement_tap", TAP_X, TAP_Y),
-        "routing_m1m2":  routing_grid("routing_m1m2", "Metal1", "Metal2", templates["via_m1m2"]),
-        "routing_m2m3":  routing_grid("routing_m2m3", "Metal3", "Metal2", templates["via_m2m3"]),
+        "placement_lv":   placement_grid("placement_lv", width, height),
+        "placement_tap":  placement_grid("placement_tap", TAP_X, TAP_Y),
         "placement_cmim": placement_grid("placement_cmim", *cmim_size),
-        "routing_top":   routing_grid("routing_top", "TopMetal2", "TopMetal1", templates["via_tm1tm2"], (TOP, TOP)),
+        "routing_m1m2":   routing_grid("routing_m1m2", "Metal1", "Metal2", templates["via_m1m2"]),
+        "routing_m2m3":   routing_grid("routing_m2m3", "Metal3", "Metal2", templates["via_m2m3"]),
+        "routing_top":    routing_grid("routing_top", "TopMetal2", "TopMetal1", templates["via_tm1tm2"], (TOP, TOP)),
     }
