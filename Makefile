@@ -11,6 +11,8 @@ STAMP    := $(VENV)/.installed
 CELLS    := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('signoff/tiles.cells.toml','rb'))['library']['cells']))")
 CONFIGS  := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
 LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
+BLOCKS   := rectifier
+NETLISTS := $(BLOCKS:%=$(BUILD)/spice/%.spice)
 SOURCES  := $(shell find geode_tiles -name '*.py' -o -name '*.toml') signoff/tiles.cells.toml
 
 ifeq ($(strip $(CELLS)),)
@@ -40,10 +42,21 @@ $(STAMP): pyproject.toml
 #  Layouts and schematics
 # ----------------------------------------------------------------------------
 
-build: $(LAYOUTS)
+build: $(LAYOUTS) $(NETLISTS)
 
 $(BUILD)/gds/%.gds: $(SOURCES) $(STAMP)
 	$(PYTHON) -m geode_tiles.build --out $(BUILD) $*
+
+# Block netlists come from their xschem schematics. xschem writes the top
+# level as a subcircuit only with top_is_subckt set before the netlist.
+netlists: $(NETLISTS)
+
+.SECONDEXPANSION:
+$(BUILD)/spice/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym blocks/xschemrc
+	@mkdir -p $(@D)
+	PDK=ihp-sg13g2 HOME=$(abspath $(BUILD)) xschem --rcfile blocks/xschemrc --tcl "set top_is_subckt 1" -q -x -n -s -o $(abspath $(@D)) $< > $(BUILD)/xschem_$*.log 2>&1
+	@! grep -i "error" $(BUILD)/xschem_$*.log
+	@grep -q "^\.subckt $* " $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
 #  Tie rings

@@ -1,0 +1,210 @@
+# ============================================================================
+#  pce24.py  --  rectifier drive search and figures at 24 GHz
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+DECK        = Path(__file__).with_name("pce24.sp")
+R_LOAD      = 1000.0        # Ohm, as the deck's r_load
+NOMINAL_DBM = 5.0           # first drive, near 1 mW on the schematic at tt
+CLAMP_DBM   = 20.0
+TARGET_MW   = 1.0
+AIM_MW      = 1.01          # a linear step on a convex curve lands low
+WINDOW_MW   = (0.98, 1.02)
+MAX_RUNS    = 4
+SECONDS     = 600           # per ngspice run, far above the few seconds it takes
+
+# The secondary retuned at tt in each device mode and frozen for every
+# corner. doc/rectifier_model.rst gives the sweep and the commit.
+SECONDARY   = {"standard": "600p", "rf": "400p"}
+LV_DEVICE   = re.compile(r"^(X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_[np]mos\b.*)$", re.IGNORECASE | re.MULTILINE)
+FIGURE      = re.compile(r"^(vout_v|vox_max_v) = (\S+)$", re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    drive_dbm: float
+    vout_v:    float
+    vox_max_v: float
+    pout_mw:   float = field(init=False)
+
+    def __post_init__(self):
+        # a reversed output counts as negative power
+        self.pout_mw = self.vout_v * abs(self.vout_v) / R_LOAD * 1e3
+
+    @property
+    def pav_mw(self):
+        return milliwatts(self.drive_dbm)
+
+    @property
+    def pce_pct(self):
+        return self.pout_mw / self.pav_mw * 100
+
+
+def milliwatts(dbm):
+    return 10 ** (dbm / 10)
+
+
+def dbm(mw):
+    return 10 * math.log10(mw)
+
+# ----------------------------------------------------------------------------
+#  Drive search
+# ----------------------------------------------------------------------------
+
+
+def in_window(run):
+    return WINDOW_MW[0] <= run.pout_mw <= WINDOW_MW[1]
+
+
+def next_drive(runs):
+    """The drive of the next run in dBm, or None when the search ends."""
+    if len(runs) >= MAX_RUNS or any(in_window(run) for run in runs):
+        return None
+
+    # interpolation only between runs whose powers bracket 1 mW
+    below = [run for run in runs if run.pout_mw < TARGET_MW]
+    above = [run for run in runs if run.pout_mw > TARGET_MW]
+    if below and above:
+        low = max(below, key=lambda run: run.pout_mw)
+        high = min(above, key=lambda run: run.pout_mw)
+        step = (AIM_MW - low.pout_mw) / (high.pout_mw - low.pout_mw)
+        power = low.pav_mw + step * (high.pav_mw - low.pav_mw)
+        power = min(max(power, min(low.pav_mw, high.pav_mw)), milliwatts(CLAMP_DBM))
+        return dbm(power)
+
+    # A zero or reversed output, or a scaled drive beyond the clamp, goes to
+    # the clamp, and the square root of a power is never taken.
+    last = runs[-1]
+    drive = CLAMP_DBM
+    if last.pout_mw > 0:
+        scaled = last.pav_mw * TARGET_MW / last.pout_mw
+        if scaled < milliwatts(CLAMP_DBM):
+            drive = dbm(scaled)
+    if any(abs(run.drive_dbm - drive) < 1e-9 for run in runs):
+        return None
+    return drive
+
+
+def chosen(runs):
+    """The run whose figures are printed."""
+    reached = any(run.pout_mw >= WINDOW_MW[0] for run in runs)
+    clamped = [run for run in runs if abs(run.drive_dbm - CLAMP_DBM) < 1e-9]
+    if not reached and clamped:
+        return clamped[-1]
+    return min(runs, key=lambda run: abs(run.pout_mw - TARGET_MW))
+
+
+def search(simulate, nominal=NOMINAL_DBM):
+    """Runs simulate(drive_dbm) at most MAX_RUNS times; returns the chosen run and all runs."""
+    runs = [simulate(nominal)]
+    while (drive := next_drive(runs)) is not None:
+        runs.append(simulate(drive))
+    return chosen(runs), runs
+
+# ----------------------------------------------------------------------------
+#  One run through ngspice
+# ----------------------------------------------------------------------------
+
+
+def netlist_in_mode(text, mode):
+    if mode == "standard":
+        return text
+    return LV_DEVICE.sub(lambda match: match[1] + " rfmode=1", text)
+
+
+def read_figures(text, path):
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"{path}: {name} reads {value!r}, which is not a number") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{path}: {name} reads {value!r}, which is not a finite number")
+        found[name] = number
+    missing = [name for name in ("vout_v", "vox_max_v") if name not in found]
+    if missing:
+        raise BenchError(f"{path} lacks {' and '.join(missing)}: the run did not finish")
+    return found
+
+
+class Simulator:
+    """Writes and runs one deck for each drive in the run folder."""
+
+    def __init__(self, folder, header, netlist, mode, secondary):
+        self.folder    = Path(folder)
+        self.header    = Path(header).read_text()
+        self.netlist   = self.folder / f"rectifier_{mode}.spice"
+        self.netlist.write_text(netlist_in_mode(Path(netlist).read_text(), mode))
+        self.secondary = secondary
+        self.count     = 0
+
+    def __call__(self, drive):
+        self.count += 1
+        title, body = DECK.read_text().split("\n", 1)
+        deck = self.folder / f"run{self.count}.sp"
+        deck.write_text(f"{title}\n{self.header}\n.include {self.netlist.name}\n"
+                        f".param drive_dbm   = {drive:.6f}\n.param l_secondary = {self.secondary}\n{body}")
+        log = deck.with_suffix(".log")
+        with open(log, "w") as handle:
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=self.folder,
+                                  stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
+                                  timeout=SECONDS)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0:
+            raise BenchError(f"ngspice stopped with status {done.returncode} on {deck}")
+        figures = read_figures(text, log)
+        return Run(drive, figures["vout_v"], figures["vox_max_v"])
+
+# ----------------------------------------------------------------------------
+#  Command line
+# ----------------------------------------------------------------------------
+
+
+def main(argv=None):
+    # PCE24_MODE and PCE24_SECONDARY reach the command through signoff sim,
+    # which runs it with the environment it was given.
+    parser = argparse.ArgumentParser(prog="python3 benches/rectifier/pce24.py")
+    parser.add_argument("--mode", choices=sorted(SECONDARY), default=os.environ.get("PCE24_MODE", "standard"))
+    parser.add_argument("--secondary", default=os.environ.get("PCE24_SECONDARY"),
+                        help="secondary inductance, as 600p; the mode's frozen value if absent")
+    args = parser.parse_args(argv)
+    if args.mode not in SECONDARY:
+        print(f"pce24: mode {args.mode!r} is not one of {', '.join(sorted(SECONDARY))}", file=sys.stderr)
+        return 2
+    try:
+        places = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST")}
+        if missing := [f"SIGNOFF_{name}" for name, value in places.items() if not value]:
+            raise BenchError(f"{', '.join(missing)} not set: signoff runs this command")
+        secondary = args.secondary or SECONDARY[args.mode]
+        simulate = Simulator(places["DIR"], places["HEADER"], places["NETLIST"], args.mode, secondary)
+        best, runs = search(simulate)
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"pce24: {error}", file=sys.stderr)
+        return 1
+
+    for index, run in enumerate(runs, 1):
+        print(f"* run {index}: {run.drive_dbm:.3f} dBm, {run.pout_mw:.4f} mW", file=sys.stderr)
+    print(f"pce_pct = {best.pce_pct:.4f}")
+    print(f"pout_mw = {best.pout_mw:.5f}")
+    print(f"vout_v = {best.vout_v:.5f}")
+    print(f"vox_max_v = {best.vox_max_v:.5f}")
+    print(f"drive_dbm = {best.drive_dbm:.4f}")
+    print(f"runs = {len(runs)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+* pce24 bench of the rectifier, one run at one drive
+* ============================================================================
+*  pce24.sp  --  rectifier output at 24 GHz from a 50 Ohm source
+* ============================================================================
+* pce24.py writes the drive and the mode of each run above this deck, with
+* the corner's header and the rectifier's netlist.
+
+* ----------------------------------------------------------------------------
+*  Balun and source
+* ----------------------------------------------------------------------------
+* Two coupled inductors with the corner's coupling and winding Q, each with
+* a series resistance of 2 pi f L / Q at the bench frequency. The secondary
+* was retuned at tt and is frozen here for every corner (doc/rectifier_model.rst).
+
+.param frequency   = 24e9
+.param l_primary   = 150p
+.param r_source    = 50
+.param r_load      = 1k
+.param v_source    = {sqrt(8 * r_source * 1e-3 * 10 ** (drive_dbm / 10))}
+
+Vsource   source     0          dc 0  sin(0 {v_source} {frequency})
+Rsource   source     primary    {r_source}
+Rprimary  primary    coil       {2 * 3.14159265358979 * frequency * l_primary / balun_q}
+Lprimary  coil       0          {l_primary}
+Lsecond   op         tap        {l_secondary}
+Rsecond   tap        on         {2 * 3.14159265358979 * frequency * l_secondary / balun_q}
+Kbalun    Lprimary   Lsecond    {balun_k}
+
+* ----------------------------------------------------------------------------
+*  Rectifier and load
+* ----------------------------------------------------------------------------
+
+Xrectifier  op  on  out  0  rectifier
+Rload       out 0   {r_load}
+.ic v(out)=1
+
+* ----------------------------------------------------------------------------
+*  Analysis and figures
+* ----------------------------------------------------------------------------
+* 20 ns from OUT at 1 V. The figures are taken over the last 24 cycles.
+
+.control
+set num_threads=1
+tran 0.5p 20n 0 1p
+
+let t_start = 20n - 24 / 24e9
+meas tran vout_v avg v(out) from=$&t_start to=20n
+
+* gate-source and gate-drain voltages of the four devices
+let v_op    = abs(v(op))
+let v_on    = abs(v(on))
+let v_pair  = abs(v(op) - v(on))
+let v_op_up = abs(v(op) - v(out))
+let v_on_up = abs(v(on) - v(out))
+meas tran vox_op    max v_op    from=$&t_start to=20n
+meas tran vox_on    max v_on    from=$&t_start to=20n
+meas tran vox_pair  max v_pair  from=$&t_start to=20n
+meas tran vox_op_up max v_op_up from=$&t_start to=20n
+meas tran vox_on_up max v_on_up from=$&t_start to=20n
+let vox_max_v = vox_op
+if vox_on > vox_max_v
+  let vox_max_v = vox_on
+end
+if vox_pair > vox_max_v
+  let vox_max_v = vox_pair
+end
+if vox_op_up > vox_max_v
+  let vox_max_v = vox_op_up
+end
+if vox_on_up > vox_max_v
+  let vox_max_v = vox_on_up
+end
+print vout_v vox_max_v
+.endc
+
+.end

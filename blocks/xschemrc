@@ -1,0 +1,7 @@
+# ============================================================================
+#  xschemrc  --  xschem set-up for the block schematics
+# ============================================================================
+
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+
