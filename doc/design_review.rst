@@ -121,8 +121,8 @@ run yet.
      - minor
      - ``pout = V_OUT abs(V_OUT) / R_L``, vout_v printed, and a drive search
        that assumes no monotonic curve.
-     - pytest case of the drive search on those three points. Comes with
-       step 2, the rectifier. Not run yet.
+     - tests/test_pce24.py, test_review_r9_points. The search runs 10 and
+       20 dBm, stops there and prints the 20 dBm figures.
    * - R10
      - The ac sweep started at 0.01 Hz, above the lower corner at
        fast_cold.
@@ -240,3 +240,67 @@ are numbered from L1 and listed most serious first.
      - None yet. The area is no row of the specification. A pitch between
        10.46 um and 12 um needs the top tracks off the 4 um grid.
      - area of tile_cap_cstr in ``signoff run signoff/tiles.toml``
+
+4 Rectifier steps
+=================
+
+The cases below come from the review of the changes for step 2 and from a
+probe of the rectifier schematic in the RF mode of the lv models. They are
+listed in their own order, T1 to T3 and then M1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - The first drive search scaled the drive by 1 mW over the power found.
+       The swapped-gate copy gives -0.032 mW at 10 dBm, so the next drive
+       would be negative and its amplitude the square root of a negative
+       power. The run would stop with an error, which counts as no catch. A
+       first run at exactly 0 mW would divide by zero.
+     - major
+     - A zero or negative power, or a scaled drive beyond 20 dBm, sends the
+       next run to 20 dBm. Interpolation happens only between runs that
+       bracket 1 mW. No square root of a power is taken.
+     - tests/test_pce24.py, test_review_t1_first_points with first points
+       of -0.032, 0 and 0.0045 mW. The fault rectifier_swapped_gates in
+       ``signoff run signoff/rectifier.toml``.
+   * - T2
+     - PCE falls 3, 10 and 21 points with 10, 20 and 40 fF added from OP to
+       ON at tt, far more than the plan's rule of 0.4 points per fF. A new
+       unit that adds 40 fF from OP to ON would fail row 1.
+     - major
+     - OP to ON wiring is budgeted from the first femtofarad. The secondary
+       is retuned whenever the unit or the routing changes, and each value
+       is recorded with its commit.
+     - Tuning report of step 2b on the extracted netlist, and the retune of
+       step 3. Not run yet.
+   * - T3
+     - A linear step on a convex P_out curve lands low. Runs of 0.866,
+       1.042 and 0.9995 mW pass the window of 0.98 to 1.02 mW, but a
+       steeper curve could land outside it with no further run.
+     - minor
+     - The interpolation aims at 1.01 mW, and a fourth run is made when the
+       third falls outside the window.
+     - tests/test_pce24.py, test_review_t3_convex_curve and
+       test_steep_curve_takes_a_fourth_run. A cubic curve still ends at
+       0.89 mW after four runs, and the row pout_24ghz then fails
+       (test_cubic_curve_ends_outside_window).
+   * - M1
+     - The standard mode of the lv models has no gate resistance, so PCE is
+       flat in finger width and the finger study would prove nothing. The
+       RF mode, with gate resistance, NQS and 0.48 um more charge width per
+       finger, gives about 24 % at tt and 22 % at slow_hot on the
+       schematic. Which model the signed-off figure uses decides whether
+       row 1 holds.
+     - serious
+     - pce24 is recorded in both modes from step 2a, with the secondary
+       retuned for each. The rows are held in the standard mode until
+       step 3 settles the sign-off model from the extracted unit's gate
+       capacitance and resistance.
+     - doc/rectifier_model.rst. The finger study of step 3 is not run yet.
