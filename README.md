@@ -1,6 +1,6 @@
 # geode-tiles
 
-geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier. The present state is the tile library of steps 1 and 2a of the plan. It holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair, cap_array and the p and n guard rings, signed off tile by tile.
+geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier. The present state is step 2a of the plan. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair, cap_array and the p and n guard rings, signed off tile by tile. The rectifier exists as an xschem schematic, held to its rows at every corner on the schematic by the pce24 bench, before its layout.
 
 ## 1 Commands
 
@@ -11,7 +11,7 @@ Two commands serve a fresh machine. Each sets up a Python environment in `.venv`
 | `make` | sets up, builds every layout and schematic from source and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | sets up and runs the pytest tests |
 
-`make build` builds the layouts alone, into `build/gds` and `build/spice`. `make rings` runs the library's ring check on every built tile. `make pictures` redraws the layout pictures in `doc/tiles`. `.ci/run` is the CI job. It runs the tests, rebuilds everything, runs the ring check, signs off every configuration and prints `signoff/pending`.
+`make build` builds the tile layouts and schematics and the block netlists, into `build/gds` and `build/spice`. `make netlists` writes the block netlists alone, through xschem. `make rings` runs the library's ring check on every built tile. `make pictures` redraws the layout pictures in `doc/tiles`. `.ci/run` is the CI job. It runs the tests, rebuilds everything, runs the ring check, signs off every configuration and prints `signoff/pending`.
 
 ## 2 Tools
 
@@ -22,6 +22,7 @@ The project needs the tools below on PATH and the kit under `$PDK_ROOT/ihp-sg13g
 | Python 3.11 with venv | generators, exporter, tests |
 | laygo2 0.6.9, klayout, numpy, matplotlib, PyYAML, psutil | installed from PyPI by `make setup` |
 | KLayout | the kit's DRC deck, layout pictures |
+| xschem | block schematics and their netlists |
 | Magic and Netgen | extraction and LVS |
 | ngspice | benches |
 | `signoff` | the project's sign-off command |
@@ -39,9 +40,11 @@ The folders are listed below.
 | `geode_tiles/export.py` | laygo2 design to KLayout layout and GDS |
 | `geode_tiles/tiles.py`, `geode_tiles/build.py` | tile cells and their build |
 | `geode_tiles/rings.py` | ring check of the built tiles |
+| `blocks/rectifier`, `blocks/xschemrc` | rectifier schematic and symbol, xschem set-up |
 | `benches/tiles` | the balance bench of the cross-coupled pairs and the caps bench of the capacitor tiles |
+| `benches/rectifier` | the pce24 bench with its drive search |
 | `signoff` | configurations, locked limits, tile list, pending items |
-| `tests`, `tests/cases` | pytest tests and their own inputs |
+| `tests`, `tests/cases`, `tests/faults` | pytest tests, their own inputs, fault patches |
 | `doc` | library guide, design review, CI timing, pictures |
 
 ## 4 Documents
