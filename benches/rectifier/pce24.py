@@ -12,6 +12,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 DECK        = Path(__file__).with_name("pce24.sp")
+BALUN       = Path(__file__).with_name("balun.sp")
+SHARED      = Path(__file__).with_name("balun_source.inc")
 R_LOAD      = 1000.0        # Ohm, as the deck's r_load
 NOMINAL_DBM = 5.0           # first drive, near 1 mW on the schematic at tt
 CLAMP_DBM   = 20.0
@@ -25,7 +27,8 @@ SECONDS     = 600           # per ngspice run, far above the few seconds it take
 # corner. doc/rectifier_model.rst gives the sweep and the commit.
 SECONDARY   = {"standard": "600p", "rf": "400p"}
 LV_DEVICE   = re.compile(r"^(X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_[np]mos\b.*)$", re.IGNORECASE | re.MULTILINE)
-FIGURE      = re.compile(r"^(vout_v|vox_max_v) = (\S+)$", re.MULTILINE)
+FIGURES     = ("vout_v", "vox_max_v")
+CHECKS      = ("eta_sim", "eta_max", "eta_ratio", "pav_sim_mw", "pav_ratio")
 
 
 class BenchError(Exception):
@@ -124,9 +127,10 @@ def netlist_in_mode(text, mode):
     return LV_DEVICE.sub(lambda match: match[1] + " rfmode=1", text)
 
 
-def read_figures(text, path):
+def read_figures(text, path, names=FIGURES):
     found = {}
-    for name, value in FIGURE.findall(text):
+    pattern = re.compile(rf"^({'|'.join(names)}) = (\S+)$", re.MULTILINE)
+    for name, value in pattern.findall(text):
         try:
             number = float(value)
         except ValueError:
@@ -134,14 +138,14 @@ def read_figures(text, path):
         if not math.isfinite(number):
             raise BenchError(f"{path}: {name} reads {value!r}, which is not a finite number")
         found[name] = number
-    missing = [name for name in ("vout_v", "vox_max_v") if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"{path} lacks {' and '.join(missing)}: the run did not finish")
     return found
 
 
 class Simulator:
-    """Writes and runs one deck for each drive in the run folder."""
+    """Writes and runs the bench's decks in the run folder, one for each drive."""
 
     def __init__(self, folder, header, netlist, mode, secondary):
         self.folder    = Path(folder)
@@ -151,11 +155,24 @@ class Simulator:
         self.secondary = secondary
         self.count     = 0
 
+        # Both decks include the shared source and balun from their own folder.
+        (self.folder / SHARED.name).write_text(SHARED.read_text())
+
     def __call__(self, drive):
         self.count += 1
-        title, body = DECK.read_text().split("\n", 1)
-        deck = self.folder / f"run{self.count}.sp"
-        deck.write_text(f"{title}\n{self.header}\n.include {self.netlist.name}\n"
+        text = self.run(DECK, f"run{self.count}.sp", drive, f".include {self.netlist.name}\n")
+        figures = read_figures(text, self.folder / f"run{self.count}.log")
+        return Run(drive, figures["vout_v"], figures["vox_max_v"])
+
+    def balun(self, drive):
+        """The hand checks of balun.sp at this drive, as a dictionary of figures."""
+        text = self.run(BALUN, "balun.sp", drive)
+        return read_figures(text, self.folder / "balun.log", CHECKS)
+
+    def run(self, source, name, drive, lines=""):
+        title, body = source.read_text().split("\n", 1)
+        deck = self.folder / name
+        deck.write_text(f"{title}\n{self.header}\n{lines}"
                         f".param drive_dbm   = {drive:.6f}\n.param l_secondary = {self.secondary}\n{body}")
         log = deck.with_suffix(".log")
         with open(log, "w") as handle:
@@ -165,8 +182,7 @@ class Simulator:
         text = log.read_text(errors="replace")
         if done.returncode != 0:
             raise BenchError(f"ngspice stopped with status {done.returncode} on {deck}")
-        figures = read_figures(text, log)
-        return Run(drive, figures["vout_v"], figures["vox_max_v"])
+        return text
 
 # ----------------------------------------------------------------------------
 #  Command line
@@ -191,6 +207,7 @@ def main(argv=None):
         secondary = args.secondary or SECONDARY[args.mode]
         simulate = Simulator(places["DIR"], places["HEADER"], places["NETLIST"], args.mode, secondary)
         best, runs = search(simulate)
+        balun = simulate.balun(best.drive_dbm)
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"pce24: {error}", file=sys.stderr)
         return 1
@@ -203,6 +220,8 @@ def main(argv=None):
     print(f"vox_max_v = {best.vox_max_v:.5f}")
     print(f"drive_dbm = {best.drive_dbm:.4f}")
     print(f"runs = {len(runs)}")
+    for name in CHECKS:
+        print(f"{name} = {balun[name]:.5f}")
     return 0
 
 

@@ -8,23 +8,15 @@
 * ----------------------------------------------------------------------------
 *  Balun and source
 * ----------------------------------------------------------------------------
-* Two coupled inductors with the corner's coupling and winding Q, each with
-* a series resistance of 2 pi f L / Q at the bench frequency. The secondary
-* was retuned at tt and is frozen here for every corner (doc/rectifier_model.rst).
+* The source and the balun come from balun_source.inc, which balun.sp checks
+* against the hand figures. The secondary was retuned at tt and is frozen
+* here for every corner (doc/rectifier_model.rst).
 
-.param frequency   = 24e9
-.param l_primary   = 150p
-.param r_source    = 50
+.include balun_source.inc
 .param r_load      = 1k
-.param v_source    = {sqrt(8 * r_source * 1e-3 * 10 ** (drive_dbm / 10))}
 
-Vsource   source     0          dc 0  sin(0 {v_source} {frequency})
-Rsource   source     primary    {r_source}
-Rprimary  primary    coil       {2 * 3.14159265358979 * frequency * l_primary / balun_q}
-Lprimary  coil       0          {l_primary}
-Lsecond   op         tap        {l_secondary}
-Rsecond   tap        on         {2 * 3.14159265358979 * frequency * l_secondary / balun_q}
-Kbalun    Lprimary   Lsecond    {balun_k}
+Xsource   primary               bench_source
+Xbalun    primary    op    on   bench_balun
 
 * ----------------------------------------------------------------------------
 *  Rectifier and load
