@@ -137,6 +137,16 @@ def test_runner_fails_without_figures(simulator, tmp_path, monkeypatch):
         simulator.balun(DRIVE)
 
 
+def test_runner_fails_on_ignored_line(simulator, tmp_path, monkeypatch):
+    broken = tmp_path / "broken" / "balun.sp"
+    broken.parent.mkdir()
+    broken.write_text(edited(pce24.BALUN.read_text(), "Rtie      on         0          1\n",
+                             "Rtie      on         0          1\nRstray    op         nowhere\n"))
+    monkeypatch.setattr(pce24, "BALUN", broken)
+    with pytest.raises(pce24.BenchError, match="not a valid resistor instance line"):
+        simulator.balun(DRIVE)
+
+
 def test_runner_fails_without_shared_file(simulator):
     (simulator.folder / SHARED.name).unlink()
     with pytest.raises(pce24.BenchError, match="ngspice stopped"):

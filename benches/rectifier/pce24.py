@@ -26,6 +26,7 @@ SECONDS     = 600           # per ngspice run, far above the few seconds it take
 # The secondary retuned at tt in each device mode and frozen for every
 # corner. doc/rectifier_model.rst gives the sweep and the commit.
 SECONDARY   = {"standard": "600p", "rf": "400p"}
+COMPLAINT   = re.compile(r"^\s*(error|warning|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
 LV_DEVICE   = re.compile(r"^(X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_[np]mos\b.*)$", re.IGNORECASE | re.MULTILINE)
 FIGURES     = ("vout_v", "vox_max_v")
 CHECKS      = ("eta_sim", "eta_max", "eta_ratio", "pav_sim_mw", "pav_ratio")
@@ -167,6 +168,11 @@ class Simulator:
     def balun(self, drive):
         """The hand checks of balun.sp at this drive, as a dictionary of figures."""
         text = self.run(BALUN, "balun.sp", drive)
+
+        # ngspice ignores a line it cannot read with only a warning, so the
+        # hand check would judge another circuit.
+        if complaint := COMPLAINT.search(text):
+            raise BenchError(f"{self.folder / 'balun.log'}: {complaint[0].strip()}")
         return read_figures(text, self.folder / "balun.log", CHECKS)
 
     def run(self, source, name, drive, lines=""):
