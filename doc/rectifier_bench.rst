@@ -1,0 +1,157 @@
+..
+   ===========================================================================
+    rectifier_bench.rst  --  hand checks of the rectifier bench
+   ===========================================================================
+
+======================
+Rectifier bench checks
+======================
+
+1 Purpose
+=========
+
+The PCE of the rectifier is taken over the available power of the bench's
+source, and it includes the loss of the bench's behavioural balun (geode-tiles
+architecture, sections 3.2 and 3.3). Two hand checks hold these bench
+elements to their closed forms at every corner, so that an error of a factor
+of 2 in the source or in a winding resistance cannot pass as a change of PCE.
+The balun check is the one that design review item R11 asks for.
+
+2 Shared source and balun
+=========================
+
+The source and the balun are written once, in
+``benches/rectifier/balun_source.inc``. Both ``pce24.sp`` and ``balun.sp``
+include that file, so the checks run on the very lines and ``.param``
+expressions that drive the rectifier. The including deck sets ``drive_dbm``
+and ``l_secondary``, and the corner sets ``balun_k`` and ``balun_q``.
+
+The file holds the two subcircuits below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Subcircuit
+     - Ports
+     - Content
+   * - bench_source
+     - OUT
+     - sine source of peak voltage v_source = sqrt(8 x 50 Ohm x P_av) at
+       24 GHz, behind 50 Ohm
+   * - bench_balun
+     - PRIMARY, OP, ON
+     - primary of 150 pH to ground and floating secondary of l_secondary,
+       each in series with 2 pi f L / Q, coupled by k
+
+3 Checks
+========
+
+3.1 Balun with its optimum load
+-------------------------------
+
+The secondary is loaded by a resistance R in series with the capacitor
+that resonates l_secondary at 24 GHz. With a = k^2 Q^2 and x = R / r2, where
+r2 is the secondary's winding resistance, the efficiency from the primary's
+port to R is a x / ((1 + x) (1 + x + a)). It is greatest at
+R = r2 sqrt(1 + k^2 Q^2), where it equals
+eta_max = k^2 Q^2 / (1 + sqrt(1 + k^2 Q^2))^2.
+
+An AC run at 24 GHz loads the secondary with that optimum. eta_sim is the
+real power into R over the real power into the primary, and eta_ratio is
+eta_sim over eta_max.
+
+3.2 Available power of the source
+---------------------------------
+
+A second copy of the source drives a matched load of 50 Ohm. A transient of
+24 whole cycles gives the mean power pav_sim_mw. pav_ratio is that power over
+10^(drive_dbm / 10) mW, which is the available power that ``pce24.py``
+divides by. It equals v_source^2 / (8 x 50 Ohm) when the source's formula is
+right, and a wrong factor in that formula shows in the ratio.
+
+4 Operation in sign-off
+=======================
+
+``pce24.py`` runs ``balun.sp`` once for each corner, after its drive
+search, at the drive of its chosen run and with the corner's header. It
+prints the five figures below beside the PCE figures. It stops with an error
+when the check's log lacks a figure, holds a figure that is not a finite
+number, or holds an error or warning line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - eta_sim
+     - 1
+     - simulated efficiency of the balun into its optimum load
+   * - eta_max
+     - 1
+     - k^2 Q^2 / (1 + sqrt(1 + k^2 Q^2))^2 of the corner
+   * - eta_ratio
+     - 1
+     - eta_sim over eta_max
+   * - pav_sim_mw
+     - mW
+     - power of the source into 50 Ohm
+   * - pav_ratio
+     - 1
+     - pav_sim_mw over the available power of the drive
+
+The rows ``balun_efficiency`` and ``source_power`` of
+``signoff/rectifier.toml`` hold eta_ratio and pav_ratio within 0.98 to 1.02
+at every corner. The check runs inside the pce24 bench because signoff
+takes no bench whose deck instantiates none of the configuration's cells.
+A deck bench of ``balun.sp`` alone stops with ``bench balun instantiates
+none of the cells rectifier``.
+
+5 Results at tt
+===============
+
+The figures below come from ``signoff run signoff/rectifier.toml`` at
+commit 85b550a, on the schematic at the tt corner with k = 0.75 and Q = 12.
+The chosen run of the drive search was at 4.497 dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Row limits
+   * - eta_sim
+     - 0.80110
+     -
+   * - eta_max
+     - 0.80110
+     -
+   * - eta_ratio
+     - 1.00000
+     - 0.98 to 1.02
+   * - pav_sim_mw
+     - 2.81641 mW
+     -
+   * - pav_ratio
+     - 1.00000
+     - 0.98 to 1.02
+
+The AC run solves the same linear circuit that the closed form describes,
+so eta_ratio is 1 to the printed digits. The check therefore finds errors
+in the bench's elements and values, and says nothing of how close a drawn
+balun comes to the model.
+
+6 Tests
+=======
+
+``tests/test_balun_bench.py`` runs ``balun.sp`` through ngspice at k = 0.75,
+Q = 12 and 5 dBm, and through ``pce24.py``'s runner. It checks eta_max
+against 0.80110 and both ratios against 1. Copies of the deck with twice and
+half the optimum resistance give an efficiency below eta_max. Copies of the
+shared file with a factor of 2 in the source formula, the source resistance
+or either winding resistance take a ratio outside 0.98 to 1.02. A log that
+is empty, holds a figure that is not a finite number or a warning line, or
+comes from a run without the shared file makes the runner fail.
