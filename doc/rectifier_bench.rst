@@ -1,23 +1,101 @@
 ..
    ===========================================================================
-    rectifier_bench.rst  --  hand checks of the rectifier bench
+    rectifier_bench.rst  --  pce24 bench of the rectifier and its checks
    ===========================================================================
 
-======================
-Rectifier bench checks
-======================
+===============
+Rectifier bench
+===============
 
 1 Purpose
 =========
 
-The PCE of the rectifier is taken over the available power of the bench's
-source, and it includes the loss of the bench's behavioural balun (geode-tiles
-architecture, sections 3.2 and 3.3). Two hand checks hold these bench
-elements to their closed forms at every corner, so that an error of a factor
-of 2 in the source or in a winding resistance cannot pass as a change of PCE.
-The balun check is the one that design review item R11 asks for.
+The pce24 bench measures the rectifier's power conversion efficiency at
+24 GHz while 1 mW is delivered into 1 kOhm, and with it the rows
+pce_24ghz, pout_24ghz and oxide_24ghz of the specification. The PCE is
+taken over the available power of the bench's source, so it includes the
+loss of the bench's behavioural balun (geode-tiles architecture, sections
+3.2 and 3.3). Two hand checks hold these bench elements to their closed
+forms at every corner, so that an error of a factor of 2 in the source or
+in a winding resistance cannot pass as a change of PCE. The balun check is
+the one that design review item R11 asks for.
 
-2 Shared source and balun
+2 pce24
+=======
+
+2.1 One run
+-----------
+
+``benches/rectifier/pce24.sp`` drives the rectifier from a 50 Ohm sine
+source at 24 GHz through the balun of section 3, with 1 kOhm from OUT to
+VSS. The transient runs for 20 ns from OUT at 1 V. The figures are taken
+over the last 24 cycles, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - vout_v
+     - V
+     - mean of V(OUT)
+   * - pout_mw
+     - mW
+     - vout_v abs(vout_v) / 1 kOhm, so that a reversed output counts as
+       negative power
+   * - pce_pct
+     - %
+     - pout_mw over the available power of the drive
+   * - vox_max_v
+     - V
+     - largest of abs V(OP), abs V(ON), abs V(OP) - V(ON), abs V(OP) -
+       V(OUT) and abs V(ON) - V(OUT). These are the gate-source and
+       gate-drain voltages of the four transistors.
+   * - drive_dbm
+     - dBm
+     - available power of the chosen run
+
+2.2 Drive search
+----------------
+
+``benches/rectifier/pce24.py`` is the bench's command. It runs the deck at
+most four times for each corner, as listed below, and prints the figures of
+the run whose power lies closest to 1 mW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Run
+     - Drive
+   * - 1
+     - 5 dBm, near 1 mW on the schematic at tt.
+   * - next
+     - Where two runs bracket 1 mW, linear interpolation in available
+       power between the closest pair, aimed at 1.01 mW, because a linear
+       step on a convex curve lands low. Otherwise the last drive scaled by
+       1 mW over the power found. A zero or negative power, or a scaled
+       drive beyond 20 dBm, goes to 20 dBm.
+   * - end
+     - A run within 0.98 to 1.02 mW, four runs, or a drive that was run
+       already. When no run reached 0.98 mW and one ran at 20 dBm, that
+       run's figures are printed, so that a broken rectifier fails its rows
+       and the bench does not stop with an error.
+
+No square root of a power is taken. The search assumes no monotonic curve.
+On a curve that grows as the cube of the drive, the four runs end at
+0.89 mW, outside the window, and the row pout_24ghz then fails. The rectifier's curve near
+1 mW grows about as the drive to the power 1.3, which the runs of design
+review T3 give.
+
+The command takes the device mode from ``--mode`` or ``PCE24_MODE``. The
+standard mode uses the netlist as written. The RF mode adds ``rfmode=1`` to
+every lv transistor line. Each mode has its own secondary inductance,
+retuned at tt and frozen for every corner (doc/rectifier_model.rst).
+
+3 Shared source and balun
 =========================
 
 The source and the balun are written once, in
@@ -44,10 +122,10 @@ The file holds the two subcircuits below.
      - primary of 150 pH to ground and floating secondary of l_secondary,
        each in series with 2 pi f L / Q, coupled by k
 
-3 Checks
+4 Checks
 ========
 
-3.1 Balun with its optimum load
+4.1 Balun with its optimum load
 -------------------------------
 
 The secondary is loaded by a resistance R in series with the capacitor
@@ -61,7 +139,7 @@ An AC run at 24 GHz loads the secondary with that optimum. eta_sim is the
 real power into R over the real power into the primary, and eta_ratio is
 eta_sim over eta_max.
 
-3.2 Available power of the source
+4.2 Available power of the source
 ---------------------------------
 
 A second copy of the source drives a matched load of 50 Ohm. A transient of
@@ -70,7 +148,7 @@ A second copy of the source drives a matched load of 50 Ohm. A transient of
 divides by. It equals v_source^2 / (8 x 50 Ohm) when the source's formula is
 right, and a wrong factor in that formula shows in the ratio.
 
-4 Operation in sign-off
+5 Operation in sign-off
 =======================
 
 ``pce24.py`` runs ``balun.sp`` once for each corner, after its drive
@@ -109,7 +187,7 @@ takes no bench whose deck instantiates none of the configuration's cells.
 A deck bench of ``balun.sp`` alone stops with ``bench balun instantiates
 none of the cells rectifier``.
 
-5 Results at tt
+6 Results at tt
 ===============
 
 The figures below come from ``signoff run signoff/rectifier.toml`` at
@@ -144,7 +222,7 @@ so eta_ratio is 1 to the printed digits. The check therefore finds errors
 in the bench's elements and values, and says nothing of how close a drawn
 balun comes to the model.
 
-6 Tests
+7 Tests
 =======
 
 ``tests/test_balun_bench.py`` runs ``balun.sp`` through ngspice at k = 0.75,
