@@ -22,7 +22,7 @@ ifeq ($(strip $(CONFIGS)),)
 $(error signoff/ holds no configuration)
 endif
 
-.PHONY: all setup build rings signoff test pictures clean
+.PHONY: all setup build rings signoff test pictures rectifier-model clean
 
 all: build rings signoff
 
@@ -87,6 +87,24 @@ test: $(STAMP)
 
 pictures: build
 	klayout -zz -r doc/render_tiles.py -rd build=$(BUILD) -rd out=doc/tiles
+
+# ----------------------------------------------------------------------------
+#  Rectifier device-model study
+# ----------------------------------------------------------------------------
+# Outside CI. Each mode's secondary is retuned at tt over 300 to 800 pH, and
+# pce24 then runs at tt and slow_hot with it. About 50 drive searches, one
+# ngspice thread each, one after another.
+
+MODEL    := $(BUILD)/rectifier_model
+
+rectifier-model: $(NETLISTS) $(STAMP)
+	@mkdir -p $(MODEL)
+	@for mode in standard rf; do \
+	    secondary=$$($(PYTHON) benches/rectifier/retune.py --mode $$mode $(MODEL)/retune_$$mode) || exit 1; \
+	    echo "$$mode mode: secondary $$secondary"; \
+	    $(PYTHON) benches/rectifier/retune.py --mode $$mode --secondary $$secondary --corners tt,slow_hot \
+	        $(MODEL)/pce24_$$mode || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

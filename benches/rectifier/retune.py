@@ -1,0 +1,216 @@
+# ============================================================================
+#  retune.py  --  rectifier secondary sweep at tt in one mode
+# ============================================================================
+
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from pce24 import SECONDARY, WINDOW_MW
+
+ROOT       = Path(__file__).resolve().parents[2]
+CONFIG     = "signoff/rectifier.toml"
+BENCH      = "pce24"
+CORNER     = "tt"
+FIRST_PH   = 300
+LAST_PH    = 800
+STEP_PH    = 25
+FIGURES    = ("pce_pct", "pout_mw", "vout_v", "vox_max_v", "drive_dbm", "runs")
+SECONDS    = 3600           # one whole drive search, far above its 5 to 30 s
+ROW        = re.compile(r"^row (\w+), (.*)$", re.MULTILINE)
+MEASURED   = ("met on ", "missed on ")
+
+
+class RetuneError(Exception):
+    pass
+
+
+@dataclass
+class Point:
+    mode:         str
+    corner:       str
+    secondary_ph: int
+    pce_pct:      float
+    pout_mw:      float
+    vout_v:       float
+    vox_max_v:    float
+    drive_dbm:    float
+    runs:         int
+
+    @property
+    def in_window(self):
+        return WINDOW_MW[0] <= self.pout_mw <= WINDOW_MW[1]
+
+
+def henries(picohenries):
+    return f"{picohenries}p"
+
+
+def picohenries(text):
+    match = re.fullmatch(r"(\d+)p", text.strip())
+    if not match or int(match[1]) <= 0:
+        raise RetuneError(f"secondary {text!r} is not a whole positive number of pH written as 400p")
+    return int(match[1])
+
+# ----------------------------------------------------------------------------
+#  One run of the drive search
+# ----------------------------------------------------------------------------
+
+
+def signoff_sim(mode, secondary, corner, folder):
+    """signoff sim of pce24 on the schematic at one corner, in a run folder of its own."""
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--schematic", "-j", "1", "--out", str(folder)]
+    environment = os.environ | {"PCE24_MODE": mode, "PCE24_SECONDARY": secondary}
+    done = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=SECONDS)
+    return done.returncode, done.stdout
+
+
+def read_figures(text, corner):
+    """The bench's figures from the line 'pce24 CORNER: name=value, ...' of signoff sim."""
+    lines = re.findall(rf"^{BENCH} {re.escape(corner)}: (.*)$", text, re.MULTILINE)
+    if len(lines) != 1:
+        raise RetuneError(f"signoff sim printed {len(lines)} figure lines for {BENCH} at {corner}, not one")
+
+    found = {}
+    for pair in lines[0].split(","):
+        name, equals, value = pair.strip().partition("=")
+        if not equals:
+            raise RetuneError(f"signoff sim printed {pair.strip()!r} among the figures at {corner}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise RetuneError(f"{name} reads {value!r} at {corner}, which is not a number") from None
+        if not math.isfinite(number):
+            raise RetuneError(f"{name} reads {value!r} at {corner}, which is not a finite number")
+        found[name] = number
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise RetuneError(f"signoff sim printed no {' and no '.join(missing)} at {corner}")
+    return found
+
+
+def check_status(status, text):
+    """Exit 1 is accepted only where signoff measured every row and one missed its limit."""
+    if status == 0:
+        return
+    rows = ROW.findall(text)
+    measured = rows and all(verdict.startswith(MEASURED) for _, verdict in rows)
+    missed = any(verdict.startswith("missed on ") for _, verdict in rows)
+    if status != 1 or not measured or not missed:
+        tail = text.strip().splitlines()[-1:] or ["no output"]
+        raise RetuneError(f"signoff sim exited with {status}: {tail[0]}")
+
+
+def measure(mode, picohenry, corner, folder, runner):
+    secondary = henries(picohenry)
+    status, text = runner(mode, secondary, corner, folder)
+    try:
+        check_status(status, text)
+        figures = read_figures(text, corner)
+    except RetuneError as error:
+        raise RetuneError(f"{mode} mode, {secondary}: {error}") from None
+    return Point(mode, corner, picohenry, *(figures[name] for name in FIGURES[:-1]), int(figures["runs"]))
+
+# ----------------------------------------------------------------------------
+#  Sweep and choice
+# ----------------------------------------------------------------------------
+
+
+def best(points):
+    """The highest PCE among points inside the pout window; a tie goes to the smaller secondary."""
+    if not points:
+        raise RetuneError("the sweep holds no point")
+    inside = [point for point in points if point.in_window]
+    if not inside:
+        raise RetuneError(f"no point of the sweep delivers {WINDOW_MW[0]} to {WINDOW_MW[1]} mW")
+    return max(inside, key=lambda point: (point.pce_pct, -point.secondary_ph))
+
+
+def sweep(mode, values, folder, runner, report=None):
+    points = []
+    for picohenry in values:
+        point = measure(mode, picohenry, CORNER, Path(folder) / f"sim_{henries(picohenry)}", runner)
+        if report:
+            report(point)
+        points.append(point)
+    return points
+
+
+def grid(first, last, step):
+    if step <= 0 or first <= 0 or last < first:
+        raise RetuneError(f"no sweep from {first} to {last} pH in steps of {step} pH")
+    return list(range(first, last + 1, step))
+
+
+def write_table(path, points, chosen=None):
+    names = list(Point.__dataclass_fields__) + ["in_window", "chosen"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=names)
+        writer.writeheader()
+        for point in points:
+            writer.writerow(asdict(point) | {"in_window": int(point.in_window), "chosen": int(point is chosen)})
+
+# ----------------------------------------------------------------------------
+#  Command line
+# ----------------------------------------------------------------------------
+
+
+def describe(point):
+    return (f"{point.mode} {point.corner} {henries(point.secondary_ph):>5}: {point.pce_pct:.3f} %, "
+            f"{point.pout_mw:.4f} mW, {point.drive_dbm:.3f} dBm, {point.runs} runs")
+
+
+def main(argv=None, runner=signoff_sim):
+    # The chosen secondary goes alone to stdout, for the Makefile to read;
+    # every point goes to stderr as it is measured.
+    parser = argparse.ArgumentParser(prog="python3 benches/rectifier/retune.py")
+    parser.add_argument("folder", type=Path, help="folder for the table and the run folders, under build/")
+    parser.add_argument("--mode", default="standard", help=f"one of {', '.join(sorted(SECONDARY))}")
+    parser.add_argument("--first", type=int, default=FIRST_PH, help="first secondary in pH")
+    parser.add_argument("--last", type=int, default=LAST_PH, help="last secondary in pH")
+    parser.add_argument("--step", type=int, default=STEP_PH, help="step in pH")
+    parser.add_argument("--secondary", help="measure this secondary, as 425p, with no sweep")
+    parser.add_argument("--corners", default=CORNER, help="corners of --secondary, with commas between them")
+    args = parser.parse_args(argv)
+
+    def report(point):
+        print(describe(point), file=sys.stderr, flush=True)
+
+    try:
+        if args.mode not in SECONDARY:
+            raise RetuneError(f"mode {args.mode!r} is not one of {', '.join(sorted(SECONDARY))}")
+        args.folder.mkdir(parents=True, exist_ok=True)
+
+        # figures of one secondary at given corners
+        if args.secondary:
+            picohenry = picohenries(args.secondary)
+            points = []
+            for corner in filter(None, args.corners.split(",")):
+                points.append(measure(args.mode, picohenry, corner, args.folder / f"sim_{corner}", runner))
+                report(points[-1])
+            if not points:
+                raise RetuneError("no corner given")
+            write_table(args.folder / "figures.csv", points)
+            return 0
+
+        # sweep at tt
+        points = sweep(args.mode, grid(args.first, args.last, args.step), args.folder, runner, report)
+        chosen = best(points)
+        write_table(args.folder / "sweep.csv", points, chosen)
+    except (RetuneError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"retune: {error}", file=sys.stderr)
+        return 1
+
+    print(henries(chosen.secondary_ph))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

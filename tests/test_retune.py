@@ -1,0 +1,222 @@
+# ============================================================================
+#  test_retune.py  --  secondary sweep of the rectifier on a fake runner
+# ============================================================================
+
+import csv
+import importlib.util
+import itertools
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT   = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "rectifier" / "retune.py"
+
+# The script imports pce24 from its own folder, as it does when run.
+sys.path.insert(0, str(SCRIPT.parent))
+spec = importlib.util.spec_from_file_location("retune", SCRIPT)
+retune = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(retune)
+
+
+# ----------------------------------------------------------------------------
+#  Fake signoff sim
+# ----------------------------------------------------------------------------
+
+def output(corner="tt", pce=30.0, pout=1.0, line=None, rows=None):
+    """signoff sim's text for one corner, in the form it prints."""
+    line = line or (f"pce_pct={pce:.5g}, pout_mw={pout:.5g}, vout_v=0.99, vox_max_v=1.4, "
+                    f"drive_dbm=5.2, runs=3")
+    rows = rows or [f"row pce_24ghz, {'met' if pce >= 20 else 'missed'} on the schematic: {pce} % at {corner}",
+                    f"row pout_24ghz, {'met' if 0.98 <= pout <= 1.02 else 'missed'} on the schematic: "
+                    f"{pout} mW at {corner}",
+                    f"row oxide_24ghz, met on the schematic: 1.4 V at {corner}"]
+    return "\n".join([f"pce24 {corner}: {line}", *rows, "Not a sign-off."]) + "\n"
+
+
+class Fake:
+    """A runner that answers each secondary from a table of (pce, pout)."""
+
+    def __init__(self, table):
+        self.table = table
+        self.calls = []
+
+    def __call__(self, mode, secondary, corner, folder):
+        self.calls.append((mode, secondary, corner, Path(folder).name))
+        pce, pout = self.table[retune.picohenries(secondary)]
+        status = 0 if pce >= 20 and 0.98 <= pout <= 1.02 else 1
+        return status, output(corner, pce, pout)
+
+
+def point(secondary, pce, pout=1.0):
+    return retune.Point("rf", "tt", secondary, pce, pout, 1.0, 1.4, 5.0, 2)
+
+
+def answer(status, text):
+    return lambda mode, secondary, corner, folder: (status, text)
+
+
+# ----------------------------------------------------------------------------
+#  Choice
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_best_point_in_any_order(order):
+    points = [point(350, 23.9), point(400, 24.1), point(450, 23.5)]
+    assert retune.best([points[index] for index in order]).secondary_ph == 400
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_tie_goes_to_smaller_secondary(order):
+    points = [point(400, 24.0), point(425, 24.0)]
+    assert retune.best([points[index] for index in order]).secondary_ph == 400
+
+
+@pytest.mark.parametrize("pout", [0.97999, 1.02001])
+def test_point_past_window_never_chosen(pout):
+    points = [point(400, 24.0), point(425, 30.0, pout)]
+    assert retune.best(points).secondary_ph == 400
+    assert retune.best(points[::-1]).secondary_ph == 400
+
+
+@pytest.mark.parametrize("pout", [0.98, 1.02])
+def test_window_edges_inside(pout):
+    assert retune.best([point(400, 24.0), point(425, 30.0, pout)]).secondary_ph == 425
+
+
+def test_empty_sweep_fails():
+    with pytest.raises(retune.RetuneError, match="no point"):
+        retune.best([])
+
+
+def test_sweep_outside_window_fails():
+    with pytest.raises(retune.RetuneError, match="no point of the sweep"):
+        retune.best([point(400, 24.0, 0.97), point(425, 30.0, 1.03)])
+
+
+@pytest.mark.parametrize("first, last, step", [(300, 275, 25), (300, 800, 0), (0, 800, 25)])
+def test_empty_grid_fails(first, last, step):
+    with pytest.raises(retune.RetuneError, match="no sweep"):
+        retune.grid(first, last, step)
+
+
+def test_grid_ends_on_last():
+    assert retune.grid(300, 800, 25)[::20] == [300, 800]
+    assert len(retune.grid(300, 800, 25)) == 21
+
+# ----------------------------------------------------------------------------
+#  Reading a run
+# ----------------------------------------------------------------------------
+
+
+def test_figures_read():
+    found = retune.measure("rf", 400, "tt", "sim", answer(0, output(pce=24.118, pout=0.98531)))
+    assert (found.pce_pct, found.pout_mw, found.secondary_ph, found.runs) == (24.118, 0.98531, 400, 3)
+
+
+@pytest.mark.parametrize("name", retune.FIGURES)
+def test_missing_figure_fails(name):
+    line = ", ".join(pair for pair in output().splitlines()[0].split(": ", 1)[1].split(", ")
+                     if not pair.startswith(name + "="))
+    with pytest.raises(retune.RetuneError, match=f"no {name}"):
+        retune.measure("rf", 400, "tt", "sim", answer(0, output(line=line)))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("pce_pct=24.1x, pout_mw=1.0, vout_v=1, vox_max_v=1.4, drive_dbm=5, runs=2", "not a number"),
+    ("pce_pct=nan, pout_mw=1.0, vout_v=1, vox_max_v=1.4, drive_dbm=5, runs=2",   "not a finite number"),
+    ("pce_pct=24.1, pout_mw=, vout_v=1, vox_max_v=1.4, drive_dbm=5, runs=2",     "not a number"),
+    ("pce_pct 24.1, pout_mw=1.0, vout_v=1, vox_max_v=1.4, drive_dbm=5, runs=2",  "among the figures"),
+])
+def test_garbled_figure_fails(line, message):
+    with pytest.raises(retune.RetuneError, match=message):
+        retune.measure("rf", 400, "tt", "sim", answer(0, output(line=line)))
+
+
+def test_figures_of_other_corner_fail():
+    with pytest.raises(retune.RetuneError, match="0 figure lines"):
+        retune.measure("rf", 400, "tt", "sim", answer(0, output(corner="slow_hot")))
+
+
+def test_no_output_fails():
+    with pytest.raises(retune.RetuneError, match="0 figure lines"):
+        retune.measure("rf", 400, "tt", "sim", answer(0, ""))
+
+# ----------------------------------------------------------------------------
+#  Exit status
+# ----------------------------------------------------------------------------
+
+
+def test_failed_command_fails():
+    message = ("pce24 tt: the command of bench pce24 exited with 1: pce24: ngspice stopped with status 1\n"
+               "row pce_24ghz, not measured: 1 of 1 runs gave no value\n"
+               "row pout_24ghz, not measured: 1 of 1 runs gave no value\n"
+               "row oxide_24ghz, not measured: 1 of 1 runs gave no value\n")
+    with pytest.raises(retune.RetuneError, match="exited with 1"):
+        retune.measure("rf", 400, "tt", "sim", answer(1, message))
+
+
+@pytest.mark.parametrize("status", [2, -9])
+def test_other_status_fails_with_figures(status):
+    with pytest.raises(retune.RetuneError, match=f"exited with {status}"):
+        retune.measure("rf", 400, "tt", "sim", answer(status, output()))
+
+
+def test_status_one_with_every_row_met_fails():
+    with pytest.raises(retune.RetuneError, match="exited with 1"):
+        retune.measure("rf", 400, "tt", "sim", answer(1, output()))
+
+
+def test_status_one_with_one_row_unmeasured_fails():
+    text = output(pce=18.0).replace("row oxide_24ghz, met on", "row oxide_24ghz, not measured on")
+    with pytest.raises(retune.RetuneError, match="exited with 1"):
+        retune.measure("rf", 400, "tt", "sim", answer(1, text))
+
+
+def test_missed_row_keeps_point():
+    found = retune.measure("rf", 300, "tt", "sim", answer(1, output(pce=12.5, pout=0.99)))
+    assert found.pce_pct == 12.5
+
+# ----------------------------------------------------------------------------
+#  Command line
+# ----------------------------------------------------------------------------
+
+
+def test_sweep_writes_table_and_prints_choice(tmp_path, capsys):
+    fake = Fake({300: (20.5, 0.99), 325: (31.0, 1.03), 350: (24.2, 1.01), 375: (23.0, 0.98)})
+    assert retune.main([str(tmp_path), "--mode", "rf", "--last", "375"], runner=fake) == 0
+    assert capsys.readouterr().out == "350p\n"
+    assert [call[:3] for call in fake.calls] == [("rf", f"{value}p", "tt") for value in (300, 325, 350, 375)]
+    assert len({call[3] for call in fake.calls}) == 4
+    with open(tmp_path / "sweep.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [row["chosen"] for row in rows] == ["0", "0", "1", "0"]
+    assert [row["in_window"] for row in rows] == ["1", "0", "1", "1"]
+
+
+def test_sweep_stops_on_failed_run(tmp_path, capsys):
+    def runner(mode, secondary, corner, folder):
+        return (1, "pce24 tt: the command of bench pce24 exited with 1\nrow pce_24ghz, not measured\n") \
+            if secondary == "350p" else (0, output(corner))
+    assert retune.main([str(tmp_path), "--last", "400"], runner=runner) == 1
+    assert "350p" in capsys.readouterr().err
+    assert not (tmp_path / "sweep.csv").exists()
+
+
+def test_unknown_mode_fails(tmp_path):
+    assert retune.main([str(tmp_path), "--mode", "nokit"], runner=Fake({})) == 1
+
+
+@pytest.mark.parametrize("value", ["400", "0p", "4.5p", "400n"])
+def test_garbled_secondary_fails(tmp_path, value):
+    assert retune.main([str(tmp_path), "--secondary", value], runner=Fake({400: (24.0, 1.0)})) == 1
+
+
+def test_secondary_at_corners(tmp_path, capsys):
+    fake = Fake({425: (24.0, 1.0)})
+    assert retune.main([str(tmp_path), "--mode", "rf", "--secondary", "425p", "--corners", "tt,slow_hot"],
+                       runner=fake) == 0
+    assert [call[:3] for call in fake.calls] == [("rf", "425p", "tt"), ("rf", "425p", "slow_hot")]
+    with open(tmp_path / "figures.csv") as handle:
+        assert [row["corner"] for row in csv.DictReader(handle)] == ["tt", "slow_hot"]
