@@ -23,7 +23,7 @@ SECONDS     = 600           # per ngspice run, far above the few seconds it take
 
 # The secondary retuned at tt in each device mode and frozen for every
 # corner. doc/rectifier_model.rst gives the sweep and the commit.
-SECONDARY   = {"standard": "600p", "rf": "400p"}
+SECONDARY   = {"standard": "625p", "rf": "400p"}
 LV_DEVICE   = re.compile(r"^(X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_[np]mos\b.*)$", re.IGNORECASE | re.MULTILINE)
 FIGURE      = re.compile(r"^(vout_v|vox_max_v) = (\S+)$", re.MULTILINE)
 
@@ -179,7 +179,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/rectifier/pce24.py")
     parser.add_argument("--mode", choices=sorted(SECONDARY), default=os.environ.get("PCE24_MODE", "standard"))
     parser.add_argument("--secondary", default=os.environ.get("PCE24_SECONDARY"),
-                        help="secondary inductance, as 600p; the mode's frozen value if absent")
+                        help="secondary inductance, as 625p; the mode's frozen value if absent")
     args = parser.parse_args(argv)
     if args.mode not in SECONDARY:
         print(f"pce24: mode {args.mode!r} is not one of {', '.join(sorted(SECONDARY))}", file=sys.stderr)
