@@ -11,7 +11,7 @@ Two commands serve a fresh machine. Each sets up a Python environment in `.venv`
 | `make` | sets up, builds every layout and schematic from source and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | sets up and runs the pytest tests |
 
-`make build` builds the layouts alone, into `build/gds` and `build/spice`. `make rings` runs the library's ring check on every built tile. `make pictures` redraws the layout pictures in `doc/tiles`. `.ci/run` is the CI job. It runs the tests, rebuilds everything, runs the ring check, signs off every configuration and prints `signoff/pending`.
+`make build` builds the layouts alone, into `build/gds` and `build/spice`. `make rings` runs the library's ring check on every built tile. `make pictures` redraws the layout pictures in `doc/tiles`. `make rectifier-model` retunes the rectifier's balun secondary at tt in both device modes of the lv models and runs pce24 at tt and slow_hot with each, into `build/rectifier_model`. It is not part of CI and takes about 15 minutes. `.ci/run` is the CI job. It runs the tests, rebuilds everything, runs the ring check, signs off every configuration and prints `signoff/pending`.
 
 ## 2 Tools
 
@@ -46,4 +46,4 @@ The folders are listed below.
 
 ## 4 Documents
 
-The documents are in `doc/`. `doc/library.rst` describes the grids, templates, primitives and tiles with their pictures. `doc/design_review.rst` keeps the design review with the test or run that covers each finding. `doc/ci_time.rst` records the time of the sign-off and of the CI job on two cores. The datasheets of the rectifier and the amplifier come with those blocks.
+The documents are in `doc/`. `doc/library.rst` describes the grids, templates, primitives and tiles with their pictures. `doc/design_review.rst` keeps the design review with the test or run that covers each finding. `doc/ci_time.rst` records the time of the sign-off and of the CI job on two cores. `doc/rectifier_model.rst` gives the rectifier's PCE in both device modes with the secondary retuned for each. The datasheets of the rectifier and the amplifier come with those blocks.
