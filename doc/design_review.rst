@@ -137,8 +137,8 @@ run yet.
      - minor
      - Called an estimate. The balun's own efficiency is compared with
        ``eta_max = k^2 Q^2 / (1 + sqrt(1 + k^2 Q^2))^2``.
-     - Test of the bench's balun alone against eta_max. Comes with step 2,
-       the rectifier. Not run yet.
+     - Row balun_efficiency of signoff/rectifier.toml at every corner, and
+       tests/test_balun_bench.py. doc/rectifier_bench.rst, section 6.
 
 2 Second review
 ===============
