@@ -187,40 +187,82 @@ takes no bench whose deck instantiates none of the configuration's cells.
 A deck bench of ``balun.sp`` alone stops with ``bench balun instantiates
 none of the cells rectifier``.
 
-6 Results at tt
-===============
+6 Results
+=========
 
 The figures below come from ``signoff run signoff/rectifier.toml`` at
-commit 85b550a, on the schematic at the tt corner with k = 0.75 and Q = 12.
-The chosen run of the drive search was at 4.497 dBm.
+commit cbfb748, on the schematic in the standard mode of the lv models,
+with the secondary at 625 pH. Every row is met at every corner, and the
+fault rectifier_swapped_gates is caught by pce_24ghz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 18 18 18 18
 
    * - Figure
-     - Value
+     - tt
+     - slow_hot
+     - fast_cold
      - Row limits
+   * - pce_pct (%)
+     - 36.13
+     - 33.67
+     - 37.12
+     - at least 20
+   * - pout_mw (mW)
+     - 1.0197
+     - 1.0050
+     - 1.0070
+     - 0.98 to 1.02
+   * - vout_v (V)
+     - 1.0098
+     - 1.0025
+     - 1.0035
+     -
+   * - vox_max_v (V)
+     - 1.406
+     - 1.430
+     - 1.371
+     - at most 1.65
+   * - drive_dbm (dBm)
+     - 4.506
+     - 4.750
+     - 4.335
+     -
+   * - runs of the search
+     - 2
+     - 2
+     - 3
+     -
    * - eta_sim
      - 0.80110
+     - 0.76653
+     - 0.83117
      -
    * - eta_max
      - 0.80110
+     - 0.76653
+     - 0.83117
      -
    * - eta_ratio
      - 1.00000
+     - 1.00000
+     - 1.00000
      - 0.98 to 1.02
-   * - pav_sim_mw
-     - 2.81641 mW
-     -
    * - pav_ratio
+     - 1.00000
+     - 1.00000
      - 1.00000
      - 0.98 to 1.02
 
-The AC run solves the same linear circuit that the closed form describes,
-so eta_ratio is 1 to the printed digits. The check therefore finds errors
-in the bench's elements and values, and says nothing of how close a drawn
-balun comes to the model.
+In the same run the swapped-gate copy of the fault gave -0.0001 mW at
+5 dBm and 0.246 mW at 20 dBm at tt, where the search ended and printed
+0.246 % of PCE.
+
+The AC run of the balun check solves the same linear circuit that the
+closed form describes, so eta_ratio is 1 to the printed digits. The check
+therefore finds errors in the bench's elements and values, and says nothing
+of how close a drawn balun comes to the model.
 
 7 Tests
 =======
