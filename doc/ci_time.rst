@@ -21,26 +21,33 @@ and the sign-off.
 2 Results
 =========
 
-The times measured at commit dfcd5db, with twelve tiles and the balance and
-caps benches, are listed below.
+The times measured under ``taskset -c 0,1`` are listed below, each with the
+commit it ran at.
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 20 35
+   :widths: 40 14 14 32
 
    * - Run
+     - Commit
      - Wall time
      - Note
    * - ``signoff run signoff/tiles.toml``
+     - dfcd5db
      - 24 to 25 s
-     - two runs, verdict SIGNOFF OPEN
+     - two runs, twelve tiles, verdict SIGNOFF OPEN
+   * - ``signoff run signoff/rectifier.toml``
+     - cbfb748
+     - 33 s
+     - one run, three corners of pce24 and the fault
+       rectifier_swapped_gates, verdict SIGNOFF OPEN
    * - ``bash .ci/run``
-     - 121 s
-     - one run, exit status 0, 326 tests
+     - a56acb5
+     - 162 s
+     - one run, exit status 0, 422 tests in 32 s
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
-were 20 to 24 s for the sign-off and 79 s for the CI job. In the CI job of
-commit dfcd5db the tests took 27 s, since they build every tile, against
-about 7 s before, and seven more tiles were built. The tile library takes well under its share of 8 core-minutes.
-The rectifier and amplifier configurations add their own rows when their
-benches exist.
+were 20 to 24 s for the sign-off and 79 s for the CI job. The rectifier is
+held on its schematic, where one transient run of 20 ns takes about 3 s.
+Its extracted netlist in step 2b will take far longer per run (geode-tiles
+architecture, section 5.5). The present job uses about 5 of the 60 minutes.
