@@ -50,4 +50,4 @@ The times at commit cb2596e, with five tiles and the balance bench alone,
 were 20 to 24 s for the sign-off and 79 s for the CI job. The rectifier is
 held on its schematic, where one transient run of 20 ns takes about 3 s.
 Its extracted netlist in step 2b will take far longer per run (geode-tiles
-architecture, section 5.5). The present job uses about 5 of the 60 minutes.
+architecture, section 5.5). The present job uses under 3 of its 60 minutes.
