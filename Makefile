@@ -2,19 +2,19 @@
 #  Makefile  --  set-up, build, sign-off and tests of geode-tiles
 # ============================================================================
 
-VENV     := .venv
-PYTHON   := $(VENV)/bin/python
-BUILD    := build
-STAMP    := $(VENV)/.installed
+VENV      := .venv
+PYTHON    := $(VENV)/bin/python
+BUILD     := build
+STAMP     := $(VENV)/.installed
 
 # one list of tiles, shared with signoff/tiles.toml and the tests
-CELLS    := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('signoff/tiles.cells.toml','rb'))['library']['cells']))")
-CONFIGS  := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
-LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
-BLOCKS   := rectifier
-NETLISTS := $(BLOCKS:%=$(BUILD)/spice/%.spice)
-SOURCES  := $(shell find geode_tiles -name '*.py' -o -name '*.toml') signoff/tiles.cells.toml
-
+CELLS     := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('signoff/tiles.cells.toml','rb'))['library']['cells']))")
+CONFIGS   := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
+LAYOUTS   := $(CELLS:%=$(BUILD)/gds/%.gds)
+BLOCKS    := rectifier
+NETLISTS  := $(BLOCKS:%=$(BUILD)/spice/%.spice)
+BLOCK_GDS := $(BLOCKS:%=$(BUILD)/gds/%.gds)
+SOURCES   := $(shell find geode_tiles -name '*.py' -o -name '*.toml') signoff/tiles.cells.toml
 ifeq ($(strip $(CELLS)),)
 $(error signoff/tiles.cells.toml lists no tile)
 endif
@@ -22,7 +22,7 @@ ifeq ($(strip $(CONFIGS)),)
 $(error signoff/ holds no configuration)
 endif
 
-.PHONY: all setup build rings signoff test pictures rectifier-model clean
+.PHONY: all setup build netlists rings signoff test pictures rectifier-model clean
 
 all: build rings signoff
 
@@ -42,10 +42,15 @@ $(STAMP): pyproject.toml
 #  Layouts and schematics
 # ----------------------------------------------------------------------------
 
-build: $(LAYOUTS) $(NETLISTS)
+build: $(LAYOUTS) $(NETLISTS) $(BLOCK_GDS)
 
-$(BUILD)/gds/%.gds: $(SOURCES) $(STAMP)
+$(LAYOUTS): $(BUILD)/gds/%.gds: $(SOURCES) $(STAMP)
 	$(PYTHON) -m geode_tiles.build --out $(BUILD) $*
+
+# Block layouts come from their generators. The rectifier's is drawn and
+# built here, while its sign-off still holds the schematic (step 2b).
+$(BLOCK_GDS): $(BUILD)/gds/%.gds: blocks/%/layout.py $(SOURCES) $(STAMP)
+	$(PYTHON) blocks/$*/layout.py --out $(BUILD)
 
 # Block netlists come from their xschem schematics. xschem writes the top
 # level as a subcircuit only with top_is_subckt set before the netlist.
@@ -64,7 +69,7 @@ $(BUILD)/spice/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym blocks/xschemrc
 # A tile whose tie ring is open or unlabelled stops the job before sign-off.
 
 rings: build
-	$(PYTHON) -m geode_tiles.rings $(LAYOUTS)
+	$(PYTHON) -m geode_tiles.rings $(LAYOUTS) $(BLOCK_GDS)
 
 # ----------------------------------------------------------------------------
 #  Sign-off

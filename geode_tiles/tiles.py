@@ -41,11 +41,17 @@ def read_cells(path=CELLS_FILE):
 # ----------------------------------------------------------------------------
 
 
-def _with_ring(name, generated, tech):
+def ringed(name, generated, tech):
+    """The primitive inside its guard ring, each dummy tied to the ring."""
     kind, net = generated.ring
     ring = guard_ring(kind, generated.bbox, net=net, design=generated.design, name=name, tech=tech)
-    inner = ring.ties[0]
-    tie(generated.design, inner, generated.ties, width=um(tech.rules["Cnt_a"]))
+    tie(generated.design, ring.ties[0], generated.ties, width=um(tech.rules["Cnt_a"]))
+    return Generated(design=generated.design, spice=generated.spice, ports=generated.ports, bbox=ring.bbox,
+                     ties=ring.ties, ring=generated.ring)
+
+
+def _with_ring(name, generated, tech):
+    generated = ringed(name, generated, tech)
     return generated.design, generated.spice
 
 

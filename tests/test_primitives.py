@@ -209,3 +209,31 @@ def test_pattern_half_turn(count):
     first, second = pattern(count)
     swap = {"A": "B", "B": "A"}
     assert second == [swap[side] for side in reversed(first)]
+
+
+# ----------------------------------------------------------------------------
+#  Source on the ring
+# ----------------------------------------------------------------------------
+
+def test_nmos_pair_source_on_ring(tech):
+    generated = cross_pair("nmos_lv_unit", count=4, tie_source=True, tech=tech)
+    assert subckt_ports(generated.spice) == ["OP", "ON", "VSS"]
+    assert Counter(devices(generated.spice)) == {("OP", "ON", "VSS", "VSS"): 4, ("ON", "OP", "VSS", "VSS"): 4}
+    pins = sorted(element.netname for _, element in generated.design.items() if type(element).__name__ == "Pin")
+    assert pins == ["ON", "OP", "VSS"]
+
+
+def test_source_on_ring_draws_via1_at_joins(tech):
+    def cuts(generated):
+        return sum(1 for _, element in generated.design.items()
+                   if getattr(element, "cellname", None) == "via_m1m2")
+
+    apart = cross_pair("nmos_lv_unit", count=4, tech=tech)
+    joined = cross_pair("nmos_lv_unit", count=4, tie_source=True, tech=tech)
+    assert cuts(joined) == cuts(apart) + 4
+
+
+@pytest.mark.parametrize("value", [1, "yes", None])
+def test_tie_source_must_be_bool(tech, value):
+    with pytest.raises(ValueError, match="tie_source must be True or False"):
+        cross_pair("nmos_lv_unit", count=2, tie_source=value, tech=tech)

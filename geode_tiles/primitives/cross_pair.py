@@ -31,13 +31,13 @@ def pattern(count):
     return [first, second]
 
 
-def ports(well):
-    return NETS if well in NETS else NETS + [well]
+def ports(well, source):
+    nets = ["OP", "ON", source]
+    return nets if well in nets else nets + [well]
 
 
-def layout(template, count, design, tech):
+def layout(template, count, source, design, tech):
     template = tech.templates[template]
-    well = WELLS[mos_kind("cross_pair", template.name).ring]
     frame = UnitFrame(tech, template, count + 2, 2)
     active, ties = place_units(design, frame, count, True, tech)
     geometry = frame.geometry
@@ -92,8 +92,8 @@ def layout(template, count, design, tech):
             straps[(net, row)].append(x)
         router.metal3(x, strap_y(net, 0), strap_y(net, 1))
 
-    # a well on the source net reaches the ring through the dummies
-    if well == "S":
+    # a source on the ring's net reaches the ring through the dummies
+    if source != "S" or WELLS[mos_kind("cross_pair", template.name).ring] == "S":
         for net, join in joins:
             if net == "S":
                 for row in (0, 1):
@@ -110,7 +110,7 @@ def layout(template, count, design, tech):
     for net, join in pinned.items():
         x = frame.x(*join)
         y0, y1 = sorted((strap_y(net, 0), strap_y(net, 1)))
-        pin(design, net, [[x - half, y0], [x + half, y1]], "Metal3")
+        pin(design, source if net == "S" else net, [[x - half, y0], [x + half, y1]], "Metal3")
     return frame, ties
 
 
@@ -123,20 +123,23 @@ def _metal2_stub(router, x, y):
                 layer=["Metal2", "drawing"])
 
 
-def netlist(name, template, count, well, tech):
+def netlist(name, template, count, well, source, tech):
     unit = tech.templates[template]
     devices = []
     for side in ("A", "B"):
         nets = SIDES[side]
-        devices += [mos_line(f"M{side}{index}", nets["drain"], nets["gate"], "S", well, unit)
+        devices += [mos_line(f"M{side}{index}", nets["drain"], nets["gate"], source, well, unit)
                     for index in range(count)]
-    return subckt(name, ports(well), devices)
+    return subckt(name, ports(well, source), devices)
 
 
-def cross_pair(template="nmos_lv_unit", count=1, well=None, design=None, name="cross_pair", tech=None):
+def cross_pair(template="nmos_lv_unit", count=1, well=None, tie_source=False, design=None, name="cross_pair",
+               tech=None):
     """count units per side in two rows, gates crossed on Metal2 and Metal3.
 
     The row-end dummies are always drawn, since the row joins run over them.
+    With tie_source the common source joins the ring, as in the rectifier's
+    NMOS pair; a PMOS pair's source is always on its well.
     """
     tech = tech or technology()
     kind = mos_kind("cross_pair", template)
@@ -144,8 +147,11 @@ def cross_pair(template="nmos_lv_unit", count=1, well=None, design=None, name="c
     well = expected if well is None else well
     if well != expected:
         raise ValueError(f"the well of a {template} pair sits on {expected}, not {well!r}")
+    if not isinstance(tie_source, bool):
+        raise ValueError(f"tie_source must be True or False, not {tie_source!r}")
     count = whole_number("count", count, 1, MAX_COUNT // 2)
+    source = well if tie_source else "S"
     design = new_design(name, design)
-    frame, ties = layout(template, count, design, tech)
-    return Generated(design=design, spice=netlist(name, template, count, well, tech), ports=ports(well),
-                     bbox=frame.bbox, ties=ties, ring=(kind.ring, well))
+    frame, ties = layout(template, count, source, design, tech)
+    return Generated(design=design, spice=netlist(name, template, count, well, source, tech),
+                     ports=ports(well, source), bbox=frame.bbox, ties=ties, ring=(kind.ring, well))

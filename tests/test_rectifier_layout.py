@@ -1,0 +1,96 @@
+# ============================================================================
+#  test_rectifier_layout.py  --  rectifier layout generator
+# ============================================================================
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from geode_tiles.export import export
+from geode_tiles.rings import check
+
+ROOT      = Path(__file__).resolve().parents[1]
+GENERATOR = ROOT / "blocks" / "rectifier" / "layout.py"
+
+spec = importlib.util.spec_from_file_location("rectifier_layout", GENERATOR)
+generator = importlib.util.module_from_spec(spec)
+sys.modules["rectifier_layout"] = generator
+spec.loader.exec_module(generator)
+
+
+@pytest.fixture(scope="module")
+def built(tech, tmp_path_factory):
+    path = tmp_path_factory.mktemp("rectifier") / "rectifier.gds"
+    export(generator.rectifier(tech), path, tech)
+    layout = db.Layout()
+    layout.read(str(path))
+    return path, layout
+
+
+def region(layout, tech, name, purpose="drawing"):
+    shapes = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.layers[(name, purpose)])))
+    return shapes.merged()
+
+
+def labels(layout, tech, metal):
+    index = layout.layer(*tech.layers[(metal, "text")])
+    return sorted(shape.text_string for shape in layout.top_cell().shapes(index).each(db.Shapes.STexts))
+
+
+# ----------------------------------------------------------------------------
+#  Ports and rings
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("metal, nets", [
+    ("Metal1",    ["OUT", "VSS"]),
+    ("Metal5",    ["ON", "OP", "VSS", "VSS"]),
+    ("TopMetal1", ["OUT"]),
+])
+def test_port_labels(built, tech, metal, nets):
+    _, layout = built
+    assert labels(layout, tech, metal) == nets
+
+
+def test_labels_on_their_metal(built, tech):
+    _, layout = built
+    top = layout.top_cell()
+    for metal in ("Metal1", "Metal5", "TopMetal1"):
+        metal_region = region(layout, tech, metal)
+        for shape in top.shapes(layout.layer(*tech.layers[(metal, "text")])).each(db.Shapes.STexts):
+            assert metal_region.interacting(db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1))), \
+                f"{shape.text_string} on {metal} lies off the metal"
+
+
+def test_rings(built, tech):
+    path, _ = built
+    verdict = check(path, tech.layers)
+    assert verdict.passed, verdict.line()
+    assert sorted(str(ring) for ring in verdict.rings) == ["n on OUT (1 hole)", "p on VSS (1 hole)"]
+
+
+# ----------------------------------------------------------------------------
+#  Symmetry of OP and ON
+# ----------------------------------------------------------------------------
+
+# OP and ON see mirror images of each other's wiring above the pairs. The
+# pairs themselves are symmetric under a half turn, which tests/test_tiles.py
+# checks on their tiles.
+@pytest.mark.parametrize("metal", ["Metal4", "Metal5", "TopMetal1", "TopMetal2"])
+def test_upper_metals_mirrored(built, tech, metal):
+    _, layout = built
+    axis = round(generator.AXIS / layout.dbu)
+    shapes = region(layout, tech, metal)
+    assert not shapes.is_empty()
+    mirrored = shapes.transformed(db.Trans(db.Trans.M90, 2 * axis, 0))
+    assert (shapes ^ mirrored).is_empty()
+
+
+def test_op_line_found_by_mirror_test(built, tech):
+    _, layout = built
+    shapes = region(layout, tech, "Metal5")
+    extra = shapes + db.Region(db.Box(0, -4000, 400, -3000))
+    axis = round(generator.AXIS / layout.dbu)
+    assert not (extra ^ extra.transformed(db.Trans(db.Trans.M90, 2 * axis, 0))).is_empty()
