@@ -304,3 +304,42 @@ listed in their own order, T1 to T3 and then M1.
        step 3 settles the sign-off model from the extracted unit's gate
        capacitance and resistance.
      - doc/rectifier_model.rst. The finger study of step 3 is not run yet.
+
+5 First rectifier layout
+========================
+
+The case below was found on the first layout of the rectifier, drawn by
+blocks/rectifier/layout.py at commit e185b3e. The configuration in the
+repository still holds the rectifier's rows on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - The layout is clean in DRC, LVS and extraction, but after
+       extraction with parasitics = "rc" PCE falls to 6.89 to 7.31 % at
+       the three corners, and vox_max_v rises to 1.735 to 1.776 V. A probe
+       outside the repository ran one transient at 5 dBm on Magic's rc
+       netlist and on two copies of it. OUT reached 0.38 V on the netlist
+       as extracted, 0.87 V with only the resistors of OP and ON shorted,
+       and 0.90 V with every resistor shorted, against 1.06 V on the
+       schematic. The wiring capacitance, 19.3 fF from OP to ON, costs
+       less than the resistance. Single via cuts in the stacks from Metal3
+       to Metal5 and the narrow Metal4 and Metal5 wires put about 15 Ohm
+       in series with OP and with ON, and the p ring carries the NMOS
+       source current to VSS through about 22 Ohm, both against a gate
+       reactance near 66 Ohm at 24 GHz.
+     - serious
+     - None yet, in step 2b. Via arrays at every stack, OP, ON and VSS on
+       wide upper-metal buses, VSS taken from the NMOS pair's source joins
+       rather than through the ring, and the secondary retuned on the
+       extracted netlist.
+     - ``signoff run signoff/rectifier.toml`` with the layout and
+       parasitics = "rc" set in the configuration, at commit e185b3e,
+       verdict SIGNOFF FAIL on the three rows
