@@ -330,11 +330,13 @@ repository still holds the rectifier's rows on the schematic.
        as extracted, 0.87 V with only the resistors of OP and ON shorted,
        and 0.90 V with every resistor shorted, against 1.06 V on the
        schematic. The wiring capacitance, 19.3 fF from OP to ON, costs
-       less than the resistance. Single via cuts in the stacks from Metal3
-       to Metal5 and the narrow Metal4 and Metal5 wires put about 15 Ohm
-       in series with OP and with ON, and the p ring carries the NMOS
-       source current to VSS through about 22 Ohm, both against a gate
-       reactance near 66 Ohm at 24 GHz.
+       less than the resistance. A nodal solve of Magic's resistor network
+       in the same probe puts about 15 Ohm between the OP port and the
+       devices, the same for ON, and about 22 Ohm between VSS and the NMOS
+       sources, which reach VSS through the p ring. The stacks from Metal3
+       to Metal5 have one cut each, 9 Ohm per cut in the kit's extraction
+       rules, and the Metal4 and Metal5 wires are 0.4 um wide. The gate
+       reactance of one side is estimated near 66 Ohm at 24 GHz.
      - serious
      - None yet, in step 2b. Via arrays at every stack, OP, ON and VSS on
        wide upper-metal buses, VSS taken from the NMOS pair's source joins
