@@ -1,6 +1,6 @@
 # geode-tiles
 
-geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier. The present state is step 2a of the plan. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair, cap_array and the p and n guard rings, signed off tile by tile. The rectifier exists as an xschem schematic, held to its rows at every corner on the schematic by the pce24 bench, before its layout.
+geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier. The present state is step 2a of the plan. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair, cap_array and the p and n guard rings, signed off tile by tile. The rectifier exists as an xschem schematic, held to its rows at every corner on the schematic by the pce24 bench. Its first layout is built with the tiles and passes the ring check, and its sign-off waits for step 2b (doc/design_review.rst, E1).
 
 ## 1 Commands
 
@@ -40,7 +40,8 @@ The folders are listed below.
 | `geode_tiles/export.py` | laygo2 design to KLayout layout and GDS |
 | `geode_tiles/tiles.py`, `geode_tiles/build.py` | tile cells and their build |
 | `geode_tiles/rings.py` | ring check of the built tiles |
-| `blocks/rectifier`, `blocks/xschemrc` | rectifier schematic and symbol, xschem set-up |
+| `blocks/rectifier`, `blocks/xschemrc` | rectifier schematic, symbol and layout generator, xschem set-up |
+| `geode_tiles/block.py` | placement of primitives in a block and its upper-metal wiring |
 | `benches/tiles` | the balance bench of the cross-coupled pairs and the caps bench of the capacitor tiles |
 | `benches/rectifier` | the pce24 bench with its drive search |
 | `signoff` | configurations, locked limits, tile list, pending items |
