@@ -45,6 +45,11 @@ commit it ran at.
      - a56acb5
      - 162 s
      - one run, exit status 0, 422 tests in 32 s
+   * - ``bash .ci/run``
+     - b235d28
+     - 173 s
+     - one run, exit status 0, with the rectifier layout built and
+       ring-checked
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
 were 20 to 24 s for the sign-off and 79 s for the CI job. The rectifier is
