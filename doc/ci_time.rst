@@ -48,8 +48,8 @@ commit it ran at.
    * - ``bash .ci/run``
      - b235d28
      - 173 s
-     - one run, exit status 0, with the rectifier layout built and
-       ring-checked
+     - one run, exit status 0, 437 tests in 33 s, the rectifier layout
+       built and ring-checked
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
 were 20 to 24 s for the sign-off and 79 s for the CI job. The rectifier is
