@@ -3,7 +3,6 @@
 # ============================================================================
 
 import copy
-import math
 
 import numpy as np
 from laygo2.object.database import Design
@@ -12,10 +11,7 @@ from laygo2.object.physical import Instance, Pin, Rect, VirtualInstance
 from .primitives.common import pin
 from .tech import technology
 from .tech.cells import LIBNAME
-from .tech.kit import um
-
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUTS   = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+from .tech.vias import stack_boxes
 
 # ----------------------------------------------------------------------------
 #  Placement of a primitive
@@ -74,41 +70,12 @@ class Block:
             return self.box(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
         return self.box(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
 
-    def pad(self, layer, x, y, side):
-        half = side // 2
-        return self.box(layer, x - half, y - half, x + half, y + half)
-
-    def stack(self, x, y, lower, upper):
-        """Vias from lower to upper metal at one point, with pads of legal area."""
-        first, last = METALS.index(lower), METALS.index(upper)
-        if first >= last:
-            raise ValueError(f"a via stack runs upward, not from {lower} to {upper}")
-        for index in range(first, last):
-            cut, side = via_size(self.tech.rules, CUTS[index])
-            self.pad(CUTS[index], x, y, side)
-            for metal in (METALS[index], METALS[index + 1]):
-                self.pad(metal, x, y, pad_size(self.tech.rules, metal, CUTS[index]))
+    def stack(self, x, y, lower, upper, cuts=(1, 1)):
+        """Vias from lower to upper metal at one point, cuts[0] by cuts[1] at each level."""
+        for layer, (x0, y0, x1, y1) in stack_boxes(self.tech.rules, x, y, lower, upper, cuts):
+            self.box(layer, x0, y0, x1, y1)
 
     def label(self, net, layer, x0, y0, x1, y1):
         self.count += 1
         return pin(self.design, net, [[int(x0), int(y0)], [int(x1), int(y1)]], layer, key=f"{net}_{self.count}")
 
-
-def via_size(rules, cut):
-    return cut, um(rules["TV1_a"] if cut == "TopVia1" else rules["TV2_a"] if cut == "TopVia2" else rules["Vn_a"])
-
-
-def pad_size(rules, metal, cut):
-    """Square pad on metal around cut, wide and large enough for its rules."""
-    _, side = via_size(rules, cut)
-    if metal == "TopMetal1":
-        return max(um(rules["TM1_a"]), side + 2 * um(rules["TV1_d"] if cut == "TopVia1" else rules["TV2_c"]))
-    if metal == "TopMetal2":
-        return max(um(rules["TM2_a"]), side + 2 * um(rules["TV2_d"]))
-    if cut == "TopVia1":
-        enclosure = um(rules["TV1_c"])
-    else:
-        enclosure = um(max(rules["Vn_c1"], rules["Mn_c1"]))
-    least_area = math.ceil(math.sqrt(rules["Mn_d"]) / 0.01 - 1e-9) * 2     # 10 nm steps, in design units
-    side = max(side + 2 * enclosure, least_area, um(rules["Mn_a"]))
-    return side + side % 2

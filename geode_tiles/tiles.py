@@ -79,10 +79,10 @@ def array_tile(template, count, rows):
     return build
 
 
-def cross_pair_tile(template, count):
+def cross_pair_tile(template, count, rows, plates):
     def build(name, tech):
-        generated = cross_pair(template, count=count, design=Design(name=name, libname=LIBNAME),
-                               name=name, tech=tech)
+        generated = cross_pair(template, count=count, rows=rows, plates=plates,
+                               design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
         return _with_ring(name, generated, tech)
     return build
 
@@ -123,10 +123,10 @@ BUILDERS = {
     "tile_nmos_unit":     unit_tile("nmos_lv_unit"),
     "tile_nmos_array8":   array_tile("nmos_lv_unit", 8, 1),
     "tile_nmos_array16":  array_tile("nmos_lv_unit", 16, 2),
-    "tile_nmos_xpair8":   cross_pair_tile("nmos_lv_unit", 8),
+    "tile_nmos_xpair8":   cross_pair_tile("nmos_lv_unit", 8, 2, True),
     "tile_pring":         ring_tile("p", "VSS"),
     "tile_pmos_unit":     unit_tile("pmos_lv_unit"),
-    "tile_pmos_xpair16":  cross_pair_tile("pmos_lv_unit", 16),
+    "tile_pmos_xpair16":  cross_pair_tile("pmos_lv_unit", 16, 4, True),
     "tile_nring":         ring_tile("n", "W"),
     "tile_cmim_unit":     cmim_unit_tile,
     "tile_cap_pair":      cap_tile({"A": 8, "B": 8}, "common_centroid", True, "BOT", 4),

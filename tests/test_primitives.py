@@ -237,3 +237,57 @@ def test_source_on_ring_draws_via1_at_joins(tech):
 def test_tie_source_must_be_bool(tech, value):
     with pytest.raises(ValueError, match="tie_source must be True or False"):
         cross_pair("nmos_lv_unit", count=2, tie_source=value, tech=tech)
+
+
+# ----------------------------------------------------------------------------
+#  Rows and plates of the cross pair
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count, rows, message", [
+    (8,  3,            "rows must lie from 2 to 16, not 3|16 units do not fill 3 rows"),
+    (8,  1,            "rows must lie from 2 to 16, not 1"),
+    (8,  MAX_ROWS + 2, "rows must lie from 2 to 16, not 18"),
+    (3,  4,            "6 units do not fill 4 rows in pairs of rows evenly"),
+    (5,  6,            "10 units do not fill 6 rows in pairs of rows evenly"),
+    (8,  2.0,          "rows must be a whole number, not 2.0"),
+])
+def test_cross_pair_rows_refused(tech, count, rows, message):
+    with pytest.raises(ValueError, match=message):
+        cross_pair(count=count, rows=rows, tech=tech)
+
+
+@pytest.mark.parametrize("value", [1, "yes", None])
+def test_plates_must_be_bool(tech, value):
+    with pytest.raises(ValueError, match="plates must be True or False"):
+        cross_pair(count=2, plates=value, tech=tech)
+
+
+@pytest.mark.parametrize("template, count, rows", [("nmos_lv_unit", 8, 2), ("pmos_lv_unit", 16, 4),
+                                                    ("nmos_lv_unit", 6, 6)])
+def test_rows_keep_the_netlist(tech, template, count, rows):
+    two = cross_pair(template, count=count, tech=tech)
+    more = cross_pair(template, count=count, rows=rows, plates=True, tech=tech)
+    assert Counter(devices(more.spice)) == Counter(devices(two.spice))
+    assert more.bbox[3] == rows // 2 * two.bbox[3]
+
+
+def pins_of(generated):
+    return {(element.netname, element.layer[0]) for _, element in generated.design.items()
+            if type(element).__name__ == "Pin"}
+
+
+def test_plates_carry_op_and_on(tech):
+    plain = cross_pair("nmos_lv_unit", count=8, tech=tech)
+    plated = cross_pair("nmos_lv_unit", count=8, plates=True, tech=tech)
+    assert pins_of(plain) == {("OP", "Metal3"), ("ON", "Metal3"), ("S", "Metal3")}
+    assert pins_of(plated) == {("OP", "Metal5"), ("ON", "Metal5"), ("S", "Metal3")}
+
+
+def test_plates_are_half_turn_images(tech):
+    generated = cross_pair("pmos_lv_unit", count=16, rows=4, plates=True, tech=tech)
+    width, height = generated.bbox[2], generated.bbox[3]
+    boxes = {element.netname: element.xy.tolist() for _, element in generated.design.items()
+             if type(element).__name__ == "Pin" and element.layer[0] == "Metal5"}
+    (x0, y0), (x1, y1) = boxes["OP"]
+    assert boxes["ON"] == [[width - x1, height - y1], [width - x0, height - y0]]
+    assert x1 < width // 2 < width - x1

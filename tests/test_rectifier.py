@@ -2,9 +2,11 @@
 #  test_rectifier.py  --  rectifier schematic against the library's units
 # ============================================================================
 
+import os
 import re
 import shutil
 import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
 
@@ -115,3 +117,18 @@ def test_swapped_gates_patch(tmp_path):
         (drain, gate, _, _), _, _ = found[name]
         assert gate == drain, name
     assert Counter(pins[0] for pins, _, _ in found.values()) == Counter({"OP": 2, "ON": 2, "OUT": 1})
+
+
+def test_swapped_gates_patch_reaches_generator(tmp_path):
+    folder = copied(tmp_path)
+    done = subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    # the patched primitive, imported from the copy in a fresh interpreter
+    script = ("from geode_tiles.primitives import cross_pair\n"
+              "print(cross_pair('nmos_lv_unit', count=2, tie_source=True).spice)\n")
+    done = subprocess.run([sys.executable, "-c", script], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(folder)}, timeout=SECONDS)
+    assert done.returncode == 0, done.stderr
+    lines = [line.split() for line in done.stdout.splitlines() if line.startswith("X")]
+    assert len(lines) == 4 and all(words[1] == words[2] for words in lines), done.stdout

@@ -46,7 +46,7 @@ def labels(layout, tech, metal):
 
 @pytest.mark.parametrize("metal, nets", [
     ("Metal1",    ["OUT", "VSS"]),
-    ("Metal5",    ["ON", "OP", "VSS", "VSS"]),
+    ("Metal5",    ["ON", "OP"]),
     ("TopMetal1", ["OUT"]),
 ])
 def test_port_labels(built, tech, metal, nets):
@@ -75,10 +75,10 @@ def test_rings(built, tech):
 #  Symmetry of OP and ON
 # ----------------------------------------------------------------------------
 
-# OP and ON see mirror images of each other's wiring above the pairs. The
-# pairs themselves are symmetric under a half turn, which tests/test_tiles.py
-# checks on their tiles.
-@pytest.mark.parametrize("metal", ["Metal4", "Metal5", "TopMetal1", "TopMetal2"])
+# OP and ON see mirror images of each other's sheets and leads. The pairs
+# themselves, with their Metal4 strips, are symmetric under a half turn,
+# which tests/test_tiles.py checks on their tiles.
+@pytest.mark.parametrize("metal", ["Metal5", "TopMetal1", "TopMetal2"])
 def test_upper_metals_mirrored(built, tech, metal):
     _, layout = built
     axis = round(generator.AXIS / layout.dbu)

@@ -171,7 +171,7 @@ def test_ring_label_off_metal(tiles, tech):
 @pytest.mark.parametrize("name", ["tile_nmos_xpair8", "tile_pmos_xpair16"])
 def test_cross_pair_half_turn(tiles, tech, name):
     layout = tiles[name].read()
-    assert half_turn_faults(layout, tech) == []
+    assert half_turn_faults(layout, tech, ("Metal2", "Metal3", "Metal4", "Metal5")) == []
 
 
 def test_cross_pair_half_turn_detects_extra_wire(tiles, tech):

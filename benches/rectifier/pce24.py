@@ -25,8 +25,9 @@ SECONDS     = 600           # per ngspice run, far above the few seconds it take
 
 # The secondary retuned at tt in each device mode and frozen for every
 # corner. doc/rectifier_model.rst gives the sweep and the commit.
-SECONDARY   = {"standard": "625p", "rf": "400p"}
+SECONDARY   = {"standard": "450p", "rf": "400p"}
 
+ADDED       = re.compile(r"\d+(\.\d+)?f")
 COMPLAINT   = re.compile(r"^\s*(error|warning|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
 LV_DEVICE   = re.compile(r"^(X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_[np]mos\b.*)$", re.IGNORECASE | re.MULTILINE)
 FIGURES     = ("vout_v", "vox_max_v")
@@ -149,12 +150,13 @@ def read_figures(text, path, names=FIGURES):
 class Simulator:
     """Writes and runs the bench's decks in the run folder, one for each drive."""
 
-    def __init__(self, folder, header, netlist, mode, secondary):
+    def __init__(self, folder, header, netlist, mode, secondary, added=None):
         self.folder    = Path(folder)
         self.header    = Path(header).read_text()
         self.netlist   = self.folder / f"rectifier_{mode}.spice"
         self.netlist.write_text(netlist_in_mode(Path(netlist).read_text(), mode))
         self.secondary = secondary
+        self.added     = added
         self.count     = 0
 
         # Both decks include the shared source and balun from their own folder.
@@ -162,7 +164,10 @@ class Simulator:
 
     def __call__(self, drive):
         self.count += 1
-        text = self.run(DECK, f"run{self.count}.sp", drive, f".include {self.netlist.name}\n")
+        lines = f".include {self.netlist.name}\n"
+        if self.added:
+            lines += f"Cadded op on {self.added}\n"
+        text = self.run(DECK, f"run{self.count}.sp", drive, lines)
         figures = read_figures(text, self.folder / f"run{self.count}.log")
         return Run(drive, figures["vout_v"], figures["vox_max_v"])
 
@@ -203,16 +208,25 @@ def main(argv=None):
     parser.add_argument("--mode", choices=sorted(SECONDARY), default=os.environ.get("PCE24_MODE", "standard"))
     parser.add_argument("--secondary", default=os.environ.get("PCE24_SECONDARY"),
                         help="secondary inductance, as 625p; the mode's frozen value if absent")
+    parser.add_argument("--added", default=os.environ.get("PCE24_ADDED"),
+                        help="capacitance added from OP to ON, as 10f, for the wiring budget")
     args = parser.parse_args(argv)
     if args.mode not in SECONDARY:
         print(f"pce24: mode {args.mode!r} is not one of {', '.join(sorted(SECONDARY))}", file=sys.stderr)
         return 2
+    if args.added and not ADDED.fullmatch(args.added):
+        print(f"pce24: added capacitance {args.added!r} is not a number of fF written as 10f", file=sys.stderr)
+        return 2
+
+    # ngspice refuses a capacitor of zero
+    if args.added and float(args.added[:-1]) == 0:
+        args.added = None
     try:
         places = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST")}
         if missing := [f"SIGNOFF_{name}" for name, value in places.items() if not value]:
             raise BenchError(f"{', '.join(missing)} not set: signoff runs this command")
         secondary = args.secondary or SECONDARY[args.mode]
-        simulate = Simulator(places["DIR"], places["HEADER"], places["NETLIST"], args.mode, secondary)
+        simulate = Simulator(places["DIR"], places["HEADER"], places["NETLIST"], args.mode, secondary, args.added)
         best, runs = search(simulate)
         balun = simulate.balun(best.drive_dbm)
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:

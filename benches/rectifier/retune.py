@@ -9,7 +9,9 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
+from functools import partial
 from pathlib import Path
 
 from pce24 import SECONDARY, WINDOW_MW
@@ -63,10 +65,18 @@ def picohenries(text):
 # ----------------------------------------------------------------------------
 
 
-def signoff_sim(mode, secondary, corner, folder):
-    """signoff sim of pce24 on the schematic at one corner, in a run folder of its own."""
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--schematic", "-j", "1", "--out", str(folder)]
+def signoff_sim(mode, secondary, corner, folder, schematic=True, added=None):
+    """signoff sim of pce24 at one corner, in a run folder of its own.
+
+    Without schematic the bench runs on the layout's extracted netlist.
+    added is a capacitance from OP to ON that the bench adds, as 10f.
+    """
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", str(folder)]
+    if schematic:
+        command.append("--schematic")
     environment = os.environ | {"PCE24_MODE": mode, "PCE24_SECONDARY": secondary}
+    if added:
+        environment["PCE24_ADDED"] = added
     done = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=SECONDS)
     return done.returncode, done.stdout
@@ -133,14 +143,16 @@ def best(points):
     return max(inside, key=lambda point: (point.pce_pct, -point.secondary_ph))
 
 
-def sweep(mode, values, folder, runner, report=None):
-    points = []
-    for picohenry in values:
+def sweep(mode, values, folder, runner, report=None, jobs=1):
+    """One point for each secondary, jobs of them at a time, each in its own run folder."""
+    def one(picohenry):
         point = measure(mode, picohenry, CORNER, Path(folder) / f"sim_{henries(picohenry)}", runner)
         if report:
             report(point)
-        points.append(point)
-    return points
+        return point
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, values))
 
 
 def grid(first, last, step):
@@ -167,7 +179,7 @@ def describe(point):
             f"{point.pout_mw:.4f} mW, {point.drive_dbm:.3f} dBm, {point.runs} runs")
 
 
-def main(argv=None, runner=signoff_sim):
+def main(argv=None, runner=None):
     # The chosen secondary goes alone to stdout, for the Makefile to read;
     # every point goes to stderr as it is measured.
     parser = argparse.ArgumentParser(prog="python3 benches/rectifier/retune.py")
@@ -178,7 +190,11 @@ def main(argv=None, runner=signoff_sim):
     parser.add_argument("--step", type=int, default=STEP_PH, help="step in pH")
     parser.add_argument("--secondary", help="measure this secondary, as 425p, with no sweep")
     parser.add_argument("--corners", default=CORNER, help="corners of --secondary, with commas between them")
+    parser.add_argument("--layout", action="store_true", help="run on the extracted layout, not the schematic")
+    parser.add_argument("--added", help="capacitance added from OP to ON, as 10f")
+    parser.add_argument("--jobs", type=int, default=1, help="points or corners run at one time")
     args = parser.parse_args(argv)
+    runner = runner or partial(signoff_sim, schematic=not args.layout, added=args.added)
 
     def report(point):
         print(describe(point), file=sys.stderr, flush=True)
@@ -186,22 +202,29 @@ def main(argv=None, runner=signoff_sim):
     try:
         if args.mode not in SECONDARY:
             raise RetuneError(f"mode {args.mode!r} is not one of {', '.join(sorted(SECONDARY))}")
+        if args.jobs < 1:
+            raise RetuneError(f"jobs must be at least 1, not {args.jobs}")
         args.folder.mkdir(parents=True, exist_ok=True)
 
         # figures of one secondary at given corners
         if args.secondary:
             picohenry = picohenries(args.secondary)
-            points = []
-            for corner in filter(None, args.corners.split(",")):
-                points.append(measure(args.mode, picohenry, corner, args.folder / f"sim_{corner}", runner))
-                report(points[-1])
-            if not points:
+            corners = list(filter(None, args.corners.split(",")))
+            if not corners:
                 raise RetuneError("no corner given")
+
+            def one(corner):
+                point = measure(args.mode, picohenry, corner, args.folder / f"sim_{corner}", runner)
+                report(point)
+                return point
+
+            with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+                points = list(pool.map(one, corners))
             write_table(args.folder / "figures.csv", points)
             return 0
 
         # sweep at tt
-        points = sweep(args.mode, grid(args.first, args.last, args.step), args.folder, runner, report)
+        points = sweep(args.mode, grid(args.first, args.last, args.step), args.folder, runner, report, args.jobs)
         chosen = best(points)
         write_table(args.folder / "sweep.csv", points, chosen)
     except (RetuneError, OSError, subprocess.TimeoutExpired) as error:

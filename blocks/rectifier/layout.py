@@ -15,30 +15,29 @@ from geode_tiles.tiles import ringed
 
 NAME = "rectifier"
 
-# Sizes of architecture section 3.1, as counts of the library's units.
+# Sizes of architecture section 3.1, as counts of the library's units. Both
+# pairs have eight units to a row, so their columns line up.
 NMOS_PER_SIDE = 8
+NMOS_ROWS     = 2
 PMOS_PER_SIDE = 16
+PMOS_ROWS     = 4
 CSTR_UNITS    = 16
 CSTR_ROWS     = 4
 
-# Origins of the three parts in um. The NMOS pair sits centred under the
-# PMOS pair, so that the whole block is a mirror image about x = 17.28 um
-# with OP on the left and ON on the right. C_STR sits above both.
-NMOS_AT = (7.68, 0.0)
-PMOS_AT = (0.0, 8.4)
-CSTR_AT = (-6.72, 21.0)
+# Origins of the parts in um. The pairs share one column grid, so the block
+# is a mirror image about the middle of that grid, OP on the left and ON on
+# the right. C_STR sits above both, centred on the same axis.
+AXIS       = 9.6            # the middle of ten unit columns
+PMOS_Y     = 8.4
+CSTR_GAP   = 2.0            # from the n ring's top edge to the bus of C_STR
 
-# Wiring in um, on the left half; the right half is its mirror image.
-AXIS        = 17.28
-OP_LINE     = 1.44          # Metal5 of OP, over the PMOS pair's OP join
-OP_BRIDGE   = 2.1           # Metal4 from the NMOS pair's OP join
-OP_TOP      = 10.92         # where the PMOS pair's OP join rises to Metal5
-OP_END      = -2.0          # lower end of OP and ON, where they leave the block
-VSS_LINE    = -2.5          # Metal5 from the p ring up to the bottom plate of C_STR
-VSS_BRIDGE  = -0.63         # Metal4 along the p ring's lower band
-OUT_LINE    = 0.48          # TopMetal1 from the PMOS pair's source join to the bus of C_STR
-OUT_FOOT    = 12.18
-WIDTH       = 0.4           # Metal4 and Metal5 wires
+# Wiring in um
+LEAD       = 1.5            # OP and ON leads below the p ring
+VSS_WIDTH  = 0.4            # Metal5 from the p ring up to the bottom plate of C_STR
+VSS_CUTS   = (1, 4)
+OUT_CUTS   = (2, 2)
+OUT_PITCH  = 1.92           # stacks from the n ring to TopMetal1
+OUT_STACKS = 10
 
 # ----------------------------------------------------------------------------
 #  Layout
@@ -46,84 +45,71 @@ WIDTH       = 0.4           # Metal4 and Metal5 wires
 
 
 def parts(tech):
-    nmos = cross_pair("nmos_lv_unit", count=NMOS_PER_SIDE, tie_source=True, name="nmos_pair", tech=tech)
-    pmos = cross_pair("pmos_lv_unit", count=PMOS_PER_SIDE, name="pmos_pair", tech=tech)
+    nmos = cross_pair("nmos_lv_unit", count=NMOS_PER_SIDE, rows=NMOS_ROWS, tie_source=True, plates=True,
+                      name="nmos_pair", tech=tech)
+    pmos = cross_pair("pmos_lv_unit", count=PMOS_PER_SIDE, rows=PMOS_ROWS, plates=True, name="pmos_pair",
+                      tech=tech)
     cstr = cap_array({"OUT": CSTR_UNITS}, order="plain", dummies=False, bottom="VSS", rows=CSTR_ROWS,
                      name="cstr", tech=tech)
     return ringed("nmos_pair", nmos, tech), ringed("pmos_pair", pmos, tech), cstr
 
 
-def pin_centre(generated, net):
-    """Centre of a primitive's first pin of net, in design units."""
+def pin_box(generated, net, layer):
+    """The box of a primitive's pin of net on layer, in design units."""
     for _, element in generated.design.items():
-        if getattr(element, "netname", None) == net and type(element).__name__ == "Pin":
+        if (type(element).__name__ == "Pin" and element.netname == net and element.layer[0] == layer):
             (x0, y0), (x1, y1) = element.xy
-            return (int(x0 + x1) // 2, int(y0 + y1) // 2)
-    raise ValueError(f"{generated.design.name} has no pin {net}")
+            return (int(x0), int(y0), int(x1), int(y1))
+    raise ValueError(f"{generated.design.name} has no pin {net} on {layer}")
 
 
-def rectifier(tech=None):
+def moved(box, offset):
+    return (box[0] + offset[0], box[1] + offset[1], box[2] + offset[0], box[3] + offset[1])
+
+
+def rectifier(tech=None, lead=LEAD):
     tech = tech or technology()
     nmos, pmos, cstr = parts(tech)
     block = Block(NAME, tech)
-    at = {name: (um(x), um(y)) for name, (x, y) in (("nmos", NMOS_AT), ("pmos", PMOS_AT), ("cstr", CSTR_AT))}
+    pmos_at = (0, um(PMOS_Y))
+    plates = {net: (moved(pin_box(nmos, net, "Metal5"), (0, 0)), moved(pin_box(pmos, net, "Metal5"), pmos_at))
+              for net in ("OP", "ON")}
+    nmos_box = block.place(nmos, (0, 0))
+    pmos_box = block.place(pmos, pmos_at)
+    axis = um(AXIS)
+    if (nmos_box[0] + nmos_box[2]) // 2 != axis or (pmos_box[0] + pmos_box[2]) // 2 != axis:
+        raise ValueError(f"the two pairs are not centred on x = {AXIS} um")
+    cstr_at = (axis - (cstr.bbox[0] + cstr.bbox[2]) // 2, pmos_box[3] + um(CSTR_GAP) - cstr.bbox[1])
+    cstr_box = block.place(cstr, cstr_at)
 
-    # pin centres of the pairs in block coordinates, before the pins turn into plain metal
-    def moved(generated, net, offset):
-        x, y = pin_centre(generated, net)
-        return (x + offset[0], y + offset[1])
+    # OP and ON: one Metal5 sheet over both plates, with a lead below the p ring
+    lead = nmos_box[1] - um(lead)
+    top = max(upper[3] for _, upper in plates.values())
+    for net, (lower, upper) in plates.items():
+        x0, x1 = lower[0], lower[2]
+        if (upper[0], upper[2]) != (x0, x1):
+            raise ValueError(f"the {net} plates of the two pairs are not aligned")
+        block.box("Metal5", x0, lead, x1, top)
+        block.label(net, "Metal5", x0, lead, x1, lead + um(0.5))
+    if plates["OP"][0][2] + plates["ON"][0][0] != 2 * axis:
+        raise ValueError("the OP and ON sheets are not mirror images")
 
-    joins = {
-        "nmos_op": moved(nmos, "OP", at["nmos"]),
-        "nmos_on": moved(nmos, "ON", at["nmos"]),
-        "pmos_op": moved(pmos, "OP", at["pmos"]),
-        "pmos_on": moved(pmos, "ON", at["pmos"]),
-    }
-    nmos_box = block.place(nmos, at["nmos"])
-    pmos_box = block.place(pmos, at["pmos"])
-    cstr_box = block.place(cstr, at["cstr"])
-    width = um(WIDTH)
-
-    def mirror(x):
-        return 2 * um(AXIS) - x
-
-    for side, (net, nmos_join, pmos_join) in enumerate((("OP", joins["nmos_op"], joins["pmos_op"]),
-                                                         ("ON", joins["nmos_on"], joins["pmos_on"]))):
-        flip = mirror if side else (lambda x: x)
-
-        # OP and ON: Metal4 from the NMOS join, Metal5 past the PMOS join
-        line = flip(um(OP_LINE))
-        if pmos_join[0] != line:
-            raise ValueError(f"the PMOS join of {net} lies off its Metal5 line")
-        bridge = (nmos_join[0], um(OP_BRIDGE))
-        block.stack(*bridge, "Metal3", "Metal4")
-        block.wire("Metal4", bridge, (line, bridge[1]), width)
-        block.stack(line, bridge[1], "Metal4", "Metal5")
-        # The joins of OP and ON span different rows, so both rise at one height.
-        block.stack(line, um(OP_TOP), "Metal3", "Metal5")
-        block.wire("Metal5", (line, um(OP_END)), (line, um(OP_TOP)), width)
-        block.label(net, "Metal5", line - width // 2, um(OP_END) - width // 2, line + width // 2,
-                    um(OP_END) + 2 * width)
-
-        # VSS: the p ring's lower corner up to the bottom plate of C_STR
-        corner = (flip(nmos_box[0] + um(0.24)), um(VSS_BRIDGE))
-        vss = flip(um(VSS_LINE))
-        block.stack(*corner, "Metal1", "Metal4")
-        block.wire("Metal4", corner, (vss, corner[1]), width)
-        block.stack(vss, corner[1], "Metal4", "Metal5")
-        block.wire("Metal5", (vss, corner[1]), (vss, cstr_box[1] + um(5.0) + um(1.0)), width)
-        block.label("VSS", "Metal5", vss - width // 2, corner[1] - width // 2, vss + width // 2,
-                    corner[1] + 2 * width)
-
-        # OUT: the PMOS pair's source join up to the bus of C_STR on TopMetal1
-        foot = (flip(um(OUT_LINE)), um(OUT_FOOT))
-        block.stack(*foot, "Metal3", "TopMetal1")
-        bus = cstr_box[1] + um(1.0)
-        block.wire("TopMetal1", foot, (foot[0], bus), um(tech.rules["TM1_a"]))
-
-    # labels of the rings and of the storage capacitor's bus
+    # VSS: the p ring's sides up to the bottom plate of C_STR
+    band = (nmos_box[0] + um(0.24), nmos_box[2] - um(0.24))
+    middle = (nmos_box[1] + nmos_box[3]) // 2
+    for x in band:
+        block.stack(x, middle, "Metal1", "Metal5", VSS_CUTS)
+        block.wire("Metal5", (x, middle), (x, cstr_at[1] + um(0.5)), um(VSS_WIDTH))
     block.label("VSS", "Metal1", nmos_box[0], nmos_box[1], nmos_box[0] + um(0.48), nmos_box[1] + um(0.84))
     block.label("OUT", "Metal1", pmos_box[0], pmos_box[1], pmos_box[0] + um(0.96), pmos_box[1] + um(0.84))
+
+    # OUT: the n ring's top band up to the bus of C_STR on TopMetal1
+    ring_band = pmos_box[3] - (pmos_at[1] - pmos_box[1]) // 2
+    xs = [axis + (2 * index - OUT_STACKS + 1) * um(OUT_PITCH) // 2 for index in range(OUT_STACKS)]
+    for x in xs:
+        block.stack(x, ring_band, "Metal1", "TopMetal1", OUT_CUTS)
+    bus = cstr_box[1] + um(1.0)
+    block.box("TopMetal1", min(xs) - um(1.05), ring_band - um(1.05), max(xs) + um(1.05), bus)
     block.label("OUT", "TopMetal1", cstr_box[0], cstr_box[1], cstr_box[2], cstr_box[1] + um(2.0))
     return block.design
 
@@ -135,9 +121,10 @@ def rectifier(tech=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python blocks/rectifier/layout.py")
     parser.add_argument("--out", default="build", help="build folder; the layout goes to OUT/gds/rectifier.gds")
+    parser.add_argument("--lead", type=float, default=LEAD, help="length of the OP and ON leads in um")
     args = parser.parse_args(argv)
     path = Path(args.out) / "gds" / f"{NAME}.gds"
-    export(rectifier(), path)
+    export(rectifier(lead=args.lead), path)
     print(f"wrote {path}")
     return 0
 

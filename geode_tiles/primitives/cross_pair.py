@@ -10,7 +10,8 @@ from laygo2.object.physical import Rect
 from ..tech import technology
 from ..tech.grids import WIRES
 from ..tech.kit import um
-from .common import MAX_COUNT, Generated, Router, mos_kind, mos_line, new_design, pin, subckt, whole_number
+from ..tech.vias import pad_size, stack_boxes
+from .common import MAX_COUNT, MAX_ROWS, Generated, Router, mos_kind, mos_line, new_design, pin, subckt, whole_number
 from .mos_array import UnitFrame, place_units
 
 NETS = ["OP", "ON", "S"]
@@ -22,6 +23,8 @@ WELLS = {"p": "VSS", "n": "S"}
 
 # Side A drains OP and is gated by ON; side B the reverse.
 SIDES = {"A": {"drain": "OP", "gate": "ON"}, "B": {"drain": "ON", "gate": "OP"}}
+
+PLATE_GAP = 0.96            # um between the OP and ON plates
 
 
 def pattern(count):
@@ -36,13 +39,14 @@ def ports(well, source):
     return nets if well in nets else nets + [well]
 
 
-def layout(template, count, source, design, tech):
+def layout(template, count, rows, source, plates, design, tech):
     template = tech.templates[template]
-    frame = UnitFrame(tech, template, count + 2, 2)
-    active, ties = place_units(design, frame, count, True, tech)
+    per_row = 2 * count // rows
+    frame = UnitFrame(tech, template, per_row + 2, rows)
+    active, ties = place_units(design, frame, per_row, True, tech)
     geometry = frame.geometry
     router = Router(design, tech)
-    rows = pattern(count)
+    sides = pattern(per_row)
     first = 1
     last = frame.columns - 1
     low, high = geometry.drain_rows[0], geometry.drain_rows[-1]
@@ -55,12 +59,12 @@ def layout(template, count, source, design, tech):
     joins = [("OP", (0, edge)), ("ON", (last, 1)), ("S", (0, 1)), ("S", (last, edge))]
 
     def strap_y(net, row):
-        local = frame.source_row if net == "S" else strap_rows[row][net]
+        local = frame.source_row if net == "S" else strap_rows[row % 2][net]
         return frame.y(row, local)
 
-    straps = {(net, row): [] for net in ("OP", "ON", "S") for row in (0, 1)}
+    straps = {(net, row): [] for net in ("OP", "ON", "S") for row in range(rows)}
     for column, row in active:
-        side = rows[row][column - first]
+        side = sides[row % 2][column - first]
         drain, gate = SIDES[side]["drain"], SIDES[side]["gate"]
 
         # drain onto its strap
@@ -87,31 +91,93 @@ def layout(template, count, source, design, tech):
     # joins between the rows
     for net, join in joins:
         x = frame.x(*join)
-        for row in (0, 1):
+        for row in range(rows):
             router.via2(x, strap_y(net, row))
             straps[(net, row)].append(x)
-        router.metal3(x, strap_y(net, 0), strap_y(net, 1))
+        router.metal3(x, min(strap_y(net, row) for row in range(rows)), max(strap_y(net, row) for row in range(rows)))
 
     # a source on the ring's net reaches the ring through the dummies
     if source != "S" or WELLS[mos_kind("cross_pair", template.name).ring] == "S":
         for net, join in joins:
             if net == "S":
-                for row in (0, 1):
+                for row in range(rows):
                     router.via1(frame.x(*join), strap_y(net, row))
+
+    # the straps reach every stack that rises to a plate
+    feeds = plate_feeds(frame) if plates else {}
+    for net, xs in feeds.items():
+        for row in range(rows):
+            straps[(net, row)] += xs
 
     for (net, row), xs in straps.items():
         router.metal2(min(xs), max(xs), strap_y(net, row))
 
-    # pins on the first join of each net
+    pinned = draw_plates(design, frame, rows, strap_y, feeds, tech) if plates else {}
+
+    # pins on the first join of each net, or on the plates
     half = WIRES["Metal3"]["width"] // 2
-    pinned = {}
     for net, join in joins:
-        pinned.setdefault(net, join)
-    for net, join in pinned.items():
+        if net in pinned:
+            continue
         x = frame.x(*join)
-        y0, y1 = sorted((strap_y(net, 0), strap_y(net, 1)))
-        pin(design, source if net == "S" else net, [[x - half, y0], [x + half, y1]], "Metal3")
+        y0 = min(strap_y(net, row) for row in range(rows))
+        y1 = max(strap_y(net, row) for row in range(rows))
+        pinned[net] = ([[x - half, y0], [x + half, y1]], "Metal3")
+    for net, (xy, layer) in pinned.items():
+        pin(design, source if net == "S" else net, xy, layer)
     return frame, ties
+
+# ----------------------------------------------------------------------------
+#  Plates
+# ----------------------------------------------------------------------------
+# At 24 GHz the resonant current of the balun flows in OP and ON, so a few
+# ohms between the port and the units cost many points of efficiency. Each
+# strap therefore rises to a Metal5 plate at two free tracks of every column
+# in its net's half of the pair, OP on the left and ON on the right, which
+# keeps the half-turn symmetry. A Metal4 strip joins the stacks of a strap.
+
+
+def plate_columns(columns):
+    half = columns // 2
+    return {"OP": range(0, half), "ON": range(columns - half, columns)}
+
+
+def plate_feeds(frame):
+    """x of every stack from a strap to its plate, for each net; ON's are OP's turned by half a turn."""
+    tracks = (0, frame.geometry.columns // 2)
+    op = [frame.x(column, track) for column in plate_columns(frame.columns)["OP"] for track in tracks]
+    return {"OP": op, "ON": sorted(frame.columns * frame.width - x for x in op)}
+
+
+def draw_plates(design, frame, rows, strap_y, feeds, tech):
+    rules = tech.rules
+    side = pad_size(rules, "Metal4", "Via3") // 2
+    shapes = []
+    for net, xs in feeds.items():
+        for row in range(rows):
+            y = strap_y(net, row)
+            for x in xs:
+                shapes += [(layer, box) for layer, box in stack_boxes(rules, x, y, "Metal2", "Metal5", tall=["Metal3"])
+                           if layer != "Metal2"]
+            shapes.append(("Metal4", (min(xs) - side, y - side, max(xs) + side, y + side)))
+
+    # each plate covers its half and every pad of its stacks
+    gap = um(PLATE_GAP) // 2
+    side = pad_size(rules, "Metal5", "Via4") // 2
+    middle = frame.columns * frame.width // 2
+    plates = {}
+    for net, xs in feeds.items():
+        if net == "OP":
+            x0, x1 = min(xs) - side, middle - gap
+        else:
+            x0, x1 = middle + gap, max(xs) + side
+        ys = [strap_y(net, row) for row in range(rows)]
+        box = (x0, min(ys) - side, x1, max(ys) + side)
+        shapes.append(("Metal5", box))
+        plates[net] = ([[box[0], box[1]], [box[2], box[3]]], "Metal5")
+    for layer, (x0, y0, x1, y1) in shapes:
+        design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"]))
+    return plates
 
 
 def _metal2_stub(router, x, y):
@@ -133,13 +199,15 @@ def netlist(name, template, count, well, source, tech):
     return subckt(name, ports(well, source), devices)
 
 
-def cross_pair(template="nmos_lv_unit", count=1, well=None, tie_source=False, design=None, name="cross_pair",
-               tech=None):
-    """count units per side in two rows, gates crossed on Metal2 and Metal3.
+def cross_pair(template="nmos_lv_unit", count=1, rows=2, well=None, tie_source=False, plates=False, design=None,
+               name="cross_pair", tech=None):
+    """count units per side in rows, gates crossed on Metal2 and Metal3.
 
-    The row-end dummies are always drawn, since the row joins run over them.
-    With tie_source the common source joins the ring, as in the rectifier's
-    NMOS pair; a PMOS pair's source is always on its well.
+    Each pair of rows holds the ABBA pattern and its half turn. The row-end
+    dummies are always drawn, since the row joins run over them. With
+    tie_source the common source joins the ring, as in the rectifier's NMOS
+    pair; a PMOS pair's source is always on its well. With plates OP and ON
+    rise to Metal5 plates, which carry their pins.
     """
     tech = tech or technology()
     kind = mos_kind("cross_pair", template)
@@ -147,11 +215,15 @@ def cross_pair(template="nmos_lv_unit", count=1, well=None, tie_source=False, de
     well = expected if well is None else well
     if well != expected:
         raise ValueError(f"the well of a {template} pair sits on {expected}, not {well!r}")
-    if not isinstance(tie_source, bool):
-        raise ValueError(f"tie_source must be True or False, not {tie_source!r}")
+    for flag, value in (("tie_source", tie_source), ("plates", plates)):
+        if not isinstance(value, bool):
+            raise ValueError(f"{flag} must be True or False, not {value!r}")
     count = whole_number("count", count, 1, MAX_COUNT // 2)
+    rows = whole_number("rows", rows, 2, MAX_ROWS)
+    if rows % 2 or (2 * count) % rows:
+        raise ValueError(f"{2 * count} units do not fill {rows} rows in pairs of rows evenly")
     source = well if tie_source else "S"
     design = new_design(name, design)
-    frame, ties = layout(template, count, source, design, tech)
+    frame, ties = layout(template, count, rows, source, plates, design, tech)
     return Generated(design=design, spice=netlist(name, template, count, well, source, tech),
                      ports=ports(well, source), bbox=frame.bbox, ties=ties, ring=(kind.ring, well))
