@@ -22,9 +22,9 @@ ifeq ($(strip $(CONFIGS)),)
 $(error signoff/ holds no configuration)
 endif
 
-.PHONY: all setup build netlists rings signoff test pictures rectifier-model clean
+.PHONY: all setup build netlists rings wiring signoff test pictures rectifier-model clean
 
-all: build rings signoff
+all: build rings wiring signoff
 
 # ----------------------------------------------------------------------------
 #  Set-up
@@ -72,6 +72,24 @@ rings: build
 	$(PYTHON) -m geode_tiles.rings $(LAYOUTS) $(BLOCK_GDS)
 
 # ----------------------------------------------------------------------------
+#  Wiring hand checks
+# ----------------------------------------------------------------------------
+# The rectifier is extracted as built and again with OP and ON leads longer
+# by LEAD_EXTRA um, so that the difference is the upper-metal pair alone.
+# Each extraction has its own report folder, because signoff empties it.
+
+LEAD_EXTRA  := 10
+WIRING      := $(BUILD)/wiring
+
+wiring: build
+	$(PYTHON) blocks/rectifier/layout.py --out $(WIRING)/longer --longer $(LEAD_EXTRA)
+	signoff extract signoff/rectifier.toml --to $(WIRING)/base --out $(WIRING)/base/signoff rectifier
+	signoff extract signoff/rectifier.toml -D gds=$(WIRING)/longer/gds --to $(WIRING)/longer \
+	    --out $(WIRING)/longer/signoff rectifier
+	$(PYTHON) benches/rectifier/wiring.py $(WIRING)/base/rectifier.spice $(WIRING)/longer/rectifier.spice \
+	    --extra $(LEAD_EXTRA)
+
+# ----------------------------------------------------------------------------
 #  Sign-off
 # ----------------------------------------------------------------------------
 # Every configuration runs whole; SIGNOFF FAIL or ERROR stops the job.
@@ -91,7 +109,7 @@ test: $(STAMP)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 pictures: build
-	klayout -zz -r doc/render_tiles.py -rd build=$(BUILD) -rd out=doc/tiles
+	klayout -zz -r doc/render_tiles.py -rd build=$(BUILD) -rd out=doc/tiles -rd blocks_out=doc/blocks
 
 # ----------------------------------------------------------------------------
 #  Rectifier device-model study

@@ -243,9 +243,22 @@ subcircuit. Their parameters and limits are listed below.
      - 1 to 128 units per side
      - 1
    * - cross_pair
+     - rows
+     - an even number from 2 to 16 whose pairs of rows each take an equal
+       share of the 2 count units
+     - 2
+   * - cross_pair
      - well
      - VSS for nmos_lv_unit, S for pmos_lv_unit
      - as the template
+   * - cross_pair
+     - tie_source
+     - true or false
+     - false
+   * - cross_pair
+     - plates
+     - true or false
+     - false
    * - guard_ring
      - kind
      - p or n
@@ -312,13 +325,24 @@ connects the straps of all rows. The ports are listed below.
 4.2 cross_pair
 --------------
 
-cross_pair places two rows of count units each, with the two sides
-interleaved in ABBA columns. Side A drains OP and is gated by ON, and side B
-drains ON and is gated by OP. The second row is the first turned by a half
-turn with the sides swapped, which makes the wiring of OP and ON identical.
-Each gate rises through Via1 and Via2 and runs on Metal3 to the Metal2 strap
-of its gate net. The row-end dummies are always drawn, because the joins
-between the rows run over them. The ports are listed below.
+cross_pair places its 2 count units in rows, with the two sides interleaved
+in ABBA columns. Side A drains OP and is gated by ON, and side B drains ON
+and is gated by OP. Each pair of rows holds the same pattern, and the second
+row of a pair is the first turned by a half turn with the sides swapped,
+which makes the wiring of OP and ON identical. Each gate rises through Via1
+and Via2 and runs on Metal3 to the Metal2 strap of its gate net. The row-end
+dummies are always drawn, because the joins between the rows run over them.
+
+With plates set, OP and ON rise to Metal5 plates, OP over the left half of
+the columns and ON over the right half. Every strap of a net is fed from its
+plate at two free tracks of each column of its half, through stacks of Via2,
+Via3 and Via4 with a Metal4 strip along the strap. The Metal3 pads of these
+stacks are as narrow as their enclosure allows, so that they fit between
+the gate risers. The plates keep the half-turn symmetry and carry the pins
+of OP and ON. The rectifier needs them, because at 24 GHz each ohm between
+its port and the units costs points of PCE (24 GHz rectifier, section 3).
+
+The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -327,10 +351,11 @@ between the rows run over them. The ports are listed below.
    * - Port
      - Description
    * - OP
-     - Drains of side A and gates of side B. Metal3 join at the left row end.
+     - Drains of side A and gates of side B. Metal3 join at the left row
+       end, or the left Metal5 plate.
    * - ON
      - Drains of side B and gates of side A. Metal3 join at the right row
-       end.
+       end, or the right Metal5 plate.
    * - S
      - Common source. Metal3 join at the left row end. In a PMOS pair also
        the n-well and its ring.
@@ -438,6 +463,39 @@ schematic lists them, to match the drawing. The ports are listed below.
 Each unit is one line of the subcircuit, top plate first, as in
 ``XA_0 A BOT cap_cmim w=8.9u l=8.9u``.
 
+4.5 Via stacks
+--------------
+
+geode_tiles/tech/vias.py draws a stack of vias from one metal to a higher
+one at a point, with an array of cuts at each level. Blocks reach it
+through ``Block.stack`` and cross_pair through its plates. Each level has
+the same number of cuts. The sizes come from the kit's rules as listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Rule
+   * - Cut
+     - V1_a or Vn_a, TV1_a and TV2_a for the top vias
+   * - Space between cuts
+     - V1_b or Vn_b, and V1_b1 or Vn_b1 once both sides of the array
+       hold three cuts or more. TV1_b and TV2_b.
+   * - Pad around the cuts
+     - The end-cap enclosure on every edge, V1_c1, Vn_c1 and Mn_c1, or
+       TV1_c, TV1_d, TV2_c and TV2_d. Never below the layer's least width
+       and area.
+   * - Tall pad
+     - Width of the cut and its enclosure only, height for the least
+       area. Used on Metal3 between gate risers 0.48 um apart.
+
+Nine ohms for each cut of Via1 to Via4 in the kit's extraction rules make
+the number of cuts a design figure at 24 GHz. The rectifier uses one cut
+per level inside the pairs, where 60 stacks feed each net in parallel, and
+arrays of 1 by 4 and 2 by 2 cuts at its VSS and OUT stacks.
+
 5 Tiles
 =======
 
@@ -466,7 +524,8 @@ reported at commit c04a582.
      - mos_array, count 16, rows 2, dummies
      - 143.6
    * - tile_nmos_xpair8
-     - cross_pair, count 8 per side
+     - cross_pair, count 8 per side, rows 2, plates. The NMOS pair of the
+       rectifier with its source apart from the ring.
      - 143.6
    * - tile_pring
      - guard_ring, kind p, width 1, around an empty box of four by four
@@ -476,9 +535,9 @@ reported at commit c04a582.
      - One pmos_lv_unit with its pins G, D and S, in an n ring on W
      - 29.146
    * - tile_pmos_xpair16
-     - cross_pair of pmos_lv_unit, count 16 per side, n ring on S. The
-       PMOS pair of the rectifier.
-     - 304.88
+     - cross_pair of pmos_lv_unit, count 16 per side, rows 4, plates, n
+       ring on S. The PMOS pair of the rectifier.
+     - 295.08
    * - tile_nring
      - guard_ring, kind n, width 2, net W, around an empty box of four by
        four tracks
@@ -525,7 +584,8 @@ in the middle, and the Metal3 joins over the dummies.
    :alt: tile_nmos_array16 layout
 
 tile_nmos_xpair8 shows the ABBA columns, the Metal3 gate crossings in every
-unit and the joins of OP, ON and S over the dummies.
+unit, the joins of OP, ON and S over the dummies, and the Metal5 plates of
+OP on the left and ON on the right.
 
 .. image:: tiles/tile_nmos_xpair8.png
    :width: 100%
@@ -544,9 +604,9 @@ two ties wide and its NWell.
    :width: 45%
    :alt: tile_pmos_unit layout
 
-tile_pmos_xpair16 shows two rows of 16 units per side in ABBA columns, with
-the ring on S. The label S appears twice, on the Metal3 join and on the
-ring.
+tile_pmos_xpair16 shows four rows of eight units in ABBA columns, with the
+ring on S and the plates of OP and ON. The label S appears twice, on the
+Metal3 join and on the ring.
 
 .. image:: tiles/tile_pmos_xpair16.png
    :width: 100%

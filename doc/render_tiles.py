@@ -1,5 +1,5 @@
 # ============================================================================
-#  render_tiles.py  --  layout pictures of the tile cells
+#  render_tiles.py  --  layout pictures of the tiles and blocks
 # ============================================================================
 # Runs in KLayout's batch mode, which defines build and out from its -rd
 # arguments. That mode exits with status 0 on sys.exit, so every failure
@@ -13,6 +13,7 @@ import pya
 
 ROOT       = Path(__file__).resolve().parent.parent
 CELLS_FILE = ROOT / "signoff" / "tiles.cells.toml"
+BLOCKS     = ["rectifier"]
 LONG_SIDE  = 800            # pixels
 MARGIN     = 0.04           # of the long side, on each edge
 DEPTH      = 16             # hierarchy levels drawn
@@ -104,17 +105,18 @@ def render(view, gds, lyp, png):
 def main():
     build = setting("build", "build")
     out = setting("out", "doc/tiles")
+    blocks_out = setting("blocks_out", "doc/blocks")
     lyp = layer_properties()
-    cells = read_cells()
+    jobs = [(cell, out) for cell in read_cells()] + [(block, blocks_out) for block in BLOCKS]
 
-    missing = [cell for cell in cells if not (build / "gds" / f"{cell}.gds").is_file()]
+    missing = [cell for cell, _ in jobs if not (build / "gds" / f"{cell}.gds").is_file()]
     if missing:
-        raise RuntimeError(f"{build / 'gds'} lacks {', '.join(missing)}. Build the tiles first")
+        raise RuntimeError(f"{build / 'gds'} lacks {', '.join(missing)}. Build the layouts first")
 
-    out.mkdir(parents=True, exist_ok=True)
     view = new_view()
-    for cell in cells:
-        png = out / f"{cell}.png"
+    for cell, folder in jobs:
+        folder.mkdir(parents=True, exist_ok=True)
+        png = folder / f"{cell}.png"
         render(view, build / "gds" / f"{cell}.gds", lyp, png)
         print(f"wrote {png}")
 

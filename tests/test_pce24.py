@@ -244,3 +244,21 @@ def test_deck_failure_is_an_error(tmp_path):
     done = run(signoff_like(tmp_path, CASES / "pce24_broken.spice"))
     assert done.returncode == 1 and "ngspice stopped" in done.stderr
     assert "pce_pct" not in done.stdout
+
+
+@pytest.mark.parametrize("value", ["10", "ten f", "-5f", "10p"])
+def test_garbled_added_capacitance(value):
+    done = run(os.environ | {"PCE24_ADDED": value})
+    assert done.returncode == 2 and "not a number of fF" in done.stderr
+
+
+def test_added_capacitance_in_deck(tmp_path):
+    done = run(signoff_like(tmp_path, CASES / "pce24_fixed_output.spice") | {"PCE24_ADDED": "20f"})
+    assert done.returncode == 0, done.stderr
+    assert "Cadded op on 20f" in (tmp_path / "run1.sp").read_text().splitlines()
+
+
+def test_zero_added_capacitance_adds_none(tmp_path):
+    done = run(signoff_like(tmp_path, CASES / "pce24_fixed_output.spice") | {"PCE24_ADDED": "0f"})
+    assert done.returncode == 0, done.stderr
+    assert "Cadded" not in (tmp_path / "run1.sp").read_text()

@@ -178,6 +178,44 @@ def test_missed_row_keeps_point():
     found = retune.measure("rf", 300, "tt", "sim", answer(1, output(pce=12.5, pout=0.99)))
     assert found.pce_pct == 12.5
 
+
+def layout_rows(pce, corner="tt"):
+    """The row lines as signoff sim prints them on an extracted netlist."""
+    return [f"row pce_24ghz, {'met' if pce >= 20 else 'missed'}: {pce} % (at least 20) at {corner}",
+            f"row pout_24ghz, met: 1.01 mW (at least 0.98, at most 1.02) at {corner}",
+            f"row oxide_24ghz, met: 1.47 V (at most 1.65) at {corner}"]
+
+
+def test_missed_row_on_layout_keeps_point():
+    found = retune.measure("standard", 450, "slow_hot", "sim",
+                           answer(1, output("slow_hot", pce=19.213, rows=layout_rows(19.213, "slow_hot"))))
+    assert found.pce_pct == 19.213
+
+
+def test_status_one_on_layout_with_every_row_met_fails():
+    with pytest.raises(retune.RetuneError, match="exited with 1"):
+        retune.measure("standard", 450, "tt", "sim", answer(1, output(pce=27.7, rows=layout_rows(27.7))))
+
+
+def test_status_one_on_layout_with_row_unmeasured_fails():
+    rows = layout_rows(19.2)
+    rows[2] = "row oxide_24ghz, not measured: 1 of 1 runs gave no value"
+    with pytest.raises(retune.RetuneError, match="exited with 1"):
+        retune.measure("standard", 450, "tt", "sim", answer(1, output(pce=19.2, rows=rows)))
+
+
+def test_runner_passes_layout_and_added(monkeypatch, tmp_path):
+    monkeypatch.delenv("PCE24_ADDED", raising=False)
+    seen = []
+    monkeypatch.setattr(retune.subprocess, "run",
+                        lambda command, env, **_: seen.append((command, env)) or
+                        type("Done", (), {"returncode": 0, "stdout": ""})())
+    retune.signoff_sim("standard", "450p", "tt", tmp_path, schematic=False, added="10f")
+    retune.signoff_sim("rf", "400p", "tt", tmp_path)
+    (layout, layout_env), (schematic, schematic_env) = seen
+    assert "--schematic" not in layout and layout_env["PCE24_ADDED"] == "10f"
+    assert "--schematic" in schematic and "PCE24_ADDED" not in schematic_env
+
 # ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------

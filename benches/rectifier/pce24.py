@@ -24,7 +24,9 @@ MAX_RUNS    = 4
 SECONDS     = 600           # per ngspice run, far above the few seconds it takes
 
 # The secondary retuned at tt in each device mode and frozen for every
-# corner. doc/rectifier_model.rst gives the sweep and the commit.
+# corner. The standard mode's was retuned on the extracted layout
+# (doc/rectifier_tuning.rst), the RF mode's on the schematic
+# (doc/rectifier_model.rst).
 SECONDARY   = {"standard": "450p", "rf": "400p"}
 
 ADDED       = re.compile(r"\d+(\.\d+)?f")

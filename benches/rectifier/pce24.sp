@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 * The source and the balun come from balun_source.inc, which balun.sp checks
 * against the hand figures. The secondary was retuned at tt and is frozen
-* here for every corner (doc/rectifier_model.rst).
+* for every corner in pce24.py (doc/rectifier_tuning.rst).
 
 .include balun_source.inc
 .param r_load      = 1k

@@ -26,7 +26,8 @@ STEP_PH    = 25
 FIGURES    = ("pce_pct", "pout_mw", "vout_v", "vox_max_v", "drive_dbm", "runs")
 SECONDS    = 3600           # one whole drive search, far above its 5 to 30 s
 ROW        = re.compile(r"^row (\w+), (.*)$", re.MULTILINE)
-MEASURED   = ("met on ", "missed on ")
+# "met: ..." on the extracted netlist, "met on the schematic: ..." on the schematic
+VERDICT    = re.compile(r"^(met|missed)(:| on the schematic:)")
 
 
 class RetuneError(Exception):
@@ -110,9 +111,9 @@ def check_status(status, text):
     """Exit 1 is accepted only where signoff measured every row and one missed its limit."""
     if status == 0:
         return
-    rows = ROW.findall(text)
-    measured = rows and all(verdict.startswith(MEASURED) for _, verdict in rows)
-    missed = any(verdict.startswith("missed on ") for _, verdict in rows)
+    verdicts = [VERDICT.match(verdict) for _, verdict in ROW.findall(text)]
+    measured = verdicts and all(verdicts)
+    missed = measured and any(verdict[1] == "missed" for verdict in verdicts)
     if status != 1 or not measured or not missed:
         tail = text.strip().splitlines()[-1:] or ["no output"]
         raise RetuneError(f"signoff sim exited with {status}: {tail[0]}")

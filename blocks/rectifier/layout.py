@@ -121,10 +121,11 @@ def rectifier(tech=None, lead=LEAD):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python blocks/rectifier/layout.py")
     parser.add_argument("--out", default="build", help="build folder; the layout goes to OUT/gds/rectifier.gds")
-    parser.add_argument("--lead", type=float, default=LEAD, help="length of the OP and ON leads in um")
+    parser.add_argument("--longer", type=float, default=0.0,
+                        help="um added to the OP and ON leads, for the wiring hand check")
     args = parser.parse_args(argv)
     path = Path(args.out) / "gds" / f"{NAME}.gds"
-    export(rectifier(lead=args.lead), path)
+    export(rectifier(lead=LEAD + args.longer), path)
     print(f"wrote {path}")
     return 0
 
