@@ -17,8 +17,8 @@ severity, its fix and the test or run that covers it.
 
 The findings are listed below, most serious first. Step numbers refer to the
 order of work in geode-tiles architecture, section 7. The project is in
-step 2a with the rectifier's tiles, so no rectifier or amplifier bench has
-run yet.
+step 2b, with the rectifier signed off on its extracted layout. No
+amplifier bench has run yet.
 
 .. list-table::
    :header-rows: 1
@@ -305,12 +305,13 @@ listed in their own order, T1 to T3 and then M1.
        capacitance and resistance.
      - doc/rectifier_model.rst. The finger study of step 3 is not run yet.
 
-5 First rectifier layout
-========================
+5 Rectifier layout
+==================
 
-The case below was found on the first layout of the rectifier, drawn by
-blocks/rectifier/layout.py at commit e185b3e. The configuration in the
-repository still holds the rectifier's rows on the schematic.
+The cases below were found on the layouts of the rectifier drawn by
+blocks/rectifier/layout.py. E1 is the first layout, at commit e185b3e. The
+others come from the layout signed off in step 2b and are listed in their
+own order.
 
 .. list-table::
    :header-rows: 1
@@ -338,10 +339,46 @@ repository still holds the rectifier's rows on the schematic.
        rules, and the Metal4 and Metal5 wires are 0.4 um wide. The gate
        reactance of one side is estimated near 66 Ohm at 24 GHz.
      - serious
-     - None yet, in step 2b. Via arrays at every stack, OP, ON and VSS on
-       wide upper-metal buses, VSS taken from the NMOS pair's source joins
-       rather than through the ring, and the secondary retuned on the
-       extracted netlist.
-     - ``signoff run signoff/rectifier.toml`` with the layout and
-       parasitics = "rc" set in the configuration, at commit e185b3e,
-       verdict SIGNOFF FAIL on the three rows
+     - Each pair feeds every strap of OP and ON from a Metal5 plate, at
+       two tracks of every column in its net's half. One Metal5 sheet per
+       net, 9.31 um wide, covers the plates of both pairs. The PMOS pair
+       has four rows of eight, so both pairs share one column grid. The
+       secondary is retuned to 450 pH on the extracted netlist. The mean
+       resistance from OP to its terminals falls to 1.20 Ohm, and PCE is
+       25.32 to 29.35 % over the corners.
+     - ``signoff run signoff/rectifier.toml`` at commit e185b3e, SIGNOFF
+       FAIL, and at commit 19ef41b, every row met on the extracted
+       netlist. ``make wiring`` (24 GHz rectifier, sections 4 and 5).
+   * - E2
+     - The extracted netlist holds no GatPoly resistance, because the kit's
+       extraction rules give poly none. By hand it is 1.80 Ohm per side for
+       the NMOS pair and 0.90 Ohm for the PMOS pair, beside 6.27 and
+       3.25 Ohm of extracted path to their gates. The standard mode of the
+       lv models has no gate resistance either.
+     - minor
+     - None in step 2b. The RF mode, which carries gate resistance, is
+       recorded on the extracted netlist. Step 3 settles the sign-off model
+       (M1).
+     - ``make wiring`` prints both hand figures. Rectifier tuning report,
+       section 5.
+   * - E3
+     - The kit's Metal5 sidewall rule does not depend on the wires' width.
+       For the two 9.31 um sheets of OP and ON the extraction gives
+       55.07 aF/um, which the rule's 54.16 aF/um matches. A rough
+       conformal-map estimate of the coupling through the oxide above and
+       below the space gives about twice as much, which is about 1 fF more
+       from OP to ON over the sheets' 20 um.
+     - minor
+     - None. No field solver was run. 1 fF is within the wiring budget of
+       the tuning report.
+     - ``make wiring``, row op_on_per_um
+   * - E4
+     - retune.py accepted a missed row only in the form that signoff sim
+       prints on the schematic ("missed on the schematic:"). On the
+       extracted netlist it prints "missed:", so the points with 20 fF at
+       slow_hot and 40 fF at tt stopped the runs with an error.
+     - minor
+     - The script reads both forms and still refuses a row that was not
+       measured.
+     - tests/test_retune.py, test_missed_row_on_layout_keeps_point and
+       test_status_one_on_layout_with_row_unmeasured_fails

@@ -505,7 +505,7 @@ PMOS tile in an n ring of width 2 with its NWell. The tiles that carry a
 dummy tie each dummy's source bar to the ring on Metal1. A capacitor tile
 has no ring, since nothing in it touches the substrate. The tiles are
 listed below, with the cell area that ``signoff run signoff/tiles.toml``
-reported at commit c04a582.
+reported at commit 98fd487.
 
 .. list-table::
    :header-rows: 1
@@ -656,7 +656,7 @@ on OUT.
 deck, LVS through Magic and netgen, and parasitic extraction. The balance
 bench drives each cross-coupled net of the extracted cross-pair tiles alone
 and compares their capacitances. The caps bench measures the capacitor
-tiles (section 7). The results of the run at commit c04a582 are listed
+tiles (section 7). The results of the run at commit 98fd487 are listed
 below.
 
 .. list-table::
@@ -677,8 +677,8 @@ below.
      - pass
    * - xpair_balance
      - 0 fF difference at every corner against a limit of 1.0 fF.
-       tile_nmos_xpair8 carries 43.24 fF on each net at tt, and
-       tile_pmos_xpair16 72.72 fF.
+       tile_nmos_xpair8 carries 47.38 fF on each net at tt, and
+       tile_pmos_xpair16 81.06 fF, plates included.
      - pass
    * - Capacitor rows
      - The five rows of section 7 met at every corner
@@ -767,7 +767,8 @@ compare it with the schematic. It requires one contact on a ring, not a
 contact on every tie. Ties in isolated p-wells, and rings closed on a
 metal other than Metal1, are not recognised.
 
-``make rings`` at commit c04a582 printed the lines below.
+``make rings`` at commit 98fd487 printed the lines below. It checks the
+rectifier's layout too.
 
 .. code-block:: text
 
@@ -783,7 +784,8 @@ metal other than Metal1, are not recognised.
    tile_cap_pair        PASS  no tie and no transistor, so no ring is needed
    tile_cap_binary      PASS  no tie and no transistor, so no ring is needed
    tile_cap_cstr        PASS  no tie and no transistor, so no ring is needed
-   RINGS PASS: 12 of 12 cells pass
+   rectifier            PASS  rings: p on VSS (1 hole), n on OUT (1 hole)
+   RINGS PASS: 13 of 13 cells pass
 
 7 Capacitance check
 ===================
@@ -801,7 +803,8 @@ the corner that ran, so the hand figure follows the corner.
 Each figure is held by a row of the library's own in signoff/tiles.toml,
 at every corner like the locked row xpair_balance. The figures of
 ``signoff run signoff/tiles.toml`` at commit ecb4ca8 are listed below. The
-run at commit c04a582 gave the same range over the corners for each row.
+runs at commits c04a582 and 98fd487 gave the same range over the corners for
+each row.
 
 .. list-table::
    :header-rows: 1

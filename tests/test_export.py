@@ -116,10 +116,10 @@ def test_pin_shape_removed(tiles, tech):
 def test_label_on_wrong_layer(tiles, tech):
     layout = tiles["tile_nmos_xpair8"].read()
     top = layout.top_cell()
-    metal3 = layout.layer(*tech.layers[("Metal3", "text")])
-    moved = [shape for shape in top.shapes(metal3).each(db.Shapes.STexts) if shape.text_string == "ON"]
+    metal5 = layout.layer(*tech.layers[("Metal5", "text")])
+    moved = [shape for shape in top.shapes(metal5).each(db.Shapes.STexts) if shape.text_string == "ON"]
     assert len(moved) == 1
-    top.shapes(layout.layer(*tech.layers[("Metal3", "drawing")])).insert(moved[0].text)
+    top.shapes(layout.layer(*tech.layers[("Metal5", "drawing")])).insert(moved[0].text)
     moved[0].delete()
     assert label_faults(layout, tech, ["OP", "ON", "S", "VSS"]) == ["port ON has no label"]
 

@@ -1,6 +1,6 @@
 # geode-tiles
 
-geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier. The present state is step 2a of the plan. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair, cap_array and the p and n guard rings, signed off tile by tile. The rectifier exists as an xschem schematic, held to its rows at every corner on the schematic by the pce24 bench. Its first layout is built with the tiles and passes the ring check, and its sign-off waits for step 2b (doc/design_review.rst, E1).
+geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier. The present state is step 2b of the plan. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair with its Metal5 plates, cap_array, via stacks and the p and n guard rings, signed off tile by tile. The rectifier is drawn from the library by its layout generator and signed off on its extracted netlist, with wire resistance, at every corner by the pce24 bench (doc/rectifier.rst). Its rows are held in the standard mode of the lv models until the finger study of step 3 settles the sign-off model.
 
 ## 1 Commands
 
@@ -11,7 +11,7 @@ Two commands serve a fresh machine. Each sets up a Python environment in `.venv`
 | `make` | sets up, builds every layout and schematic from source and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | sets up and runs the pytest tests |
 
-`make build` builds the tile layouts and schematics and the block netlists, into `build/gds` and `build/spice`. `make netlists` writes the block netlists alone, through xschem. `make rings` runs the library's ring check on every built tile. `make pictures` redraws the layout pictures in `doc/tiles`. `make rectifier-model` retunes the rectifier's balun secondary at tt in both device modes of the lv models and runs pce24 at tt and slow_hot with each, into `build/rectifier_model`. It is not part of CI and takes about 15 minutes. `.ci/run` is the CI job. It runs the tests, rebuilds everything, runs the ring check, signs off every configuration and prints `signoff/pending`.
+`make build` builds the tile layouts and schematics and the block netlists, into `build/gds` and `build/spice`. `make netlists` writes the block netlists alone, through xschem. `make rings` runs the library's ring check on every built tile and on the rectifier. `make wiring` extracts the rectifier twice, once with longer OP and ON leads, and compares its wire capacitance and gate-path resistance with hand figures. `make pictures` redraws the layout pictures in `doc/tiles` and `doc/blocks`. `make rectifier-model` retunes the rectifier's balun secondary at tt in both device modes of the lv models and runs pce24 at tt and slow_hot with each, into `build/rectifier_model`. It is not part of CI and takes about 15 minutes. `.ci/run` is the CI job. It runs the tests, rebuilds everything, runs the ring check and the wiring check, signs off every configuration and prints `signoff/pending`.
 
 ## 2 Tools
 
@@ -35,7 +35,7 @@ The folders are listed below.
 
 | Path | Holds |
 |---|---|
-| `geode_tiles/tech` | layer table, rule values, PCell loader, grids, unit-cell templates, `units.toml` |
+| `geode_tiles/tech` | layer table, rule values, PCell loader, grids, unit-cell templates, via stacks, `units.toml` |
 | `geode_tiles/primitives` | mos_array, cross_pair, guard_ring, cap_array |
 | `geode_tiles/export.py` | laygo2 design to KLayout layout and GDS |
 | `geode_tiles/tiles.py`, `geode_tiles/build.py` | tile cells and their build |
@@ -43,11 +43,11 @@ The folders are listed below.
 | `blocks/rectifier`, `blocks/xschemrc` | rectifier schematic, symbol and layout generator, xschem set-up |
 | `geode_tiles/block.py` | placement of primitives in a block and its upper-metal wiring |
 | `benches/tiles` | the balance bench of the cross-coupled pairs and the caps bench of the capacitor tiles |
-| `benches/rectifier` | the pce24 bench with its drive search |
+| `benches/rectifier` | the pce24 bench with its drive search, the secondary sweep and the wiring hand checks |
 | `signoff` | configurations, locked limits, tile list, pending items |
 | `tests`, `tests/cases`, `tests/faults` | pytest tests, their own inputs, fault patches |
 | `doc` | library guide, design review, CI timing, pictures |
 
 ## 4 Documents
 
-The documents are in `doc/`. `doc/library.rst` describes the grids, templates, primitives and tiles with their pictures. `doc/design_review.rst` keeps the design review with the test or run that covers each finding. `doc/ci_time.rst` records the time of the sign-off and of the CI job on two cores. `doc/rectifier_model.rst` gives the rectifier's PCE in both device modes with the secondary retuned for each. The datasheets of the rectifier and the amplifier come with those blocks.
+The documents are in `doc/`. `doc/library.rst` describes the grids, templates, primitives and tiles with their pictures. `doc/design_review.rst` keeps the design review with the test or run that covers each finding. `doc/ci_time.rst` records the time of the sign-off and of the CI job on two cores. `doc/rectifier.rst` describes the rectifier's layout, its sign-off figures and its extracted wiring. `doc/rectifier_tuning.rst` gives the secondary retuned on the extracted layout and the cost of added OP to ON capacitance. `doc/rectifier_model.rst` gives the rectifier's PCE on its schematic in both device modes with the secondary retuned for each. The full datasheets of the rectifier and the amplifier come with the release.
