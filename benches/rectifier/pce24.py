@@ -21,7 +21,7 @@ TARGET_MW   = 1.0
 AIM_MW      = 1.01          # a linear step on a convex curve lands low
 WINDOW_MW   = (0.98, 1.02)
 MAX_RUNS    = 4
-SECONDS     = 600           # per ngspice run, far above the few seconds it takes
+SECONDS     = 3600          # per ngspice run; an extracted run in the RF mode takes about 12 min on a loaded core
 
 # The secondary retuned at tt in each device mode and frozen for every
 # corner. The standard mode's was retuned on the extracted layout

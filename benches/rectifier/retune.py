@@ -24,7 +24,7 @@ FIRST_PH   = 300
 LAST_PH    = 800
 STEP_PH    = 25
 FIGURES    = ("pce_pct", "pout_mw", "vout_v", "vox_max_v", "drive_dbm", "runs")
-SECONDS    = 3600           # one whole drive search, far above its 5 to 30 s
+SECONDS    = 14400          # one whole drive search of up to four runs
 ROW        = re.compile(r"^row (\w+), (.*)$", re.MULTILINE)
 # "met: ..." on the extracted netlist, "met on the schematic: ..." on the schematic
 VERDICT    = re.compile(r"^(met|missed)(:| on the schematic:)")
