@@ -48,9 +48,9 @@ amplifier bench has run yet.
      - C_TUNE removed. The bench's balun secondary is retuned once at tt on
        the extracted netlist and then frozen. OP to ON wiring is budgeted in
        femtofarads.
-     - pce24 at tt with 0, 10, 20 and 40 fF added from OP to ON, and pce24
-       on the extracted netlist. Comes with step 2, the rectifier. Not run
-       yet.
+     - pce24 on the extracted netlist at tt and slow_hot with 0, 10, 20 and
+       40 fF added from OP to ON, at commit 98fd487. 20 fF fails row 1 at
+       slow_hot. Rectifier tuning report, sections 3 and 4.
    * - R3
      - The plan's CMRR formula was wrong. With A_cm = G (S_1 / S_2 - 1) and
        S = C_IN + C_FB + C_P at each OTA input, 10 fF extra on one input
@@ -278,8 +278,9 @@ listed in their own order, T1 to T3 and then M1.
      - OP to ON wiring is budgeted from the first femtofarad. The secondary
        is retuned whenever the unit or the routing changes, and each value
        is recorded with its commit.
-     - Tuning report of step 2b on the extracted netlist, and the retune of
-       step 3. Not run yet.
+     - Rectifier tuning report, at commits 19ef41b and 98fd487. 10, 20
+       and 40 fF cost 2.9, 6.9 and 14.4 points at tt on the extracted
+       netlist. The retune of step 3 is not run yet.
    * - T3
      - A linear step on a convex P_out curve lands low. Runs of 0.866,
        1.042 and 0.9995 mW pass the window of 0.98 to 1.02 mW, but a
@@ -351,7 +352,7 @@ own order.
        netlist. ``make wiring`` (24 GHz rectifier, sections 4 and 5).
    * - E2
      - The extracted netlist holds no GatPoly resistance, because the kit's
-       extraction rules give poly none. By hand it is 1.80 Ohm per side for
+       extraction rules give poly none. Its hand figure is 1.80 Ohm per side for
        the NMOS pair and 0.90 Ohm for the PMOS pair, beside 6.27 and
        3.25 Ohm of extracted path to their gates. The standard mode of the
        lv models has no gate resistance either.

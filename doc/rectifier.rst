@@ -78,9 +78,10 @@ below was drawn by ``make pictures``.
    :width: 70%
    :alt: rectifier layout
 
-The resonant current of the balun flows in OP and ON. On the schematic at
-tt and 5 dBm, 3 Ohm in series with each of OP and ON lowers PCE from 35.4 %
-to 27.9 %, while 3 Ohm at any one device terminal costs 0.1 to 1.3 points.
+The resonant current of the balun flows in OP and ON. In a probe outside
+the repository on the schematic at tt and 5 dBm, 3 Ohm in series with each
+of OP and ON lowered PCE from 35.4 % to 27.9 %, while 3 Ohm at the drains or
+gates of one pair alone cost 0.3 to 1.3 points.
 The first layout lost its PCE this way (design review E1). The layout
 therefore keeps the common path short and wide, as listed below.
 
@@ -156,10 +157,9 @@ build/gds/rectifier.gds``, and spec:pce_24ghz caught it with 0.20 to 0.66 %
 of PCE over the three corners.
 
 On the schematic the same bench gave 36.13, 33.67 and 37.12 % with its
-secondary at 625 pH (24 GHz rectifier bench). Extraction thus costs 8 to 8.4
-points at each corner. Of these, the wiring capacitance accounts for a part
-that the secondary cannot tune out, and the wiring resistance for the rest
-(section 5).
+secondary at 625 pH (24 GHz rectifier bench). Extraction thus costs 7.8 to
+8.4 points. A probe with every wiring resistor shorted puts about 3 points
+of this at tt on the wiring resistance (Rectifier tuning report, section 5).
 
 5 Extracted wiring
 ==================
@@ -256,9 +256,9 @@ either (design review M1). The RF mode of section 6 stands in for it.
 The sidewall coefficient of the kit's rules does not depend on the width
 of the two wires. For sheets 9.31 um wide, a field solution would add the
 coupling through the oxide above and below the space, which the rules leave
-out. No field solver was run. A conformal-map estimate, made once by hand,
-gives about twice the coupling per um, which on the 20 um of the sheets is
-about 1 fF more from OP to ON. This is listed in section 7.
+out. No field solver was run. A rough conformal-map estimate gives about
+twice the coupling per um, which on the 20 um of the sheets is about 1 fF
+more from OP to ON. This is listed in section 7.
 
 6 RF mode of the lv models
 ==========================

@@ -82,4 +82,72 @@ peaked at 450 pH as well.
 4 Wiring budget
 ===============
 
-PLACEHOLDER
+The commands below ran at commit 98fd487, whose layout extracts to the same
+network as that of commit 19ef41b. Magic names the nodes of its resistor
+network differently from run to run, so the two netlists were compared by
+their figures, which ``wiring.figures`` gave identical.
+
+.. code-block:: text
+
+   python3 benches/rectifier/retune.py build/tuning/added_10f --layout \
+       --secondary 450p --corners tt,slow_hot --added 10f --jobs 2
+
+The same command ran with 20f and 40f. The points with 0 fF come from
+``signoff run signoff/rectifier.toml`` at commit 19ef41b. The secondary is
+held at 450 pH at every point, as the bench holds it for every corner. The
+results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Added from OP to ON (fF)
+     - PCE at tt (%)
+     - Cost at tt (points)
+     - PCE at slow_hot (%)
+     - Cost at slow_hot (points)
+   * - 0
+     - 27.74
+     - 0
+     - 25.32
+     - 0
+   * - 10
+     - 24.88
+     - 2.86
+     - 22.84
+     - 2.49
+   * - 20
+     - 20.82
+     - 6.92
+     - 19.21
+     - 6.11
+   * - 40
+     - 13.36
+     - 14.38
+     - 12.45
+     - 12.87
+
+Every search ended within 0.98 to 1.02 mW. The largest gate voltage was
+1.48 V, at 40 fF and slow_hot. 20 fF more from OP to ON, with the secondary
+held, fails row 1 at slow_hot. The margin of the sign-off, 5.32 points at
+slow_hot, thus covers about 15 fF of further wiring or model error, or more
+once the secondary is retuned. On the schematic the plan's probe found 3,
+10 and 21 points for 10, 20 and 40 fF (design review T2). The extracted
+netlist loses less per femtofarad, because its PCE is lower to begin with.
+
+5 Extracted capacitance from OP to ON
+=====================================
+
+``make wiring`` at commit 98fd487 gave 25.13 fF from OP to ON in the
+extracted netlist. Of these, the two pairs alone held 19.2 fF in the
+first layout, through the straps and gate risers within their units. The
+plates and the sheets of this layout add the rest. The sheets' coupling
+per length agrees with the kit's sidewall rule within 2 % (24 GHz
+rectifier, section 5).
+
+With every wiring resistor of the extracted netlist set to 1 mOhm and its
+capacitors kept, a probe outside the repository ran one transient at
+5.5 dBm and 450 pH at tt. It gave 31.02 % at 1.10 mW, against 27.74 % at
+0.99 mW for the netlist as extracted. The wiring resistance thus costs
+about 3 points at tt, and the capacitance and the units' own losses the
+rest of the 8.4 points between schematic and layout.

@@ -328,8 +328,8 @@ def main(argv=None):
     for check in found:
         print(check.line())
     for pair, count in counts.items():
-        print(f"NOTE  {pair}_gatpoly_ohm = {poly_hand(kit, geometry, count):.3f} per side, by hand, "
-              f"which the extracted netlist does not hold")
+        print(f"NOTE  {pair}_gatpoly_ohm = {poly_hand(kit, geometry, count):.3f} per side, a hand figure "
+              f"that the extracted netlist does not hold")
     passed = all(check.passed for check in found)
     print(f"WIRING {'PASS' if passed else 'FAIL'}: {sum(check.passed for check in found)} of {len(found)} "
           f"within {BAND[0]} to {BAND[1]} of the hand figure")

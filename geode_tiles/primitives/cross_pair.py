@@ -62,6 +62,10 @@ def layout(template, count, rows, source, plates, design, tech):
         local = frame.source_row if net == "S" else strap_rows[row % 2][net]
         return frame.y(row, local)
 
+    def strap_span(net):
+        ys = [strap_y(net, row) for row in range(rows)]
+        return min(ys), max(ys)
+
     straps = {(net, row): [] for net in ("OP", "ON", "S") for row in range(rows)}
     for column, row in active:
         side = sides[row % 2][column - first]
@@ -94,7 +98,7 @@ def layout(template, count, rows, source, plates, design, tech):
         for row in range(rows):
             router.via2(x, strap_y(net, row))
             straps[(net, row)].append(x)
-        router.metal3(x, min(strap_y(net, row) for row in range(rows)), max(strap_y(net, row) for row in range(rows)))
+        router.metal3(x, *strap_span(net))
 
     # a source on the ring's net reaches the ring through the dummies
     if source != "S" or WELLS[mos_kind("cross_pair", template.name).ring] == "S":
@@ -112,7 +116,7 @@ def layout(template, count, rows, source, plates, design, tech):
     for (net, row), xs in straps.items():
         router.metal2(min(xs), max(xs), strap_y(net, row))
 
-    pinned = draw_plates(design, frame, rows, strap_y, feeds, tech) if plates else {}
+    pinned = draw_plates(design, frame, rows, strap_y, strap_span, feeds, tech) if plates else {}
 
     # pins on the first join of each net, or on the plates
     half = WIRES["Metal3"]["width"] // 2
@@ -120,8 +124,7 @@ def layout(template, count, rows, source, plates, design, tech):
         if net in pinned:
             continue
         x = frame.x(*join)
-        y0 = min(strap_y(net, row) for row in range(rows))
-        y1 = max(strap_y(net, row) for row in range(rows))
+        y0, y1 = strap_span(net)
         pinned[net] = ([[x - half, y0], [x + half, y1]], "Metal3")
     for net, (xy, layer) in pinned.items():
         pin(design, source if net == "S" else net, xy, layer)
@@ -149,7 +152,7 @@ def plate_feeds(frame):
     return {"OP": op, "ON": sorted(frame.columns * frame.width - x for x in op)}
 
 
-def draw_plates(design, frame, rows, strap_y, feeds, tech):
+def draw_plates(design, frame, rows, strap_y, strap_span, feeds, tech):
     rules = tech.rules
     side = pad_size(rules, "Metal4", "Via3") // 2
     shapes = []
@@ -171,8 +174,8 @@ def draw_plates(design, frame, rows, strap_y, feeds, tech):
             x0, x1 = min(xs) - side, middle - gap
         else:
             x0, x1 = middle + gap, max(xs) + side
-        ys = [strap_y(net, row) for row in range(rows)]
-        box = (x0, min(ys) - side, x1, max(ys) + side)
+        low, high = strap_span(net)
+        box = (x0, low - side, x1, high + side)
         shapes.append(("Metal5", box))
         plates[net] = ([[box[0], box[1]], [box[2], box[3]]], "Metal5")
     for layer, (x0, y0, x1, y1) in shapes:
