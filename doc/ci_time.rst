@@ -50,9 +50,24 @@ commit it ran at.
      - 173 s
      - one run, exit status 0, 437 tests in 33 s, the rectifier layout
        built and ring-checked
+   * - ``signoff run signoff/rectifier.toml``
+     - b28ae48
+     - 1140 s
+     - one run on the extracted layout with parasitics = "rc", verdict
+       SIGNOFF PASS. pce24 took 554 s for its three corners, each with a
+       search of two runs, and the fault rectifier_swapped_gates about
+       540 s.
+   * - ``bash .ci/run``
+     - d7c1135
+     - 1308 s
+     - one run, exit status 0, 502 tests in 48 s. The rectifier signed off
+       on its extracted layout, SIGNOFF PASS, with 558 s for pce24 and
+       553 s for the fault.
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
-were 20 to 24 s for the sign-off and 79 s for the CI job. The rectifier is
-held on its schematic, where one transient run of 20 ns takes about 3 s.
-Its extracted netlist in step 2b will take far longer per run (geode-tiles
-architecture, section 5.5). The present job uses under 3 of its 60 minutes.
+were 20 to 24 s for the sign-off and 79 s for the CI job. On the schematic
+one transient run of 20 ns took about 3 s. On the extracted layout with its
+resistor network, in the rectifier's run above, each run took 120 to 140 s
+in the standard mode, with three corners sharing the two cores.
+The RF mode, which the sign-off does not run, took about 11 minutes for one
+run on a loaded core. The job at commit d7c1135 used 22 of its 60 minutes.

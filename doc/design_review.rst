@@ -360,8 +360,8 @@ own order.
      - None in step 2b. The RF mode, which carries gate resistance, is
        recorded on the extracted netlist. Step 3 settles the sign-off model
        (M1).
-     - ``make wiring`` prints both hand figures. Rectifier tuning report,
-       section 5.
+     - ``make wiring`` prints both hand figures. The RF mode on the
+       extracted netlist is in the Rectifier tuning report, section 6.
    * - E3
      - The kit's Metal5 sidewall rule does not depend on the wires' width.
        For the two 9.31 um sheets of OP and ON the extraction gives

@@ -15,7 +15,7 @@ ON into DC on OUT, across a storage capacitor to VSS. It is a cross-coupled
 pair of NMOS units and a cross-coupled pair of PMOS units, as in geode-tiles
 architecture, section 3.1. It has no supply of its own. The bench pce24
 drives it from a 50 Ohm source through the behavioural balun and loads OUT
-with 1 kOhm (24 GHz rectifier bench).
+with 1 kOhm (Rectifier bench).
 
 2 Ports and devices
 ===================
@@ -151,13 +151,30 @@ xschem netlist and extraction passed.
      - 1.000
      - 1.000
 
+The CI job, ``bash .ci/run`` on a clean clone at commit d7c1135 under
+``taskset -c 0,1``, signed the rectifier off with the same figures and the
+verdict SIGNOFF PASS. The table that signoff left in
+build/signoff/rectifier/spec/table.md there is reproduced below.
+
+.. code-block:: text
+
+   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+   |---|---|---|---|---|---|---|---|
+   | DC output power over available source power, 24 GHz, 50 Ohm source, while 1 mW is delivered into 1 kOhm | at least 20 | 25.323 | % | slow_hot | 25.323 | 29.354 | met |
+   | DC power into 1 kOhm at the operating point of pce_24ghz | at least 0.98, at most 1.02 | 0.99019 | mW | tt | 0.99019 | 0.99868 | met |
+   | largest gate-source or gate-drain voltage of any device over one cycle (SG13G2 Process Specification, section 2.1) | at most 1.65 | 1.4649 | V | slow_hot | 1.4028 | 1.4649 | met |
+   | as pce_24ghz, at 60 GHz | at least 20 |  | % |  |  |  | not measured (stretch) |
+   | layout area of the whole rectifier | at most 10000 | 3854 | um2 | the bounding box of rectifier | 3854 | 3854 | met (stretch) |
+   | efficiency of the bench's balun into its optimum load over k^2 Q^2 / (1 + sqrt(1 + k^2 Q^2))^2, 24 GHz | at least 0.98, at most 1.02 | 1 | ratio | tt | 1 | 1 | met |
+   | power of the bench's source into 50 Ohm over the available power that divides pce_24ghz | at least 0.98, at most 1.02 | 1 | ratio | tt | 1 | 1 | met |
+
 The fault rectifier_swapped_gates patches the schematic and the cross_pair
 generator alike. The same run rebuilt the copy with ``make netlists
 build/gds/rectifier.gds``, and spec:pce_24ghz caught it with 0.20 to 0.66 %
 of PCE over the three corners.
 
 On the schematic the same bench gave 36.13, 33.67 and 37.12 % with its
-secondary at 625 pH (24 GHz rectifier bench). Extraction thus costs 7.8 to
+secondary at 625 pH (Rectifier bench). Extraction thus costs 7.8 to
 8.4 points. A probe with every wiring resistor shorted puts about 3 points
 of this at tt on the wiring resistance (Rectifier tuning report, section 5).
 
@@ -264,9 +281,10 @@ more from OP to ON. This is listed in section 7.
 ==========================
 
 The RF mode of the lv models adds gate resistance, non-quasi-static charge
-and wider charge per finger (Rectifier device models). Its figures on the
-extracted netlist are given in the Rectifier tuning report, section 4, with
-its own secondary.
+and wider charge per finger (Rectifier in the two lv device modes). On the
+extracted netlist, with its own secondary of 375 pH, it gave 22.59 % at tt
+and 20.70 % at slow_hot (Rectifier tuning report, section 6). These figures
+are recorded beside the rows and gate nothing.
 
 7 Open items
 ============

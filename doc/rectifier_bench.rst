@@ -93,9 +93,8 @@ review T3 give.
 The command takes the device mode from ``--mode`` or ``PCE24_MODE``. The
 standard mode uses the netlist as written. The RF mode adds ``rfmode=1`` to
 every lv transistor line. Each mode has its own secondary inductance,
-retuned at tt and frozen for every corner. The standard mode's 450 pH was
-retuned on the extracted layout (Rectifier tuning report), and the RF mode's
-400 pH on the schematic (Rectifier in the two lv device modes).
+retuned at tt on the extracted layout and frozen for every corner, 450 pH
+in the standard mode and 375 pH in the RF mode (Rectifier tuning report).
 
 ``--added`` or ``PCE24_ADDED`` adds a capacitor from OP to ON in the bench,
 as 10f, for the wiring budget of the tuning report. A value of zero adds

@@ -241,10 +241,10 @@ of section 4.
 The standard mode's choice differs from the held value, so the SECONDARY
 table of benches/rectifier/pce24.py then held 625p for the standard mode and
 kept 400p for the RF mode, both frozen for every corner. Since the rows moved
-to the extracted layout, the table holds 450p for the standard mode, retuned
-on the extracted netlist (Rectifier tuning report). The schematic figures of
-this report keep their own secondaries, which ``make rectifier-model``
-retunes.
+to the extracted layout, the table holds 450p for the standard mode and 375p
+for the RF mode, both retuned on the extracted netlist (Rectifier tuning
+report). The schematic figures of this report keep their own secondaries,
+which ``make rectifier-model`` retunes.
 
 The two standard points differ by 0.011 points. Read from the two runs of
 each search in its command.log, PCE falls by 6 to 7 points per mW of

@@ -26,7 +26,7 @@ parasitics = "rc", in a run folder of its own. benches/rectifier/retune.py
 runs the points, with ``--layout`` for the extracted netlist. ``--added``
 makes the bench add a capacitor from OP to ON, and ``--jobs`` runs points
 side by side, each with one ngspice thread. The balun and the drive search
-are those of the 24 GHz rectifier bench.
+are those of the Rectifier bench.
 
 3 Secondary
 ===========
@@ -151,3 +151,70 @@ capacitors kept, a probe outside the repository ran one transient at
 0.99 mW for the netlist as extracted. The wiring resistance thus costs
 about 3 points at tt, and the capacitance and the units' own losses the
 rest of the 8.4 points between schematic and layout.
+
+6 RF mode on the extracted netlist
+==================================
+
+The commands below ran at commit c1a3182, whose layout is that of commit
+19ef41b. The first swept the secondary at tt in the RF mode of the lv
+models. The other two ran slow_hot at 375 and 400 pH at the same time, since
+one run in this mode takes about 12 minutes on a loaded core and the sweep's
+choice was not yet known.
+
+.. code-block:: text
+
+   python3 benches/rectifier/retune.py build/tuning/retune_rf --mode rf \
+       --layout --first 350 --last 425 --step 25 --jobs 4
+   python3 benches/rectifier/retune.py build/tuning/rf_375 --mode rf \
+       --layout --secondary 375p --corners slow_hot
+
+The figures are listed below. Every search ended within 0.98 to 1.02 mW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Secondary (pH)
+     - PCE (%)
+     - P_out (mW)
+     - Largest gate voltage (V)
+   * - tt
+     - 350
+     - 22.31
+     - 0.997
+     - 1.430
+   * - tt
+     - 375
+     - 22.59
+     - 0.985
+     - 1.421
+   * - tt
+     - 400
+     - 21.78
+     - 0.997
+     - 1.430
+   * - tt
+     - 425
+     - 20.32
+     - 0.996
+     - 1.429
+   * - slow_hot
+     - 375
+     - 20.70
+     - 1.015
+     - 1.474
+   * - slow_hot
+     - 400
+     - 20.25
+     - 1.003
+     - 1.466
+
+The sweep picks 375 pH. The RF mode thus gives 22.59 % at tt and 20.70 %
+at slow_hot on the extracted netlist, 5.2 and 4.6 points below the standard
+mode. On the schematic it gave 24.1 % and 22.2 % at its own 400 pH
+(Rectifier in the two lv device modes). Row 1 would hold in this mode with
+0.7 points to spare at slow_hot. These figures are recorded only, until
+step 3 settles the sign-off model (design review M1). 375p replaces the
+schematic's 400p in the SECONDARY table for the RF mode from the commit
+that adds this section, and the finger study of step 3 retunes it.

@@ -94,3 +94,39 @@ def test_op_line_found_by_mirror_test(built, tech):
     extra = shapes + db.Region(db.Box(0, -4000, 400, -3000))
     axis = round(generator.AXIS / layout.dbu)
     assert not (extra ^ extra.transformed(db.Trans(db.Trans.M90, 2 * axis, 0))).is_empty()
+
+
+# ----------------------------------------------------------------------------
+#  Nothing between OP and ON
+# ----------------------------------------------------------------------------
+
+def sheets(layout, tech):
+    """The Metal5 sheets of OP and ON, found under their labels."""
+    metal5 = region(layout, tech, "Metal5")
+    found = {}
+    texts = layout.top_cell().shapes(layout.layer(*tech.layers[("Metal5", "text")]))
+    for shape in texts.each(db.Shapes.STexts):
+        point = db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1))
+        found[shape.text_string] = metal5.interacting(point).bbox()
+    return found
+
+
+def test_gap_between_sheets_is_empty(built, tech):
+    _, layout = built
+    found = sheets(layout, tech)
+    op, on = found["OP"], found["ON"]
+    assert op.right < on.left and op.bottom == on.bottom and op.top == on.top
+    gap = db.Region(db.Box(op.right, op.bottom, on.left, op.top))
+    for metal in ("Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        assert (region(layout, tech, metal) & gap).is_empty(), metal
+
+
+def test_gap_test_finds_a_wire(built, tech):
+    _, layout = built
+    found = sheets(layout, tech)
+    op, on = found["OP"], found["ON"]
+    copy = layout.dup()
+    wire = db.Box((op.right + on.left) // 2 - 100, op.bottom, (op.right + on.left) // 2 + 100, op.top)
+    copy.top_cell().shapes(copy.layer(*tech.layers[("Metal4", "drawing")])).insert(wire)
+    gap = db.Region(db.Box(op.right, op.bottom, on.left, op.top))
+    assert not (region(copy, tech, "Metal4") & gap).is_empty()

@@ -23,11 +23,9 @@ WINDOW_MW   = (0.98, 1.02)
 MAX_RUNS    = 4
 SECONDS     = 3600          # per ngspice run; an extracted run in the RF mode takes about 12 min on a loaded core
 
-# The secondary retuned at tt in each device mode and frozen for every
-# corner. The standard mode's was retuned on the extracted layout
-# (doc/rectifier_tuning.rst), the RF mode's on the schematic
-# (doc/rectifier_model.rst).
-SECONDARY   = {"standard": "450p", "rf": "400p"}
+# The secondary retuned at tt on the extracted layout in each device mode
+# and frozen for every corner (doc/rectifier_tuning.rst).
+SECONDARY   = {"standard": "450p", "rf": "375p"}
 
 ADDED       = re.compile(r"\d+(\.\d+)?f")
 COMPLAINT   = re.compile(r"^\s*(error|warning|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
