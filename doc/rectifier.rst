@@ -182,11 +182,12 @@ of this at tt on the wiring resistance (Rectifier tuning report, section 5).
 ==================
 
 ``make wiring`` extracts the rectifier as built and again with leads 10 um
-longer, and runs benches/rectifier/wiring.py on both netlists. At the tree
-of commit 19ef41b, with the layout unchanged from that commit, it printed
-the figures below for OP. ON gives the same figures by symmetry. The
-resistance of a kind of terminal is the mean drop from the port when each
-terminal of that kind draws an equal share of 1 A.
+longer, and runs benches/rectifier/wiring.py on both netlists. At commit
+98fd487, whose layout is that of commit 19ef41b, it printed the figures
+below for OP. The CI job runs it too. Its figures for ON lie within
+0.21 fF and 0.01 Ohm of these. The resistance of a kind of terminal is the
+mean drop from the port when each terminal of that kind draws an equal
+share of 1 A.
 
 .. list-table::
    :header-rows: 1

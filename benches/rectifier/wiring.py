@@ -241,12 +241,12 @@ class Check:
 
 def checks(base, longer, extra_um, sheet_um, gap_um, kit, geometry, rules, counts, riser):
     """The extracted figures against the hand ones; riser is the mean length and the width of a gate riser in um."""
+    # what the longer leads add, in aF per um
+    to_on = (coupling(longer, "OP", "ON") - coupling(base, "OP", "ON")) / extra_um * 1e18
+    to_all = (to_others(longer, "OP") - to_others(base, "OP")) / extra_um * 1e18
     found = [
-        Check("op_on_per_um", (coupling(longer, "OP", "ON") - coupling(base, "OP", "ON")) / extra_um * 1e18,
-              kit.sidewall / (gap_um + kit.offset), "aF/um"),
-        Check("op_ground_per_um", (to_others(longer, "OP") - to_others(base, "OP")) / extra_um * 1e18
-              - (coupling(longer, "OP", "ON") - coupling(base, "OP", "ON")) / extra_um * 1e18,
-              kit.area * sheet_um + 2 * kit.perimeter, "aF/um"),
+        Check("op_on_per_um", to_on, kit.sidewall / (gap_um + kit.offset), "aF/um"),
+        Check("op_ground_per_um", to_all - to_on, kit.area * sheet_um + 2 * kit.perimeter, "aF/um"),
     ]
     for pair, model in PAIRS.items():
         gate = shared_resistance(base, "OP", terminals(base, model, "OP", "gate"))
@@ -255,15 +255,18 @@ def checks(base, longer, extra_um, sheet_um, gap_um, kit, geometry, rules, count
                            gate_path_hand(kit, geometry, rules, counts[pair], *riser), "Ohm"))
     return found
 
-def figures(network):
-    """Capacitance of OP to the other nets in fF, and resistance from OP to each kind of terminal in Ohm."""
-    found = {f"op_{other.lower()}_ff": coupling(network, "OP", other) * 1e15 for other in ("ON", "VSS", "OUT")}
+
+def figures(network, net):
+    """Capacitance of net to the other nets in fF, and resistance from net to each kind of terminal in Ohm."""
+    prefix = net.lower()
+    others = [other for other in ("OP", "ON", "VSS", "OUT") if other != net]
+    found = {f"{prefix}_{other.lower()}_ff": coupling(network, net, other) * 1e15 for other in others}
     for pair, model in PAIRS.items():
         for role in ("gate", "drain"):
-            found[f"op_{pair}_{role}_ohm"] = shared_resistance(network, "OP", terminals(network, model, "OP", role))
+            found[f"{prefix}_{pair}_{role}_ohm"] = shared_resistance(network, net, terminals(network, model, net, role))
     every = [node for model in PAIRS.values() for role in ("gate", "drain")
-             for node in terminals(network, model, "OP", role)]
-    found["op_every_terminal_ohm"] = shared_resistance(network, "OP", every)
+             for node in terminals(network, model, net, role)]
+    found[f"{prefix}_every_terminal_ohm"] = shared_resistance(network, net, every)
     return found
 
 # ----------------------------------------------------------------------------
@@ -323,8 +326,9 @@ def main(argv=None):
         print(f"wiring: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures(base).items():
-        print(f"FIGURE {name} = {value:.3f}")
+    for net in ("OP", "ON"):
+        for name, value in figures(base, net).items():
+            print(f"FIGURE {name} = {value:.3f}")
     for check in found:
         print(check.line())
     for pair, count in counts.items():
