@@ -183,7 +183,7 @@ of this at tt on the wiring resistance (Rectifier tuning report, section 5).
 
 ``make wiring`` extracts the rectifier as built and again with leads 10 um
 longer, and runs benches/rectifier/wiring.py on both netlists. At commit
-98fd487, whose layout is that of commit 19ef41b, it printed the figures
+9075426, whose layout is that of commit 19ef41b, it printed the figures
 below for OP. The CI job runs it too. Its figures for ON lie within
 0.21 fF and 0.01 Ohm of these. The resistance of a kind of terminal is the
 mean drop from the port when each terminal of that kind draws an equal
