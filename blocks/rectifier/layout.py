@@ -38,6 +38,7 @@ VSS_CUTS   = (1, 4)
 OUT_CUTS   = (2, 2)
 OUT_PITCH  = 1.92           # stacks from the n ring to TopMetal1
 OUT_STACKS = 10
+OUT_MARGIN = 1.05           # half the TopMetal1 pad of a stack of 2 by 2 cuts
 
 # ----------------------------------------------------------------------------
 #  Layout
@@ -83,14 +84,14 @@ def rectifier(tech=None, lead=LEAD):
     cstr_box = block.place(cstr, cstr_at)
 
     # OP and ON: one Metal5 sheet over both plates, with a lead below the p ring
-    lead = nmos_box[1] - um(lead)
+    bottom = nmos_box[1] - um(lead)
     top = max(upper[3] for _, upper in plates.values())
     for net, (lower, upper) in plates.items():
         x0, x1 = lower[0], lower[2]
         if (upper[0], upper[2]) != (x0, x1):
             raise ValueError(f"the {net} plates of the two pairs are not aligned")
-        block.box("Metal5", x0, lead, x1, top)
-        block.label(net, "Metal5", x0, lead, x1, lead + um(0.5))
+        block.box("Metal5", x0, bottom, x1, top)
+        block.label(net, "Metal5", x0, bottom, x1, bottom + um(0.5))
     if plates["OP"][0][2] + plates["ON"][0][0] != 2 * axis:
         raise ValueError("the OP and ON sheets are not mirror images")
 
@@ -109,7 +110,7 @@ def rectifier(tech=None, lead=LEAD):
     for x in xs:
         block.stack(x, ring_band, "Metal1", "TopMetal1", OUT_CUTS)
     bus = cstr_box[1] + um(1.0)
-    block.box("TopMetal1", min(xs) - um(1.05), ring_band - um(1.05), max(xs) + um(1.05), bus)
+    block.box("TopMetal1", min(xs) - um(OUT_MARGIN), ring_band - um(OUT_MARGIN), max(xs) + um(OUT_MARGIN), bus)
     block.label("OUT", "TopMetal1", cstr_box[0], cstr_box[1], cstr_box[2], cstr_box[1] + um(2.0))
     return block.design
 
