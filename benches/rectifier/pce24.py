@@ -130,17 +130,25 @@ def netlist_in_mode(text, mode):
     return LV_DEVICE.sub(lambda match: match[1] + " rfmode=1", text)
 
 
+def finite(value):
+    """A printed figure as a number; ValueError says why it is none."""
+    try:
+        number = float(value)
+    except ValueError:
+        raise ValueError("not a number") from None
+    if not math.isfinite(number):
+        raise ValueError("not a finite number")
+    return number
+
+
 def read_figures(text, path, names=FIGURES):
     found = {}
     pattern = re.compile(rf"^({'|'.join(names)}) = (\S+)$", re.MULTILINE)
     for name, value in pattern.findall(text):
         try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"{path}: {name} reads {value!r}, which is not a number") from None
-        if not math.isfinite(number):
-            raise BenchError(f"{path}: {name} reads {value!r}, which is not a finite number")
-        found[name] = number
+            found[name] = finite(value)
+        except ValueError as reason:
+            raise BenchError(f"{path}: {name} reads {value!r}, which is {reason}") from None
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"{path} lacks {' and '.join(missing)}: the run did not finish")

@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import math
 import os
 import re
 import subprocess
@@ -14,7 +13,7 @@ from dataclasses import asdict, dataclass
 from functools import partial
 from pathlib import Path
 
-from pce24 import SECONDARY, WINDOW_MW
+from pce24 import SECONDARY, WINDOW_MW, finite
 
 ROOT       = Path(__file__).resolve().parents[2]
 CONFIG     = "signoff/rectifier.toml"
@@ -95,12 +94,9 @@ def read_figures(text, corner):
         if not equals:
             raise RetuneError(f"signoff sim printed {pair.strip()!r} among the figures at {corner}")
         try:
-            number = float(value)
-        except ValueError:
-            raise RetuneError(f"{name} reads {value!r} at {corner}, which is not a number") from None
-        if not math.isfinite(number):
-            raise RetuneError(f"{name} reads {value!r} at {corner}, which is not a finite number")
-        found[name] = number
+            found[name] = finite(value)
+        except ValueError as reason:
+            raise RetuneError(f"{name} reads {value!r} at {corner}, which is {reason}") from None
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise RetuneError(f"signoff sim printed no {' and no '.join(missing)} at {corner}")
