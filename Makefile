@@ -13,6 +13,7 @@ CONFIGS   := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
 LAYOUTS   := $(CELLS:%=$(BUILD)/gds/%.gds)
 BLOCKS    := rectifier
 NETLISTS  := $(BLOCKS:%=$(BUILD)/spice/%.spice)
+MODELS    := $(BLOCKS:%=$(BUILD)/model/%.spice)
 BLOCK_GDS := $(BLOCKS:%=$(BUILD)/gds/%.gds)
 SOURCES   := $(shell find geode_tiles -name '*.py' -o -name '*.toml') signoff/tiles.cells.toml
 ifeq ($(strip $(CELLS)),)
@@ -42,7 +43,7 @@ $(STAMP): pyproject.toml
 #  Layouts and schematics
 # ----------------------------------------------------------------------------
 
-build: $(LAYOUTS) $(NETLISTS) $(BLOCK_GDS)
+build: $(LAYOUTS) $(NETLISTS) $(BLOCK_GDS) $(MODELS)
 
 $(LAYOUTS): $(BUILD)/gds/%.gds: $(SOURCES) $(STAMP)
 	$(PYTHON) -m geode_tiles.build --out $(BUILD) $*
@@ -62,6 +63,14 @@ $(BUILD)/spice/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym blocks/xschemrc
 	PDK=ihp-sg13g2 HOME=$(abspath $(BUILD)) xschem --rcfile blocks/xschemrc --tcl "set top_is_subckt 1" -q -x -n -s -o $(abspath $(@D)) $< > $(BUILD)/xschem_$*.log 2>&1
 	@! grep -i "error" $(BUILD)/xschem_$*.log
 	@grep -q "^\.subckt $* " $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
+
+# The blocks sign off on the project's netlist, Magic's extraction with the
+# GatPoly resistance of every finger added. Magic's comes from the cells
+# file alone, because signoff extract refuses a configuration whose project
+# netlist does not exist yet.
+$(MODELS): $(BUILD)/model/%.spice: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice signoff/%.cells.toml
+	signoff extract signoff/$*.cells.toml --to $(BUILD)/magic --out $(BUILD)/magic/signoff $*
+	$(PYTHON) -m geode_tiles.gate_model $(BUILD)/magic/$*.spice $@
 
 # ----------------------------------------------------------------------------
 #  Tie rings

@@ -81,7 +81,7 @@ def test_rings(built, tech):
 @pytest.mark.parametrize("metal", ["Metal5", "TopMetal1", "TopMetal2"])
 def test_upper_metals_mirrored(built, tech, metal):
     _, layout = built
-    axis = round(generator.AXIS / layout.dbu)
+    axis = round(generator.sizes(tech).axis(tech) / layout.dbu)
     shapes = region(layout, tech, metal)
     assert not shapes.is_empty()
     mirrored = shapes.transformed(db.Trans(db.Trans.M90, 2 * axis, 0))
@@ -92,7 +92,7 @@ def test_op_line_found_by_mirror_test(built, tech):
     _, layout = built
     shapes = region(layout, tech, "Metal5")
     extra = shapes + db.Region(db.Box(0, -4000, 400, -3000))
-    axis = round(generator.AXIS / layout.dbu)
+    axis = round(generator.sizes(tech).axis(tech) / layout.dbu)
     assert not (extra ^ extra.transformed(db.Trans(db.Trans.M90, 2 * axis, 0))).is_empty()
 
 

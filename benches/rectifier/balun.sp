@@ -55,13 +55,15 @@ Rdrive    level      0          1k
 * ----------------------------------------------------------------------------
 *  Analysis and figures
 * ----------------------------------------------------------------------------
-* The AC run is at the bench frequency of balun_source.inc. Real power is
-* Re(V conj(I)) / 2 of the peak phasors. The transient takes the mean power
-* into the matched load over 24 whole cycles.
+* The AC run is at the bench frequency. Real power is Re(V conj(I)) / 2 of
+* the peak phasors. The transient takes the mean power into the matched load
+* over 1 ns, which is 24 whole cycles at 24 GHz and 60 at 60 GHz.
+
+.csparam frequency = {frequency}
 
 .control
 set num_threads=1
-ac lin 1 24e9 24e9
+ac lin 1 $&frequency $&frequency
 
 * efficiency of the balun
 let p_primary = 0.5 * real(v(primary) * conj(i(vprimary)))

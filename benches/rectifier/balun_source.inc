@@ -3,15 +3,14 @@
 * ============================================================================
 * Shared by pce24.sp and balun.sp, so that the hand check of balun.sp covers
 * the very elements that drive the rectifier. The including deck sets
-* drive_dbm and l_secondary, and the corner sets balun_k and balun_q.
+* frequency, l_primary, drive_dbm and l_secondary, and the corner sets
+* balun_k and balun_q.
 
 * ----------------------------------------------------------------------------
 *  Values
 * ----------------------------------------------------------------------------
 * Each winding has a series resistance of 2 pi f L / Q at the bench frequency.
 
-.param frequency   = 24e9
-.param l_primary   = 150p
 .param r_source    = 50
 .param v_source    = {sqrt(8 * r_source * 1e-3 * 10 ** (drive_dbm / 10))}
 .param r_primary   = {2 * 3.14159265358979 * frequency * l_primary / balun_q}

@@ -1,5 +1,5 @@
 # ============================================================================
-#  pce24.py  --  rectifier drive search and figures at 24 GHz
+#  pce24.py  --  rectifier drive search and figures at 24 or 60 GHz
 # ============================================================================
 
 import argparse
@@ -23,9 +23,28 @@ WINDOW_MW   = (0.98, 1.02)
 MAX_RUNS    = 4
 SECONDS     = 3600          # per ngspice run; an extracted run in the RF mode takes about 12 min on a loaded core
 
-# The secondary retuned at tt on the extracted layout in each device mode
-# and frozen for every corner (doc/rectifier_tuning.rst).
-SECONDARY   = {"standard": "450p", "rf": "375p"}
+
+
+@dataclass(frozen=True)
+class Band:
+    """The bench at one carrier: the balun's primary, the time steps and the secondaries."""
+
+    frequency: str
+    primary:   str
+    time_step: str
+    max_step:  str
+    secondary: dict
+
+
+# The secondary is retuned at tt on the project's netlist of the layout in
+# each device mode and frozen for every corner (Rectifier tuning report and
+# Finger study of the lv unit). At 60 GHz the primary keeps the reactance
+# it has at 24 GHz, and the time steps keep 42 steps to a cycle.
+BANDS = {
+    24: Band("24e9", "150p", "0.5p", "1p",   {"standard": "450p", "rf": "375p"}),
+    60: Band("60e9", "60p",  "0.2p", "0.4p", {"standard": "75p"}),
+}
+SECONDARY   = BANDS[24].secondary
 
 ADDED       = re.compile(r"\d+(\.\d+)?f")
 COMPLAINT   = re.compile(r"^\s*(error|warning|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
@@ -158,8 +177,9 @@ def read_figures(text, path, names=FIGURES):
 class Simulator:
     """Writes and runs the bench's decks in the run folder, one for each drive."""
 
-    def __init__(self, folder, header, netlist, mode, secondary, added=None):
+    def __init__(self, folder, header, netlist, mode, secondary, added=None, band=BANDS[24]):
         self.folder    = Path(folder)
+        self.band      = band
         self.header    = Path(header).read_text()
         self.netlist   = self.folder / f"rectifier_{mode}.spice"
         self.netlist.write_text(netlist_in_mode(Path(netlist).read_text(), mode))
@@ -192,7 +212,10 @@ class Simulator:
     def run(self, source, name, drive, lines=""):
         title, body = source.read_text().split("\n", 1)
         deck = self.folder / name
+        band = self.band
         deck.write_text(f"{title}\n{self.header}\n{lines}"
+                        f".param frequency   = {band.frequency}\n.param l_primary   = {band.primary}\n"
+                        f".param time_step   = {band.time_step}\n.param max_step    = {band.max_step}\n"
                         f".param drive_dbm   = {drive:.6f}\n.param l_secondary = {self.secondary}\n{body}")
         log = deck.with_suffix(".log")
         with open(log, "w") as handle:
@@ -213,6 +236,7 @@ def main(argv=None):
     # PCE24_MODE and PCE24_SECONDARY reach the command through signoff sim,
     # which runs it with the environment it was given.
     parser = argparse.ArgumentParser(prog="python3 benches/rectifier/pce24.py")
+    parser.add_argument("--ghz", type=int, choices=sorted(BANDS), default=24, help="carrier frequency in GHz")
     parser.add_argument("--mode", choices=sorted(SECONDARY), default=os.environ.get("PCE24_MODE", "standard"))
     parser.add_argument("--secondary", default=os.environ.get("PCE24_SECONDARY"),
                         help="secondary inductance, as 625p; the mode's frozen value if absent")
@@ -233,8 +257,12 @@ def main(argv=None):
         places = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST")}
         if missing := [f"SIGNOFF_{name}" for name, value in places.items() if not value]:
             raise BenchError(f"{', '.join(missing)} not set: signoff runs this command")
-        secondary = args.secondary or SECONDARY[args.mode]
-        simulate = Simulator(places["DIR"], places["HEADER"], places["NETLIST"], args.mode, secondary, args.added)
+        band = BANDS[args.ghz]
+        secondary = args.secondary or band.secondary.get(args.mode)
+        if not secondary:
+            raise BenchError(f"no secondary is tuned for the {args.mode} mode at {args.ghz} GHz: give --secondary")
+        simulate = Simulator(places["DIR"], places["HEADER"], places["NETLIST"], args.mode, secondary, args.added,
+                             band)
         best, runs = search(simulate)
         balun = simulate.balun(best.drive_dbm)
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:

@@ -1,9 +1,10 @@
 * pce24 bench of the rectifier, one run at one drive
 * ============================================================================
-*  pce24.sp  --  rectifier output at 24 GHz from a 50 Ohm source
+*  pce24.sp  --  rectifier output from a 50 Ohm source
 * ============================================================================
-* pce24.py writes the drive and the mode of each run above this deck, with
-* the corner's header and the rectifier's netlist.
+* pce24.py writes the drive, the band and the mode of each run above this
+* deck, with the corner's header and the rectifier's netlist. The same deck
+* serves pce60.
 
 * ----------------------------------------------------------------------------
 *  Balun and source
@@ -31,11 +32,15 @@ Rload       out 0   {r_load}
 * ----------------------------------------------------------------------------
 * 20 ns from OUT at 1 V. The figures are taken over the last 24 cycles.
 
+.csparam frequency = {frequency}
+.csparam time_step = {time_step}
+.csparam max_step  = {max_step}
+
 .control
 set num_threads=1
-tran 0.5p 20n 0 1p
+tran $&time_step 20n 0 $&max_step
 
-let t_start = 20n - 24 / 24e9
+let t_start = 20n - 24 / frequency
 meas tran vout_v avg v(out) from=$&t_start to=20n
 
 * gate-source and gate-drain voltages of the four devices

@@ -18,6 +18,7 @@ from pce24 import SECONDARY, WINDOW_MW, finite
 ROOT       = Path(__file__).resolve().parents[2]
 CONFIG     = "signoff/rectifier.toml"
 BENCH      = "pce24"
+BENCHES    = ("pce24", "pce60")
 CORNER     = "tt"
 FIRST_PH   = 300
 LAST_PH    = 800
@@ -65,13 +66,16 @@ def picohenries(text):
 # ----------------------------------------------------------------------------
 
 
-def signoff_sim(mode, secondary, corner, folder, schematic=True, added=None):
-    """signoff sim of pce24 at one corner, in a run folder of its own.
+def signoff_sim(mode, secondary, corner, folder, schematic=True, added=None, bench=BENCH, defines=()):
+    """signoff sim of the bench at one corner, in a run folder of its own.
 
     Without schematic the bench runs on the layout's extracted netlist.
     added is a capacitance from OP to ON that the bench adds, as 10f.
+    defines are NAME=VALUE settings of the configuration's [vars].
     """
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
+    for define in defines:
+        command += ["-D", define]
     if schematic:
         command.append("--schematic")
     environment = os.environ | {"PCE24_MODE": mode, "PCE24_SECONDARY": secondary}
@@ -82,11 +86,11 @@ def signoff_sim(mode, secondary, corner, folder, schematic=True, added=None):
     return done.returncode, done.stdout
 
 
-def read_figures(text, corner):
-    """The bench's figures from the line 'pce24 CORNER: name=value, ...' of signoff sim."""
-    lines = re.findall(rf"^{BENCH} {re.escape(corner)}: (.*)$", text, re.MULTILINE)
+def read_figures(text, corner, bench=BENCH):
+    """The bench's figures from the line 'BENCH CORNER: name=value, ...' of signoff sim."""
+    lines = re.findall(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", text, re.MULTILINE)
     if len(lines) != 1:
-        raise RetuneError(f"signoff sim printed {len(lines)} figure lines for {BENCH} at {corner}, not one")
+        raise RetuneError(f"signoff sim printed {len(lines)} figure lines for {bench} at {corner}, not one")
 
     found = {}
     for pair in lines[0].split(","):
@@ -115,12 +119,12 @@ def check_status(status, text):
         raise RetuneError(f"signoff sim exited with {status}: {tail[0]}")
 
 
-def measure(mode, picohenry, corner, folder, runner):
+def measure(mode, picohenry, corner, folder, runner, bench=BENCH):
     secondary = henries(picohenry)
     status, text = runner(mode, secondary, corner, folder)
     try:
         check_status(status, text)
-        figures = read_figures(text, corner)
+        figures = read_figures(text, corner, bench)
     except RetuneError as error:
         raise RetuneError(f"{mode} mode, {secondary}: {error}") from None
     return Point(mode, corner, picohenry, *(figures[name] for name in FIGURES[:-1]), int(figures["runs"]))
@@ -140,10 +144,10 @@ def best(points):
     return max(inside, key=lambda point: (point.pce_pct, -point.secondary_ph))
 
 
-def sweep(mode, values, folder, runner, report=None, jobs=1):
+def sweep(mode, values, folder, runner, report=None, jobs=1, bench=BENCH):
     """One point for each secondary, jobs of them at a time, each in its own run folder."""
     def one(picohenry):
-        point = measure(mode, picohenry, CORNER, Path(folder) / f"sim_{henries(picohenry)}", runner)
+        point = measure(mode, picohenry, CORNER, Path(folder) / f"sim_{henries(picohenry)}", runner, bench)
         if report:
             report(point)
         return point
@@ -190,8 +194,12 @@ def main(argv=None, runner=None):
     parser.add_argument("--layout", action="store_true", help="run on the extracted layout, not the schematic")
     parser.add_argument("--added", help="capacitance added from OP to ON, as 10f")
     parser.add_argument("--jobs", type=int, default=1, help="points or corners run at one time")
+    parser.add_argument("--bench", default=BENCH, choices=BENCHES, help="bench of the configuration to run")
+    parser.add_argument("--define", action="append", default=[], metavar="NAME=VALUE",
+                        help="a setting of the configuration's [vars], as gds=build/finger/w2/gds")
     args = parser.parse_args(argv)
-    runner = runner or partial(signoff_sim, schematic=not args.layout, added=args.added)
+    runner = runner or partial(signoff_sim, schematic=not args.layout, added=args.added, bench=args.bench,
+                               defines=args.define)
 
     def report(point):
         print(describe(point), file=sys.stderr, flush=True)
@@ -211,7 +219,7 @@ def main(argv=None, runner=None):
                 raise RetuneError("no corner given")
 
             def one(corner):
-                point = measure(args.mode, picohenry, corner, args.folder / f"sim_{corner}", runner)
+                point = measure(args.mode, picohenry, corner, args.folder / f"sim_{corner}", runner, args.bench)
                 report(point)
                 return point
 
@@ -221,7 +229,8 @@ def main(argv=None, runner=None):
             return 0
 
         # sweep at tt
-        points = sweep(args.mode, grid(args.first, args.last, args.step), args.folder, runner, report, args.jobs)
+        points = sweep(args.mode, grid(args.first, args.last, args.step), args.folder, runner, report, args.jobs,
+                       args.bench)
         chosen = best(points)
         write_table(args.folder / "sweep.csv", points, chosen)
     except (RetuneError, OSError, subprocess.TimeoutExpired) as error:

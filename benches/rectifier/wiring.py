@@ -310,10 +310,11 @@ def main(argv=None):
         layout = generator()
         kit = read_kit(root)
         geometry = tech.templates["nmos_lv_unit"].geometry
-        sheet = layout.pin_box(layout.parts(tech)[0], "OP", "Metal5")
+        sheet = layout.pin_box(layout.parts(tech, layout.sizes(tech))[0], "OP", "Metal5")
         sheet_um = (sheet[2] - sheet[0]) / um(1.0)
-        gap_um = 2 * layout.AXIS - 2 * sheet[2] / um(1.0)
-        counts = {"nmos": layout.NMOS_PER_SIDE, "pmos": layout.PMOS_PER_SIDE}
+        drawn = layout.sizes(tech)
+        gap_um = 2 * drawn.axis(tech) - 2 * sheet[2] / um(1.0)
+        counts = {"nmos": drawn.nmos, "pmos": drawn.pmos}
 
         # A riser runs from the gate row to the far strap for half the units and to the near one for the rest.
         rows = geometry.gate_row - (geometry.drain_rows[0] + geometry.drain_rows[-1]) / 2

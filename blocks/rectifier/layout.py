@@ -4,31 +4,31 @@
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from geode_tiles.block import Block
 from geode_tiles.export import export
 from geode_tiles.primitives import cap_array, cross_pair
-from geode_tiles.tech import technology
-from geode_tiles.tech.kit import um
+from geode_tiles.tech import Technology, technology
+from geode_tiles.tech.kit import to_um, um
 from geode_tiles.tiles import ringed
 
 NAME = "rectifier"
 
-# Sizes of architecture section 3.1, as counts of the library's units. Both
-# pairs have eight units to a row, so their columns line up.
-NMOS_PER_SIDE = 8
-NMOS_ROWS     = 2
-PMOS_PER_SIDE = 16
-PMOS_ROWS     = 4
-CSTR_UNITS    = 16
-CSTR_ROWS     = 4
+# Sizes of architecture section 3.1 as total gate width per side. The
+# counts follow from the unit's finger width, so that every unit of the
+# finger study draws the same devices.
+NMOS_WIDTH = 16.0           # um per side
+PMOS_WIDTH = 32.0
+ROW_UNITS  = 8              # units to a row at most, in both pairs
+CSTR_UNITS = 16
+CSTR_ROWS  = 4
 
-# Origins of the parts in um. The pairs share one column grid, so the block
-# is a mirror image about the middle of that grid, OP on the left and ON on
-# the right. C_STR sits above both, centred on the same axis.
-AXIS       = 9.6            # the middle of ten unit columns
-PMOS_Y     = 8.4
+# The pairs share one column grid, so the block is a mirror image about
+# the middle of that grid, OP on the left and ON on the right. C_STR sits
+# above both, centred on the same axis.
+RING_GAP   = 1.26           # um from the p ring's top edge to the n ring's bottom edge
 CSTR_GAP   = 2.0            # from the n ring's top edge to the bus of C_STR
 
 # Wiring in um
@@ -36,19 +36,66 @@ LEAD       = 1.5            # OP and ON leads below the p ring
 VSS_WIDTH  = 0.4            # Metal5 from the p ring up to the bottom plate of C_STR
 VSS_CUTS   = (1, 4)
 OUT_CUTS   = (2, 2)
-OUT_PITCH  = 1.92           # stacks from the n ring to TopMetal1
-OUT_STACKS = 10
+OUT_PITCH  = 1.92           # stacks from the n ring to TopMetal1, one to a column
 OUT_MARGIN = 1.05           # half the TopMetal1 pad of a stack of 2 by 2 cuts
+
+# ----------------------------------------------------------------------------
+#  Sizes
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """Unit counts per side and the rows that hold them."""
+
+    nmos:    int
+    pmos:    int
+    per_row: int
+
+    @property
+    def nmos_rows(self):
+        return 2 * self.nmos // self.per_row
+
+    @property
+    def pmos_rows(self):
+        return 2 * self.pmos // self.per_row
+
+    @property
+    def columns(self):
+        return self.per_row + 2          # a dummy at each row end
+
+    def axis(self, tech):
+        """x of the mirror axis in um, the middle of the column grid."""
+        return self.columns * to_um(tech.templates["nmos_lv_unit"].size()[0]) / 2
+
+
+def unit_count(width, unit_width, pair):
+    count = width / unit_width
+    if abs(count - round(count)) > 1e-9 or round(count) < 1:
+        raise ValueError(f"{width} um of {pair} is no whole number of {unit_width} um units")
+    return round(count)
+
+
+def sizes(tech, nmos_width=NMOS_WIDTH, pmos_width=PMOS_WIDTH):
+    """Counts for the unit in tech, with as many units to a row as both pairs allow up to ROW_UNITS."""
+    unit = tech.units["nmos_lv_unit"]
+    unit_width = unit["finger_width_um"] * unit["fingers"]
+    nmos = unit_count(nmos_width, unit_width, "NMOS")
+    pmos = unit_count(pmos_width, unit_width, "PMOS")
+    for per_row in range(ROW_UNITS, 0, -1):
+        if all((2 * count) % per_row == 0 and (2 * count // per_row) % 2 == 0 for count in (nmos, pmos)):
+            return Sizes(nmos, pmos, per_row)
+    raise ValueError(f"{nmos} NMOS and {pmos} PMOS units per side fill no common rows in pairs")
 
 # ----------------------------------------------------------------------------
 #  Layout
 # ----------------------------------------------------------------------------
 
 
-def parts(tech):
-    nmos = cross_pair("nmos_lv_unit", count=NMOS_PER_SIDE, rows=NMOS_ROWS, tie_source=True, plates=True,
+def parts(tech, drawn):
+    nmos = cross_pair("nmos_lv_unit", count=drawn.nmos, rows=drawn.nmos_rows, tie_source=True, plates=True,
                       name="nmos_pair", tech=tech)
-    pmos = cross_pair("pmos_lv_unit", count=PMOS_PER_SIDE, rows=PMOS_ROWS, plates=True, name="pmos_pair",
+    pmos = cross_pair("pmos_lv_unit", count=drawn.pmos, rows=drawn.pmos_rows, plates=True, name="pmos_pair",
                       tech=tech)
     cstr = cap_array({"OUT": CSTR_UNITS}, order="plain", dummies=False, bottom="VSS", rows=CSTR_ROWS,
                      name="cstr", tech=tech)
@@ -68,18 +115,19 @@ def moved(box, offset):
     return (box[0] + offset[0], box[1] + offset[1], box[2] + offset[0], box[3] + offset[1])
 
 
-def rectifier(tech=None, lead=LEAD):
+def rectifier(tech=None, lead=LEAD, drawn=None):
     tech = tech or technology()
-    nmos, pmos, cstr = parts(tech)
+    drawn = drawn or sizes(tech)
+    nmos, pmos, cstr = parts(tech, drawn)
     block = Block(NAME, tech)
-    pmos_at = (0, um(PMOS_Y))
+    pmos_at = (0, nmos.bbox[3] + um(RING_GAP) - pmos.bbox[1])
     plates = {net: (moved(pin_box(nmos, net, "Metal5"), (0, 0)), moved(pin_box(pmos, net, "Metal5"), pmos_at))
               for net in ("OP", "ON")}
     nmos_box = block.place(nmos, (0, 0))
     pmos_box = block.place(pmos, pmos_at)
-    axis = um(AXIS)
+    axis = um(drawn.axis(tech))
     if (nmos_box[0] + nmos_box[2]) // 2 != axis or (pmos_box[0] + pmos_box[2]) // 2 != axis:
-        raise ValueError(f"the two pairs are not centred on x = {AXIS} um")
+        raise ValueError(f"the two pairs are not centred on x = {drawn.axis(tech)} um")
     cstr_at = (axis - (cstr.bbox[0] + cstr.bbox[2]) // 2, pmos_box[3] + um(CSTR_GAP) - cstr.bbox[1])
     cstr_box = block.place(cstr, cstr_at)
 
@@ -106,7 +154,8 @@ def rectifier(tech=None, lead=LEAD):
 
     # OUT: the n ring's top band up to the bus of C_STR on TopMetal1
     ring_band = pmos_box[3] - (pmos_at[1] - pmos_box[1]) // 2
-    xs = [axis + (2 * index - OUT_STACKS + 1) * um(OUT_PITCH) // 2 for index in range(OUT_STACKS)]
+    stacks = drawn.columns
+    xs = [axis + (2 * index - stacks + 1) * um(OUT_PITCH) // 2 for index in range(stacks)]
     for x in xs:
         block.stack(x, ring_band, "Metal1", "TopMetal1", OUT_CUTS)
     bus = cstr_box[1] + um(1.0)
@@ -124,9 +173,11 @@ def main(argv=None):
     parser.add_argument("--out", default="build", help="build folder; the layout goes to OUT/gds/rectifier.gds")
     parser.add_argument("--longer", type=float, default=0.0,
                         help="um added to the OP and ON leads, for the wiring hand check")
+    parser.add_argument("--units", type=Path, help="unit-cell file in place of the library's, for the finger study")
     args = parser.parse_args(argv)
     path = Path(args.out) / "gds" / f"{NAME}.gds"
-    export(rectifier(lead=LEAD + args.longer), path)
+    tech = Technology(units_file=args.units) if args.units else technology()
+    export(rectifier(tech, lead=LEAD + args.longer), path)
     print(f"wrote {path}")
     return 0
 

@@ -1,0 +1,265 @@
+# ============================================================================
+#  finger_study.py  --  rectifier PCE against the lv unit's finger width
+# ============================================================================
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from retune import Point, RetuneError, best, henries
+
+ROOT      = Path(__file__).resolve().parents[2]
+UNITS     = ROOT / "geode_tiles" / "tech" / "units.toml"
+SCHEMATIC = ROOT / "build" / "spice" / "rectifier.spice"
+WIDTHS    = (0.5, 1.0, 2.0, 4.0)
+CORNERS   = ("tt", "slow_hot")
+COARSE    = (250, 650, 50)      # first, last and step of the secondary in pH
+FINE      = 25                  # pH either side of the coarse peak
+
+FINGER_LINE = re.compile(r"^(finger_width_um\s*=\s*)(\S+)(.*)$", re.MULTILINE)
+LV_LINE     = re.compile(r"^(X\S+(?:\s+\S+){4}\s+(sg13_lv_[np]mos)\s.*)$", re.MULTILINE)
+COLUMNS     = ("width_um", "corner", "secondary_ph", "pce_pct", "pout_mw", "vox_max_v", "drive_dbm")
+
+
+class StudyError(Exception):
+    pass
+
+
+def variant(width):
+    return f"w{width:g}"
+
+# ----------------------------------------------------------------------------
+#  Variant sources
+# ----------------------------------------------------------------------------
+
+
+def units_text(text, width):
+    """The library's unit file with the lv finger width set to width."""
+    if not width > 0:
+        raise StudyError(f"finger width {width} um is not positive")
+    if len(FINGER_LINE.findall(text)) != 1:
+        raise StudyError("the unit file does not set finger_width_um exactly once")
+    return FINGER_LINE.sub(lambda match: f"{match[1]}{width:g}{match[3]}", text)
+
+
+def schematic_text(text, unit_width, counts):
+    """The rectifier's netlist with each lv device drawn as counts[model] units of unit_width um."""
+    seen = set()
+
+    def resize(match):
+        line, model = match[1], match[2]
+        for key in ("w", "m"):
+            if not re.search(rf"\s{key}=\S+", line):
+                raise StudyError(f"no {key}= in {line!r}")
+        line = re.sub(r"(\s)w=\S+", rf"\g<1>w={unit_width:g}u", line)
+        line = re.sub(r"(\s)m=\S+", rf"\g<1>m={counts[model]}", line)
+        seen.add(model)
+        return line
+
+    resized = LV_LINE.sub(resize, text)
+    if seen != set(counts):
+        raise StudyError(f"the netlist lacks devices of {', '.join(sorted(set(counts) - seen))}")
+    return resized
+
+# ----------------------------------------------------------------------------
+#  Results
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Result:
+    width_um:     float
+    corner:       str
+    secondary_ph: int
+    pce_pct:      float
+    pout_mw:      float
+    vox_max_v:    float
+    drive_dbm:    float
+
+
+def read_points(path):
+    """Points of a retune table; a missing file or a garbled row fails."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise StudyError(f"cannot read {path}: {error}") from None
+    if not rows:
+        raise StudyError(f"{path} holds no point")
+    points = []
+    for row in rows:
+        try:
+            points.append(Point(row["mode"], row["corner"], int(row["secondary_ph"]),
+                                *(float(row[name]) for name in ("pce_pct", "pout_mw", "vout_v", "vox_max_v",
+                                                                "drive_dbm")), int(row["runs"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise StudyError(f"{path}: garbled row {row}: {error}") from None
+    return points
+
+
+def read_results(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise StudyError(f"cannot read {path}: {error}") from None
+    results = []
+    for row in rows:
+        try:
+            results.append(Result(float(row["width_um"]), row["corner"], int(row["secondary_ph"]),
+                                  *(float(row[name]) for name in COLUMNS[3:])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise StudyError(f"{path}: garbled row {row}: {error}") from None
+    corners = sorted(result.corner for result in results)
+    if corners != sorted(CORNERS):
+        raise StudyError(f"{path} holds the corners {', '.join(corners) or 'none'}, not {', '.join(CORNERS)}")
+    return results
+
+
+def write_results(path, results):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for result in results:
+            writer.writerow([getattr(result, name) for name in COLUMNS])
+
+
+def chosen(results):
+    """The width whose worst corner has the highest PCE; a tie goes to the narrower finger."""
+    widths = sorted({result.width_um for result in results})
+    if not widths:
+        raise StudyError("the study holds no variant")
+    worst = {width: min(result.pce_pct for result in results if result.width_um == width) for width in widths}
+    return max(widths, key=lambda width: (worst[width], -width)), worst
+
+# ----------------------------------------------------------------------------
+#  One variant
+# ----------------------------------------------------------------------------
+
+
+def run(command, environment=None):
+    print("+ " + " ".join(command), file=sys.stderr, flush=True)
+    done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, env=environment)
+    if done.returncode != 0:
+        raise StudyError(f"{command[0]} {command[1]} stopped with status {done.returncode}")
+
+
+def prepare(width, folder):
+    """Layout, schematic, Magic's extraction and the project's netlist of one variant."""
+    sys.path.insert(0, str(ROOT / "blocks" / "rectifier"))
+    import layout
+    from geode_tiles.tech import Technology
+
+    folder.mkdir(parents=True, exist_ok=True)
+    units = folder / "units.toml"
+    units.write_text(units_text(UNITS.read_text(), width))
+    tech = Technology(units_file=units)
+    drawn = layout.sizes(tech)
+    unit = tech.units["nmos_lv_unit"]
+    counts = {"sg13_lv_nmos": drawn.nmos, "sg13_lv_pmos": drawn.pmos}
+    try:
+        schematic = SCHEMATIC.read_text()
+    except OSError as error:
+        raise StudyError(f"cannot read {SCHEMATIC}: {error}; make netlists writes it") from None
+    (folder / "spice").mkdir(exist_ok=True)
+    (folder / "spice" / "rectifier.spice").write_text(
+        schematic_text(schematic, unit["finger_width_um"] * unit["fingers"], counts))
+
+    # The kit's PCell library writes a fixed file name in the temporary
+    # folder while it loads, so variants built side by side need their own.
+    python = sys.executable
+    scratch = folder / "tmp"
+    scratch.mkdir(exist_ok=True)
+    run([python, "blocks/rectifier/layout.py", "--units", str(units), "--out", str(folder)],
+        os.environ | {"TMPDIR": str(scratch)})
+    run(["signoff", "extract", "signoff/rectifier.cells.toml", "-D", f"gds={folder}/gds",
+         "-D", f"spice={folder}/spice", "--to", str(folder / "magic"), "--out", str(folder / "magic" / "signoff"),
+         "rectifier"])
+    run([python, "-m", "geode_tiles.gate_model", str(folder / "magic" / "rectifier.spice"),
+         str(folder / "model" / "rectifier.spice"), "--units", str(units)])
+
+
+def tune(width, folder, jobs):
+    """Secondary swept at tt in the sign-off model, then the chosen one at the other corners."""
+    python = sys.executable
+    defines = []
+    for name in ("gds", "spice", "model"):
+        defines += ["--define", f"{name}={folder}/{name}"]
+    retune = [python, "benches/rectifier/retune.py", "--layout", "--jobs", str(jobs)] + defines
+
+    first, last, step = COARSE
+    run(retune + [str(folder / "coarse"), "--first", str(first), "--last", str(last), "--step", str(step)])
+    coarse = best(read_points(folder / "coarse" / "sweep.csv"))
+    if coarse.secondary_ph in (first, last):
+        raise StudyError(f"{variant(width)}: the coarse sweep peaks at its edge, {henries(coarse.secondary_ph)}")
+    middle = coarse.secondary_ph
+    run(retune + [str(folder / "fine"), "--first", str(middle - FINE), "--last", str(middle + FINE),
+                  "--step", str(FINE)])
+    peak = best(read_points(folder / "coarse" / "sweep.csv") + read_points(folder / "fine" / "sweep.csv"))
+
+    others = [corner for corner in CORNERS if corner != "tt"]
+    run(retune + [str(folder / "corners"), "--secondary", henries(peak.secondary_ph), "--corners", ",".join(others)])
+    points = [peak] + read_points(folder / "corners" / "figures.csv")
+    results = [Result(width, point.corner, point.secondary_ph, point.pce_pct, point.pout_mw, point.vox_max_v,
+                      point.drive_dbm) for point in points]
+    write_results(folder / "result.csv", results)
+    return results
+
+# ----------------------------------------------------------------------------
+#  Command line
+# ----------------------------------------------------------------------------
+
+
+def report(folder, widths):
+    results = []
+    for width in widths:
+        results += read_results(Path(folder) / variant(width) / "result.csv")
+    write_results(Path(folder) / "study.csv", results)
+    width, worst = chosen(results)
+    for result in results:
+        print(f"{result.width_um:4g} um {result.corner:9s} {henries(result.secondary_ph):>5}: "
+              f"{result.pce_pct:7.3f} %  {result.pout_mw:.4f} mW  {result.vox_max_v:.3f} V")
+    for each, figure in worst.items():
+        print(f"worst corner at {each:g} um: {figure:.3f} %")
+    print(f"chosen finger width: {width:g} um")
+    return width
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/rectifier/finger_study.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("run", help="build, extract and tune one variant")
+    one.add_argument("width", type=float, help="finger width in um")
+    one.add_argument("folder", type=Path, help="study folder; the variant works in FOLDER/wWIDTH")
+    one.add_argument("--jobs", type=int, default=1, help="secondaries run at one time")
+    summary = commands.add_parser("report", help="table of every variant and the chosen width")
+    summary.add_argument("folder", type=Path, help="study folder")
+    summary.add_argument("--widths", default=",".join(f"{width:g}" for width in WIDTHS),
+                         help="finger widths in um, with commas between them")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "run":
+            if args.jobs < 1:
+                raise StudyError(f"jobs must be at least 1, not {args.jobs}")
+            folder = (args.folder / variant(args.width)).resolve()
+            prepare(args.width, folder)
+            tune(args.width, folder, args.jobs)
+        else:
+            try:
+                widths = [float(width) for width in args.widths.split(",") if width]
+            except ValueError:
+                raise StudyError(f"cannot read the widths {args.widths!r}") from None
+            report(args.folder, widths)
+    except (StudyError, RetuneError, ValueError, OSError) as error:
+        print(f"finger_study: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
