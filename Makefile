@@ -23,7 +23,7 @@ ifeq ($(strip $(CONFIGS)),)
 $(error signoff/ holds no configuration)
 endif
 
-.PHONY: all setup build netlists rings wiring signoff test pictures rectifier-model clean
+.PHONY: all setup build netlists rings wiring signoff test pictures rectifier-model finger-study clean
 
 all: build rings wiring signoff
 
@@ -137,6 +137,25 @@ rectifier-model: $(NETLISTS) $(STAMP)
 	    $(PYTHON) benches/rectifier/retune.py --mode $$mode --secondary $$secondary --corners tt,slow_hot \
 	        $(MODEL)/pce24_$$mode || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+#  Finger study of the lv unit
+# ----------------------------------------------------------------------------
+# Outside CI. Each finger width is a whole rectifier with the same total
+# gate width, in a folder of its own, so that make -j4 runs the four side by
+# side. A variant takes about an hour of one ngspice thread for each job.
+
+FINGER        := $(BUILD)/finger
+FINGER_WIDTHS := 0.5 1 2 4
+FINGER_JOBS   := 1
+
+finger-study: $(NETLISTS) $(STAMP)
+	$(MAKE) $(FINGER_WIDTHS:%=$(FINGER)/w%/result.csv)
+	$(PYTHON) benches/rectifier/finger_study.py report $(FINGER) --plot doc/finger_study.png \
+	    --commit $$(git rev-parse --short HEAD)
+
+$(FINGER)/w%/result.csv: $(NETLISTS) $(STAMP)
+	$(PYTHON) benches/rectifier/finger_study.py run $* $(FINGER) --jobs $(FINGER_JOBS)
 
 clean:
 	rm -rf $(BUILD)

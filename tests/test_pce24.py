@@ -262,3 +262,46 @@ def test_zero_added_capacitance_adds_none(tmp_path):
     done = run(signoff_like(tmp_path, CASES / "pce24_fixed_output.spice") | {"PCE24_ADDED": "0f"})
     assert done.returncode == 0, done.stderr
     assert "Cadded" not in (tmp_path / "run1.sp").read_text()
+
+# ----------------------------------------------------------------------------
+#  60 GHz band
+# ----------------------------------------------------------------------------
+
+
+def test_60ghz_band_in_deck(tmp_path):
+    done = run(signoff_like(tmp_path, CASES / "pce24_fixed_output.spice"), ["--ghz", "60"])
+    assert done.returncode == 0, done.stderr
+    deck = (tmp_path / "run1.sp").read_text().splitlines()
+    assert ".param frequency   = 60e9" in deck and ".param l_primary   = 60p" in deck
+    assert ".param max_step    = 0.4p" in deck and ".param l_secondary = 75p" in deck
+    assert ".param frequency   = 60e9" in (tmp_path / "balun.sp").read_text().splitlines()
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["eta_ratio"]) == pytest.approx(1.0, abs=0.02)
+
+
+def test_24ghz_band_is_the_default(tmp_path):
+    done = run(signoff_like(tmp_path, CASES / "pce24_fixed_output.spice"))
+    assert done.returncode == 0, done.stderr
+    deck = (tmp_path / "run1.sp").read_text().splitlines()
+    assert ".param frequency   = 24e9" in deck and ".param l_primary   = 150p" in deck
+    assert ".param time_step   = 0.5p" in deck and ".param max_step    = 1p" in deck
+
+
+def test_band_keeps_primary_reactance_and_steps_per_cycle():
+    low, high = pce24.BANDS[24], pce24.BANDS[60]
+
+    def value(text):
+        return float(text.rstrip("p")) * 1e-12 if text.endswith("p") else float(text)
+    assert value(low.frequency) * value(low.primary) == pytest.approx(value(high.frequency) * value(high.primary))
+    for band in (low, high):
+        assert 1 / (value(band.frequency) * value(band.max_step)) == pytest.approx(41.67, rel=0.01)
+
+
+def test_rf_mode_at_60ghz_needs_a_secondary(tmp_path):
+    done = run(signoff_like(tmp_path, CASES / "pce24_fixed_output.spice") | {"PCE24_MODE": "rf"}, ["--ghz", "60"])
+    assert done.returncode == 1 and "no secondary is tuned for the rf mode at 60 GHz" in done.stderr
+
+
+def test_unknown_band_fails():
+    done = run(os.environ, ["--ghz", "30"])
+    assert done.returncode == 2 and "invalid choice" in done.stderr

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,8 @@ import klayout.db as db
 import pytest
 
 from geode_tiles.export import export
+from geode_tiles.tech import Technology
+from geode_tiles.tech.templates import UNITS_FILE as UNITS
 from geode_tiles.rings import check
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -130,3 +133,36 @@ def test_gap_test_finds_a_wire(built, tech):
     copy.top_cell().shapes(copy.layer(*tech.layers[("Metal4", "drawing")])).insert(wire)
     gap = db.Region(db.Box(op.right, op.bottom, on.left, op.top))
     assert not (region(copy, tech, "Metal4") & gap).is_empty()
+
+
+# ----------------------------------------------------------------------------
+#  Sizes of each finger width
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width, expected", [(0.5, (16, 32, 8)), (1.0, (8, 16, 8)), (2.0, (4, 8, 4)),
+                                             (4.0, (2, 4, 2))])
+def test_counts_hold_total_width(tmp_path, width, expected):
+    units = tmp_path / "units.toml"
+    units.write_text(re.sub(r"(?m)^finger_width_um\s*=.*$", f"finger_width_um = {width}", UNITS.read_text()))
+    drawn = generator.sizes(Technology(units_file=units))
+    assert (drawn.nmos, drawn.pmos, drawn.per_row) == expected
+    assert drawn.nmos_rows % 2 == 0 and drawn.pmos_rows % 2 == 0
+
+
+def test_library_unit_gives_the_signed_off_grid(tech):
+    drawn = generator.sizes(tech)
+    assert (drawn.nmos_rows, drawn.pmos_rows, drawn.columns) == (2, 4, 10)
+    assert drawn.axis(tech) == pytest.approx(9.6)
+
+
+@pytest.mark.parametrize("widths, message", [((15.0, 32.0), "15.0 um of NMOS"), ((16.0, 31.0), "31.0 um of PMOS"),
+                                             ((0.0, 32.0), "0.0 um of NMOS")])
+def test_width_of_no_whole_count_fails(tech, widths, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        generator.sizes(tech, *widths)
+
+
+def test_odd_count_falls_back_to_narrower_rows(tech):
+    # 3 units per side fill pairs of rows only one unit to a row
+    assert generator.sizes(tech, 6.0, 32.0).per_row == 1
+    assert generator.sizes(tech, 24.0, 32.0).per_row == 4

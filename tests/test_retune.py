@@ -258,3 +258,32 @@ def test_secondary_at_corners(tmp_path, capsys):
     assert [call[:3] for call in fake.calls] == [("rf", "425p", "tt"), ("rf", "425p", "slow_hot")]
     with open(tmp_path / "figures.csv") as handle:
         assert [row["corner"] for row in csv.DictReader(handle)] == ["tt", "slow_hot"]
+
+
+def test_runner_passes_bench_and_defines(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(retune.subprocess, "run",
+                        lambda command, env, **_: seen.append(command) or
+                        type("Done", (), {"returncode": 0, "stdout": ""})())
+    retune.signoff_sim("standard", "75p", "tt", tmp_path, schematic=False, bench="pce60",
+                       defines=["gds=build/finger/w2/gds", "model=build/finger/w2/model"])
+    command = seen[0]
+    assert command[2:4] == [retune.CONFIG, "pce60"]
+    assert ["-D", "gds=build/finger/w2/gds"] == command[command.index("-D"):command.index("-D") + 2]
+    assert command.count("-D") == 2
+
+
+def test_figures_of_60ghz_bench_read():
+    text = output().replace("pce24 tt:", "pce60 tt:")
+    assert retune.read_figures(text, "tt", "pce60")["pce_pct"] == 30.0
+    with pytest.raises(retune.RetuneError, match="0 figure lines for pce24"):
+        retune.read_figures(text, "tt")
+
+
+def test_sweep_of_60ghz_bench(tmp_path, capsys):
+    def runner(mode, secondary, corner, folder):
+        pce = {55: 15.0, 65: 18.0, 75: 17.0}[retune.picohenries(secondary)]
+        return 1, output(corner, pce).replace("pce24 ", "pce60 ")
+    assert retune.main([str(tmp_path), "--bench", "pce60", "--first", "55", "--last", "75", "--step", "10"],
+                       runner=runner) == 0
+    assert capsys.readouterr().out == "65p\n"

@@ -11,15 +11,17 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from gate_unit import BAND, UnitError, within, worst
 from retune import Point, RetuneError, best, henries
 
-ROOT      = Path(__file__).resolve().parents[2]
-UNITS     = ROOT / "geode_tiles" / "tech" / "units.toml"
-SCHEMATIC = ROOT / "build" / "spice" / "rectifier.spice"
-WIDTHS    = (0.5, 1.0, 2.0, 4.0)
-CORNERS   = ("tt", "slow_hot")
-COARSE    = (250, 650, 50)      # first, last and step of the secondary in pH
-FINE      = 25                  # pH either side of the coarse peak
+ROOT        = Path(__file__).resolve().parents[2]
+UNITS       = ROOT / "geode_tiles" / "tech" / "units.toml"
+SCHEMATIC   = ROOT / "build" / "spice" / "rectifier.spice"
+WIDTHS      = (0.5, 1.0, 2.0, 4.0)
+CORNERS     = ("tt", "slow_hot")
+COARSE      = (250, 650, 50)    # first, last and step of the secondary in pH
+FINE        = 25                # pH either side of the coarse peak
+UNIT_TILES  = ("tile_nmos_unit", "tile_pmos_unit")
 
 FINGER_LINE = re.compile(r"^(finger_width_um\s*=\s*)(\S+)(.*)$", re.MULTILINE)
 LV_LINE     = re.compile(r"^(X\S+(?:\s+\S+){4}\s+(sg13_lv_[np]mos)\s.*)$", re.MULTILINE)
@@ -30,8 +32,14 @@ class StudyError(Exception):
     pass
 
 
-def variant(width):
-    return f"w{width:g}"
+def variant(width, nmos=None, pmos=None):
+    """Folder name of a variant; pair widths other than the block's are named too."""
+    name = f"w{width:g}"
+    if nmos is not None:
+        name += f"_n{nmos:g}"
+    if pmos is not None:
+        name += f"_p{pmos:g}"
+    return name
 
 # ----------------------------------------------------------------------------
 #  Variant sources
@@ -149,7 +157,7 @@ def run(command, environment=None):
         raise StudyError(f"{command[0]} {command[1]} stopped with status {done.returncode}")
 
 
-def prepare(width, folder):
+def prepare(width, folder, nmos=None, pmos=None):
     """Layout, schematic, Magic's extraction and the project's netlist of one variant."""
     sys.path.insert(0, str(ROOT / "blocks" / "rectifier"))
     import layout
@@ -159,7 +167,8 @@ def prepare(width, folder):
     units = folder / "units.toml"
     units.write_text(units_text(UNITS.read_text(), width))
     tech = Technology(units_file=units)
-    drawn = layout.sizes(tech)
+    widths = {"nmos_width": nmos or layout.NMOS_WIDTH, "pmos_width": pmos or layout.PMOS_WIDTH}
+    drawn = layout.sizes(tech, **widths)
     unit = tech.units["nmos_lv_unit"]
     counts = {"sg13_lv_nmos": drawn.nmos, "sg13_lv_pmos": drawn.pmos}
     try:
@@ -175,13 +184,31 @@ def prepare(width, folder):
     python = sys.executable
     scratch = folder / "tmp"
     scratch.mkdir(exist_ok=True)
-    run([python, "blocks/rectifier/layout.py", "--units", str(units), "--out", str(folder)],
+    run([python, "blocks/rectifier/layout.py", "--units", str(units), "--out", str(folder),
+         "--nmos-width", f"{widths['nmos_width']:g}", "--pmos-width", f"{widths['pmos_width']:g}"],
         os.environ | {"TMPDIR": str(scratch)})
     run(["signoff", "extract", "signoff/rectifier.cells.toml", "-D", f"gds={folder}/gds",
          "-D", f"spice={folder}/spice", "--to", str(folder / "magic"), "--out", str(folder / "magic" / "signoff"),
          "rectifier"])
     run([python, "-m", "geode_tiles.gate_model", str(folder / "magic" / "rectifier.spice"),
          str(folder / "model" / "rectifier.spice"), "--units", str(units)])
+
+
+def gates(folder):
+    """The variant's unit tiles, extracted, and their gate figures in each model."""
+    python = sys.executable
+    units = folder / "units.toml"
+    extracted = folder / "units"
+    scratch = folder / "tmp"
+    scratch.mkdir(exist_ok=True)
+    run([python, "-m", "geode_tiles.build", "--units", str(units), "--out", str(folder), *UNIT_TILES],
+        os.environ | {"TMPDIR": str(scratch)})
+    run(["signoff", "extract", "signoff/units.cells.toml", "-D", f"variant={folder}", "--to", str(extracted),
+         "--out", str(extracted / "signoff"), *UNIT_TILES])
+    for tile in UNIT_TILES:
+        run([python, "-m", "geode_tiles.gate_model", str(extracted / f"{tile}.spice"),
+             str(extracted / f"{tile}.model.spice"), "--units", str(units)])
+    run([python, "benches/rectifier/gate_unit.py", str(folder)])
 
 
 def tune(width, folder, jobs):
@@ -215,17 +242,73 @@ def tune(width, folder, jobs):
 # ----------------------------------------------------------------------------
 
 
-def report(folder, widths):
-    results = []
+def read_gates(path):
+    """Rows of gate_unit.py's table; a missing file or a garbled ratio fails."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise StudyError(f"cannot read {path}: {error}") from None
+    if not rows:
+        raise StudyError(f"{path} holds no row")
+    try:
+        return [(row["model"], float(row["rg_ratio"]), float(row["cg_ratio"])) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise StudyError(f"{path}: garbled row: {error}") from None
+
+
+def models_within(gates):
+    """For each model, its worst resistance and capacitance ratios and whether both lie in the band."""
+    verdicts = {}
+    for model in dict.fromkeys(model for model, _, _ in gates):
+        resistance = worst([rg for each, rg, _ in gates if each == model])
+        capacitance = worst([cg for each, _, cg in gates if each == model])
+        verdicts[model] = (resistance, capacitance, within(resistance) and within(capacitance))
+    return verdicts
+
+
+def plot(results, path, commit):
+    """PCE against finger width at each corner, as a PNG."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.0, 3.4), dpi=120)
+    for corner in CORNERS:
+        points = sorted((result.width_um, result.pce_pct) for result in results if result.corner == corner)
+        axes.plot([width for width, _ in points], [pce for _, pce in points], marker="o", label=corner)
+    axes.set_xscale("log", base=2)
+    axes.set_xticks(sorted({result.width_um for result in results}))
+    axes.get_xaxis().set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes.set_xlabel("finger width (um)")
+    axes.set_ylabel("PCE at 24 GHz, 1 mW (%)")
+    axes.axhline(20, color="grey", linestyle="--", linewidth=0.8)
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.text(0.01, 0.01, f"benches/rectifier/finger_study.py report at {commit}", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def report(folder, widths, picture=None, commit="unknown"):
+    results, gates = [], []
     for width in widths:
         results += read_results(Path(folder) / variant(width) / "result.csv")
+        gates += read_gates(Path(folder) / variant(width) / "units" / "gate.csv")
     write_results(Path(folder) / "study.csv", results)
-    width, worst = chosen(results)
+    width, worst_pce = chosen(results)
     for result in results:
         print(f"{result.width_um:4g} um {result.corner:9s} {henries(result.secondary_ph):>5}: "
               f"{result.pce_pct:7.3f} %  {result.pout_mw:.4f} mW  {result.vox_max_v:.3f} V")
-    for each, figure in worst.items():
+    for model, (resistance, capacitance, inside) in models_within(gates).items():
+        print(f"model {model}: worst rg ratio {resistance:.3f}, worst cg ratio {capacitance:.3f}, "
+              f"{'within' if inside else 'outside'} {BAND[0]} to {BAND[1]} at every width")
+    for each, figure in worst_pce.items():
         print(f"worst corner at {each:g} um: {figure:.3f} %")
+    if picture:
+        plot(results, picture, commit)
     print(f"chosen finger width: {width:g} um")
     return width
 
@@ -237,25 +320,38 @@ def main(argv=None):
     one.add_argument("width", type=float, help="finger width in um")
     one.add_argument("folder", type=Path, help="study folder; the variant works in FOLDER/wWIDTH")
     one.add_argument("--jobs", type=int, default=1, help="secondaries run at one time")
+    one.add_argument("--nmos", type=float, help="NMOS gate width per side in um, for the pair-size runs")
+    one.add_argument("--pmos", type=float, help="PMOS gate width per side in um, for the pair-size runs")
+    unit = commands.add_parser("gates", help="gate figures of the units of a variant already built")
+    unit.add_argument("width", type=float, help="finger width in um")
+    unit.add_argument("folder", type=Path, help="study folder")
     summary = commands.add_parser("report", help="table of every variant and the chosen width")
     summary.add_argument("folder", type=Path, help="study folder")
     summary.add_argument("--widths", default=",".join(f"{width:g}" for width in WIDTHS),
                          help="finger widths in um, with commas between them")
+    summary.add_argument("--plot", type=Path, help="PNG of PCE against finger width")
+    summary.add_argument("--commit", default="unknown", help="commit that made the figures, printed on the plot")
     args = parser.parse_args(argv)
     try:
         if args.command == "run":
             if args.jobs < 1:
                 raise StudyError(f"jobs must be at least 1, not {args.jobs}")
-            folder = (args.folder / variant(args.width)).resolve()
-            prepare(args.width, folder)
+            folder = (args.folder / variant(args.width, args.nmos, args.pmos)).resolve()
+            prepare(args.width, folder, args.nmos, args.pmos)
+            gates(folder)
             tune(args.width, folder, args.jobs)
+        elif args.command == "gates":
+            folder = (args.folder / variant(args.width)).resolve()
+            if not (folder / "units.toml").exists():
+                raise StudyError(f"{folder} holds no units.toml: run the variant first")
+            gates(folder)
         else:
             try:
                 widths = [float(width) for width in args.widths.split(",") if width]
             except ValueError:
                 raise StudyError(f"cannot read the widths {args.widths!r}") from None
-            report(args.folder, widths)
-    except (StudyError, RetuneError, ValueError, OSError) as error:
+            report(args.folder, widths, args.plot, args.commit)
+    except (StudyError, RetuneError, UnitError, ValueError, OSError) as error:
         print(f"finger_study: {error}", file=sys.stderr)
         return 1
     return 0

@@ -103,7 +103,7 @@ def corner_factors(text, path):
     block = re.search(r"^\.lib\s+mos_tt\s*$(.*?)^\.endl\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not block:
         raise UnitError(f"{path} has no section mos_tt")
-    return {name: float(value) for name, value in re.findall(r"\.param\s+(sg13g2_lv_[np]mos_toxov?o)\s*=\s*(\S+)",
+    return {name: float(value) for name, value in re.findall(r"\.param\s+(sg13g2_lv_[np]mos_tox(?:ov)?o)\s*=\s*(\S+)",
                                                               block[1])}
 
 

@@ -82,10 +82,11 @@ def sizes(tech, nmos_width=NMOS_WIDTH, pmos_width=PMOS_WIDTH):
     unit_width = unit["finger_width_um"] * unit["fingers"]
     nmos = unit_count(nmos_width, unit_width, "NMOS")
     pmos = unit_count(pmos_width, unit_width, "PMOS")
-    for per_row in range(ROW_UNITS, 0, -1):
-        if all((2 * count) % per_row == 0 and (2 * count // per_row) % 2 == 0 for count in (nmos, pmos)):
-            return Sizes(nmos, pmos, per_row)
-    raise ValueError(f"{nmos} NMOS and {pmos} PMOS units per side fill no common rows in pairs")
+
+    # one unit to a row always fills an even number of rows
+    per_row = max(units for units in range(1, ROW_UNITS + 1)
+                  if all((2 * count) % units == 0 and (2 * count // units) % 2 == 0 for count in (nmos, pmos)))
+    return Sizes(nmos, pmos, per_row)
 
 # ----------------------------------------------------------------------------
 #  Layout
@@ -174,10 +175,17 @@ def main(argv=None):
     parser.add_argument("--longer", type=float, default=0.0,
                         help="um added to the OP and ON leads, for the wiring hand check")
     parser.add_argument("--units", type=Path, help="unit-cell file in place of the library's, for the finger study")
+    parser.add_argument("--nmos-width", type=float, default=NMOS_WIDTH, help="NMOS gate width per side in um")
+    parser.add_argument("--pmos-width", type=float, default=PMOS_WIDTH, help="PMOS gate width per side in um")
     args = parser.parse_args(argv)
     path = Path(args.out) / "gds" / f"{NAME}.gds"
     tech = Technology(units_file=args.units) if args.units else technology()
-    export(rectifier(tech, lead=LEAD + args.longer), path)
+    try:
+        drawn = sizes(tech, args.nmos_width, args.pmos_width)
+    except ValueError as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    export(rectifier(tech, lead=LEAD + args.longer, drawn=drawn), path)
     print(f"wrote {path}")
     return 0
 
