@@ -83,19 +83,19 @@ rings: build
 # ----------------------------------------------------------------------------
 #  Wiring hand checks
 # ----------------------------------------------------------------------------
-# The rectifier is extracted as built and again with OP and ON leads longer
-# by LEAD_EXTRA um, so that the difference is the upper-metal pair alone.
-# Each extraction has its own report folder, because signoff empties it.
+# Magic's netlist of the rectifier as built is compared with that of a copy
+# whose OP and ON leads are longer by LEAD_EXTRA um, so that the difference
+# is the upper-metal pair alone. The copy's extraction has its own report
+# folder, because signoff empties it.
 
 LEAD_EXTRA  := 10
 WIRING      := $(BUILD)/wiring
 
 wiring: build
 	$(PYTHON) blocks/rectifier/layout.py --out $(WIRING)/longer --longer $(LEAD_EXTRA)
-	signoff extract signoff/rectifier.toml --to $(WIRING)/base --out $(WIRING)/base/signoff rectifier
-	signoff extract signoff/rectifier.toml -D gds=$(WIRING)/longer/gds --to $(WIRING)/longer \
+	signoff extract signoff/rectifier.cells.toml -D gds=$(WIRING)/longer/gds --to $(WIRING)/longer \
 	    --out $(WIRING)/longer/signoff rectifier
-	$(PYTHON) benches/rectifier/wiring.py $(WIRING)/base/rectifier.spice $(WIRING)/longer/rectifier.spice \
+	$(PYTHON) benches/rectifier/wiring.py $(BUILD)/magic/rectifier.spice $(WIRING)/longer/rectifier.spice \
 	    --extra $(LEAD_EXTRA)
 
 # ----------------------------------------------------------------------------

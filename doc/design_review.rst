@@ -17,8 +17,8 @@ severity, its fix and the test or run that covers it.
 
 The findings are listed below, most serious first. Step numbers refer to the
 order of work in geode-tiles architecture, section 7. The project is in
-step 2b, with the rectifier signed off on its extracted layout. No
-amplifier bench has run yet.
+step 3, with the rectifier signed off on the project's netlist of its
+layout. No amplifier bench has run yet.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +304,10 @@ listed in their own order, T1 to T3 and then M1.
        retuned for each. The rows are held in the standard mode until
        step 3 settles the sign-off model from the extracted unit's gate
        capacitance and resistance.
-     - doc/rectifier_model.rst. The finger study of step 3 is not run yet.
+     - doc/rectifier_model.rst for step 2a. Settled in step 3 by the gate
+       figures of Finger study of the lv unit, section 3: the rectifier
+       signs off in the standard mode on the project's netlist, which adds
+       the GatPoly of every finger. See F1 and F2.
 
 5 Rectifier layout
 ==================
@@ -357,11 +360,12 @@ own order.
        3.25 Ohm of extracted path to their gates. The standard mode of the
        lv models has no gate resistance either.
      - minor
-     - None in step 2b. The RF mode, which carries gate resistance, is
-       recorded on the extracted netlist. Step 3 settles the sign-off model
-       (M1).
-     - ``make wiring`` prints both hand figures. The RF mode on the
-       extracted netlist is in the Rectifier tuning report, section 6.
+     - Fixed in step 3. geode_tiles.gate_model adds a resistor of
+       R_sheet (d + W / 3) / L in series with the gate of every finger of
+       Magic's netlist, and the rectifier signs off on that netlist.
+     - ``make wiring`` prints both hand figures. The gate figures of each
+       unit against their hand figures are in Finger study of the lv unit,
+       section 3, and tests/test_gate_model.py covers the resistors.
    * - E3
      - The kit's Metal5 sidewall rule does not depend on the wires' width.
        For the two 9.31 um sheets of OP and ON the extraction gives
@@ -383,3 +387,55 @@ own order.
        measured.
      - tests/test_retune.py, test_missed_row_on_layout_keeps_point and
        test_status_one_on_layout_with_row_unmeasured_fails
+
+6 Finger study and sign-off model
+=================================
+
+The cases below were found in step 3, while the gate figures of the lv units
+were compared with hand figures and the finger study ran. They are numbered
+from F1 and listed most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F2
+     - The RF mode of the lv models on Magic's netlist counts the gate
+       capacitance twice. Its card adds 0.48 um to the charge width of
+       every finger and 25 nm to the NMOS charge length, while Magic
+       extracts the poly beyond Activ as well. At 1 um and 0.5 um the RF
+       gate capacitance reads 1.6 to 1.95 times the hand figure. Its gate
+       resistance assumes contacts at both finger ends, and reads 0.61 of
+       the hand figure for the 4 um NMOS unit, which has one contact.
+     - serious
+     - The rectifier signs off in the standard mode on the project's
+       netlist. The RF-mode figures of steps 2a and 2b stay as records.
+     - ``python3 benches/rectifier/finger_study.py gates WIDTH
+       build/finger`` at commit a144ef3, Finger study of the lv unit,
+       section 3
+   * - F1
+     - geode-tiles architecture, section 3.5, says that the standard mode
+       carries no gate resistance. Its card has a gate interface resistance
+       RINT / (W L), 50 Ohm for the 2 um NMOS unit and 3.8 Ohm for the
+       PMOS unit. It depends on the gate area alone, which is why PCE was
+       flat in finger width in that mode. What the standard mode lacks is
+       the GatPoly of each finger.
+     - minor
+     - The hand gate resistance counts RINT, the GatPoly and the contacts.
+       The project's netlist adds the GatPoly (E2).
+     - tests/test_gate_unit.py, test_hand_figures_of_the_1um_nmos_unit,
+       and the gate figures of Finger study of the lv unit, section 3
+   * - F3
+     - The kit's PCell library writes a file of a fixed name in the
+       temporary folder while it loads. Two layout builds started together
+       stop one of them with FileNotFoundError on /tmp/ptap1_code_pre.py,
+       as the first start of the four variants of the finger study did.
+     - minor
+     - benches/rectifier/finger_study.py gives each variant's build its own
+       TMPDIR. The Makefile's build runs one generator at a time.
+     - the finger study's runs of section 4 of Finger study of the lv unit

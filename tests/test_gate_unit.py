@@ -46,6 +46,7 @@ def test_nmos_card():
 def test_pmos_charge_length_with_length_variation():
     pmos = card("sg13g2_lv_pmos_psp")
     variation = 9.695e-8 * (1 - 0.03438 / 0.13)
+    assert pmos.drawn_length(0.13e-6) == pytest.approx(0.13e-6 + variation)
     assert pmos.charge_length(0.13e-6) == pytest.approx(0.13e-6 + variation - 2 * 2.5254e-8 - 9.5922e-8 - 3e-8)
     assert pmos.charge_length(0.13e-6) == pytest.approx(2.488e-8, rel=1e-3)
 
@@ -204,3 +205,11 @@ def test_command_without_model_netlist(tmp_path, capsys):
     assert gate_unit.main([str(folder)]) == 1
     assert "cannot read the unit's netlist" in capsys.readouterr().err
     assert not (folder / "units" / "gate.csv").exists()
+
+
+def test_pmos_interface_resistance_over_its_effective_length():
+    # the PMOS card's length variation makes the effective gate 0.2013 um long
+    pmos = card("sg13g2_lv_pmos_psp")
+    found = gate_unit.hand(pmos, FINGER, 2, 0.0, 0.0, 0.0)
+    assert found.rg_ohm == pytest.approx(1e-12 / (2e-6 * (0.13e-6 + 9.695e-8 * (1 - 0.03438 / 0.13))))
+    assert found.rg_ohm == pytest.approx(2.48, abs=0.01)

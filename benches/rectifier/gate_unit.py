@@ -76,9 +76,12 @@ class Card:
     dlq_m:        float
     dwq_m:        float         # added to the width of each finger
 
+    def drawn_length(self, length):
+        """The card's effective length, the drawn one with its length variation."""
+        return length + self.length_m * (1 + self.lvarl * 1e-6 / length)
+
     def charge_length(self, length):
-        variation = self.length_m * (1 + self.lvarl * 1e-6 / length)
-        return length + variation - 2 * self.lap_m + self.dlq_m
+        return self.drawn_length(length) - 2 * self.lap_m + self.dlq_m
 
 
 def read_card(text, model, path):
@@ -130,12 +133,13 @@ def hand(card, finger, fingers, contact_ohm, sheet, wiring_ff):
 
     The resistance is the gate contacts, one to a finger, the GatPoly of the
     fingers in parallel, and the model card's interface resistance over the
-    gate area. The capacitance is the oxide over the card's charge length
+    gate area with the card's length variation. The capacitance is the oxide over the card's charge length
     and width, both overlaps, and Magic's wiring capacitance of the gate net.
     """
     width = finger.width * fingers * 1e-6
     length = finger.length * 1e-6
-    resistance = contact_ohm / fingers + finger.ohm(sheet) / fingers + card.rint_ohm_m2 / (width * length)
+    interface = card.rint_ohm_m2 / (width * card.drawn_length(length))
+    resistance = contact_ohm / fingers + finger.ohm(sheet) / fingers + interface
     channel = card.oxide_f_m2 * (width + fingers * card.dwq_m) * card.charge_length(length)
     overlaps = 2 * card.overlap_f_m2 * width * card.overlap_m
     return Hand(resistance, (channel + overlaps) * 1e15 + wiring_ff)

@@ -207,15 +207,10 @@ def gate_path_hand(kit, geometry, rules, units, riser_um, riser_width_um):
 
 
 def poly_hand(kit, geometry, units):
-    """GatPoly of one side in Ohm: each finger fed from one end, and its run up to the strap."""
-    finger = kit.poly_sheet * geometry.width / geometry.length / 3
-    run = geometry.gate_y - geometry.contact / 2 - geometry.poly_cont - geometry.offset_y - geometry.width
-    finger += kit.poly_sheet * run / geometry.length
-    return finger / geometry.fingers / units
+    """GatPoly of one side in Ohm, as geode_tiles.gate_model adds it to the project's netlist."""
+    from geode_tiles.gate_model import finger_of
 
-# ----------------------------------------------------------------------------
-#  Checks
-# ----------------------------------------------------------------------------
+    return finger_of(geometry).ohm(kit.poly_sheet) / geometry.fingers / units
 
 
 @dataclass
@@ -333,8 +328,8 @@ def main(argv=None):
     for check in found:
         print(check.line())
     for pair, count in counts.items():
-        print(f"NOTE  {pair}_gatpoly_ohm = {poly_hand(kit, geometry, count):.3f} per side, a hand figure "
-              f"that the extracted netlist does not hold")
+        print(f"NOTE  {pair}_gatpoly_ohm = {poly_hand(kit, geometry, count):.3f} per side, which Magic's "
+              f"netlist leaves out and the project's netlist adds")
     passed = all(check.passed for check in found)
     print(f"WIRING {'PASS' if passed else 'FAIL'}: {sum(check.passed for check in found)} of {len(found)} "
           f"within {BAND[0]} to {BAND[1]} of the hand figure")

@@ -1,0 +1,299 @@
+..
+   ===========================================================================
+    finger_study.rst  --  finger width of the lv unit and sign-off model
+   ===========================================================================
+
+==============================
+Finger study of the lv unit
+==============================
+
+1 Purpose
+=========
+
+The library draws every transistor as a count of one unit cell. Its claim is
+that the right unit beats a device of any other finger width, because wide
+fingers add gate resistance and narrow fingers add capacitance. This report
+tests the claim on the rectifier itself after extraction, as geode-tiles
+architecture, sections 3.4 and 3.5, ask in step 3. It settles the model in
+which the rectifier signs off (design review M1), gives the rectifier's PCE
+for four finger widths in that model, and names the unit that the library
+keeps. It also gives pce60, the rectifier at 60 GHz.
+
+2 Variants
+==========
+
+Each variant is a whole rectifier drawn by blocks/rectifier/layout.py from a
+copy of geode_tiles/tech/units.toml with another finger width. The unit keeps
+two fingers of 0.13 um, and the counts hold the gate width of architecture
+section 3.1, 16 um per side for the NMOS pair and 32 um for the PMOS pair.
+The unit's height follows the finger, while its width of 1.92 um does not.
+The variants are listed below. Rows give the rows of the NMOS and of the
+PMOS pair, and the area is that of the whole block, whose 50 um width is
+set by C_STR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 16 14 12 14
+
+   * - Finger (um)
+     - Unit (um)
+     - NMOS units per side
+     - PMOS units per side
+     - Rows
+     - Unit height (um)
+     - Area (um²)
+   * - 0.5
+     - 1 / 0.13
+     - 16
+     - 32
+     - 4 and 8, of 8
+     - 2.10
+     - 4358
+   * - 1
+     - 2 / 0.13
+     - 8
+     - 16
+     - 2 and 4, of 8
+     - 2.52
+     - 3854
+   * - 2
+     - 4 / 0.13
+     - 4
+     - 8
+     - 2 and 4, of 4
+     - 3.78
+     - 4232
+   * - 4
+     - 8 / 0.13
+     - 2
+     - 4
+     - 2 and 4, of 2
+     - 5.88
+     - 4862
+
+``make finger-study`` runs the study. For each width it writes the unit file,
+the layout and the schematic netlist with the counts into
+build/finger/wWIDTH, extracts the layout through ``signoff extract`` with
+parasitics = "rc", and adds the GatPoly resistance of section 3. It then
+extracts the variant's two unit tiles and reads their gate figures, sweeps
+the balun secondary at tt from 250 to 650 pH in steps of 50 pH and then
+25 pH either side of the best point, and runs pce24 at slow_hot with the
+secondary chosen at tt. The script is benches/rectifier/finger_study.py. With
+``make -j4`` the four variants run side by side, each in its own folder.
+
+3 Gate figures and the sign-off model
+=====================================
+
+3.1 Method
+----------
+
+The two unit tiles, tile_nmos_unit and tile_pmos_unit, are built with the
+variant's unit and extracted with parasitics = "rc" through
+signoff/units.cells.toml. benches/rectifier/gate_unit.py drives the gate of
+each with a small signal at 24 GHz, with the drain, source and bulk held at
+the same DC level and the gate 1.2 V from it, so that the unit is on with no
+drain bias. It reads R_g = Re(1 / Y) and C_g = -1 / (2 pi f Im(1 / Y)) from
+the gate current at tt in three models, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Model
+     - Netlist and device mode
+   * - Magic
+     - Magic's netlist, standard mode, pre_layout = 0 as Magic writes it
+   * - RF
+     - Magic's netlist, every lv device with rfmode = 1
+   * - Sign-off
+     - the project's netlist, Magic's with a GatPoly resistor in series with
+       the gate of every finger, standard mode
+
+Magic writes one device for each finger. geode_tiles.gate_model adds to each
+the GatPoly of that finger, R_sheet (d + W / 3) / L, with the 7.0 Ohm per
+square of the kit's typical ITF file, the finger width W and length L, and
+the run d from the edge of Activ up to the poly strap, which is 0.20, 0.28,
+0.46 and 0.56 um for the four widths. The finger is fed from one end, so the
+distributed finger counts a third of its length. Magic's rc extraction gives
+GatPoly no resistance, which was design review E2.
+
+3.2 Hand figures
+----------------
+
+The hand resistance of one unit is the gate contact of each finger, 15 Ohm in
+the ITF file, the GatPoly of the two fingers in parallel, and the gate
+interface resistance of the standard model card, RINT / (W L) with RINT of
+1.3025e-11 Ohm m² for the NMOS and 1e-12 Ohm m² for the PMOS. The standard
+mode therefore does carry a gate resistance, 50 Ohm for the 2 um NMOS unit,
+which falls as the gate area grows and does not depend on the finger width at
+a given area.
+
+The hand capacitance is the oxide capacitance over the card's charge area,
+both overlaps and Magic's wiring capacitance of the gate net. The charge
+length is L + LVAR - 2 LAP + DLQ, and the charge width is W + DWQ per finger,
+each with pre_layout = 0 as the extracted netlist sets it. The overlaps are
+LOV wide with the overlap oxide TOXOVO. For the 1 um NMOS unit this gives
+1.14 fF of channel, 1.26 fF of overlaps and 0.44 fF of wiring, 2.84 fF in
+all, against 4.01 fF for the oxide under the drawn 2 um by 0.13 um.
+
+tests/test_gate_unit.py checks both hand figures of the 1 um NMOS unit term
+by term, and the band of 0.67 to 1.5, which a factor of 2 either way leaves.
+
+3.3 Results
+-----------
+
+The resistances are listed below in Ohm, with the ratio to the hand figure
+in brackets. The figures come from ``python3
+benches/rectifier/finger_study.py gates WIDTH build/finger`` at commit
+a144ef3, for each width, on the variants' folders of the study run of
+section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 20 20 20
+
+   * - Finger (um)
+     - Unit
+     - Hand
+     - Magic
+     - RF
+     - Sign-off
+   * - 0.5
+     - NMOS
+     - 119.7
+     - 73.0 (0.61)
+     - 116.5 (0.97)
+     - 80.3 (0.67)
+   * - 1
+     - NMOS
+     - 72.0
+     - 47.4 (0.66)
+     - 74.5 (1.04)
+     - 58.3 (0.81)
+   * - 2
+     - NMOS
+     - 62.9
+     - 29.9 (0.48)
+     - 53.2 (0.85)
+     - 55.7 (0.89)
+   * - 4
+     - NMOS
+     - 71.0
+     - 19.7 (0.28)
+     - 43.5 (0.61)
+     - 65.7 (0.93)
+   * - 0.5
+     - PMOS
+     - 27.2
+     - 13.9 (0.51)
+     - 40.5 (1.49)
+     - 19.9 (0.73)
+   * - 1
+     - PMOS
+     - 25.7
+     - 10.9 (0.43)
+     - 32.9 (1.28)
+     - 20.6 (0.80)
+   * - 2
+     - PMOS
+     - 39.8
+     - 9.6 (0.24)
+     - 32.3 (0.81)
+     - 33.5 (0.84)
+   * - 4
+     - PMOS
+     - 59.4
+     - 8.8 (0.15)
+     - 38.0 (0.64)
+     - 52.9 (0.89)
+
+The capacitances from the same runs are listed below in fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 20 20 20
+
+   * - Finger (um)
+     - Unit
+     - Hand
+     - Magic
+     - RF
+     - Sign-off
+   * - 0.5
+     - NMOS
+     - 1.61
+     - 1.91 (1.18)
+     - 3.15 (1.95)
+     - 1.91 (1.18)
+   * - 1
+     - NMOS
+     - 2.84
+     - 3.40 (1.20)
+     - 4.54 (1.60)
+     - 3.40 (1.20)
+   * - 2
+     - NMOS
+     - 5.32
+     - 6.41 (1.21)
+     - 7.37 (1.39)
+     - 6.41 (1.21)
+   * - 4
+     - NMOS
+     - 10.25
+     - 12.42 (1.21)
+     - 12.99 (1.27)
+     - 12.41 (1.21)
+   * - 0.5
+     - PMOS
+     - 1.45
+     - 1.45 (0.99)
+     - 2.72 (1.87)
+     - 1.45 (0.99)
+   * - 1
+     - PMOS
+     - 2.48
+     - 2.49 (1.00)
+     - 3.92 (1.58)
+     - 2.49 (1.00)
+   * - 2
+     - PMOS
+     - 4.57
+     - 4.62 (1.01)
+     - 6.35 (1.39)
+     - 4.62 (1.01)
+   * - 4
+     - PMOS
+     - 8.73
+     - 8.85 (1.01)
+     - 11.18 (1.28)
+     - 8.84 (1.01)
+
+3.4 Choice
+----------
+
+Only the project's netlist in the standard mode lies within 0.67 to 1.5 of
+both hand figures at every width. It is the sign-off model of the rectifier.
+The Makefile writes it to build/model/rectifier.spice, and
+signoff/rectifier.toml signs off on it through its extracted setting.
+
+- Magic's netlist in the standard mode has the capacitance right, but it
+  lacks the GatPoly. Its resistance falls to 0.15 of the hand figure at 4 um,
+  where the GatPoly is most of the gate resistance.
+- The RF mode counts the gate capacitance twice. Its card adds 0.48 um to the
+  charge width of every finger (DWQ), and 25 nm for the NMOS and 14 nm for
+  the PMOS to the charge length of a device of fewer than three fingers,
+  which every device of Magic's netlist is. Magic already extracts the poly
+  beyond Activ, so the RF capacitance reads 1.6 to 1.95 times the hand figure
+  at 1 and 0.5 um. Its gate resistance assumes contacts at both finger ends
+  (ngcon = 2), with RSHG of 3 and 20 Ohm per square and RGO of 40 and 22 Ohm
+  for the NMOS and the PMOS. The drawn units have one contact at one end, so
+  the RF resistance reads 0.61 of the hand figure at 4 um.
+- The sign-off model's resistance reads 0.67 to 0.93 of the hand figure. The
+  hand figure is an upper bound, because Magic places part of the gate net's
+  wiring capacitance ahead of the GatPoly resistors, while the hand sum puts
+  all of it behind. The 0.5 um NMOS unit lies at the band's edge, 0.671.
+
+The GatPoly resistors take the typical sheet resistance at every corner,
+because signoff reads the extracted netlist's values as numbers. The kit's
+corners move the sheet by -14 to +14 % (rsh_rsil of cornerRES.lib), which at
+1 um changes the gate resistance of a side by at most 0.3 Ohm.
