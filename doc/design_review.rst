@@ -411,17 +411,18 @@ from F1 and listed most serious first.
        extracts the poly beyond Activ as well. At 1 um and 0.5 um the RF
        gate capacitance reads 1.6 to 1.95 times the hand figure. Its gate
        resistance assumes contacts at both finger ends, and reads 0.61 of
-       the hand figure for the 4 um NMOS unit, which has one contact.
+       the hand figure for the 4 um NMOS unit, which has one contact at one
+       end, and 1.65 for the 0.5 um PMOS unit.
      - serious
      - The rectifier signs off in the standard mode on the project's
        netlist. The RF-mode figures of steps 2a and 2b stay as records.
      - ``python3 benches/rectifier/finger_study.py gates WIDTH
-       build/finger`` at commit a144ef3, Finger study of the lv unit,
+       build/finger`` at commit 8d0c8ff, Finger study of the lv unit,
        section 3
    * - F1
      - geode-tiles architecture, section 3.5, says that the standard mode
        carries no gate resistance. Its card has a gate interface resistance
-       RINT / (W L), 50 Ohm for the 2 um NMOS unit and 3.8 Ohm for the
+       RINT / (W L), 50 Ohm for the 2 um NMOS unit and 2.5 Ohm for the
        PMOS unit. It depends on the gate area alone, which is why PCE was
        flat in finger width in that mode. What the standard mode lacks is
        the GatPoly of each finger.

@@ -123,10 +123,11 @@ GatPoly no resistance, which was design review E2.
 The hand resistance of one unit is the gate contact of each finger, 15 Ohm in
 the ITF file, the GatPoly of the two fingers in parallel, and the gate
 interface resistance of the standard model card, RINT / (W L) with RINT of
-1.3025e-11 Ohm m² for the NMOS and 1e-12 Ohm m² for the PMOS. The standard
-mode therefore does carry a gate resistance, 50 Ohm for the 2 um NMOS unit,
-which falls as the gate area grows and does not depend on the finger width at
-a given area.
+1.3025e-11 Ohm m² for the NMOS and 1e-12 Ohm m² for the PMOS, where L is the
+card's effective length with its length variation LVAR. The standard mode
+therefore does carry a gate resistance, 50 Ohm for the 2 um NMOS unit and
+2.5 Ohm for the PMOS unit, which falls as the gate area grows and does not
+depend on the finger width at a given area.
 
 The hand capacitance is the oxide capacitance over the card's charge area,
 both overlaps and Magic's wiring capacitance of the gate net. The charge
@@ -145,7 +146,7 @@ by term, and the band of 0.67 to 1.5, which a factor of 2 either way leaves.
 The resistances are listed below in Ohm, with the ratio to the hand figure
 in brackets. The figures come from ``python3
 benches/rectifier/finger_study.py gates WIDTH build/finger`` at commit
-a144ef3, for each width, on the variants' folders of the study run of
+8d0c8ff, for each width, on the variants' folders of the study run of
 section 4.
 
 .. list-table::
@@ -184,25 +185,25 @@ section 4.
      - 65.7 (0.93)
    * - 0.5
      - PMOS
-     - 27.2
-     - 13.9 (0.51)
-     - 40.5 (1.49)
-     - 19.9 (0.73)
+     - 24.5
+     - 13.9 (0.57)
+     - 40.5 (1.65)
+     - 19.9 (0.81)
    * - 1
      - PMOS
-     - 25.7
-     - 10.9 (0.43)
-     - 32.9 (1.28)
-     - 20.6 (0.80)
+     - 24.3
+     - 10.9 (0.45)
+     - 32.9 (1.35)
+     - 20.6 (0.85)
    * - 2
      - PMOS
-     - 39.8
-     - 9.6 (0.24)
-     - 32.3 (0.81)
-     - 33.5 (0.84)
+     - 39.1
+     - 9.6 (0.25)
+     - 32.3 (0.83)
+     - 33.5 (0.86)
    * - 4
      - PMOS
-     - 59.4
+     - 59.1
      - 8.8 (0.15)
      - 38.0 (0.64)
      - 52.9 (0.89)
@@ -287,7 +288,8 @@ signoff/rectifier.toml signs off on it through its extracted setting.
   at 1 and 0.5 um. Its gate resistance assumes contacts at both finger ends
   (ngcon = 2), with RSHG of 3 and 20 Ohm per square and RGO of 40 and 22 Ohm
   for the NMOS and the PMOS. The drawn units have one contact at one end, so
-  the RF resistance reads 0.61 of the hand figure at 4 um.
+  the RF resistance reads 0.61 of the hand figure for the 4 um NMOS unit and
+  1.65 for the 0.5 um PMOS unit.
 - The sign-off model's resistance reads 0.67 to 0.93 of the hand figure. The
   hand figure is an upper bound, because Magic places part of the gate net's
   wiring capacitance ahead of the GatPoly resistors, while the hand sum puts

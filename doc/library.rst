@@ -148,7 +148,18 @@ The unit parameters (PCell, model, finger width, length and finger count)
 are set in geode_tiles/tech/units.toml and nowhere else. The entry of
 pmos_lv_unit names only its PCell and model and takes its sizes from the
 entry of nmos_lv_unit, so that the finger study changes both units in one
-place. An entry of its own for a PMOS size is refused.
+place. An entry of its own for a PMOS size is refused. The finger study of
+step 3 kept the finger width of 1.0 um (Finger study of the lv unit,
+section 5). ``python -m geode_tiles.build --units FILE`` and the
+rectifier's generator take another unit file for such a study.
+
+Magic's rc extraction gives GatPoly no resistance. geode_tiles.gate_model
+therefore adds a resistor in series with the gate of every finger of an
+extracted netlist, R_sheet (d + W / 3) / L, where d is the run of GatPoly
+from the edge of Activ up to the unit's poly strap, 0.20 um for the 1 um
+unit, and the kit's typical sheet is 7.0 Ohm per square. It gives 28.72 Ohm
+per finger of the 1 um unit, and it refuses a device that is not one finger
+of the library's unit.
 
 The pmos PCell draws its pSD 0.18 um beyond Activ. Two abutted units would
 then leave a notch of pSD narrower than the 0.31 um of pSD.b, so the PMOS

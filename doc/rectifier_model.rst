@@ -11,8 +11,10 @@ Rectifier in the two lv device modes
 =========
 
 The kit's lv models have a standard mode and an RF mode (instance parameter
-rfmode = 1). Only the RF mode carries gate resistance, non-quasi-static
-charge and a substrate network. This report gives the rectifier's PCE at
+rfmode = 1). Only the RF mode carries the finger's gate resistance,
+non-quasi-static charge and a substrate network. The standard mode carries
+a gate interface resistance that depends on the gate area alone (design
+review F1). This report gives the rectifier's PCE at
 24 GHz on its schematic in both modes, each with the balun secondary
 retuned at tt for that mode, as geode-tiles architecture, section 3.5, and
 Design review of the first-release plan, section 7 (M1), ask from step 2a.
@@ -379,3 +381,14 @@ Before extraction the RF mode holds 2.2 points above the 20 % limit of
 pce_24ghz at slow_hot. The plan's budget expects extraction to cost 3 to 5
 points, so row 1 stays at risk in the RF model until step 3 settles the
 sign-off model. No extracted netlist was simulated for this report.
+
+9 Sign-off model
+================
+
+Step 3 settled the model from the gate figures of the extracted units
+(Finger study of the lv unit, section 3). The rectifier signs off in the
+standard mode on the project's netlist, which adds the GatPoly of every
+finger to Magic's netlist. The RF mode on an extracted netlist counts the
+gate capacitance twice (design review F2), so the RF-mode figures of this
+report and of the Rectifier tuning report are records and no longer a
+candidate model.

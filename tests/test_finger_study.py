@@ -207,3 +207,10 @@ def test_report_draws_the_plot(tmp_path, capsys):
 def test_gates_of_a_variant_not_built_fail(tmp_path, capsys):
     assert study.main(["gates", "2", str(tmp_path)]) == 1
     assert "holds no units.toml" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("sweep", ["450,850", "450,850,50,5", "450,eight,50"])
+def test_garbled_sweep_fails(tmp_path, capsys, sweep):
+    assert study.main(["run", "1", str(tmp_path), "--sweep", sweep]) == 1
+    assert "sweep" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())

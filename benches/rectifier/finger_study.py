@@ -211,7 +211,7 @@ def gates(folder):
     run([python, "benches/rectifier/gate_unit.py", str(folder)])
 
 
-def tune(width, folder, jobs):
+def tune(width, folder, jobs, coarse=COARSE):
     """Secondary swept at tt in the sign-off model, then the chosen one at the other corners."""
     python = sys.executable
     defines = []
@@ -219,7 +219,7 @@ def tune(width, folder, jobs):
         defines += ["--define", f"{name}={folder}/{name}"]
     retune = [python, "benches/rectifier/retune.py", "--layout", "--jobs", str(jobs)] + defines
 
-    first, last, step = COARSE
+    first, last, step = coarse
     run(retune + [str(folder / "coarse"), "--first", str(first), "--last", str(last), "--step", str(step)])
     coarse = best(read_points(folder / "coarse" / "sweep.csv"))
     if coarse.secondary_ph in (first, last):
@@ -322,6 +322,8 @@ def main(argv=None):
     one.add_argument("--jobs", type=int, default=1, help="secondaries run at one time")
     one.add_argument("--nmos", type=float, help="NMOS gate width per side in um, for the pair-size runs")
     one.add_argument("--pmos", type=float, help="PMOS gate width per side in um, for the pair-size runs")
+    one.add_argument("--sweep", default=",".join(str(value) for value in COARSE), metavar="FIRST,LAST,STEP",
+                     help="coarse sweep of the secondary in pH")
     unit = commands.add_parser("gates", help="gate figures of the units of a variant already built")
     unit.add_argument("width", type=float, help="finger width in um")
     unit.add_argument("folder", type=Path, help="study folder")
@@ -336,10 +338,16 @@ def main(argv=None):
         if args.command == "run":
             if args.jobs < 1:
                 raise StudyError(f"jobs must be at least 1, not {args.jobs}")
+            try:
+                coarse = tuple(int(value) for value in args.sweep.split(","))
+            except ValueError:
+                raise StudyError(f"cannot read the sweep {args.sweep!r}") from None
+            if len(coarse) != 3:
+                raise StudyError(f"the sweep {args.sweep!r} is not FIRST,LAST,STEP")
             folder = (args.folder / variant(args.width, args.nmos, args.pmos)).resolve()
             prepare(args.width, folder, args.nmos, args.pmos)
             gates(folder)
-            tune(args.width, folder, args.jobs)
+            tune(args.width, folder, args.jobs, coarse)
         elif args.command == "gates":
             folder = (args.folder / variant(args.width)).resolve()
             if not (folder / "units.toml").exists():

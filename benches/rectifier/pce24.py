@@ -27,22 +27,25 @@ SECONDS     = 3600          # per ngspice run; an extracted run in the RF mode t
 
 @dataclass(frozen=True)
 class Band:
-    """The bench at one carrier: the balun's primary, the time steps and the secondaries."""
+    """The bench at one carrier: the balun's primary, the time steps, the first drive and the secondaries."""
 
     frequency: str
     primary:   str
     time_step: str
     max_step:  str
+    nominal:   float            # dBm of the first run
     secondary: dict
 
 
 # The secondary is retuned at tt on the project's netlist of the layout in
 # each device mode and frozen for every corner (Rectifier tuning report and
 # Finger study of the lv unit). At 60 GHz the primary keeps the reactance
-# it has at 24 GHz, and the time steps keep 42 steps to a cycle.
+# it has at 24 GHz, and the time steps keep 42 steps to a cycle. The first
+# drive at 60 GHz lies near 1 mW on the extracted netlist at tt, which saves
+# a run of 5 to 7 minutes on a loaded core.
 BANDS = {
-    24: Band("24e9", "150p", "0.5p", "1p",   {"standard": "450p", "rf": "375p"}),
-    60: Band("60e9", "60p",  "0.2p", "0.4p", {"standard": "75p"}),
+    24: Band("24e9", "150p", "0.5p", "1p",   NOMINAL_DBM, {"standard": "450p", "rf": "375p"}),
+    60: Band("60e9", "60p",  "0.2p", "0.4p", 9.5,         {"standard": "75p"}),
 }
 SECONDARY   = BANDS[24].secondary
 
@@ -263,7 +266,7 @@ def main(argv=None):
             raise BenchError(f"no secondary is tuned for the {args.mode} mode at {args.ghz} GHz: give --secondary")
         simulate = Simulator(places["DIR"], places["HEADER"], places["NETLIST"], args.mode, secondary, args.added,
                              band)
-        best, runs = search(simulate)
+        best, runs = search(simulate, band.nominal)
         balun = simulate.balun(best.drive_dbm)
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"pce24: {error}", file=sys.stderr)
