@@ -280,7 +280,10 @@ listed in their own order, T1 to T3 and then M1.
        is recorded with its commit.
      - Rectifier tuning report, at commits 19ef41b and 98fd487. 10, 20
        and 40 fF cost 2.9, 6.9 and 14.4 points at tt on the extracted
-       netlist. The retune of step 3 is not run yet.
+       netlist. In step 3 the secondary was retuned in the sign-off model
+       for every finger width at commit 854f95d and for every pair size at
+       commits a144ef3 and 1d249a9, and 725 pH is frozen for the pairs of
+       10 and 20 um (Finger study of the lv unit, sections 4 and 6).
    * - T3
      - A linear step on a convex P_out curve lands low. Runs of 0.866,
        1.042 and 0.9995 mW pass the window of 0.98 to 1.02 mW, but a

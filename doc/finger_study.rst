@@ -299,3 +299,260 @@ The GatPoly resistors take the typical sheet resistance at every corner,
 because signoff reads the extracted netlist's values as numbers. The kit's
 corners move the sheet by -14 to +14 % (rsh_rsil of cornerRES.lib), which at
 1 um changes the gate resistance of a side by at most 0.3 Ohm.
+
+4 PCE against finger width
+==========================
+
+The four variants ran side by side in a worktree of their own at commit
+854f95d, each with ``python3 benches/rectifier/finger_study.py run WIDTH
+build/finger``, with ``--jobs 2`` for 0.5 um and ``--jobs 1`` for the others.
+Each point is one whole drive search of pce24 at 24 GHz, in the sign-off
+model, with the search window of 0.98 to 1.02 mW. The secondary chosen at tt
+is the point of highest PCE in the window over both sweeps, and the same
+secondary runs at slow_hot. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 16 16 17 17
+
+   * - Finger (um)
+     - Secondary (pH)
+     - tt PCE (%)
+     - slow_hot PCE (%)
+     - tt vox_max_v (V)
+     - slow_hot vox_max_v (V)
+   * - 0.5
+     - 275
+     - 22.02
+     - 19.66
+     - 1.430
+     - 1.467
+   * - 1
+     - 450
+     - 27.45
+     - 25.08
+     - 1.427
+     - 1.465
+   * - 2
+     - 525
+     - 26.55
+     - 24.58
+     - 1.438
+     - 1.475
+   * - 4
+     - 550
+     - 21.07
+     - 19.90
+     - 1.482
+     - 1.508
+
+The plot below shows PCE against finger width at both corners. It was drawn
+by ``python3 benches/rectifier/finger_study.py report build/finger --plot
+doc/finger_study.png --commit 854f95d`` on the same folders, with the
+script of the commit that adds this report.
+
+.. image:: finger_study.png
+   :width: 70%
+   :alt: PCE against finger width
+
+The sweep of each variant at tt is listed below, in % at each secondary in
+pH. The 0.5 um variant resonates lowest. Its narrow fingers carry the most
+gate capacitance per um of gate, 1.91 fF per um for the NMOS unit against
+1.70 fF per um at 1 um (section 3.3), and the most drain and source
+periphery, which was not measured here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Secondary
+     - 0.5 um
+     - 1 um
+     - 2 um
+     - 4 um
+   * - 250
+     - 20.58
+     - 9.92
+     - 7.45
+     - 6.27
+   * - 275
+     - 22.02
+     - not run
+     - not run
+     - not run
+   * - 300
+     - 21.11
+     - 15.28
+     - 10.95
+     - 8.90
+   * - 325
+     - 18.74
+     - not run
+     - not run
+     - not run
+   * - 350
+     - 16.02
+     - 21.45
+     - 15.31
+     - 12.02
+   * - 400
+     - 11.42
+     - 26.26
+     - 20.04
+     - 15.33
+   * - 425
+     - not run
+     - 27.36
+     - not run
+     - not run
+   * - 450
+     - 8.37
+     - 27.45
+     - 24.10
+     - 18.30
+   * - 475
+     - not run
+     - 26.67
+     - 25.49
+     - not run
+   * - 500
+     - 6.40
+     - 25.27
+     - 26.31
+     - 20.38
+   * - 525
+     - not run
+     - not run
+     - 26.55
+     - 20.88
+   * - 550
+     - 5.10
+     - 21.58
+     - 26.26
+     - 21.07
+   * - 575
+     - not run
+     - not run
+     - not run
+     - 20.95
+   * - 600
+     - 4.19
+     - 18.01
+     - 24.40
+     - 20.58
+   * - 650
+     - 3.53
+     - 14.90
+     - 21.81
+     - 19.27
+
+5 Chosen unit
+=============
+
+The 1 um finger has the highest PCE at both corners, 0.90 points above the
+2 um finger at tt and 0.50 points at slow_hot, which is more than the 0.25
+points by which the landing of a drive search alone can move a figure
+(Rectifier in the two lv device modes, section 5). Narrower fingers lose to
+their capacitance and wider ones to their GatPoly. The 4 um unit has
+33 Ohm of gate resistance per NMOS side. The 0.5 um and 4 um units miss
+row 1 at slow_hot.
+
+The library keeps nmos_lv_unit and pmos_lv_unit at two fingers of 1.0 um,
+the value that geode_tiles/tech/units.toml already held, so no tile changes
+and none is signed off again. The study used the starting sizes of
+architecture section 3.1, and it was not repeated at the pair sizes of
+section 6.
+
+6 Pair sizes
+============
+
+The finger study ran at the starting sizes of 16 and 32 um of gate per side.
+With the 1 um unit chosen, the pair sizes were retuned in the sign-off model
+at tt, each size a whole rectifier with its secondary swept as in section 4,
+by ``python3 benches/rectifier/finger_study.py run 1 build/sizes --nmos N
+--pmos P --sweep FIRST,LAST,STEP``. The sizes of 20 and 12 um ran at commit
+a144ef3 and the others at commit 1d249a9, each in a worktree of its own.
+
+Smaller pairs resonate with a larger secondary and draw less reactive
+current through the balun's windings, the wiring and the gates, so PCE
+rises as the pairs shrink. The peak voltage across the oxide rises too,
+because the same 1 mW needs a larger swing on OP and ON. The sizes are
+therefore chosen for the highest PCE at the worst corner among those whose
+vox_max_v stays at or below 1.60 V at tt and slow_hot. This keeps 50 mV
+below the 1.65 V of row 3 for the coupling along the wide sheets that the
+extraction leaves out (design review E3) and for the spread of the GatPoly
+sheet over the corners. The results are listed below, with the PMOS pair
+at twice the NMOS pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 15 15
+
+   * - NMOS per side (um)
+     - PMOS per side (um)
+     - Secondary (pH)
+     - tt PCE (%)
+     - slow_hot PCE (%)
+     - tt vox_max_v (V)
+     - slow_hot vox_max_v (V)
+   * - 20
+     - 40
+     - 350
+     - 24.75
+     - not run
+     - 1.382
+     - not run
+   * - 16
+     - 32
+     - 450
+     - 27.45
+     - 25.08
+     - 1.427
+     - 1.465
+   * - 12
+     - 24
+     - 600
+     - 31.81
+     - 28.88
+     - 1.497
+     - 1.535
+   * - 10
+     - 20
+     - 725
+     - 33.08
+     - 29.92
+     - 1.543
+     - 1.592
+   * - 8
+     - 16
+     - 825
+     - 33.81
+     - 30.28
+     - 1.606
+     - 1.669
+   * - 6
+     - 12
+     - 1075
+     - 34.74
+     - 30.92
+     - 1.712
+     - 1.793
+
+The run of 20 um was stopped after its sweep had passed its peak, and 350 pH
+is the best of its points from 250 to 500 pH. The size of 16 um is the 1 um
+variant of section 4. Three runs were stopped before they finished, because
+their sizes could not win. A pair of 4 and 8 um had reached 26.38 % at
+1100 pH and was still rising, with a smaller pair than 6 and 12 um, which
+already breaks row 3. Pairs of 8 um of NMOS with 12 or 24 um of PMOS reached
+31.84 % at 800 pH and 31.88 % at 650 pH at tt, below the ratio of 2 at the
+same NMOS size.
+
+The rectifier is drawn with 10 um of NMOS and 20 um of PMOS per side, five
+and ten units, at a secondary of 725 pH. It gains 5.6 points at tt and
+4.8 points at slow_hot over the starting sizes, while its oxide voltage
+stays 58 mV below row 3 at slow_hot. blocks/rectifier/layout.py and the
+schematic hold these sizes, tests/test_rectifier.py holds the schematic's
+counts equal to the generator's, and benches/rectifier/pce24.py holds
+725 pH for the standard mode. The layout is the variant of this run, the
+same by KLayout's LayoutDiff. Both pairs now have five units to a row, so
+the block is a mirror image about x = 6.72 um.

@@ -536,7 +536,7 @@ reported at commit 98fd487.
      - 143.6
    * - tile_nmos_xpair8
      - cross_pair, count 8 per side, rows 2, plates. The NMOS pair of the
-       rectifier with its source apart from the ring.
+       rectifier at its starting size, with its source apart from the ring.
      - 143.6
    * - tile_pring
      - guard_ring, kind p, width 1, around an empty box of four by four
@@ -547,7 +547,7 @@ reported at commit 98fd487.
      - 29.146
    * - tile_pmos_xpair16
      - cross_pair of pmos_lv_unit, count 16 per side, rows 4, plates, n
-       ring on S. The PMOS pair of the rectifier.
+       ring on S. The PMOS pair of the rectifier at its starting size.
      - 295.08
    * - tile_nring
      - guard_ring, kind n, width 2, net W, around an empty box of four by

@@ -170,9 +170,10 @@ def test_report_of_two_variants(tmp_path, capsys):
     for width in (1.0, 2.0):
         folder = tmp_path / study.variant(width)
         write_result(folder, [row for row in STUDY if row.width_um == width])
-        write_gates(folder, [(width, "nmos", "signoff", 0.9, 1.1)])
+        write_gates(folder, [(width, "nmos", "signoff", 0.9, 1.1), (width, "nmos", "rf", 1.0, 1.6)])
     assert study.main(["report", str(tmp_path), "--widths", "1,2"]) == 0
     out = capsys.readouterr().out
+    assert "model rf: worst rg ratio 1.000, worst cg ratio 1.600, outside 0.67 to 1.5 at one width or more" in out
     assert out.splitlines()[-1] == "chosen finger width: 2 um"
     assert "model signoff: worst rg ratio 0.900, worst cg ratio 1.100, within 0.67 to 1.5 at every width" in out
 

@@ -273,12 +273,12 @@ def test_60ghz_band_in_deck(tmp_path):
     assert done.returncode == 0, done.stderr
     deck = (tmp_path / "run1.sp").read_text().splitlines()
     assert ".param frequency   = 60e9" in deck and ".param l_primary   = 60p" in deck
-    assert ".param max_step    = 0.4p" in deck and ".param l_secondary = 75p" in deck
+    assert ".param max_step    = 0.4p" in deck and ".param l_secondary = 120p" in deck
     assert ".param frequency   = 60e9" in (tmp_path / "balun.sp").read_text().splitlines()
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["eta_ratio"]) == pytest.approx(1.0, abs=0.02)
     assert float(figures["drive_dbm"]) == pce24.BANDS[60].nominal
-    assert ".param drive_dbm   = 9.500000" in deck
+    assert ".param drive_dbm   = 8.000000" in deck
 
 
 def test_24ghz_band_is_the_default(tmp_path):

@@ -2,6 +2,7 @@
 #  test_rectifier.py  --  rectifier schematic against the library's units
 # ============================================================================
 
+import importlib.util
 import os
 import re
 import shutil
@@ -18,10 +19,10 @@ SECONDS = 120
 
 # devices of architecture section 3.1: unit, count, and nets D G S B or top, bottom
 EXPECTED = {
-    "XM1": ("nmos_lv_unit", 8,  ("OP", "ON", "VSS", "VSS")),
-    "XM2": ("nmos_lv_unit", 8,  ("ON", "OP", "VSS", "VSS")),
-    "XM3": ("pmos_lv_unit", 16, ("OP", "ON", "OUT", "OUT")),
-    "XM4": ("pmos_lv_unit", 16, ("ON", "OP", "OUT", "OUT")),
+    "XM1": ("nmos_lv_unit", 5,  ("OP", "ON", "VSS", "VSS")),
+    "XM2": ("nmos_lv_unit", 5,  ("ON", "OP", "VSS", "VSS")),
+    "XM3": ("pmos_lv_unit", 10, ("OP", "ON", "OUT", "OUT")),
+    "XM4": ("pmos_lv_unit", 10, ("ON", "OP", "OUT", "OUT")),
     "XC1": ("cmim_unit",    16, ("OUT", "VSS")),
 }
 
@@ -87,6 +88,16 @@ def test_devices_are_counts_of_units(written, tech):
         else:
             assert {key: params[key] for key in ("w", "l", "ng")} == \
                 {key: str(value) for key, value in template.device_params.items()}, name
+
+
+def test_schematic_counts_are_the_layout_counts(written, tech):
+    spec = importlib.util.spec_from_file_location("rectifier_generator", ROOT / "blocks" / "rectifier" / "layout.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    drawn = generator.sizes(tech)
+    found = devices(written)
+    assert [int(found[name][2]["m"]) for name in ("XM1", "XM2")] == [drawn.nmos] * 2
+    assert [int(found[name][2]["m"]) for name in ("XM3", "XM4")] == [drawn.pmos] * 2
 
 
 def test_no_ideal_element(written):

@@ -144,15 +144,17 @@ def test_gap_test_finds_a_wire(built, tech):
 def test_counts_hold_total_width(tmp_path, width, expected):
     units = tmp_path / "units.toml"
     units.write_text(re.sub(r"(?m)^finger_width_um\s*=.*$", f"finger_width_um = {width}", UNITS.read_text()))
-    drawn = generator.sizes(Technology(units_file=units))
+    # the finger study's gate widths, 16 and 32 um per side
+    drawn = generator.sizes(Technology(units_file=units), 16.0, 32.0)
     assert (drawn.nmos, drawn.pmos, drawn.per_row) == expected
     assert drawn.nmos_rows % 2 == 0 and drawn.pmos_rows % 2 == 0
 
 
 def test_library_unit_gives_the_signed_off_grid(tech):
     drawn = generator.sizes(tech)
-    assert (drawn.nmos_rows, drawn.pmos_rows, drawn.columns) == (2, 4, 10)
-    assert drawn.axis(tech) == pytest.approx(9.6)
+    assert (drawn.nmos, drawn.pmos, drawn.per_row) == (5, 10, 5)
+    assert (drawn.nmos_rows, drawn.pmos_rows, drawn.columns) == (2, 4, 7)
+    assert drawn.axis(tech) == pytest.approx(6.72)
 
 
 @pytest.mark.parametrize("widths, message", [((15.0, 32.0), "15.0 um of NMOS"), ((16.0, 31.0), "31.0 um of PMOS"),

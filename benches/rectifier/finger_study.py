@@ -23,6 +23,11 @@ COARSE      = (250, 650, 50)    # first, last and step of the secondary in pH
 FINE        = 25                # pH either side of the coarse peak
 UNIT_TILES  = ("tile_nmos_unit", "tile_pmos_unit")
 
+# The study holds the starting sizes of architecture section 3.1, whatever
+# the block draws, so that its variants stay those of its report.
+NMOS_WIDTH  = 16.0              # um per side
+PMOS_WIDTH  = 32.0
+
 FINGER_LINE = re.compile(r"^(finger_width_um\s*=\s*)(\S+)(.*)$", re.MULTILINE)
 LV_LINE     = re.compile(r"^(X\S+(?:\s+\S+){4}\s+(sg13_lv_[np]mos)\s.*)$", re.MULTILINE)
 COLUMNS     = ("width_um", "corner", "secondary_ph", "pce_pct", "pout_mw", "vox_max_v", "drive_dbm")
@@ -167,7 +172,7 @@ def prepare(width, folder, nmos=None, pmos=None):
     units = folder / "units.toml"
     units.write_text(units_text(UNITS.read_text(), width))
     tech = Technology(units_file=units)
-    widths = {"nmos_width": nmos or layout.NMOS_WIDTH, "pmos_width": pmos or layout.PMOS_WIDTH}
+    widths = {"nmos_width": nmos or NMOS_WIDTH, "pmos_width": pmos or PMOS_WIDTH}
     drawn = layout.sizes(tech, **widths)
     unit = tech.units["nmos_lv_unit"]
     counts = {"sg13_lv_nmos": drawn.nmos, "sg13_lv_pmos": drawn.pmos}
@@ -286,7 +291,8 @@ def plot(results, path, commit):
     axes.axhline(20, color="grey", linestyle="--", linewidth=0.8)
     axes.grid(True, linewidth=0.3)
     axes.legend()
-    figure.text(0.01, 0.01, f"benches/rectifier/finger_study.py report at {commit}", fontsize=6, color="grey")
+    figure.text(0.01, 0.01, f"benches/rectifier/finger_study.py report, figures of commit {commit}", fontsize=6,
+                color="grey")
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -304,7 +310,8 @@ def report(folder, widths, picture=None, commit="unknown"):
               f"{result.pce_pct:7.3f} %  {result.pout_mw:.4f} mW  {result.vox_max_v:.3f} V")
     for model, (resistance, capacitance, inside) in models_within(gates).items():
         print(f"model {model}: worst rg ratio {resistance:.3f}, worst cg ratio {capacitance:.3f}, "
-              f"{'within' if inside else 'outside'} {BAND[0]} to {BAND[1]} at every width")
+              f"{'within' if inside else 'outside'} {BAND[0]} to {BAND[1]} "
+              f"{'at every width' if inside else 'at one width or more'}")
     for each, figure in worst_pce.items():
         print(f"worst corner at {each:g} um: {figure:.3f} %")
     if picture:

@@ -37,17 +37,19 @@ class Band:
     secondary: dict
 
 
-# The secondary is retuned at tt on the project's netlist of the layout in
-# each device mode and frozen for every corner (Rectifier tuning report and
-# Finger study of the lv unit). At 60 GHz the primary keeps the reactance
+# The secondary is retuned at tt on the project's netlist of the layout and
+# frozen for every corner (Finger study of the lv unit, sections 6 and 7).
+# The RF mode counts the gate capacitance twice on an extracted netlist, so
+# it has no frozen secondary and takes one from --secondary. At 60 GHz the
+# primary keeps the reactance
 # it has at 24 GHz, and the time steps keep 42 steps to a cycle. The first
-# drive at 60 GHz lies near 1 mW on the extracted netlist at tt, which saves
+# drive at 60 GHz lies near 1 mW on the project's netlist at tt, which saves
 # a run of 5 to 7 minutes on a loaded core.
 BANDS = {
-    24: Band("24e9", "150p", "0.5p", "1p",   NOMINAL_DBM, {"standard": "450p", "rf": "375p"}),
-    60: Band("60e9", "60p",  "0.2p", "0.4p", 9.5,         {"standard": "75p"}),
+    24: Band("24e9", "150p", "0.5p", "1p",   NOMINAL_DBM, {"standard": "725p"}),
+    60: Band("60e9", "60p",  "0.2p", "0.4p", 8.0,         {"standard": "120p"}),
 }
-SECONDARY   = BANDS[24].secondary
+MODES       = ("standard", "rf")
 
 ADDED       = re.compile(r"\d+(\.\d+)?f")
 COMPLAINT   = re.compile(r"^\s*(error|warning|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
@@ -240,14 +242,14 @@ def main(argv=None):
     # which runs it with the environment it was given.
     parser = argparse.ArgumentParser(prog="python3 benches/rectifier/pce24.py")
     parser.add_argument("--ghz", type=int, choices=sorted(BANDS), default=24, help="carrier frequency in GHz")
-    parser.add_argument("--mode", choices=sorted(SECONDARY), default=os.environ.get("PCE24_MODE", "standard"))
+    parser.add_argument("--mode", choices=MODES, default=os.environ.get("PCE24_MODE", "standard"))
     parser.add_argument("--secondary", default=os.environ.get("PCE24_SECONDARY"),
                         help="secondary inductance, as 625p; the mode's frozen value if absent")
     parser.add_argument("--added", default=os.environ.get("PCE24_ADDED"),
                         help="capacitance added from OP to ON, as 10f, for the wiring budget")
     args = parser.parse_args(argv)
-    if args.mode not in SECONDARY:
-        print(f"pce24: mode {args.mode!r} is not one of {', '.join(sorted(SECONDARY))}", file=sys.stderr)
+    if args.mode not in MODES:
+        print(f"pce24: mode {args.mode!r} is not one of {', '.join(MODES)}", file=sys.stderr)
         return 2
     if args.added and not ADDED.fullmatch(args.added):
         print(f"pce24: added capacitance {args.added!r} is not a number of fF written as 10f", file=sys.stderr)

@@ -13,7 +13,7 @@ from dataclasses import asdict, dataclass
 from functools import partial
 from pathlib import Path
 
-from pce24 import SECONDARY, WINDOW_MW, finite
+from pce24 import MODES, WINDOW_MW, finite
 
 ROOT       = Path(__file__).resolve().parents[2]
 CONFIG     = "signoff/rectifier.toml"
@@ -185,7 +185,7 @@ def main(argv=None, runner=None):
     # every point goes to stderr as it is measured.
     parser = argparse.ArgumentParser(prog="python3 benches/rectifier/retune.py")
     parser.add_argument("folder", type=Path, help="folder for the table and the run folders, under build/")
-    parser.add_argument("--mode", default="standard", help=f"one of {', '.join(sorted(SECONDARY))}")
+    parser.add_argument("--mode", default="standard", help=f"one of {', '.join(MODES)}")
     parser.add_argument("--first", type=int, default=FIRST_PH, help="first secondary in pH")
     parser.add_argument("--last", type=int, default=LAST_PH, help="last secondary in pH")
     parser.add_argument("--step", type=int, default=STEP_PH, help="step in pH")
@@ -205,8 +205,8 @@ def main(argv=None, runner=None):
         print(describe(point), file=sys.stderr, flush=True)
 
     try:
-        if args.mode not in SECONDARY:
-            raise RetuneError(f"mode {args.mode!r} is not one of {', '.join(sorted(SECONDARY))}")
+        if args.mode not in MODES:
+            raise RetuneError(f"mode {args.mode!r} is not one of {', '.join(MODES)}")
         if args.jobs < 1:
             raise RetuneError(f"jobs must be at least 1, not {args.jobs}")
         args.folder.mkdir(parents=True, exist_ok=True)

@@ -16,11 +16,11 @@ from geode_tiles.tiles import ringed
 
 NAME = "rectifier"
 
-# Sizes of architecture section 3.1 as total gate width per side. The
-# counts follow from the unit's finger width, so that every unit of the
-# finger study draws the same devices.
-NMOS_WIDTH = 16.0           # um per side
-PMOS_WIDTH = 32.0
+# Gate width per side, retuned in the sign-off model on the extracted layout
+# (Finger study of the lv unit, section 6). The counts follow from the
+# unit's finger width.
+NMOS_WIDTH = 10.0           # um per side
+PMOS_WIDTH = 20.0
 ROW_UNITS  = 8              # units to a row at most, in both pairs
 CSTR_UNITS = 16
 CSTR_ROWS  = 4
