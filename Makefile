@@ -143,7 +143,8 @@ rectifier-model: $(NETLISTS) $(STAMP)
 # ----------------------------------------------------------------------------
 # Outside CI. Each finger width is a whole rectifier with the same total
 # gate width, in a folder of its own, so that make -j4 runs the four side by
-# side. A variant takes about an hour of one ngspice thread for each job.
+# side. A variant took 40 to 120 minutes with one or two jobs each, eight
+# ngspice threads sharing six cores.
 
 FINGER        := $(BUILD)/finger
 FINGER_WIDTHS := 0.5 1 2 4

@@ -422,6 +422,19 @@ from F1 and listed most serious first.
      - ``python3 benches/rectifier/finger_study.py gates WIDTH
        build/finger`` at commit 8d0c8ff, Finger study of the lv unit,
        section 3
+   * - F4
+     - The starting pair sizes of 16 and 32 um per side came from a
+       schematic sweep with no GatPoly and no wiring. In the sign-off model
+       the pairs of 10 and 20 um give 5.6 points more at tt and 4.8 more at
+       slow_hot. Smaller pairs still raise PCE, but the pairs of 8 and 16 um
+       put 1.669 V across the oxide at slow_hot, past the 1.65 V of row 3.
+     - major
+     - Pairs of 10 and 20 um per side at a secondary of 725 pH. The sizes
+       are chosen among those that keep vox_max_v at or below 1.60 V at tt
+       and slow_hot.
+     - size runs of Finger study of the lv unit, section 6, at commits
+       a144ef3 and 1d249a9, and ``signoff run signoff/rectifier.toml`` at
+       commit fc974b5
    * - F1
      - geode-tiles architecture, section 3.5, says that the standard mode
        carries no gate resistance. Its card has a gate interface resistance

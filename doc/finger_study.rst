@@ -556,3 +556,128 @@ counts equal to the generator's, and benches/rectifier/pce24.py holds
 725 pH for the standard mode. The layout is the variant of this run, the
 same by KLayout's LayoutDiff. Both pairs now have five units to a row, so
 the block is a mirror image about x = 6.72 um.
+
+7 Sign-off at the chosen unit and sizes
+=======================================
+
+``signoff run signoff/rectifier.toml`` at commit fc974b5 signed the
+rectifier off on the project's netlist of the pairs of 10 and 20 um, with
+the secondary at 725 pH for every corner, and its verdict was SIGNOFF PASS.
+DRC, LVS and extraction passed, and the fault rectifier_swapped_gates was
+caught with 0.38 to 1.10 % of PCE. The figures are listed below. Against the
+starting pairs on Magic's netlist, signed off at commit 19ef41b with 25.32 %
+at slow_hot, the worst corner gains 4.6 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+   * - pce_24ghz (%)
+     - at least 20
+     - 33.08
+     - 29.92
+     - 35.37
+   * - pout_24ghz (mW)
+     - 0.98 to 1.02
+     - 1.002
+     - 1.001
+     - 1.012
+   * - oxide_24ghz (V)
+     - at most 1.65
+     - 1.543
+     - 1.592
+     - 1.509
+   * - drive (dBm)
+     - none
+     - 4.82
+     - 5.24
+     - 4.57
+   * - balun_efficiency, source_power
+     - 0.98 to 1.02
+     - 1.000
+     - 1.000
+     - 1.000
+   * - pce_60ghz (%), stretch
+     - at least 20
+     - 16.30
+     - not run
+     - not run
+
+8 PCE at 60 GHz
+===============
+
+pce60 is pce24 at 60 GHz, run by the same script with ``--ghz 60``. The
+primary of the balun is scaled from 150 to 60 pH, so that its reactance is
+that of 24 GHz, the time steps are scaled to keep 42 steps to a cycle, and
+the first drive is 8 dBm. The secondary was swept at tt on the project's
+netlist of the chosen layout by ``python3 benches/rectifier/retune.py
+--bench pce60 --layout`` at commit 1d249a9, with the folder of the size run
+of 10 and 20 um given through ``--define``. Its first drive was 9.5 dBm,
+which moves only the point where a search lands in the window of 0.98 to
+1.02 mW. The sweep is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Secondary (pH)
+     - PCE (%)
+     - P_out (mW)
+     - Drive (dBm)
+   * - 100
+     - 14.47
+     - 0.996
+     - 8.38
+   * - 110
+     - 16.09
+     - 1.008
+     - 7.97
+   * - 120
+     - 16.30
+     - 1.015
+     - 7.95
+   * - 130
+     - 15.32
+     - 1.014
+     - 8.21
+   * - 140
+     - 13.72
+     - 1.008
+     - 8.66
+   * - 150
+     - 11.99
+     - 1.002
+     - 9.22
+
+The secondary is frozen at 120 pH. The stretch row pce_60ghz asks for 20 %
+at tt and is not met. The sign-off of section 7 gave 16.30 % at tt, from a search of two runs. On the starting pairs of 16 and 32 um
+the same sweep peaked at 70 pH with 11.84 % (commit 854f95d).
+
+The dissertation reports 28.2 % at 1 mW in its abstract and 28.3 % at high
+input power in section 6.1, measured at 60 GHz into 1 kOhm (Millimeter-Wave
+Wireless Power Transfer Systems for the Internet of Things). That rectifier
+was drawn in a 40 nm digital CMOS process, sized for 60 GHz and tuned on
+chip, while this one is sized at 24 GHz in SG13G2 with 0.13 um devices and
+is driven through the bench's balun with k = 0.75 and Q = 12. The figure
+here is about 12 points below the dissertation's. No pair size was tuned
+for 60 GHz.
+
+9 What was not run
+==================
+
+The items below were not run for this report.
+
+- The RF mode was not run on the project's netlist, where it would count
+  the GatPoly twice, nor again on Magic's netlist for the new sizes.
+- The finger widths were ranked at the starting pair sizes only, and the
+  pair sizes at the 1 um unit only.
+- The pair sizes were swept with the PMOS pair at twice the NMOS pair. Two
+  other ratios at 8 um of NMOS were stopped at tt before their sweeps
+  ended (section 6).
+- fast_cold ran only in the sign-off of section 7, not in the study.
+- No mismatch sample was run. The gate figures were read at tt only.

@@ -54,12 +54,12 @@ Every device is a count of the library's units, as listed below.
      - Arrangement
    * - NMOS pair
      - nmos_lv_unit
-     - 8 per side
-     - cross_pair, 2 rows of 8, plates, source on the p ring
+     - 5 per side
+     - cross_pair, 2 rows of 5, plates, source on the p ring
    * - PMOS pair
      - pmos_lv_unit
-     - 16 per side
-     - cross_pair, 4 rows of 8, plates, well and n ring on OUT
+     - 10 per side
+     - cross_pair, 4 rows of 5, plates, well and n ring on OUT
    * - C_STR
      - cmim_unit
      - 16
@@ -69,10 +69,11 @@ Every device is a count of the library's units, as listed below.
 ========
 
 blocks/rectifier/layout.py draws the block from the library's primitives,
-and ``make build`` writes build/gds/rectifier.gds. The two pairs have eight
-units to a row and share one column grid, so the block is a mirror image
-about x = 9.6 um, with OP on the left and ON on the right. The picture
-below was drawn by ``make pictures``.
+and ``make build`` writes build/gds/rectifier.gds. The pair sizes of 10 and
+20 um of gate per side come from the retune of Finger study of the lv unit,
+section 6. The two pairs have five units to a row and share one column
+grid, so the block is a mirror image about x = 6.72 um, with OP on the left
+and ON on the right. The picture below was drawn by ``make pictures``.
 
 .. image:: blocks/rectifier.png
    :width: 70%
@@ -92,8 +93,8 @@ therefore keeps the common path short and wide, as listed below.
    * - Path
      - Drawing
    * - OP and ON
-     - Each pair rises to Metal5 plates through 20 or 40 single-cut stacks
-       per net (library guide, section 4.2). One Metal5 sheet per net, 9.31
+     - Each pair rises to Metal5 plates through 12 or 24 single-cut stacks
+       per net (library guide, section 4.2). One Metal5 sheet per net, 6.43
        um wide, covers the plates of both pairs and ends in the lead. The
        sheets are 0.96 um apart with nothing between them.
    * - VSS
@@ -101,20 +102,24 @@ therefore keeps the common path short and wide, as listed below.
        on each side rises from the ring, through stacks of 1 by 4 cuts, to
        the bottom plate of C_STR.
    * - OUT
-     - Ten stacks of 2 by 2 cuts rise from the top band of the n ring to a
-       TopMetal1 sheet that runs up to the bus of C_STR.
+     - Seven stacks of 2 by 2 cuts, one to a column, rise from the top band
+       of the n ring to a TopMetal1 sheet that runs up to the bus of C_STR.
 
-``signoff run signoff/rectifier.toml`` at commit 19ef41b reported an area
-of 3854 um² for the bounding box.
+``signoff run signoff/rectifier.toml`` at commit fc974b5 reported an area
+of 3854 um² for the bounding box, which C_STR sets.
 
 4 Sign-off results
 ==================
 
-The rows are held on the netlist that Magic extracts with parasitics = "rc",
-in the standard mode of the lv models, with the secondary frozen at 450 pH
-(Rectifier tuning report). ``signoff run signoff/rectifier.toml`` at commit
-19ef41b gave the figures below. DRC with the kit's deck, LVS against the
-xschem netlist and extraction passed.
+The rows are held on the project's netlist of the layout, in the standard
+mode of the lv models, with the secondary frozen at 725 pH. The project's
+netlist is the one that Magic extracts with parasitics = "rc", with a
+GatPoly resistor added in series with the gate of every finger by
+geode_tiles.gate_model, and signoff/rectifier.toml names it in its extracted
+setting. The gate figures of the units behind this choice are in Finger
+study of the lv unit, section 3. ``signoff run signoff/rectifier.toml`` at
+commit fc974b5 gave the figures below, with the verdict SIGNOFF PASS. DRC
+with the kit's deck, LVS against the xschem netlist and extraction passed.
 
 .. list-table::
    :header-rows: 1
@@ -127,67 +132,68 @@ xschem netlist and extraction passed.
      - fast_cold
    * - pce_24ghz (%)
      - at least 20
-     - 27.74
-     - 25.32
-     - 29.35
+     - 33.08
+     - 29.92
+     - 35.37
    * - pout_24ghz (mW)
      - 0.98 to 1.02
-     - 0.990
-     - 0.999
-     - 0.991
+     - 1.002
+     - 1.001
+     - 1.012
    * - oxide_24ghz (V)
      - at most 1.65
-     - 1.427
-     - 1.465
-     - 1.403
+     - 1.543
+     - 1.592
+     - 1.509
    * - drive (dBm)
      - none
-     - 5.53
-     - 5.96
-     - 5.28
+     - 4.82
+     - 5.24
+     - 4.57
    * - balun_efficiency, source_power
      - 0.98 to 1.02
      - 1.000
      - 1.000
      - 1.000
 
-The CI job, ``bash .ci/run`` on a clean clone at commit d7c1135 under
-``taskset -c 0,1``, signed the rectifier off with the same figures and the
-verdict SIGNOFF PASS. The table that signoff left in
-build/signoff/rectifier/spec/table.md there is reproduced below.
+pce60 gave 16.30 % at tt against the 20 % of the stretch row pce_60ghz,
+which is printed and gates nothing (Finger study of the lv unit,
+section 8). The table that signoff left in
+build/signoff/rectifier/spec/table.md is reproduced below.
 
 .. code-block:: text
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | DC output power over available source power, 24 GHz, 50 Ohm source, while 1 mW is delivered into 1 kOhm | at least 20 | 25.323 | % | slow_hot | 25.323 | 29.354 | met |
-   | DC power into 1 kOhm at the operating point of pce_24ghz | at least 0.98, at most 1.02 | 0.99019 | mW | tt | 0.99019 | 0.99868 | met |
-   | largest gate-source or gate-drain voltage of any device over one cycle (SG13G2 Process Specification, section 2.1) | at most 1.65 | 1.4649 | V | slow_hot | 1.4028 | 1.4649 | met |
-   | as pce_24ghz, at 60 GHz | at least 20 |  | % |  |  |  | not measured (stretch) |
+   | DC output power over available source power, 24 GHz, 50 Ohm source, while 1 mW is delivered into 1 kOhm | at least 20 | 29.922 | % | slow_hot | 29.922 | 35.37 | met |
+   | DC power into 1 kOhm at the operating point of pce_24ghz | at least 0.98, at most 1.02 | 1.012 | mW | fast_cold | 1.0009 | 1.012 | met |
+   | largest gate-source or gate-drain voltage of any device over one cycle (SG13G2 Process Specification, section 2.1) | at most 1.65 | 1.5922 | V | slow_hot | 1.5092 | 1.5922 | met |
+   | as pce_24ghz, at 60 GHz | at least 20 | 16.298 | % | tt | 16.298 | 16.298 | missed (stretch) |
    | layout area of the whole rectifier | at most 10000 | 3854 | um2 | the bounding box of rectifier | 3854 | 3854 | met (stretch) |
    | efficiency of the bench's balun into its optimum load over k^2 Q^2 / (1 + sqrt(1 + k^2 Q^2))^2, 24 GHz | at least 0.98, at most 1.02 | 1 | ratio | tt | 1 | 1 | met |
    | power of the bench's source into 50 Ohm over the available power that divides pce_24ghz | at least 0.98, at most 1.02 | 1 | ratio | tt | 1 | 1 | met |
 
 The fault rectifier_swapped_gates patches the schematic and the cross_pair
 generator alike. The same run rebuilt the copy with ``make netlists
-build/gds/rectifier.gds``, and spec:pce_24ghz caught it with 0.20 to 0.66 %
-of PCE over the three corners.
+build/gds/rectifier.gds build/model/rectifier.spice``, and spec:pce_24ghz
+caught it with 0.38 to 1.10 % of PCE over the three corners.
 
-On the schematic the same bench gave 36.13, 33.67 and 37.12 % with its
-secondary at 625 pH (Rectifier bench). Extraction thus costs 7.8 to
-8.4 points. A probe with every wiring resistor shorted puts about 3 points
-of this at tt on the wiring resistance (Rectifier tuning report, section 5).
+The oxide voltage of slow_hot lies 58 mV below row 3. The pair sizes were
+chosen to keep it at or below 1.60 V (Finger study of the lv unit,
+section 6), because smaller pairs with more PCE put more swing on OP and
+ON. The sizes of step 2b, pairs of 16 and 32 um at 450 pH, gave 27.74,
+25.32 and 29.35 % on Magic's netlist at commit 19ef41b, and 27.45 and
+25.08 % at tt and slow_hot on the project's netlist at commit 854f95d.
 
 5 Extracted wiring
 ==================
 
-``make wiring`` extracts the rectifier as built and again with leads 10 um
-longer, and runs benches/rectifier/wiring.py on both netlists. At commit
-9075426, whose layout is that of commit 19ef41b, it printed the figures
-below for OP. The CI job runs it too. Its figures for ON lie within
-0.21 fF and 0.01 Ohm of these. The resistance of a kind of terminal is the
-mean drop from the port when each terminal of that kind draws an equal
-share of 1 A.
+``make wiring`` runs benches/rectifier/wiring.py on Magic's netlist of the
+rectifier as built and on that of a copy whose leads are 10 um longer. At
+commit fc974b5 it printed the figures below for OP. The CI job runs it too.
+Its figures for ON lie within 0.12 fF and 0.02 Ohm of these. The resistance
+of a kind of terminal is the mean drop from the port when each terminal of
+that kind draws an equal share of 1 A.
 
 .. list-table::
    :header-rows: 1
@@ -197,33 +203,34 @@ share of 1 A.
      - Value
      - Unit
    * - Capacitance from OP to ON
-     - 25.13
+     - 12.97
      - fF
    * - Capacitance from OP to OUT
-     - 23.61
+     - 15.91
      - fF
    * - Capacitance from OP to VSS
-     - 14.88
+     - 10.93
      - fF
    * - Resistance to the NMOS gates
-     - 6.27
+     - 9.80
      - Ohm
    * - Resistance to the NMOS drains
-     - 3.67
+     - 6.00
      - Ohm
    * - Resistance to the PMOS gates
-     - 3.25
+     - 5.07
      - Ohm
    * - Resistance to the PMOS drains
-     - 1.95
+     - 3.16
      - Ohm
    * - Resistance to every terminal of OP
-     - 1.20
+     - 1.86
      - Ohm
 
-Of the 25.13 fF from OP to ON, the two pairs alone carried 19.2 fF in the
-first layout, through the straps and gate risers inside each unit. The
-plates and the sheets add the rest.
+The pairs of 10 and 20 um carry about half the capacitance from OP to ON of
+the starting pairs of 16 and 32 um, which gave 25.13 fF at commit 9075426.
+Their fewer units in parallel raise the resistance to each kind of terminal
+in about the ratio of the counts.
 
 The script compares four extracted figures with hand figures from the kit's
 parasitic tables (the interconnect technology file and Magic's extraction
@@ -241,51 +248,52 @@ which a factor of 2 in either sense fails. The results are listed below.
      - Ratio
    * - OP to ON per um of lead (aF/um)
      - Metal5 sidewall coefficient over the 0.96 um space plus its offset
-     - 55.07
+     - 54.49
      - 54.16
-     - 1.017
+     - 1.006
    * - OP to the rest per um of lead (aF/um)
-     - Metal5 area capacitance over the 9.31 um width and the fringe of
+     - Metal5 area capacitance over the 6.43 um width and the fringe of
        both edges
-     - 105.44
-     - 121.49
-     - 0.868
+     - 82.06
+     - 100.94
+     - 0.813
    * - NMOS gate path (Ohm)
      - Per unit, a GatPoly contact on each finger, Via1, Via2, the Metal3
        riser and Via2, less the drain's three Activ contacts and Via1, over
-       8 units
-     - 2.600
-     - 2.525
-     - 1.029
+       5 units
+     - 3.801
+     - 4.041
+     - 0.941
    * - PMOS gate path (Ohm)
-     - The same over 16 units
-     - 1.300
-     - 1.263
-     - 1.029
+     - The same over 10 units
+     - 1.903
+     - 2.020
+     - 0.942
 
-The extracted netlist holds no GatPoly resistance, because the kit's
-extraction rules give none for poly. The hand figure for it is 1.80 Ohm per
-side for the NMOS pair and 0.90 Ohm for the PMOS pair, from 7 Ohm per
+Magic's netlist holds no GatPoly resistance, because the kit's extraction
+rules give none for poly. The project's netlist, on which the rows are
+held, adds it for every finger (section 4). Its hand figure is 2.87 Ohm per
+side for the NMOS pair and 1.44 Ohm for the PMOS pair, from 7 Ohm per
 square, each 1 um finger fed from one end and its 0.2 um run up to the
-contact. This is a listed weakness of the present sign-off, which the
-standard mode of the lv models shares, since it has no gate resistance
-either (design review M1). The RF mode of section 6 stands in for it.
+contact.
 
 The sidewall coefficient of the kit's rules does not depend on the width
-of the two wires. For sheets 9.31 um wide, a field solution would add the
+of the two wires. For sheets 6.43 um wide, a field solution would add the
 coupling through the oxide above and below the space, which the rules leave
-out. No field solver was run. A rough conformal-map estimate gives about
-twice the coupling per um, which on the 20 um of the sheets is about 1 fF
-more from OP to ON. This is listed in section 7.
+out. No field solver was run. A rough conformal-map estimate for the sheets
+of 9.31 um gave about twice the coupling per um, which on the 20 um of the
+sheets is about 1 fF more from OP to ON (design review E3). This is listed
+in section 7.
 
 6 RF mode of the lv models
 ==========================
 
-The RF mode of the lv models adds gate resistance, non-quasi-static charge
-and wider charge per finger (Rectifier in the two lv device modes). On the
-extracted netlist, with its own secondary of 375 pH, it gave 22.59 % at tt
-and 20.70 % at slow_hot (Rectifier tuning report, section 6). These figures
-are recorded beside the rows and gate nothing.
+The RF mode of the lv models adds the finger's gate resistance,
+non-quasi-static charge and wider charge per finger. On the pairs of 16 and
+32 um and Magic's netlist it gave 22.59 % at tt and 20.70 % at slow_hot with
+its own secondary of 375 pH (Rectifier tuning report, section 6). On an
+extracted netlist it counts the gate capacitance twice (design review F2),
+so it is no longer run, and those figures stay as a record of step 2b.
 
 7 Open items
 ============
@@ -299,12 +307,11 @@ The items below stand open after this sign-off.
    * - Item
      - State
    * - pce_60ghz
-     - Stretch row, not measured. The bench pce60 comes with step 3.
-   * - Sign-off model
-     - The rows are held in the standard mode of the lv models until the
-       finger study of step 3 settles the model (design review M1).
-   * - GatPoly resistance
-     - Not in the extracted netlist (section 5).
+     - Stretch row, measured at tt and unmet (section 4 and Finger study of
+       the lv unit, section 7).
+   * - GatPoly over the corners
+     - The project's netlist takes the typical sheet of 7.0 Ohm per square
+       at every corner (Finger study of the lv unit, section 3.4).
    * - Coupling of wide sheets
      - The kit's rules may give about half the coupling from OP to ON
        along the sheets, about 1 fF (section 5).

@@ -17,6 +17,11 @@ and slow_hot with 0, 10, 20 and 40 fF added from OP to ON, the extracted
 capacitance from OP to ON, and pce24 in the RF mode of the lv models on the
 same netlist.
 
+Every figure here belongs to step 2b, with the pairs of 16 and 32 um per side
+on Magic's netlist. Step 3 moved the sign-off to the project's netlist, which
+adds the GatPoly of every finger, and the pairs to 10 and 20 um at a
+secondary of 725 pH (Finger study of the lv unit, sections 3 and 6).
+
 2 Method
 ========
 

@@ -45,24 +45,34 @@ def finger_of(geometry):
     return Finger(geometry.width, geometry.length, round(run, 4))
 
 
-def read_sheet(root):
-    """GatPoly sheet resistance in Ohm per square from the kit's typical ITF file."""
+def itf_value(text, kind, name, key, path):
+    """A positive number of the kit's ITF file, as RPSQ of CONDUCTOR GatPoly."""
+    block = re.search(rf"^{kind}\s+{name}\s*\{{([^}}]*)\}}", text, re.MULTILINE)
+    value = block and re.search(rf"\b{key}\s*=\s*(\S+)", block[1])
+    if not value:
+        raise ModelError(f"{path} gives no {key} for {name}")
+    try:
+        number = float(value[1])
+    except ValueError:
+        raise ModelError(f"{path} gives {name} {key} as {value[1]!r}") from None
+    if not number > 0:
+        raise ModelError(f"{path} gives {name} {key} {number}, which is not positive")
+    return number
+
+
+def read_itf(root):
     path = Path(root) / ITF
     try:
-        text = path.read_text()
+        return path.read_text(), path
     except OSError as error:
         raise ModelError(f"cannot read {path}: {error}") from None
-    block = re.search(r"^CONDUCTOR\s+GatPoly\s*\{([^}]*)\}", text, re.MULTILINE)
-    value = block and re.search(r"\bRPSQ\s*=\s*(\S+)", block[1])
-    if not value:
-        raise ModelError(f"{path} gives no RPSQ for GatPoly")
-    try:
-        sheet = float(value[1])
-    except ValueError:
-        raise ModelError(f"{path} gives GatPoly RPSQ as {value[1]!r}") from None
-    if not sheet > 0:
-        raise ModelError(f"{path} gives GatPoly RPSQ {sheet}, which is not positive")
-    return sheet
+
+
+def read_sheet(root):
+    """GatPoly sheet resistance in Ohm per square from the kit's typical ITF file."""
+    text, path = read_itf(root)
+    return itf_value(text, "CONDUCTOR", "GatPoly", "RPSQ", path)
+
 
 # ----------------------------------------------------------------------------
 #  Netlist

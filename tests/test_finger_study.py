@@ -215,3 +215,9 @@ def test_garbled_sweep_fails(tmp_path, capsys, sweep):
     assert study.main(["run", "1", str(tmp_path), "--sweep", sweep]) == 1
     assert "sweep" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+def test_empty_results_fail(tmp_path):
+    (tmp_path / "result.csv").write_text(",".join(study.COLUMNS) + "\n")
+    with pytest.raises(study.StudyError, match="holds no result"):
+        study.read_results(tmp_path / "result.csv")

@@ -213,3 +213,17 @@ def test_pmos_interface_resistance_over_its_effective_length():
     found = gate_unit.hand(pmos, FINGER, 2, 0.0, 0.0, 0.0)
     assert found.rg_ohm == pytest.approx(1e-12 / (2e-6 * (0.13e-6 + 9.695e-8 * (1 - 0.03438 / 0.13))))
     assert found.rg_ohm == pytest.approx(2.48, abs=0.01)
+
+
+def test_command_with_garbled_itf(tmp_path, monkeypatch, capsys):
+    # the kit's model files beside an ITF file whose Cont has no number
+    kit = tmp_path / "kit"
+    for name in (gate_unit.PARAMETERS, gate_unit.CORNER):
+        (kit / name).parent.mkdir(parents=True, exist_ok=True)
+        (kit / name).symlink_to(KIT / name)
+    itf = kit / "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
+    itf.parent.mkdir(parents=True)
+    itf.write_text("CONDUCTOR GatPoly {THICKNESS=0.16 RPSQ=7.0}\nVIA Cont {FROM=GatPoly TO=Metal1 RPV=fifteen}\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    assert gate_unit.main([str(unit_folder(tmp_path))]) == 1
+    assert "gives Cont RPV as 'fifteen'" in capsys.readouterr().err

@@ -95,17 +95,22 @@ class Result:
     drive_dbm:    float
 
 
-def read_points(path):
-    """Points of a retune table; a missing file or a garbled row fails."""
+def read_rows(path, empty):
+    """Rows of a table the study wrote; a missing or empty file fails with the message empty."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise StudyError(f"cannot read {path}: {error}") from None
     if not rows:
-        raise StudyError(f"{path} holds no point")
+        raise StudyError(f"{path} holds {empty}")
+    return rows
+
+
+def read_points(path):
+    """Points of a retune table; a missing file or a garbled row fails."""
     points = []
-    for row in rows:
+    for row in read_rows(path, "no point"):
         try:
             points.append(Point(row["mode"], row["corner"], int(row["secondary_ph"]),
                                 *(float(row[name]) for name in ("pce_pct", "pout_mw", "vout_v", "vox_max_v",
@@ -116,13 +121,8 @@ def read_points(path):
 
 
 def read_results(path):
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise StudyError(f"cannot read {path}: {error}") from None
     results = []
-    for row in rows:
+    for row in read_rows(path, "no result"):
         try:
             results.append(Result(float(row["width_um"]), row["corner"], int(row["secondary_ph"]),
                                   *(float(row[name]) for name in COLUMNS[3:])))
@@ -249,13 +249,7 @@ def tune(width, folder, jobs, coarse=COARSE):
 
 def read_gates(path):
     """Rows of gate_unit.py's table; a missing file or a garbled ratio fails."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise StudyError(f"cannot read {path}: {error}") from None
-    if not rows:
-        raise StudyError(f"{path} holds no row")
+    rows = read_rows(path, "no row")
     try:
         return [(row["model"], float(row["rg_ratio"]), float(row["cg_ratio"])) for row in rows]
     except (KeyError, TypeError, ValueError) as error:

@@ -15,7 +15,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PARAMETERS = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
-ITF        = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
 CORNER     = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI       = "ihp-sg13g2/libs.tech/ngspice/osdi"
 COMPACT    = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
@@ -109,13 +108,6 @@ def corner_factors(text, path):
     return {name: float(value) for name, value in re.findall(r"\.param\s+(sg13g2_lv_[np]mos_tox(?:ov)?o)\s*=\s*(\S+)",
                                                               block[1])}
 
-
-def itf_value(text, kind, name, key, path):
-    block = re.search(rf"^{kind}\s+{name}\s*\{{([^}}]*)\}}", text, re.MULTILINE)
-    value = block and re.search(rf"\b{key}\s*=\s*(\S+)", block[1])
-    if not value:
-        raise UnitError(f"{path} gives no {key} for {name}")
-    return float(value[1])
 
 # ----------------------------------------------------------------------------
 #  Hand figures
@@ -250,19 +242,22 @@ def main(argv=None):
         if not root:
             raise UnitError("PDK_ROOT is not set")
         sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-        from geode_tiles.gate_model import unit_fingers
+        from geode_tiles.gate_model import ModelError, itf_value, read_itf, unit_fingers
 
         parameters = Path(root) / PARAMETERS
-        itf = Path(root) / ITF
         corner = Path(root) / CORNER
         try:
-            card_text, itf_text, corner_text = parameters.read_text(), itf.read_text(), corner.read_text()
+            card_text, corner_text = parameters.read_text(), corner.read_text()
         except OSError as error:
             raise UnitError(f"cannot read the kit: {error}") from None
         if any(factor != 1.0 for factor in corner_factors(corner_text, corner).values()):
             raise UnitError(f"{corner}: the tt thickness factors are not 1, which the hand figures assume")
-        sheet = itf_value(itf_text, "CONDUCTOR", "GatPoly", "RPSQ", itf)
-        contact = itf_value(itf_text, "VIA", "Cont", "RPV", itf)
+        try:
+            itf_text, itf = read_itf(root)
+            sheet = itf_value(itf_text, "CONDUCTOR", "GatPoly", "RPSQ", itf)
+            contact = itf_value(itf_text, "VIA", "Cont", "RPV", itf)
+        except ModelError as error:
+            raise UnitError(str(error)) from None
         fingers = unit_fingers(args.folder / "units.toml")
         header = f".lib {root}/{CORNER} mos_tt\n"
 

@@ -11,7 +11,7 @@ Two commands serve a fresh machine. Each sets up a Python environment in `.venv`
 | `make` | sets up, builds every layout and schematic from source and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | sets up and runs the pytest tests |
 
-`make build` builds the tile layouts and schematics, the block netlists and the blocks' project netlists, into `build/gds`, `build/spice` and `build/model`. A project netlist is Magic's rc extraction, written to `build/magic` by `signoff extract`, with a GatPoly resistor in series with the gate of every finger (`python -m geode_tiles.gate_model`). `make netlists` writes the block netlists alone, through xschem. `make rings` runs the library's ring check on every built tile and on the rectifier. `make wiring` extracts the rectifier twice, once with longer OP and ON leads, and compares its wire capacitance and gate-path resistance with hand figures. `make pictures` redraws the layout pictures in `doc/tiles` and `doc/blocks`. `make rectifier-model` retunes the rectifier's balun secondary at tt in both device modes of the lv models and runs pce24 at tt and slow_hot with each, into `build/rectifier_model`. It is not part of CI and takes about 15 minutes. `make finger-study` runs the finger study of the lv unit, four whole rectifiers with fingers of 0.5, 1, 2 and 4 um in `build/finger`, and redraws `doc/finger_study.png`. It is not part of CI. Each variant takes about an hour of one core for each job, and `make -j4 finger-study FINGER_JOBS=2` runs the four side by side. `.ci/run` is the CI job. It runs the tests, rebuilds everything, runs the ring check and the wiring check, signs off every configuration and prints `signoff/pending`.
+`make build` builds the tile layouts and schematics, the block netlists and the blocks' project netlists, into `build/gds`, `build/spice` and `build/model`. A project netlist is Magic's rc extraction, written to `build/magic` by `signoff extract`, with a GatPoly resistor in series with the gate of every finger (`python -m geode_tiles.gate_model`). `make netlists` writes the block netlists alone, through xschem. `make rings` runs the library's ring check on every built tile and on the rectifier. `make wiring` extracts a copy of the rectifier whose OP and ON leads are 10 um longer, and compares the wire capacitance and gate-path resistance of Magic's two netlists with hand figures. `make pictures` redraws the layout pictures in `doc/tiles` and `doc/blocks`. `make rectifier-model` retunes the rectifier's balun secondary at tt in both device modes of the lv models and runs pce24 at tt and slow_hot with each, into `build/rectifier_model`. It is not part of CI and takes about 15 minutes. `make finger-study` runs the finger study of the lv unit, four whole rectifiers with fingers of 0.5, 1, 2 and 4 um in `build/finger`, and redraws `doc/finger_study.png`. It is not part of CI. A variant took 40 to 120 minutes on a shared machine, and `make -j4 finger-study FINGER_JOBS=2` runs the four side by side. `.ci/run` is the CI job. It runs the tests, rebuilds everything, runs the ring check and the wiring check, signs off every configuration and prints `signoff/pending`.
 
 ## 2 Tools
 
