@@ -221,3 +221,49 @@ def test_empty_results_fail(tmp_path):
     (tmp_path / "result.csv").write_text(",".join(study.COLUMNS) + "\n")
     with pytest.raises(study.StudyError, match="holds no result"):
         study.read_results(tmp_path / "result.csv")
+
+# ----------------------------------------------------------------------------
+#  Tuning of one variant on a fake runner
+# ----------------------------------------------------------------------------
+
+
+def fake_runs(table, calls):
+    """A stand-in for the study's commands that writes retune's tables from pce by secondary."""
+    def run(command, environment=None):
+        calls.append(command)
+        folder = Path(command[command.index("--define") + 6])
+        folder.mkdir(parents=True, exist_ok=True)
+        if "--secondary" in command:
+            value = int(command[command.index("--secondary") + 1].rstrip("p"))
+            corners = command[command.index("--corners") + 1].split(",")
+            rows = [(corner, value, table[value] - 2) for corner in corners]
+            name = "figures.csv"
+        else:
+            first, last, step = (int(command[command.index(flag) + 1]) for flag in ("--first", "--last", "--step"))
+            rows = [("tt", value, table[value]) for value in range(first, last + 1, step)]
+            name = "sweep.csv"
+        with open(folder / name, "w") as handle:
+            handle.write("mode,corner,secondary_ph,pce_pct,pout_mw,vout_v,vox_max_v,drive_dbm,runs\n")
+            for corner, value, pce in rows:
+                handle.write(f"standard,{corner},{value},{pce},1.0,1.0,1.5,5.0,2\n")
+    return run
+
+
+def test_tune_sweeps_either_side_of_the_coarse_peak(tmp_path, monkeypatch):
+    table = {250: 20.0, 275: 23.0, 300: 24.0, 325: 25.0, 350: 22.0}
+    calls = []
+    monkeypatch.setattr(study, "run", fake_runs(table, calls))
+    results = study.tune(1.0, tmp_path, 1, (250, 350, 50))
+    fine = calls[1]
+    assert [fine[fine.index(flag) + 1] for flag in ("--first", "--last", "--step")] == ["275", "325", "50"]
+    assert [(result.corner, result.secondary_ph, result.pce_pct) for result in results] == \
+        [("tt", 325, 25.0), ("slow_hot", 325, 23.0)]
+    assert study.read_results(tmp_path / "result.csv") == results
+
+
+@pytest.mark.parametrize("table", [{250: 26.0, 300: 24.0, 350: 22.0}, {250: 20.0, 300: 22.0, 350: 24.0}])
+def test_tune_refuses_a_peak_at_the_sweep_edge(tmp_path, monkeypatch, table):
+    monkeypatch.setattr(study, "run", fake_runs(table, []))
+    with pytest.raises(study.StudyError, match="peaks at its edge"):
+        study.tune(1.0, tmp_path, 1, (250, 350, 50))
+    assert not (tmp_path / "result.csv").exists()

@@ -150,6 +150,24 @@ def chosen(results):
     worst = {width: min(result.pce_pct for result in results if result.width_um == width) for width in widths}
     return max(widths, key=lambda width: (worst[width], -width)), worst
 
+def read_gates(path):
+    """Rows of gate_unit.py's table; a missing file or a garbled ratio fails."""
+    rows = read_rows(path, "no row")
+    try:
+        return [(row["model"], float(row["rg_ratio"]), float(row["cg_ratio"])) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise StudyError(f"{path}: garbled row: {error}") from None
+
+
+def models_within(gates):
+    """For each model, its worst resistance and capacitance ratios and whether both lie in the band."""
+    verdicts = {}
+    for model in dict.fromkeys(model for model, _, _ in gates):
+        resistance = worst([rg for each, rg, _ in gates if each == model])
+        capacitance = worst([cg for each, _, cg in gates if each == model])
+        verdicts[model] = (resistance, capacitance, within(resistance) and within(capacitance))
+    return verdicts
+
 # ----------------------------------------------------------------------------
 #  One variant
 # ----------------------------------------------------------------------------
@@ -226,12 +244,11 @@ def tune(width, folder, jobs, coarse=COARSE):
 
     first, last, step = coarse
     run(retune + [str(folder / "coarse"), "--first", str(first), "--last", str(last), "--step", str(step)])
-    coarse = best(read_points(folder / "coarse" / "sweep.csv"))
-    if coarse.secondary_ph in (first, last):
-        raise StudyError(f"{variant(width)}: the coarse sweep peaks at its edge, {henries(coarse.secondary_ph)}")
-    middle = coarse.secondary_ph
+    middle = best(read_points(folder / "coarse" / "sweep.csv")).secondary_ph
+    if middle in (first, last):
+        raise StudyError(f"{variant(width)}: the coarse sweep peaks at its edge, {henries(middle)}")
     run(retune + [str(folder / "fine"), "--first", str(middle - FINE), "--last", str(middle + FINE),
-                  "--step", str(FINE)])
+                  "--step", str(2 * FINE)])
     peak = best(read_points(folder / "coarse" / "sweep.csv") + read_points(folder / "fine" / "sweep.csv"))
 
     others = [corner for corner in CORNERS if corner != "tt"]
@@ -245,25 +262,6 @@ def tune(width, folder, jobs, coarse=COARSE):
 # ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------
-
-
-def read_gates(path):
-    """Rows of gate_unit.py's table; a missing file or a garbled ratio fails."""
-    rows = read_rows(path, "no row")
-    try:
-        return [(row["model"], float(row["rg_ratio"]), float(row["cg_ratio"])) for row in rows]
-    except (KeyError, TypeError, ValueError) as error:
-        raise StudyError(f"{path}: garbled row: {error}") from None
-
-
-def models_within(gates):
-    """For each model, its worst resistance and capacitance ratios and whether both lie in the band."""
-    verdicts = {}
-    for model in dict.fromkeys(model for model, _, _ in gates):
-        resistance = worst([rg for each, rg, _ in gates if each == model])
-        capacitance = worst([cg for each, _, cg in gates if each == model])
-        verdicts[model] = (resistance, capacitance, within(resistance) and within(capacitance))
-    return verdicts
 
 
 def plot(results, path, commit):

@@ -24,7 +24,6 @@ MAX_RUNS    = 4
 SECONDS     = 3600          # per ngspice run; an extracted run in the RF mode takes about 12 min on a loaded core
 
 
-
 @dataclass(frozen=True)
 class Band:
     """The bench at one carrier: the balun's primary, the time steps, the first drive and the secondaries."""
@@ -38,13 +37,13 @@ class Band:
 
 
 # The secondary is retuned at tt on the project's netlist of the layout and
-# frozen for every corner (Finger study of the lv unit, sections 6 and 7).
+# frozen for every corner (Finger study of the lv unit, sections 6 and 8).
 # The RF mode counts the gate capacitance twice on an extracted netlist, so
 # it has no frozen secondary and takes one from --secondary. At 60 GHz the
-# primary keeps the reactance
-# it has at 24 GHz, and the time steps keep 42 steps to a cycle. The first
-# drive at 60 GHz lies near 1 mW on the project's netlist at tt, which saves
-# a run of 5 to 7 minutes on a loaded core.
+# primary keeps the reactance it has at 24 GHz, and the time steps keep 42
+# steps to a cycle. The first drive at 60 GHz lies near 1 mW on the
+# project's netlist at tt, which saves a run of 5 to 7 minutes on a loaded
+# core.
 BANDS = {
     24: Band("24e9", "150p", "0.5p", "1p",   NOMINAL_DBM, {"standard": "725p"}),
     60: Band("60e9", "60p",  "0.2p", "0.4p", 8.0,         {"standard": "120p"}),
