@@ -63,6 +63,13 @@ commit it ran at.
      - one run, exit status 0, 502 tests in 48 s. The rectifier signed off
        on its extracted layout, SIGNOFF PASS, with 558 s for pce24 and
        553 s for the fault.
+   * - ``bash .ci/run``
+     - 7fddf97
+     - 1126 s
+     - one run, exit status 0, 613 tests in 53 s. The rectifier signed off
+       on the project's netlist of its pairs of 10 and 20 um, SIGNOFF PASS,
+       with 180 s for DRC, 578 s for pce24 at three corners and pce60 at
+       tt together, and 362 s for the fault.
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
 were 20 to 24 s for the sign-off and 79 s for the CI job. On the schematic
@@ -71,3 +78,8 @@ resistor network, in the rectifier's run above, each run took 120 to 140 s
 in the standard mode, with three corners sharing the two cores.
 The RF mode, which the sign-off does not run, took about 11 minutes for one
 run on a loaded core. The job at commit d7c1135 used 22 of its 60 minutes.
+
+At commit 7fddf97 the smaller pairs need two runs of the drive search at
+each corner. A run of pce60 at 60 GHz keeps 42 steps to a cycle, so it is
+about 2.5 times as long as one at 24 GHz, 5 to 7 minutes on a loaded core,
+and its search also took two runs. The job used 19 of its 60 minutes.

@@ -14,7 +14,7 @@ The library draws every transistor as a count of one unit cell. Its claim is
 that the right unit beats a device of any other finger width, because wide
 fingers add gate resistance and narrow fingers add capacitance. This report
 tests the claim on the rectifier itself after extraction, as geode-tiles
-architecture, sections 3.4 and 3.5, ask in step 3. It settles the model in
+architecture, sections 3.4 and 3.5, asks for step 3. It settles the model in
 which the rectifier signs off (design review M1), gives the rectifier's PCE
 for four finger widths in that model, and names the unit that the library
 keeps. It also gives pce60, the rectifier at 60 GHz.
@@ -471,7 +471,9 @@ With the 1 um unit chosen, the pair sizes were retuned in the sign-off model
 at tt, each size a whole rectifier with its secondary swept as in section 4,
 by ``python3 benches/rectifier/finger_study.py run 1 build/sizes --nmos N
 --pmos P --sweep FIRST,LAST,STEP``. The sizes of 20 and 12 um ran at commit
-a144ef3 and the others at commit 1d249a9, each in a worktree of its own.
+a144ef3 with the sweep of 250 to 650 pH of section 4, and the others at
+commit 1d249a9 with sweeps placed around their peaks, each in a worktree of
+its own.
 
 Smaller pairs resonate with a larger secondary and draw less reactive
 current through the balun's windings, the wiring and the gates, so PCE
