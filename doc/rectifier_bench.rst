@@ -92,9 +92,19 @@ review T3 give.
 
 The command takes the device mode from ``--mode`` or ``PCE24_MODE``. The
 standard mode uses the netlist as written. The RF mode adds ``rfmode=1`` to
-every lv transistor line. Each mode has its own secondary inductance,
-retuned at tt on the extracted layout and frozen for every corner, 450 pH
-in the standard mode and 375 pH in the RF mode (Rectifier tuning report).
+every lv transistor line. The standard mode's secondary is retuned at tt on
+the project's netlist of the layout and frozen for every corner, 725 pH at
+24 GHz (Finger study of the lv unit, section 6). The RF mode counts the
+gate capacitance twice on an extracted netlist (design review F2), so it
+has no frozen secondary and takes one from ``--secondary`` or
+``PCE24_SECONDARY``.
+
+``--ghz 60`` runs the same search at 60 GHz, as the bench pce60. The band
+table of pce24.py gives each carrier its frequency, its primary, its time
+steps, its first drive and its secondary. At 60 GHz the primary is 60 pH,
+which keeps the reactance of the 150 pH primary at 24 GHz, the time steps
+keep 42 steps to a cycle, the first drive is 8 dBm and the secondary is
+120 pH (Finger study of the lv unit, section 8).
 
 ``--added`` or ``PCE24_ADDED`` adds a capacitor from OP to ON in the bench,
 as 10f, for the wiring budget of the tuning report. A value of zero adds
@@ -106,8 +116,9 @@ none, since ngspice refuses a capacitor of zero.
 The source and the balun are written once, in
 ``benches/rectifier/balun_source.inc``. Both ``pce24.sp`` and ``balun.sp``
 include that file, so the checks run on the very lines and ``.param``
-expressions that drive the rectifier. The including deck sets ``drive_dbm``
-and ``l_secondary``, and the corner sets ``balun_k`` and ``balun_q``.
+expressions that drive the rectifier. The including deck sets
+``frequency``, ``l_primary``, ``drive_dbm`` and ``l_secondary``, and the
+corner sets ``balun_k`` and ``balun_q``.
 
 The file holds the two subcircuits below.
 
@@ -121,10 +132,10 @@ The file holds the two subcircuits below.
    * - bench_source
      - OUT
      - sine source of peak voltage v_source = sqrt(8 x 50 Ohm x P_av) at
-       24 GHz, behind 50 Ohm
+       the bench frequency, behind 50 Ohm
    * - bench_balun
      - PRIMARY, OP, ON
-     - primary of 150 pH to ground and floating secondary of l_secondary,
+     - primary of l_primary to ground and floating secondary of l_secondary,
        each in series with 2 pi f L / Q, coupled by k
 
 4 Checks
@@ -134,13 +145,14 @@ The file holds the two subcircuits below.
 -------------------------------
 
 The secondary is loaded by a resistance R in series with the capacitor
-that resonates l_secondary at 24 GHz. With a = k^2 Q^2 and x = R / r2, where
+that resonates l_secondary at the bench frequency. With a = k^2 Q^2 and x = R / r2, where
 r2 is the secondary's winding resistance, the efficiency from the primary's
 port to R is a x / ((1 + x) (1 + x + a)). It is greatest at
 R = r2 sqrt(1 + k^2 Q^2), where it equals
 eta_max = k^2 Q^2 / (1 + sqrt(1 + k^2 Q^2))^2.
 
-An AC run at 24 GHz loads the secondary with that optimum. eta_sim is the
+An AC run at the bench frequency loads the secondary with that optimum. The
+rows hold it at 24 GHz, and pce60 prints it at 60 GHz too. eta_sim is the
 real power into R over the real power into the primary, and eta_ratio is
 eta_sim over eta_max.
 
