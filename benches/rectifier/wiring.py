@@ -212,6 +212,10 @@ def poly_hand(kit, geometry, units):
 
     return finger_of(geometry).ohm(kit.poly_sheet) / geometry.fingers / units
 
+# ----------------------------------------------------------------------------
+#  Checks
+# ----------------------------------------------------------------------------
+
 
 @dataclass
 class Check:
@@ -305,9 +309,9 @@ def main(argv=None):
         layout = generator()
         kit = read_kit(root)
         geometry = tech.templates["nmos_lv_unit"].geometry
-        sheet = layout.pin_box(layout.parts(tech, layout.sizes(tech))[0], "OP", "Metal5")
-        sheet_um = (sheet[2] - sheet[0]) / um(1.0)
         drawn = layout.sizes(tech)
+        sheet = layout.pin_box(layout.parts(tech, drawn)[0], "OP", "Metal5")
+        sheet_um = (sheet[2] - sheet[0]) / um(1.0)
         gap_um = 2 * drawn.axis(tech) - 2 * sheet[2] / um(1.0)
         counts = {"nmos": drawn.nmos, "pmos": drawn.pmos}
 
