@@ -18,6 +18,8 @@ SCRIPT = ROOT / "benches" / "rectifier" / "gate_unit.py"
 CASES  = ROOT / "tests" / "cases"
 KIT    = Path(os.environ["PDK_ROOT"])
 
+# The script imports pce24 from its own folder, as it does when run.
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("gate_unit", SCRIPT)
 gate_unit = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gate_unit)
@@ -147,9 +149,9 @@ def test_band_edges(ratio, inside):
 @pytest.mark.parametrize("text, message", [
     ("", "lacks rg_ohm"),
     ("rg_ohm = 40\n", "lacks cg_ff"),
-    ("rg_ohm = 40\ncg_ff = nan\n", "no positive figure"),
+    ("rg_ohm = 40\ncg_ff = nan\n", "reads 'nan', which is not a finite number"),
     ("rg_ohm = -4\ncg_ff = 3\n", "no positive figure"),
-    ("rg_ohm = 4x\ncg_ff = 3\n", "reads '4x'"),
+    ("rg_ohm = 4x\ncg_ff = 3\n", "reads '4x', which is not a number"),
 ])
 def test_garbled_log_fails(text, message):
     with pytest.raises(gate_unit.UnitError, match=message):

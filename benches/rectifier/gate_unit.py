@@ -14,6 +14,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from pce24 import finite, netlist_in_mode
+
 PARAMETERS = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
 CORNER     = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI       = "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -25,7 +27,6 @@ BAND       = (0.67, 1.5)        # a factor of 2 either way falls outside
 SECONDS    = 300
 KINDS      = {"nmos": ("tile_nmos_unit", "sg13g2_lv_nmos_psp"), "pmos": ("tile_pmos_unit", "sg13g2_lv_pmos_psp")}
 MODELS     = ("magic", "rf", "signoff")
-LV_DEVICE  = re.compile(r"^(X\S+\s+(?:\S+\s+){4}sg13_lv_[np]mos\b.*)$", re.MULTILINE)
 
 
 class UnitError(Exception):
@@ -177,9 +178,7 @@ print rg_ohm cg_ff
 
 
 def in_model(text, model):
-    if model == "rf":
-        return LV_DEVICE.sub(lambda match: match[1] + " rfmode=1", text)
-    return text
+    return netlist_in_mode(text, "rf" if model == "rf" else "standard")
 
 
 def figures_of(text, path):
@@ -189,10 +188,10 @@ def figures_of(text, path):
         if not match:
             raise UnitError(f"{path} lacks {name}: the run did not finish")
         try:
-            value = float(match[1])
-        except ValueError:
-            raise UnitError(f"{path}: {name} reads {match[1]!r}") from None
-        if not math.isfinite(value) or value <= 0:
+            value = finite(match[1])
+        except ValueError as reason:
+            raise UnitError(f"{path}: {name} reads {match[1]!r}, which is {reason}") from None
+        if value <= 0:
             raise UnitError(f"{path}: {name} reads {value}, which is no positive figure")
         found[name] = value
     return found
