@@ -24,6 +24,12 @@ def shifted(element, offset):
     return element
 
 
+def moved(box, offset):
+    """A box (x0, y0, x1, y1) moved by offset (x, y)."""
+    x0, y0, x1, y1 = box
+    return (x0 + offset[0], y0 + offset[1], x1 + offset[0], y1 + offset[1])
+
+
 class Block:
     """A top design that primitives are copied into at an offset."""
 
@@ -48,8 +54,7 @@ class Block:
                 self.add(shifted(element, offset))
             else:
                 raise TypeError(f"cannot place {type(element).__name__} of {generated.design.name}")
-        x0, y0, x1, y1 = generated.bbox
-        return (x0 + offset[0], y0 + offset[1], x1 + offset[0], y1 + offset[1])
+        return moved(generated.bbox, offset)
 
     # ------------------------------------------------------------------------
     #  Wiring

@@ -12,7 +12,7 @@ from .tech import technology
 from .tech.kit import RESOLUTION
 from .tech.pcell import LIBRARY, create_variant, new_layout
 
-SCALE = round(RESOLUTION / 0.001)     # design units to layout units of 1 nm
+SCALE = round(RESOLUTION / 0.001)     # design units to 1 nm
 
 TRANSFORMS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
               "MX": (0, True), "MY": (2, True)}
@@ -63,7 +63,7 @@ class Exporter:
 
     def emit(self, cell, element, labels=True):
         if isinstance(element, Pin):
-            # pins of placed templates are for routing only
+            # no labels inside templates
             if not labels:
                 return
             layer = element.layer[0]
@@ -108,7 +108,7 @@ class Exporter:
             self.emit(top, element)
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        # no time stamps, so that a rebuild from the same source is identical
+        # no time stamps, identical rebuilds
         options = db.SaveLayoutOptions()
         options.gds2_write_timestamps = False
         self.layout.write(str(path), options)

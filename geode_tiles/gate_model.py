@@ -11,12 +11,14 @@ from pathlib import Path
 
 ITF    = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
 MODELS = {"sg13_lv_nmos": "nmos_lv_unit", "sg13_lv_pmos": "pmos_lv_unit"}
+SIZE   = re.compile(r"^(\d+(?:\.\d+)?(?:e-?\d+)?)u$")
 HEADER = ("* {name}: written by geode_tiles.gate_model from {source}, with the GatPoly resistance\n"
           "* of every finger of the library's lv units, which Magic's netlist leaves out; do not edit\n")
 
-# X<name> d g s b model key=value ...
-DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\S+=\S+)*)\s*$")
-SIZE   = re.compile(r"^(\d+(?:\.\d+)?(?:e-?\d+)?)u$")
+# pce24.py reads LV_DEVICE under a bare python3, so the top level of this
+# module imports the standard library alone.
+LV_DEVICE = re.compile(r"^(X\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)"
+                       r"[ \t]+(sg13_lv_[np]mos)((?:[ \t]+\S+)*)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 class ModelError(Exception):
@@ -33,10 +35,10 @@ class Finger:
 
     width:  float
     length: float
-    run:    float               # GatPoly from the Activ edge to the strap
+    run:    float               # GatPoly, Activ edge to strap
 
     def ohm(self, sheet):
-        # fed from one end, the distributed finger counts a third of its length
+        # Fed from one end, a distributed finger counts a third of its width.
         return sheet * (self.run + self.width / 3) / self.length
 
 
@@ -94,10 +96,13 @@ def with_gate_resistors(text, fingers, sheet):
     """
     lines, added, count = [], [], 0
     for line in text.splitlines():
-        match = DEVICE.match(line)
+        match = LV_DEVICE.match(line)
         if match and match[6] in fingers:
             finger = fingers[match[6]]
-            keys = dict(pair.split("=", 1) for pair in match[7].split())
+            pairs = match[7].split()
+            if not all("=" in pair for pair in pairs):
+                raise ModelError(f"cannot read the parameters of {line!r}")
+            keys = dict(pair.split("=", 1) for pair in pairs)
             if "w" not in keys or "l" not in keys:
                 raise ModelError(f"no w or l in {line!r}")
             if keys.get("ng", "1") != "1" or keys.get("m", "1") != "1":

@@ -11,7 +11,7 @@ import klayout.db as db
 
 from .tech import KitError, technology
 
-# ring kind and the devices it must enclose
+# ring kind, devices enclosed
 KINDS = {"p": "NMOS", "n": "PMOS"}
 
 
@@ -133,7 +133,7 @@ def judge(layout, layers):
     gates = active & poly
     devices = {"p": gates - well, "n": gates & well}
 
-    # Poly across a tie splits its diffusion, so it is taken out of the ties.
+    # Poly across a tie splits its diffusion, so poly is cut out of the ties.
     ties = {"p": merged(((active & implant) - well) - poly),
             "n": merged(((active & well) - implant) - poly)}
     texts = labels(layout, layers)
@@ -153,18 +153,18 @@ def judge(layout, layers):
             band = db.Region(loop)
             inside = band.holes()
             if kind == "n":
-                # An n ring biases only the well it sits in.
+                # only the ring's own well
                 inside &= wells.interacting(band)
             enclosed += inside
 
-            # Metal1 within the band closed around the band's own hole
+            # ring Metal1 closed
             ring_metal = merged(metal & band)
             if not band.holes().not_inside(ring_metal.holes()).is_empty():
                 verdict.faults.append(f"Metal1 over the {kind} ring at {at(loop.bbox())} is open")
             if (contact & band).is_empty():
                 verdict.faults.append(f"the {kind} ring at {at(loop.bbox())} has no contact")
 
-            # label on the ring's Metal1 or on Metal1 joined to it
+            # one label on ring Metal1
             joined = list(metal.interacting(ring_metal).each())
             nets = sorted({net for net, point in texts if any(piece.inside(point) for piece in joined)})
             if not nets:

@@ -88,7 +88,7 @@ def cross_pair_tile(template, count, rows, plates):
 
 
 def ring_tile(kind, net):
-    # a ring around an empty box of four by four tracks
+    # ring around four-by-four tracks
     def build(name, tech):
         ring = guard_ring(kind, (0, 0, 4 * TRACK_X, 4 * TRACK_Y), net=net,
                           design=Design(name=name, libname=LIBNAME), name=name, tech=tech)

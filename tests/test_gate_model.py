@@ -90,12 +90,37 @@ def test_other_model_left_alone():
     (("w=1u l=0.13u pre", "w=1u l=0.13u m=2 pre"), "more than one finger"),
     (("w=1u l=0.13u pre", "l=0.13u pre"), "no w or l"),
     (("w=1u l=0.13u pre", "w=1x l=0.13u pre"), "cannot read the size '1x'"),
+    (("w=1u l=0.13u pre", "w=1u l=0.13u wide pre"), "cannot read the parameters"),
     ((".ends tile_nmos_unit", ""), "outside any .subckt"),
 ])
 def test_garbled_device_fails(edit, message):
     text = UNIT.read_text().replace(*edit)
     with pytest.raises(ModelError, match=re.escape(message)):
         with_gate_resistors(text, NMOS, 7.0)
+
+
+@pytest.mark.parametrize("line, model", [
+    ("X0 D G S VSS sg13_lv_nmos w=1u l=0.13u", "sg13_lv_nmos"),
+    ("XM3 OP ON OUT OUT SG13_LV_PMOS w=2u l=0.13u ng=2 m=10", "SG13_LV_PMOS"),
+    ("X1 D G S W sg13_lv_pmos", "sg13_lv_pmos"),
+])
+def test_lv_device_lines(line, model):
+    assert gate_model.LV_DEVICE.match(line)[6] == model
+
+
+@pytest.mark.parametrize("line", [
+    "XC1 OUT VSS cap_cmim w=8.9e-6 l=8.9e-6 m=16",
+    "X0 D G S VSS sg13_lv_nmos_rf w=1u",
+    "X0 D G S sg13_lv_nmos w=1u",
+    "M0 D G S VSS sg13_lv_nmos w=1u",
+])
+def test_other_lines_are_no_lv_device(line):
+    assert not gate_model.LV_DEVICE.match(line)
+
+
+def test_lv_device_ends_with_its_line():
+    assert not gate_model.LV_DEVICE.search("X0 D G S VSS\nsg13_lv_nmos w=1u\n")
+    assert gate_model.LV_DEVICE.sub("+", "X0 D G S VSS sg13_lv_nmos w=1u\n* next\n") == "+\n* next\n"
 
 
 def test_command_writes_netlist(tmp_path, capsys):

@@ -80,7 +80,7 @@ def arrange(counts, order, rows):
     if order == "common_centroid":
         return _common_centroid(counts, rows, columns)
 
-    # binary: pairs by distance from the centre, smallest capacitor first
+    # binary, smallest capacitor innermost
     centre = ((columns - 1) / 2, (rows - 1) / 2)
 
     def distance(k):
@@ -102,10 +102,9 @@ def arrange(counts, order, rows):
 def _common_centroid(counts, rows, columns):
     """Half-turn pairs, shared out in proportion to the counts.
 
-    The lower half of the array is visited in serpentine order, and each
-    position takes its half-turn image along, so both centroids lie at the
-    centre. Equal counts give a checkerboard, in which every unit of either
-    capacitor has the same kind of neighbours.
+    The lower half is visited in serpentine order, each position with its
+    half-turn image, so both centroids lie at the centre. Equal counts give
+    a checkerboard.
     """
     half = [(column, row) for row in range(rows) for column in range(columns)][:rows * columns // 2]
     half.sort(key=lambda position: (position[1], position[0] if position[1] % 2 == 0 else -position[0]))
@@ -116,7 +115,7 @@ def _common_centroid(counts, rows, columns):
     given = {name: 0 for name in names}
     placed = {}
     for index, (column, row) in enumerate(half):
-        # the capacitor furthest behind its share, the first one on a tie
+        # furthest behind its share
         waiting = [name for name in names if given[name] < pairs[name]]
         name = max(waiting, key=lambda name: (pairs[name] / total * (index + 1) - given[name], -names.index(name)))
         placed[(column, row)] = placed[(columns - 1 - column, rows - 1 - row)] = name
@@ -161,13 +160,12 @@ def layout(counts, placed, rows, dummies, design, tech):
             name = f"{'U' if active else 'D'}{row}_{column}"
             design.place(inst=template.generate(name=name), grid=placement, mn=[column, row])
 
-    # Buses alternate below and above the array, so that the two nets of a
-    # pair see the same wiring; each spans the whole array.
+    # buses alternate below and above
     edge = per_unit * height
     buses = {name: -(index // 2 + 1) if index % 2 == 0 else edge + index // 2 + 1
              for index, (name, _) in enumerate(counts)}
 
-    # tracks from each bus to the furthest plate of its net, vias onto each plate
+    # column tracks and plate vias
     nets = column_nets(placed, counts)
     for column, names in sorted(nets.items()):
         owners = names * TRACKS if len(names) == 1 else names
@@ -180,7 +178,7 @@ def layout(counts, placed, rows, dummies, design, tech):
             for n in vias + [buses[name]]:
                 design.via(grid=grid, mn=[m, n])
 
-    # buses, each labelled over its whole length
+    # buses labelled full length
     half = WIRES["TopMetal1"]["width"] // 2
     extension = WIRES["TopMetal1"]["extension"]
     for name, n in buses.items():
@@ -198,7 +196,7 @@ def netlist(name, counts, placed, bottom, dummies, template):
     devices = []
     for capacitor, count in counts:
         devices += [f"X{capacitor}_{index} {capacitor} {bottom} {template.model} {size}" for index in range(count)]
-    # dummies have both plates on the bottom net
+    # dummies shorted to bottom
     devices += [f"XDUMMY_{index} {bottom} {bottom} {template.model} {size}" for index in range(dummies)]
     return subckt(name, [capacitor for capacitor, _ in counts] + [bottom], devices)
 
@@ -217,7 +215,7 @@ def cap_array(capacitors, order="plain", dummies=True, bottom="BOT", rows=1, des
     design = new_design(name, design)
     bbox, dummy_count = layout(counts, placed, rows, dummies, design, tech)
 
-    # the bottom plate's port on Metal5 under the first unit's lower edge
+    # bottom-plate port on Metal5
     strip = tech.templates["cmim_unit"].pin_shapes["BOT"].xy
     pin(design, bottom, np.asarray(strip), "Metal5")
     ports = [capacitor for capacitor, _ in counts] + [bottom]

@@ -43,9 +43,9 @@ class Generated:
     design: Design
     spice:  str
     ports:  list
-    bbox:   tuple                         # x0, y0, x1, y1 in design units
+    bbox:   tuple                         # x0, y0, x1, y1, design units
     ties:   list = field(default_factory=list)
-    ring:   tuple = ("p", "VSS")          # kind and net of the ring around it
+    ring:   tuple = ("p", "VSS")          # ring kind and net
 
 
 def whole_number(name, value, low, high):

@@ -52,8 +52,7 @@ def layout(template, count, rows, source, plates, design, tech):
     low, high = geometry.drain_rows[0], geometry.drain_rows[-1]
     edge = geometry.columns - 1
 
-    # The pair is symmetric under a half turn that swaps OP and ON, so the
-    # two nets see the same wiring and the same neighbours.
+    # straps, half-turn symmetric
     strap_rows = {0: {"OP": low, "ON": high}, 1: {"ON": low, "OP": high}}
     gate_track = {"A": 1, "B": edge}
     joins = [("OP", (0, edge)), ("ON", (last, 1)), ("S", (0, 1)), ("S", (last, edge))]
@@ -76,7 +75,7 @@ def layout(template, count, rows, source, plates, design, tech):
         router.via1(x, strap_y(drain, row))
         straps[(drain, row)].append(x)
 
-        # gate up through Metal2 and down Metal3 to the other strap
+        # gate crossing
         x = frame.x(column, gate_track[side])
         y_gate = frame.y(row, geometry.gate_row)
         router.via1(x, y_gate)
@@ -86,7 +85,7 @@ def layout(template, count, rows, source, plates, design, tech):
         router.via2(x, strap_y(gate, row))
         straps[(gate, row)].append(x)
 
-        # source on both tracks of the bar
+        # source on both bar tracks
         for track in (1, edge):
             x = frame.x(column, track)
             router.via1(x, strap_y("S", row))
@@ -100,14 +99,14 @@ def layout(template, count, rows, source, plates, design, tech):
             straps[(net, row)].append(x)
         router.metal3(x, *strap_span(net))
 
-    # a source on the ring's net reaches the ring through the dummies
+    # source tied through dummies
     if source != "S" or WELLS[mos_kind("cross_pair", template.name).ring] == "S":
         for net, join in joins:
             if net == "S":
                 for row in range(rows):
                     router.via1(frame.x(*join), strap_y(net, row))
 
-    # the straps reach every stack that rises to a plate
+    # straps reach plate stacks
     feeds = plate_feeds(frame) if plates else {}
     for net, xs in feeds.items():
         for row in range(rows):
@@ -118,7 +117,7 @@ def layout(template, count, rows, source, plates, design, tech):
 
     pinned = draw_plates(design, frame, rows, strap_y, strap_span, feeds, tech) if plates else {}
 
-    # pins on the first join of each net, or on the plates
+    # pins on joins or plates
     half = WIRES["Metal3"]["width"] // 2
     for net, join in joins:
         if net in pinned:
@@ -133,11 +132,7 @@ def layout(template, count, rows, source, plates, design, tech):
 # ----------------------------------------------------------------------------
 #  Plates
 # ----------------------------------------------------------------------------
-# At 24 GHz the resonant current of the balun flows in OP and ON, so a few
-# ohms between the port and the units cost many points of efficiency. Each
-# strap therefore rises to a Metal5 plate at two free tracks of every column
-# in its net's half of the pair, OP on the left and ON on the right, which
-# keeps the half-turn symmetry. A Metal4 strip joins the stacks of a strap.
+# OP plate left, ON right
 
 
 def plate_columns(columns):
@@ -164,7 +159,7 @@ def draw_plates(design, frame, rows, strap_y, strap_span, feeds, tech):
                            if layer != "Metal2"]
             shapes.append(("Metal4", (min(xs) - side, y - side, max(xs) + side, y + side)))
 
-    # each plate covers its half and every pad of its stacks
+    # plates over each half
     gap = um(PLATE_GAP) // 2
     side = pad_size(rules, "Metal5", "Via4") // 2
     middle = frame.columns * frame.width // 2

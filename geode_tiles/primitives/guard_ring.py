@@ -15,8 +15,8 @@ from .common import Generated, new_design, pin, subckt, whole_number
 KINDS = {"p": "ptap_unit", "n": "ntap_unit"}
 NET   = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
-# The ntap1 PCell draws nBuLay 0.24 um beyond its Activ, so a band of one
-# tie (0.42 um) leaves nBuLay 0.90 um wide, under NBL.a. Two ties pass.
+# ntap1 draws nBuLay 0.24 um past its Activ, so an n band of one 0.42 um tie
+# leaves nBuLay 0.90 um wide, under NBL.a.
 LEAST_WIDTH = {"p": 1, "n": 2}
 
 
@@ -44,7 +44,7 @@ def layout(kind, box, width, design, tech=None):
     n_top = inner[3] // TAP_Y
     m_right = inner[2] // TAP_X
 
-    # bottom and top bands span the full width, the sides fill between them
+    # full-width bottom and top bands
     bands = [
         ((m0, n0), (columns, width)),
         ((m0, n_top), (columns, width)),

@@ -112,7 +112,7 @@ def layout(template, count, rows, dummies, design, tech):
         if rows > 1:
             router.metal3(frame.x(*join), frame.y(0, local_row), frame.y(rows - 1, local_row))
 
-    # pins on the first row's straps
+    # pins on first-row straps
     half = WIRES["Metal2"]["width"] // 2
     for net in ("D", "G", "S"):
         x0, x1, y = straps[(net, 0)]

@@ -10,8 +10,7 @@ from .cells import CellTemplate, box, pcell_value
 
 KEYS = ("pcell", "model", "side_um")
 
-# The kit's cmim PCell spaces its Vmim cuts by this much, a value of its
-# own code that the technology file does not hold.
+# The cmim PCell's own Vmim space, which the technology file lacks.
 VMIM_SPACE = 0.84
 
 # ----------------------------------------------------------------------------
@@ -50,7 +49,7 @@ class CmimGeometry:
         if side < rules["Mim_a"]:
             raise KitError(f"cmim_unit side {side} um is under the MIM width rule of {rules['Mim_a']} um")
 
-        # PCell frame, following the PCell's own via arithmetic
+        # PCell's own via arithmetic
         cut, over = rules["TV1_a"], rules["Mim_d"]
         cuts = math.floor((side - 2 * over + VMIM_SPACE) / (cut + VMIM_SPACE) + 1e-6)
         if cuts < 1:
@@ -61,8 +60,8 @@ class CmimGeometry:
         self.plate_high = round(offset + over + (cuts - 1) * (cut + VMIM_SPACE) + cut + rules["TV1_d"], 4)
         self.plate      = self.plate_high - self.plate_low
 
-        # Unit frame: an odd number of top tracks, so that the unit's centre
-        # lies halfway between two tracks and two vias land on each plate.
+        # An odd number of top tracks puts the unit's centre between two
+        # tracks, so that two vias land on each plate.
         top = to_um(TOP)
         tracks = math.ceil((self.plate + rules["TM1_b"]) / top - 1e-9)
         tracks += 1 - tracks % 2
@@ -72,13 +71,13 @@ class CmimGeometry:
         if self.pitch - side < rules["Mim_b"]:
             raise KitError(f"cmim_unit MIM plates {self.pitch - side:.3f} um apart break MIM.b")
 
-        # top vias inside the plate, on both axes
+        # top vias inside the plate
         reach = rules["TV2_a"] / 2 + rules["TV2_c"]
         low, high = self.offset + self.plate_low, self.offset + self.plate_high
         if self.tracks[0] - reach < low - 1e-9 or self.tracks[1] + reach > high + 1e-9:
             raise KitError(f"cmim_unit side {side} um is too small for two top vias {top} um apart")
 
-        # dummy tab: TopVia1 outside MIM, down to the bottom plate
+        # dummy tab to bottom plate
         self.tie_via   = rules["TV1_a"]
         self.tie_right = self.offset - rules["Mim_e"]
         self.tie_left  = self.tie_right - self.tie_via

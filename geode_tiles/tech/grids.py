@@ -15,11 +15,10 @@ TRACK_X = um(0.48)          # vertical tracks, Metal1 and Metal3
 TRACK_Y = um(0.42)          # horizontal tracks, Metal2
 TAP_X   = um(0.48)          # substrate tie unit
 TAP_Y   = um(0.42)
-TOP     = um(4.0)           # TopMetal1 and TopMetal2 tracks, both ways
+TOP     = um(4.0)           # top tracks, both ways
 
-# Ends of a wire reach past its last track by half a via pad, so that the
-# pad's end cap is always covered by the wire. Metal3 reaches 5 nm further,
-# which lets a one-track piece meet the layer's minimum area.
+# A wire ends half a via pad past its last track, over the pad's end cap.
+# Metal3 reaches 5 nm further, so that a one-track piece meets the minimum area.
 WIRES = {
     "Metal1":    {"width": um(0.16), "extension": um(0.145)},
     "Metal2":    {"width": um(0.20), "extension": um(0.145)},

@@ -6,7 +6,7 @@ import os
 from pathlib import Path
 
 KIT_NAME   = "ihp-sg13g2"
-RESOLUTION = 0.005          # um per database unit, the kit's manufacturing grid
+RESOLUTION = 0.005          # um, the kit's manufacturing grid
 
 
 class KitError(RuntimeError):

@@ -39,7 +39,7 @@ def read_units(path=UNITS_FILE):
             if key not in units.get(unit, {}):
                 raise KitError(f"{path} lacks {unit}.{key}")
 
-    # the PMOS unit borrows its sizes, so that one edit changes both units
+    # PMOS unit borrows NMOS sizes
     pmos = units["pmos_lv_unit"]
     if own := [key for key in SIZE_KEYS if key in pmos]:
         raise KitError(f"pmos_lv_unit sets {', '.join(own)} itself; it takes its sizes from nmos_lv_unit")
@@ -117,7 +117,7 @@ class MosGeometry:
         self.gates_x      = [self.active_cont + self.contact + self.gate_cont + k * self.sd_pitch
                              for k in range(fingers)]
 
-        # unit frame, rounded to 10 nm
+        # unit frame, 10 nm grid
         track_x, track_y = to_um(TRACK_X), to_um(TRACK_Y)
         columns = math.ceil((self.active_x + rules["Act_b"]) / track_x)
         columns += columns % 2
@@ -129,7 +129,7 @@ class MosGeometry:
         top = self.offset_y + finger_width + self.metal_space + self.pad_half
         self.gate_row    = math.ceil(top / track_y - 1e-9)
 
-        # two drain rows at least, for the two nets of a cross-coupled pair
+        # at least two drain rows
         while True:
             self.gate_y     = self.gate_row * track_y
             low  = self.source_y + self.contact / 2 + self.metal_space + self.pad_half
@@ -168,23 +168,24 @@ def mos_unit(rules, parameters, name, dummy=False):
     for centre in centres:
         add("Cont", centre - half, g.gate_y - half, centre + half, g.gate_y + half)
 
-    # gate bar, reaching the via tracks next to each edge
+    # gate bar to edge tracks
     track = to_um(TRACK_X)
     bar_left, bar_right = track - g.pad_half, (g.columns - 1) * track + g.pad_half
     add("Metal1", bar_left, g.gate_y - half, bar_right, g.gate_y + half)
 
-    # source strips down to the source bar
+    # source strips and bar
     sources = g.strips_x[0::2]
     for strip in sources:
         add("Metal1", ox + strip, g.source_y - half, ox + strip + g.contact, oy)
     source_left, source_right = ox + sources[0], ox + sources[-1] + g.contact
     add("Metal1", source_left, g.source_y - half, source_right, g.source_y + half)
 
+    # drain strip
     drain = ox + g.strips_x[1]
     add("Metal1", drain, g.drain_low, drain + g.contact, g.drain_high)
 
-    # The PCell's own pSD stops 0.18 um past Activ, which leaves a notch
-    # under pSD.b between abutted units. The whole unit is therefore pSD.
+    # The PCell's pSD stops 0.18 um past Activ and leaves a notch under pSD.b
+    # between abutted units, so pSD covers the whole unit.
     if parameters["pcell"] == "pmos":
         add("pSD", 0, 0, g.unit_x, g.unit_y)
 
@@ -194,7 +195,7 @@ def mos_unit(rules, parameters, name, dummy=False):
         "D": rect("Metal1", drain, g.drain_low, drain + g.contact, g.drain_high, "pin"),
     }
     if dummy:
-        # drain column carries gate and drain down to the source bar
+        # dummy tied to its source
         add("Metal1", drain, g.source_y - half, drain + g.contact, g.gate_y + half)
         pins = {"B": pins["S"]}
 
@@ -216,7 +217,7 @@ def tap_unit(parameters, name="ptap_unit", net="VSS"):
     width, height = um(parameters["width_um"]), um(parameters["height_um"])
     if (width, height) != (TAP_X, TAP_Y):
         raise KitError(f"{name} must be {to_um(TAP_X)} by {to_um(TAP_Y)} um, the tie placement pitch")
-    # Metal1 covers the whole unit, so abutted units form one strap
+    # Metal1 over the whole unit
     shapes = [box("Metal1", 0, 0, width, height)]
     pcell = (parameters["pcell"], (0, 0), {
         "w": pcell_value(parameters["width_um"]),

@@ -90,11 +90,9 @@ def cut_array(rules, cut, x, y, cuts):
 def stack_boxes(rules, x, y, lower, upper, cuts=(1, 1), tall=()):
     """Layer and box of every cut and pad of a stack from lower to upper metal.
 
-    Each level has cuts[0] by cuts[1] cuts. A pad covers its cuts with the
-    layer's enclosure and is never smaller than the pad of a single cut. The
-    pads of the metals in tall are as narrow as their enclosure allows and
-    take their least area in height, which lets a stack sit between wires
-    on neighbouring tracks.
+    Each level has cuts[0] by cuts[1] cuts. Pads of the metals in tall are as
+    narrow as their enclosure allows and take their least area in height, so
+    that the stack fits between wires on neighbouring tracks.
     """
     first, last = METALS.index(lower), METALS.index(upper)
     if first >= last:
