@@ -350,8 +350,9 @@ plate at two free tracks of each column of its half, through stacks of Via2,
 Via3 and Via4 with a Metal4 strip along the strap. The Metal3 pads of these
 stacks are as narrow as their enclosure allows, so that they fit between
 the gate risers. The plates keep the half-turn symmetry and carry the pins
-of OP and ON. The rectifier needs them, because at 24 GHz each ohm between
-its port and the units costs points of PCE (24 GHz rectifier, section 3).
+of OP and ON. The rectifier needs them, because the resonant current of its
+balun flows in OP and ON. At 24 GHz a few ohms between the port and the
+units therefore cost many points of PCE (24 GHz rectifier, section 3).
 
 The ports are listed below.
 
