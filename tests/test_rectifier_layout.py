@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from geode_tiles.block import Block, moved
 from geode_tiles.export import export
 from geode_tiles.tech import Technology
 from geode_tiles.tech.templates import UNITS_FILE as UNITS
@@ -72,6 +73,16 @@ def test_rings(built, tech):
     verdict = check(path, tech.layers)
     assert verdict.passed, verdict.line()
     assert sorted(str(ring) for ring in verdict.rings) == ["n on OUT (1 hole)", "p on VSS (1 hole)"]
+
+
+def test_moved_box():
+    assert moved((0, 10, 20, 30), (5, -40)) == (5, -30, 25, -10)
+
+
+def test_placed_primitive_reports_its_box(tech):
+    nmos = generator.parts(tech, generator.sizes(tech))[0]
+    x0, y0, x1, y1 = nmos.bbox
+    assert Block("placed", tech).place(nmos, (480, -420)) == (x0 + 480, y0 - 420, x1 + 480, y1 - 420)
 
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from geode_tiles.block import Block
+from geode_tiles.block import Block, moved
 from geode_tiles.export import export
 from geode_tiles.primitives import cap_array, cross_pair
 from geode_tiles.tech import Technology, technology
@@ -16,28 +16,31 @@ from geode_tiles.tiles import ringed
 
 NAME = "rectifier"
 
-# Gate width per side, retuned in the sign-off model on the extracted layout
-# (Finger study of the lv unit, section 6). The counts follow from the
-# unit's finger width.
+# Gate widths from Finger study of the lv unit, section 6.
 NMOS_WIDTH = 10.0           # um per side
 PMOS_WIDTH = 20.0
-ROW_UNITS  = 8              # units to a row at most, in both pairs
+ROW_UNITS  = 8              # most units to a row
 CSTR_UNITS = 16
 CSTR_ROWS  = 4
 
-# The pairs share one column grid, so the block is a mirror image about
-# the middle of that grid, OP on the left and ON on the right. C_STR sits
-# above both, centred on the same axis.
-RING_GAP   = 1.26           # um from the p ring's top edge to the n ring's bottom edge
-CSTR_GAP   = 2.0            # from the n ring's top edge to the bus of C_STR
+# placement in um
+RING_GAP   = 1.26           # p ring top to n ring bottom
+CSTR_GAP   = 2.0            # n ring top to C_STR bus
 
-# Wiring in um
-LEAD       = 1.5            # OP and ON leads below the p ring
-VSS_WIDTH  = 0.4            # Metal5 from the p ring up to the bottom plate of C_STR
+# wiring in um
+LEAD       = 1.5            # OP and ON below the p ring
+LEAD_LABEL = 0.5            # height of the OP and ON labels
+VSS_INSET  = 0.24           # middle of the p ring band
+VSS_WIDTH  = 0.4            # Metal5 riser
+VSS_REACH  = 0.5            # riser into C_STR
 VSS_CUTS   = (1, 4)
+VSS_LABEL  = (0.48, 0.84)   # one tie by two
+OUT_LABEL  = (0.96, 0.84)   # two ties by two
 OUT_CUTS   = (2, 2)
-OUT_PITCH  = 1.92           # stacks from the n ring to TopMetal1, one to a column
-OUT_MARGIN = 1.05           # half the TopMetal1 pad of a stack of 2 by 2 cuts
+OUT_PITCH  = 1.92           # one stack to a column
+OUT_MARGIN = 1.05           # half a 2 by 2 stack pad
+OUT_REACH  = 1.0            # TopMetal1 into C_STR's bus
+BUS_LABEL  = 2.0            # height of the C_STR bus label
 
 # ----------------------------------------------------------------------------
 #  Sizes
@@ -62,7 +65,7 @@ class Sizes:
 
     @property
     def columns(self):
-        return self.per_row + 2          # a dummy at each row end
+        return self.per_row + 2          # dummy at each row end
 
     def axis(self, tech):
         """x of the mirror axis in um, the middle of the column grid."""
@@ -83,7 +86,7 @@ def sizes(tech, nmos_width=NMOS_WIDTH, pmos_width=PMOS_WIDTH):
     nmos = unit_count(nmos_width, unit_width, "NMOS")
     pmos = unit_count(pmos_width, unit_width, "PMOS")
 
-    # one unit to a row always fills an even number of rows
+    # one unit to a row always fits
     per_row = max(units for units in range(1, ROW_UNITS + 1)
                   if all((2 * count) % units == 0 and (2 * count // units) % 2 == 0 for count in (nmos, pmos)))
     return Sizes(nmos, pmos, per_row)
@@ -112,27 +115,27 @@ def pin_box(generated, net, layer):
     raise ValueError(f"{generated.design.name} has no pin {net} on {layer}")
 
 
-def moved(box, offset):
-    return (box[0] + offset[0], box[1] + offset[1], box[2] + offset[0], box[3] + offset[1])
-
-
 def rectifier(tech=None, lead=LEAD, drawn=None):
     tech = tech or technology()
     drawn = drawn or sizes(tech)
     nmos, pmos, cstr = parts(tech, drawn)
     block = Block(NAME, tech)
+
+    # pairs on one axis
     pmos_at = (0, nmos.bbox[3] + um(RING_GAP) - pmos.bbox[1])
-    plates = {net: (moved(pin_box(nmos, net, "Metal5"), (0, 0)), moved(pin_box(pmos, net, "Metal5"), pmos_at))
+    plates = {net: (pin_box(nmos, net, "Metal5"), moved(pin_box(pmos, net, "Metal5"), pmos_at))
               for net in ("OP", "ON")}
     nmos_box = block.place(nmos, (0, 0))
     pmos_box = block.place(pmos, pmos_at)
     axis = um(drawn.axis(tech))
     if (nmos_box[0] + nmos_box[2]) // 2 != axis or (pmos_box[0] + pmos_box[2]) // 2 != axis:
         raise ValueError(f"the two pairs are not centred on x = {drawn.axis(tech)} um")
+
+    # C_STR above both
     cstr_at = (axis - (cstr.bbox[0] + cstr.bbox[2]) // 2, pmos_box[3] + um(CSTR_GAP) - cstr.bbox[1])
     cstr_box = block.place(cstr, cstr_at)
 
-    # OP and ON: one Metal5 sheet over both plates, with a lead below the p ring
+    # OP and ON sheets and leads
     bottom = nmos_box[1] - um(lead)
     top = max(upper[3] for _, upper in plates.values())
     for net, (lower, upper) in plates.items():
@@ -140,28 +143,32 @@ def rectifier(tech=None, lead=LEAD, drawn=None):
         if (upper[0], upper[2]) != (x0, x1):
             raise ValueError(f"the {net} plates of the two pairs are not aligned")
         block.box("Metal5", x0, bottom, x1, top)
-        block.label(net, "Metal5", x0, bottom, x1, bottom + um(0.5))
+        block.label(net, "Metal5", x0, bottom, x1, bottom + um(LEAD_LABEL))
     if plates["OP"][0][2] + plates["ON"][0][0] != 2 * axis:
         raise ValueError("the OP and ON sheets are not mirror images")
 
-    # VSS: the p ring's sides up to the bottom plate of C_STR
-    band = (nmos_box[0] + um(0.24), nmos_box[2] - um(0.24))
+    # VSS risers to C_STR
+    band = (nmos_box[0] + um(VSS_INSET), nmos_box[2] - um(VSS_INSET))
     middle = (nmos_box[1] + nmos_box[3]) // 2
     for x in band:
         block.stack(x, middle, "Metal1", "Metal5", VSS_CUTS)
-        block.wire("Metal5", (x, middle), (x, cstr_at[1] + um(0.5)), um(VSS_WIDTH))
-    block.label("VSS", "Metal1", nmos_box[0], nmos_box[1], nmos_box[0] + um(0.48), nmos_box[1] + um(0.84))
-    block.label("OUT", "Metal1", pmos_box[0], pmos_box[1], pmos_box[0] + um(0.96), pmos_box[1] + um(0.84))
+        block.wire("Metal5", (x, middle), (x, cstr_at[1] + um(VSS_REACH)), um(VSS_WIDTH))
 
-    # OUT: the n ring's top band up to the bus of C_STR on TopMetal1
+    # ring labels
+    block.label("VSS", "Metal1", nmos_box[0], nmos_box[1],
+                nmos_box[0] + um(VSS_LABEL[0]), nmos_box[1] + um(VSS_LABEL[1]))
+    block.label("OUT", "Metal1", pmos_box[0], pmos_box[1],
+                pmos_box[0] + um(OUT_LABEL[0]), pmos_box[1] + um(OUT_LABEL[1]))
+
+    # OUT stacks to C_STR bus
     ring_band = pmos_box[3] - (pmos_at[1] - pmos_box[1]) // 2
     stacks = drawn.columns
     xs = [axis + (2 * index - stacks + 1) * um(OUT_PITCH) // 2 for index in range(stacks)]
     for x in xs:
         block.stack(x, ring_band, "Metal1", "TopMetal1", OUT_CUTS)
-    bus = cstr_box[1] + um(1.0)
+    bus = cstr_box[1] + um(OUT_REACH)
     block.box("TopMetal1", min(xs) - um(OUT_MARGIN), ring_band - um(OUT_MARGIN), max(xs) + um(OUT_MARGIN), bus)
-    block.label("OUT", "TopMetal1", cstr_box[0], cstr_box[1], cstr_box[2], cstr_box[1] + um(2.0))
+    block.label("OUT", "TopMetal1", cstr_box[0], cstr_box[1], cstr_box[2], cstr_box[1] + um(BUS_LABEL))
     return block.design
 
 # ----------------------------------------------------------------------------
