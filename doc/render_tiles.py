@@ -1,9 +1,8 @@
 # ============================================================================
 #  render_tiles.py  --  layout pictures of the tiles and blocks
 # ============================================================================
-# Runs in KLayout's batch mode, which defines build and out from its -rd
-# arguments. That mode exits with status 0 on sys.exit, so every failure
-# raises an exception instead, which exits with status 1.
+# KLayout's batch mode exits with status 0 on sys.exit, so every failure
+# raises an exception instead.
 
 import os
 import tomllib
@@ -15,9 +14,9 @@ ROOT       = Path(__file__).resolve().parent.parent
 CELLS_FILE = ROOT / "signoff" / "tiles.cells.toml"
 BLOCKS     = ["rectifier"]
 LONG_SIDE  = 800            # pixels
-MARGIN     = 0.04           # of the long side, on each edge
+MARGIN     = 0.04           # share of the long side
 DEPTH      = 16             # hierarchy levels drawn
-LABEL      = 14             # pixels, height of a port label
+LABEL      = 14             # port label height, pixels
 
 # ----------------------------------------------------------------------------
 #  Inputs
@@ -25,6 +24,7 @@ LABEL      = 14             # pixels, height of a port label
 
 
 def setting(name, default):
+    """A -rd value of KLayout's batch mode, which arrives as a global."""
     return Path(str(globals().get(name) or default))
 
 
@@ -51,8 +51,7 @@ def read_cells():
 
 
 def new_view():
-    # The kit's colours suit a dark background. Its pale grey Metal2 fades
-    # on white.
+    # dark background, kit's colours
     view = pya.LayoutView()
     view.set_config("background-color",  "#000000")
     view.set_config("grid-visible",      "false")
@@ -74,21 +73,21 @@ def port_labels_only(layout, top):
 
 
 def render(view, gds, lyp, png):
-    # editable, so that the PCell labels can be dropped in memory
+    # editable, to drop PCell labels
     layout = pya.Layout(True)
     layout.read(str(gds))
     top = layout.top_cell()
     port_labels_only(layout, top)
 
-    # picture in the cell's aspect ratio
+    # cell's aspect ratio
     box = top.dbbox()
     margin = MARGIN * max(box.width(), box.height())
     box = box.enlarged(margin, margin)
     scale = LONG_SIDE / max(box.width(), box.height())
     width, height = round(box.width() * scale), round(box.height() * scale)
 
-    # The exporter writes labels without a size, so the default size sets
-    # them to the same height in pixels on every tile.
+    # Labels carry no size, so the default size gives them one height in
+    # pixels on every tile.
     view.set_config("default-text-size", f"{LABEL / scale:.4f}")
     view.show_layout(layout, False)
     view.load_layer_props(str(lyp))

@@ -202,7 +202,8 @@ def test_rf_mode_marks_lv_devices_only():
 
 
 def run(environment, arguments=()):
-    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
+    """The command in an interpreter without site packages, as signoff's python3 may be."""
+    return subprocess.run([sys.executable, "-S", "-E", str(SCRIPT), *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=SECONDS)
 
 

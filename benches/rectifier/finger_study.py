@@ -14,22 +14,23 @@ from pathlib import Path
 from gate_unit import BAND, UnitError, within, worst
 from retune import Point, RetuneError, best, henries
 
+from geode_tiles.gate_model import LV_DEVICE
+
 ROOT        = Path(__file__).resolve().parents[2]
 UNITS       = ROOT / "geode_tiles" / "tech" / "units.toml"
 SCHEMATIC   = ROOT / "build" / "spice" / "rectifier.spice"
 WIDTHS      = (0.5, 1.0, 2.0, 4.0)
 CORNERS     = ("tt", "slow_hot")
-COARSE      = (250, 650, 50)    # first, last and step of the secondary in pH
-FINE        = 25                # pH either side of the coarse peak
+COARSE      = (250, 650, 50)    # pH, first, last and step
+FINE        = 25                # pH around the coarse peak
 UNIT_TILES  = ("tile_nmos_unit", "tile_pmos_unit")
 
-# The study holds the starting sizes of architecture section 3.1, whatever
-# the block draws, so that its variants stay those of its report.
+# The study keeps its own sizes, whatever the block draws (Finger study of
+# the lv unit, section 2).
 NMOS_WIDTH  = 16.0              # um per side
 PMOS_WIDTH  = 32.0
 
 FINGER_LINE = re.compile(r"^(finger_width_um\s*=\s*)(\S+)(.*)$", re.MULTILINE)
-LV_LINE     = re.compile(r"^(X\S+(?:\s+\S+){4}\s+(sg13_lv_[np]mos)\s.*)$", re.MULTILINE)
 COLUMNS     = ("width_um", "corner", "secondary_ph", "pce_pct", "pout_mw", "vox_max_v", "drive_dbm")
 
 
@@ -65,7 +66,7 @@ def schematic_text(text, unit_width, counts):
     seen = set()
 
     def resize(match):
-        line, model = match[1], match[2]
+        line, model = match[0], match[6].lower()
         for key in ("w", "m"):
             if not re.search(rf"\s{key}=\S+", line):
                 raise StudyError(f"no {key}= in {line!r}")
@@ -74,7 +75,7 @@ def schematic_text(text, unit_width, counts):
         seen.add(model)
         return line
 
-    resized = LV_LINE.sub(resize, text)
+    resized = LV_DEVICE.sub(resize, text)
     if seen != set(counts):
         raise StudyError(f"the netlist lacks devices of {', '.join(sorted(set(counts) - seen))}")
     return resized
@@ -150,6 +151,7 @@ def chosen(results):
     worst = {width: min(result.pce_pct for result in results if result.width_um == width) for width in widths}
     return max(widths, key=lambda width: (worst[width], -width)), worst
 
+
 def read_gates(path):
     """Rows of gate_unit.py's table; a missing file or a garbled ratio fails."""
     rows = read_rows(path, "no row")
@@ -202,8 +204,8 @@ def prepare(width, folder, nmos=None, pmos=None):
     (folder / "spice" / "rectifier.spice").write_text(
         schematic_text(schematic, unit["finger_width_um"] * unit["fingers"], counts))
 
-    # The kit's PCell library writes a fixed file name in the temporary
-    # folder while it loads, so variants built side by side need their own.
+    # The kit's PCell loader writes a fixed file name in TMPDIR, so each
+    # variant that runs beside others needs its own.
     python = sys.executable
     scratch = folder / "tmp"
     scratch.mkdir(exist_ok=True)

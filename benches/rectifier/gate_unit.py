@@ -22,8 +22,8 @@ OSDI       = "ihp-sg13g2/libs.tech/ngspice/osdi"
 COMPACT    = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 EPSILON_0  = 8.8541878128e-12   # F/m
 FREQUENCY  = 24e9
-SUPPLY     = 1.2                # |VGS| of the on-state, with VDS = 0
-BAND       = (0.67, 1.5)        # a factor of 2 either way falls outside
+SUPPLY     = 1.2                # on-state |VGS|, VDS = 0
+BAND       = (0.67, 1.5)        # catches a factor of 2
 SECONDS    = 300
 KINDS      = {"nmos": ("tile_nmos_unit", "sg13g2_lv_nmos_psp"), "pmos": ("tile_pmos_unit", "sg13g2_lv_pmos_psp")}
 MODELS     = ("magic", "rf", "signoff")
@@ -74,7 +74,7 @@ class Card:
     lvarl:        float
     lap_m:        float
     dlq_m:        float
-    dwq_m:        float         # added to the width of each finger
+    dwq_m:        float         # added to each finger's width
 
     def drawn_length(self, length):
         """The card's effective length, the drawn one with its length variation."""
@@ -124,10 +124,11 @@ class Hand:
 def hand(card, finger, fingers, contact_ohm, sheet, wiring_ff):
     """Hand gate resistance and capacitance of one unit in the on-state.
 
-    The resistance is the gate contacts, one to a finger, the GatPoly of the
-    fingers in parallel, and the model card's interface resistance over the
-    gate area with the card's length variation. The capacitance is the oxide over the card's charge length
-    and width, both overlaps, and Magic's wiring capacitance of the gate net.
+    The resistance adds one contact to a finger, the fingers' GatPoly in
+    parallel and the card's interface resistance over the gate area at the
+    card's effective length. The capacitance adds the oxide over the card's
+    charge length, both overlaps and Magic's wiring capacitance of the gate
+    net.
     """
     width = finger.width * fingers * 1e-6
     length = finger.length * 1e-6
@@ -260,7 +261,7 @@ def main(argv=None):
         fingers = unit_fingers(args.folder / "units.toml")
         header = f".lib {root}/{CORNER} mos_tt\n"
 
-        # ngspice reads the compiled models from the run folder's start-up file
+        # OSDI models in .spiceinit
         (args.folder / "units" / ".spiceinit").write_text(
             "".join(f"osdi {root}/{OSDI}/{name}.osdi\n" for name in COMPACT))
 

@@ -1,5 +1,5 @@
 # ============================================================================
-#  pce24.py  --  rectifier drive search and figures at 24 or 60 GHz
+#  pce24.py  --  rectifier drive search at 24 or 60 GHz
 # ============================================================================
 
 import argparse
@@ -11,17 +11,22 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+# Signoff's python3 has no geode_tiles installed, so the library comes from
+# this tree, whose gate_model imports the standard library alone.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from geode_tiles.gate_model import LV_DEVICE  # noqa: E402
+
 DECK        = Path(__file__).with_name("pce24.sp")
 BALUN       = Path(__file__).with_name("balun.sp")
 SHARED      = Path(__file__).with_name("balun_source.inc")
 R_LOAD      = 1000.0        # Ohm, as the deck's r_load
-NOMINAL_DBM = 5.0           # first drive, near 1 mW on the schematic at tt
+NOMINAL_DBM = 5.0           # first drive at 24 GHz
 CLAMP_DBM   = 20.0
 TARGET_MW   = 1.0
-AIM_MW      = 1.01          # a linear step on a convex curve lands low
+AIM_MW      = 1.01          # above target, convex curve
 WINDOW_MW   = (0.98, 1.02)
 MAX_RUNS    = 4
-SECONDS     = 3600          # per ngspice run; an extracted run in the RF mode takes about 12 min on a loaded core
+SECONDS     = 3600          # per run, 12 min in RF mode
 
 
 @dataclass(frozen=True)
@@ -36,14 +41,7 @@ class Band:
     secondary: dict
 
 
-# The secondary is retuned at tt on the project's netlist of the layout and
-# frozen for every corner (Finger study of the lv unit, sections 6 and 8).
-# The RF mode counts the gate capacitance twice on an extracted netlist, so
-# it has no frozen secondary and takes one from --secondary. At 60 GHz the
-# primary keeps the reactance it has at 24 GHz, and the time steps keep 42
-# steps to a cycle. The first drive at 60 GHz lies near 1 mW on the
-# project's netlist at tt, which saves a run of 5 to 7 minutes on a loaded
-# core.
+# The RF mode has no frozen secondary (Rectifier bench, section 2.2).
 BANDS = {
     24: Band("24e9", "150p", "0.5p", "1p",   NOMINAL_DBM, {"standard": "725p"}),
     60: Band("60e9", "60p",  "0.2p", "0.4p", 8.0,         {"standard": "120p"}),
@@ -52,7 +50,6 @@ MODES       = ("standard", "rf")
 
 ADDED       = re.compile(r"\d+(\.\d+)?f")
 COMPLAINT   = re.compile(r"^\s*(error|warning|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
-LV_DEVICE   = re.compile(r"^(X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_[np]mos\b.*)$", re.IGNORECASE | re.MULTILINE)
 FIGURES     = ("vout_v", "vox_max_v")
 CHECKS      = ("eta_sim", "eta_max", "eta_ratio", "pav_sim_mw", "pav_ratio")
 
@@ -69,7 +66,7 @@ class Run:
     pout_mw:   float = field(init=False)
 
     def __post_init__(self):
-        # a reversed output counts as negative power
+        # reversed output, negative power
         self.pout_mw = self.vout_v * abs(self.vout_v) / R_LOAD * 1e3
 
     @property
@@ -102,7 +99,7 @@ def next_drive(runs):
     if len(runs) >= MAX_RUNS or any(in_window(run) for run in runs):
         return None
 
-    # interpolation only between runs whose powers bracket 1 mW
+    # interpolation between bracketing runs
     below = [run for run in runs if run.pout_mw < TARGET_MW]
     above = [run for run in runs if run.pout_mw > TARGET_MW]
     if below and above:
@@ -113,8 +110,7 @@ def next_drive(runs):
         power = min(max(power, min(low.pav_mw, high.pav_mw)), milliwatts(CLAMP_DBM))
         return dbm(power)
 
-    # A zero or reversed output, or a scaled drive beyond the clamp, goes to
-    # the clamp, and the square root of a power is never taken.
+    # scaled drive, else the clamp
     last = runs[-1]
     drive = CLAMP_DBM
     if last.pout_mw > 0:
@@ -150,7 +146,7 @@ def search(simulate, nominal=NOMINAL_DBM):
 def netlist_in_mode(text, mode):
     if mode == "standard":
         return text
-    return LV_DEVICE.sub(lambda match: match[1] + " rfmode=1", text)
+    return LV_DEVICE.sub(lambda match: match[0] + " rfmode=1", text)
 
 
 def finite(value):
@@ -191,7 +187,7 @@ class Simulator:
         self.added     = added
         self.count     = 0
 
-        # Both decks include the shared source and balun from their own folder.
+        # shared source beside the decks
         (self.folder / SHARED.name).write_text(SHARED.read_text())
 
     def __call__(self, drive):
@@ -207,8 +203,8 @@ class Simulator:
         """The hand checks of balun.sp at this drive, as a dictionary of figures."""
         text = self.run(BALUN, "balun.sp", drive)
 
-        # ngspice ignores a line it cannot read with only a warning, so the
-        # hand check would judge another circuit.
+        # ngspice skips an unreadable line with only a warning, so a warning
+        # fails the check rather than let it judge another circuit.
         if complaint := COMPLAINT.search(text):
             raise BenchError(f"{self.folder / 'balun.log'}: {complaint[0].strip()}")
         return read_figures(text, self.folder / "balun.log", CHECKS)
@@ -237,8 +233,7 @@ class Simulator:
 
 
 def main(argv=None):
-    # PCE24_MODE and PCE24_SECONDARY reach the command through signoff sim,
-    # which runs it with the environment it was given.
+    # options in the environment of signoff sim
     parser = argparse.ArgumentParser(prog="python3 benches/rectifier/pce24.py")
     parser.add_argument("--ghz", type=int, choices=sorted(BANDS), default=24, help="carrier frequency in GHz")
     parser.add_argument("--mode", choices=MODES, default=os.environ.get("PCE24_MODE", "standard"))
@@ -254,7 +249,7 @@ def main(argv=None):
         print(f"pce24: added capacitance {args.added!r} is not a number of fF written as 10f", file=sys.stderr)
         return 2
 
-    # ngspice refuses a capacitor of zero
+    # ngspice refuses zero capacitance
     if args.added and float(args.added[:-1]) == 0:
         args.added = None
     try:

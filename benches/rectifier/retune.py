@@ -24,9 +24,8 @@ FIRST_PH   = 300
 LAST_PH    = 800
 STEP_PH    = 25
 FIGURES    = ("pce_pct", "pout_mw", "vout_v", "vox_max_v", "drive_dbm", "runs")
-SECONDS    = 14400          # one whole drive search of up to four runs
+SECONDS    = 14400          # one drive search, four runs
 ROW        = re.compile(r"^row (\w+), (.*)$", re.MULTILINE)
-# "met: ..." on the extracted netlist, "met on the schematic: ..." on the schematic
 VERDICT    = re.compile(r"^(met|missed)(:| on the schematic:)")
 
 
@@ -181,8 +180,8 @@ def describe(point):
 
 
 def main(argv=None, runner=None):
-    # The chosen secondary goes alone to stdout, for the Makefile to read;
-    # every point goes to stderr as it is measured.
+    # The Makefile reads the chosen secondary from stdout, so every other
+    # line goes to stderr.
     parser = argparse.ArgumentParser(prog="python3 benches/rectifier/retune.py")
     parser.add_argument("folder", type=Path, help="folder for the table and the run folders, under build/")
     parser.add_argument("--mode", default="standard", help=f"one of {', '.join(MODES)}")
@@ -211,7 +210,7 @@ def main(argv=None, runner=None):
             raise RetuneError(f"jobs must be at least 1, not {args.jobs}")
         args.folder.mkdir(parents=True, exist_ok=True)
 
-        # figures of one secondary at given corners
+        # one secondary, given corners
         if args.secondary:
             picohenry = picohenries(args.secondary)
             corners = list(filter(None, args.corners.split(",")))

@@ -17,7 +17,7 @@ ROOT      = Path(__file__).resolve().parents[2]
 GENERATOR = ROOT / "blocks" / "rectifier" / "layout.py"
 ITF       = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
 MAGIC     = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
-BAND      = (0.67, 1.5)     # extracted over hand, narrow enough to catch a factor of 2
+BAND      = (0.67, 1.5)     # extracted over hand
 PAIRS     = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 VALUE     = re.compile(r"^([0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
 SCALE     = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -109,7 +109,7 @@ def shared_resistance(network, port, terminals):
     for terminal in terminals:
         current[index[terminal]] -= 1 / len(terminals)
 
-    # the port is the reference node
+    # port as reference node
     keep = [number for number in range(len(nodes)) if number != index[port]]
     try:
         voltage = np.linalg.solve(matrix[np.ix_(keep, keep)], current[keep])
@@ -144,9 +144,9 @@ class Kit:
     via_ohm:       float        # Via1 to Via4
     poly_sheet:    float        # GatPoly, Ohm per square
     metal3_sheet:  float
-    sidewall:      float        # Metal5 to Metal5, aF um / um, over the spacing plus an offset
+    sidewall:      float        # Metal5 sidewall, aF um / um
     offset:        float
-    area:          float        # Metal5 to substrate, aF per um2
+    area:          float        # Metal5 area, aF per um2
     perimeter:     float        # Metal5 fringe, aF per um
 
 
@@ -240,7 +240,7 @@ class Check:
 
 def checks(base, longer, extra_um, sheet_um, gap_um, kit, geometry, rules, counts, riser):
     """The extracted figures against the hand ones; riser is the mean length and the width of a gate riser in um."""
-    # what the longer leads add, in aF per um
+    # longer leads, aF per um
     to_on = (coupling(longer, "OP", "ON") - coupling(base, "OP", "ON")) / extra_um * 1e18
     to_all = (to_others(longer, "OP") - to_others(base, "OP")) / extra_um * 1e18
     found = [
@@ -300,7 +300,7 @@ def main(argv=None):
         if not root:
             raise WiringError("PDK_ROOT is not set")
 
-        # geometry from the library and the generator
+        # library and generator geometry
         from geode_tiles.tech import technology
         from geode_tiles.tech.grids import TRACK_Y, WIRES
         from geode_tiles.tech.kit import um
@@ -315,7 +315,7 @@ def main(argv=None):
         gap_um = 2 * drawn.axis(tech) - 2 * sheet[2] / um(1.0)
         counts = {"nmos": drawn.nmos, "pmos": drawn.pmos}
 
-        # A riser runs from the gate row to the far strap for half the units and to the near one for the rest.
+        # Half the gate risers end at the far strap and half at the near one.
         rows = geometry.gate_row - (geometry.drain_rows[0] + geometry.drain_rows[-1]) / 2
         riser = (rows * TRACK_Y / um(1.0), WIRES["Metal3"]["width"] / um(1.0))
 

@@ -16,20 +16,20 @@ NET_LINE = re.compile(r"^\s*(\w+)_(op|on)_ff\s*=(.*)$", re.IGNORECASE)
 class BalanceError(LogError):
     pass
 
-
 # ----------------------------------------------------------------------------
 #  Log
 # ----------------------------------------------------------------------------
+
 
 def read_log(path):
     if not path.is_file():
         raise BalanceError(f"no bench log at {path}: the deck did not run there")
     return path.read_text(errors="replace")
 
-
 # ----------------------------------------------------------------------------
 #  Tiles
 # ----------------------------------------------------------------------------
+
 
 def capacitance(tile, net, text):
     try:
@@ -62,10 +62,10 @@ def read_tiles(text, path):
             raise BalanceError(f"{tile} lacks its {' and '.join(missing)} net: both nets of a pair must be printed")
     return tiles
 
-
 # ----------------------------------------------------------------------------
 #  Figure
 # ----------------------------------------------------------------------------
+
 
 def main(arguments):
     try:

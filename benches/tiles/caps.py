@@ -28,10 +28,10 @@ TILES    = ("tile_cmim_unit", "tile_cap_pair", "tile_cap_binary", "tile_cap_cstr
 class CapsError(LogError):
     pass
 
-
 # ----------------------------------------------------------------------------
 #  Inputs
 # ----------------------------------------------------------------------------
+
 
 def read_text(path, what):
     if not path.is_file():
@@ -101,7 +101,7 @@ def figures(values, schematics, sidewall):
     (unit_counts, (w, l)) = units["tile_cmim_unit"]
     hand = w * l * values["carea_ff_um2"] + 2 * (w + l) * sidewall
 
-    # plate to plate, and each plate to the substrate
+    # plate and substrate parts
     top, bottom, both = (values[name] for name in UNIT)
     plates = (top + bottom - both) / 2
     result = {
@@ -113,7 +113,7 @@ def figures(values, schematics, sidewall):
         "unit_plate_margin_ff": (bottom - plates) - (top - plates),
     }
 
-    # the pair against its drawn ratio
+    # pair against drawn ratio
     pair, _ = units["tile_cap_pair"]
     if set(pair) != {"A", "B"}:
         raise CapsError(f"tile_cap_pair draws {sorted(pair)}, not A and B")
@@ -121,7 +121,7 @@ def figures(values, schematics, sidewall):
     ratio = values["pair_a_ff"] / values["pair_b_ff"]
     result |= {"pair_ratio": ratio, "pair_drawn_ratio": drawn, "pair_ratio_error_pct": (ratio / drawn - 1) * 100}
 
-    # each binary capacitor per unit against the largest one's
+    # binary units against the largest
     binary, _ = units["tile_cap_binary"]
     names = [f"C{index}" for index in range(len(BINARY))]
     if set(binary) != set(names):
@@ -131,7 +131,7 @@ def figures(values, schematics, sidewall):
     errors = [(per_unit[name] / per_unit[largest] - 1) * 100 for name in names]
     result["binary_ratio_error_pct"] = max(errors, key=abs)
 
-    # the storage capacitor against its units
+    # storage capacitor against units
     cstr, _ = units["tile_cap_cstr"]
     if set(cstr) != {"OUT"}:
         raise CapsError(f"tile_cap_cstr draws {sorted(cstr)}, not OUT alone")
