@@ -43,7 +43,7 @@ class Generated:
     design: Design
     spice:  str
     ports:  list
-    bbox:   tuple                         # x0, y0, x1, y1, design units
+    bbox:   tuple                         # x0, y0, x1, y1
     ties:   list = field(default_factory=list)
     ring:   tuple = ("p", "VSS")          # ring kind and net
 

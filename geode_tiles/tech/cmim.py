@@ -110,24 +110,26 @@ def cmim_unit(rules, parameters, dummy=False):
     Abutted units share one bottom plate. A dummy ties its top plate to
     that sheet through a TopMetal1 tab and one TopVia1 outside MIM.
     """
-    g = CmimGeometry(rules, parameters["side_um"])
-    low, high = g.offset + g.plate_low, g.offset + g.plate_high
-    shapes = [_rect("Metal5", 0, 0, g.pitch, g.pitch)]
-    pins = {"BOT": _rect("Metal5", 0, 0, g.pitch, g.offset - rules["Mim_c"], "pin")}
+    geometry = CmimGeometry(rules, parameters["side_um"])
+    low, high = geometry.offset + geometry.plate_low, geometry.offset + geometry.plate_high
+    shapes = [_rect("Metal5", 0, 0, geometry.pitch, geometry.pitch)]
+    pins = {"BOT": _rect("Metal5", 0, 0, geometry.pitch, geometry.offset - rules["Mim_c"], "pin")}
     name = "cmim_unit"
     if dummy:
-        middle = g.pitch / 2
-        shapes.append(_rect("TopMetal1", g.tab_left, middle - g.tab_half, low, middle + g.tab_half))
-        half = g.tie_via / 2
-        shapes.append(_rect("TopVia1", g.tie_left, middle - half, g.tie_right, middle + half))
+        middle = geometry.pitch / 2
+        tab = geometry.tab_half
+        shapes.append(_rect("TopMetal1", geometry.tab_left, middle - tab, low, middle + tab))
+        half = geometry.tie_via / 2
+        shapes.append(_rect("TopVia1", geometry.tie_left, middle - half, geometry.tie_right, middle + half))
         name = "cmim_dummy"
     else:
         pins["TOP"] = _rect("TopMetal1", low, low, high, high, "pin")
 
-    side = pcell_value(g.side)
-    pcell = (parameters["pcell"], (um(g.offset), um(g.offset)), {"model": parameters["model"], "w": side, "l": side})
-    template = CellTemplate(name, (um(g.pitch), um(g.pitch)), shapes, [pcell], pins)
-    template.geometry = g
+    side = pcell_value(geometry.side)
+    corner = um(geometry.offset)
+    pcell = (parameters["pcell"], (corner, corner), {"model": parameters["model"], "w": side, "l": side})
+    template = CellTemplate(name, (um(geometry.pitch), um(geometry.pitch)), shapes, [pcell], pins)
+    template.geometry = geometry
     template.model = parameters["model"]
     template.device_params = {"w": side, "l": side}
     return template

@@ -65,8 +65,8 @@ def routing_grid(name, vertical, horizontal, via, pitch=(TRACK_X, TRACK_Y)):
 
 
 def build_grids(templates):
-    lv = templates["nmos_lv_unit"]
-    width, height = (int(v) for v in lv.size(params={}))
+    unit = templates["nmos_lv_unit"]
+    width, height = (int(value) for value in unit.size(params={}))
     cmim_size = [int(v) for v in templates["cmim_unit"].size()]
     return {
         "placement_lv":   placement_grid("placement_lv", width, height),

@@ -148,9 +148,8 @@ class MosGeometry:
 def mos_unit(rules, parameters, name, dummy=False):
     fingers = parameters["fingers"]
     geometry = MosGeometry(rules, parameters["finger_width_um"], parameters["length_um"], fingers)
-    g = geometry
-    ox, oy = g.offset_x, g.offset_y
-    half = g.contact / 2
+    ox, oy = geometry.offset_x, geometry.offset_y
+    half = geometry.contact / 2
     shapes = []
 
     def rect(layer, x0, y0, x1, y1, purpose="drawing"):
@@ -160,49 +159,52 @@ def mos_unit(rules, parameters, name, dummy=False):
         shapes.append(rect(layer, x0, y0, x1, y1))
 
     # gate fingers and poly strap
-    strap_low, strap_high = g.gate_y - half - g.poly_cont, g.gate_y + half + g.poly_cont
-    for gate in g.gates_x:
-        add("GatPoly", ox + gate, oy + g.width + g.endcap - 0.01, ox + gate + g.length, strap_low + 0.01)
-    centres = [ox + gate + g.length / 2 for gate in g.gates_x]
-    add("GatPoly", centres[0] - half - g.poly_cont, strap_low, centres[-1] + half + g.poly_cont, strap_high)
+    strap_low = geometry.gate_y - half - geometry.poly_cont
+    strap_high = geometry.gate_y + half + geometry.poly_cont
+    finger_top = oy + geometry.width + geometry.endcap - 0.01
+    for gate in geometry.gates_x:
+        add("GatPoly", ox + gate, finger_top, ox + gate + geometry.length, strap_low + 0.01)
+    centres = [ox + gate + geometry.length / 2 for gate in geometry.gates_x]
+    add("GatPoly", centres[0] - half - geometry.poly_cont, strap_low,
+        centres[-1] + half + geometry.poly_cont, strap_high)
     for centre in centres:
-        add("Cont", centre - half, g.gate_y - half, centre + half, g.gate_y + half)
+        add("Cont", centre - half, geometry.gate_y - half, centre + half, geometry.gate_y + half)
 
     # gate bar to edge tracks
     track = to_um(TRACK_X)
-    bar_left, bar_right = track - g.pad_half, (g.columns - 1) * track + g.pad_half
-    add("Metal1", bar_left, g.gate_y - half, bar_right, g.gate_y + half)
+    bar_left, bar_right = track - geometry.pad_half, (geometry.columns - 1) * track + geometry.pad_half
+    add("Metal1", bar_left, geometry.gate_y - half, bar_right, geometry.gate_y + half)
 
     # source strips and bar
-    sources = g.strips_x[0::2]
+    sources = geometry.strips_x[0::2]
     for strip in sources:
-        add("Metal1", ox + strip, g.source_y - half, ox + strip + g.contact, oy)
-    source_left, source_right = ox + sources[0], ox + sources[-1] + g.contact
-    add("Metal1", source_left, g.source_y - half, source_right, g.source_y + half)
+        add("Metal1", ox + strip, geometry.source_y - half, ox + strip + geometry.contact, oy)
+    source_left, source_right = ox + sources[0], ox + sources[-1] + geometry.contact
+    add("Metal1", source_left, geometry.source_y - half, source_right, geometry.source_y + half)
 
     # drain strip
-    drain = ox + g.strips_x[1]
-    add("Metal1", drain, g.drain_low, drain + g.contact, g.drain_high)
+    drain = ox + geometry.strips_x[1]
+    add("Metal1", drain, geometry.drain_low, drain + geometry.contact, geometry.drain_high)
 
     # The PCell's pSD stops 0.18 um past Activ and leaves a notch under pSD.b
     # between abutted units, so pSD covers the whole unit.
     if parameters["pcell"] == "pmos":
-        add("pSD", 0, 0, g.unit_x, g.unit_y)
+        add("pSD", 0, 0, geometry.unit_x, geometry.unit_y)
 
     pins = {
-        "S": rect("Metal1", source_left, g.source_y - half, source_right, g.source_y + half, "pin"),
-        "G": rect("Metal1", bar_left, g.gate_y - half, bar_right, g.gate_y + half, "pin"),
-        "D": rect("Metal1", drain, g.drain_low, drain + g.contact, g.drain_high, "pin"),
+        "S": rect("Metal1", source_left, geometry.source_y - half, source_right, geometry.source_y + half, "pin"),
+        "G": rect("Metal1", bar_left, geometry.gate_y - half, bar_right, geometry.gate_y + half, "pin"),
+        "D": rect("Metal1", drain, geometry.drain_low, drain + geometry.contact, geometry.drain_high, "pin"),
     }
     if dummy:
         # dummy tied to its source
-        add("Metal1", drain, g.source_y - half, drain + g.contact, g.gate_y + half)
+        add("Metal1", drain, geometry.source_y - half, drain + geometry.contact, geometry.gate_y + half)
         pins = {"B": pins["S"]}
 
-    device = {"w": pcell_value(fingers * g.width), "l": pcell_value(g.length), "ng": fingers}
+    device = {"w": pcell_value(fingers * geometry.width), "l": pcell_value(geometry.length), "ng": fingers}
     pcell = (parameters["pcell"], (um(ox), um(oy)),
              {"model": parameters["model"], "w": device["w"], "l": device["l"], "ng": str(fingers)})
-    template = CellTemplate(name, (um(round(g.unit_x, 4)), um(round(g.unit_y, 4))), shapes, [pcell], pins)
+    template = CellTemplate(name, (um(round(geometry.unit_x, 4)), um(round(geometry.unit_y, 4))), shapes, [pcell], pins)
     template.geometry = geometry
     template.model = parameters["model"]
     template.device_params = device
