@@ -13,7 +13,7 @@ import pya
 ROOT       = Path(__file__).resolve().parent.parent
 CELLS_FILE = ROOT / "signoff" / "tiles.cells.toml"
 BLOCKS     = ["rectifier"]
-LONG_SIDE  = 800            # pixels
+LONG_SIDE  = 800            # long side, pixels
 MARGIN     = 0.04           # share of the long side
 DEPTH      = 16             # hierarchy levels drawn
 LABEL      = 14             # port label height, pixels

@@ -20,7 +20,7 @@ class Tile:
     name:   str
     gds:    Path
     spice:  str
-    layout: object          # the exporter's own layout, PCell variants still live
+    layout: object          # exporter's layout, PCells live
 
     def read(self):
         """A fresh layout read back from the written GDS."""
@@ -44,8 +44,7 @@ def run_deck(folder, deck, includes, seconds=60):
     lines = "".join(f".include {path}\n" for path in includes)
     (folder / "run.sp").write_text(f"{title}\n{lines}{rest}")
 
-    # A start-up file of the run's own keeps any user's settings out and
-    # holds ngspice to one thread and the digits that signoff asks for.
+    # run's own start-up file
     (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
 
@@ -69,8 +68,7 @@ def tech():
     return technology()
 
 
-# Each tile is built and written once, which takes about two seconds for
-# the whole list.
+# tiles built once per session
 @pytest.fixture(scope="session")
 def tiles(tmp_path_factory, tech):
     folder = tmp_path_factory.mktemp("tiles")

@@ -28,7 +28,7 @@ SECONDS = 60
 
 def simulate(folder, fixtures, deck=None):
     """Run the deck on the fixture cells in its own folder, as signoff would."""
-    # the PMOS pair of the deck, 0.2 fF apart, unless the case brings its own
+    # default PMOS pair, 0.2 fF
     if not any(name.startswith("balance_pmos") for name in fixtures):
         fixtures = [*fixtures, "balance_pmos.spice"]
     return run_deck(folder, deck or DECK.read_text(), [CASES / name for name in fixtures], SECONDS)
@@ -193,7 +193,7 @@ def test_deck_measures_every_cross_pair(tiles):
         for net in ("op", "on"):
             instance = re.search(rf"(?m)^X{name}_{net}\s+(.*)$", deck)
             assert instance, f"{name} {net.upper()} is not instantiated"
-            # the driven net on its own port, every other port on ground
+            # driven net alone, others grounded
             driven = tiles[name].ports.index(net.upper())
             nodes = ["0"] * ports
             nodes[driven] = f"{name}_{net}"

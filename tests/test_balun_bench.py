@@ -18,7 +18,7 @@ SHARED  = BENCHES / "balun_source.inc"
 CASES   = ROOT / "tests" / "cases"
 SECONDS = 60
 
-# the corner of balun_corner.spice and the drive of balun_drive.spice
+# balun_corner.spice and balun_drive.spice
 K_Q     = 0.75 * 12.0
 DRIVE   = 5.0
 

@@ -216,7 +216,7 @@ def test_binary_even_centroids_at_centre():
     placed = arrange([("C0", 1), ("C1", 1), ("C2", 2), ("C3", 4), ("C4", 8)], "binary", 2)
     for name in ("C2", "C3", "C4"):
         assert centroid(placed, name) == pytest.approx(centre(placed)), name
-    # the two single units sit on either side of the centre
+    # single units beside the centre
     assert centroid(placed, "C0") == pytest.approx(tuple(2 * c - v for c, v in
                                                          zip(centre(placed), centroid(placed, "C1"))))
 

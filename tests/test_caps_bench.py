@@ -21,7 +21,7 @@ CASES   = ROOT / "tests" / "cases"
 SECONDS = 60
 HAND    = 8.9 * 8.9 * 1.5 + 2 * (8.9 + 8.9) * 0.04      # fF, the unit at tt
 
-# The script imports runlog from its own folder, as it does when run.
+# sibling imports, as when run
 sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("caps_post", SCRIPT)
 caps = importlib.util.module_from_spec(spec)

@@ -12,7 +12,7 @@ import pytest
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "rectifier" / "finger_study.py"
 
-# The script imports retune and gate_unit from its own folder, as it does when run.
+# sibling imports, as when run
 sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("finger_study", SCRIPT)
 study = importlib.util.module_from_spec(spec)

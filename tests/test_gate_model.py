@@ -22,7 +22,7 @@ NMOS   = {"sg13_lv_nmos": FINGER}
 # ----------------------------------------------------------------------------
 
 def test_finger_by_hand():
-    # 7 Ohm per square over 0.2 um of run and a third of the 1 um finger, 0.13 um wide
+    # hand figure
     assert FINGER.ohm(7.0) == pytest.approx(7.0 * (0.2 + 1.0 / 3) / 0.13, rel=1e-12)
     assert FINGER.ohm(7.0) == pytest.approx(28.718, abs=1e-3)
 
@@ -69,7 +69,7 @@ def test_each_finger_gets_its_resistor():
         ("Rpoly1", "G__label1xt0__poly1", "G__label1xt0"), ("Rpoly2", "G__label1xt0__poly2", "G__label1xt0")]
     assert all(float(value) == pytest.approx(28.7179, abs=1e-4) for *_, value in resistors)
 
-    # the resistors close the subcircuit, and nothing else moved
+    # resistors before .ends, rest untouched
     lines = text.splitlines()
     assert lines[-1] == ".ends tile_nmos_unit" and lines[-3].startswith("Rpoly1")
     untouched = [line for line in UNIT.read_text().splitlines() if not line.startswith("X")]

@@ -18,7 +18,7 @@ SCRIPT = ROOT / "benches" / "rectifier" / "gate_unit.py"
 CASES  = ROOT / "tests" / "cases"
 KIT    = Path(os.environ["PDK_ROOT"])
 
-# The script imports pce24 from its own folder, as it does when run.
+# sibling imports, as when run
 sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("gate_unit", SCRIPT)
 gate_unit = importlib.util.module_from_spec(spec)
@@ -91,7 +91,7 @@ def test_tt_thickness_factors_are_one():
 # ----------------------------------------------------------------------------
 
 def test_wiring_capacitance_of_gate_net():
-    # Cw0 to the drain, Cw4 and Cw5 to the sources, Cw6 to VSS
+    # Cw0, Cw4, Cw5 and Cw6
     found = gate_unit.gate_wiring_ff((CASES / "gate_unit_nmos.spice").read_text(), "case")
     assert found == pytest.approx(0.05294 + 2 * 0.0436 + 0.29836)
 
@@ -109,12 +109,12 @@ def test_hand_figures_of_the_1um_nmos_unit():
     nmos = card("sg13g2_lv_nmos_psp")
     found = gate_unit.hand(nmos, FINGER, 2, 15.0, 7.0, 0.4385)
 
-    # one contact per finger, the fingers in parallel, the interface over 2 um by 0.13 um
+    # contacts, GatPoly and interface
     resistance = 15.0 / 2 + 7.0 * (0.2 + 1 / 3) / 0.13 / 2 + 1.3025e-11 / (2e-6 * 0.13e-6)
     assert found.rg_ohm == pytest.approx(resistance)
     assert found.rg_ohm == pytest.approx(71.96, abs=0.01)
 
-    # oxide over the charge length and width, two overlaps, wiring
+    # oxide, overlaps and wiring
     oxide = EPSILON / 2.2404e-9
     channel = oxide * (2e-6 - 2e-8) * (0.13e-6 - 2 * 2.9423e-8 - 1.3721e-8 - 2e-8)
     overlaps = 2 * oxide * 2e-6 * (2.9423e-8 - 9e-9)
@@ -130,7 +130,8 @@ def test_worst_ratio_in_any_order(ratios):
     assert gate_unit.worst(ratios) == 0.5
 
 
-@pytest.mark.parametrize("ratios, expected", [([1.9, 0.6], 1.9), ([0.6, 1.9], 1.9), ([0.45, 2.0], 0.45), ([2.0, 0.45], 0.45)])
+@pytest.mark.parametrize("ratios, expected", [([1.9, 0.6], 1.9), ([0.6, 1.9], 1.9),
+                                               ([0.45, 2.0], 0.45), ([2.0, 0.45], 0.45)])
 def test_worst_on_a_log_scale(ratios, expected):
     assert gate_unit.worst(ratios) == expected
 
@@ -190,14 +191,14 @@ def test_command_on_case_units(tmp_path, capsys):
     with open(folder / "units" / "gate.csv") as handle:
         table = {(row["kind"], row["model"]): row for row in __import__("csv").DictReader(handle)}
 
-    # the project's netlist adds the GatPoly and leaves the capacitance alone
+    # GatPoly added, capacitance kept
     for kind in ("nmos", "pmos"):
         magic, signoff = table[(kind, "magic")], table[(kind, "signoff")]
         assert float(signoff["rg_ohm"]) > float(magic["rg_ohm"]) + 5
         assert float(signoff["cg_ff"]) == pytest.approx(float(magic["cg_ff"]), rel=1e-3)
         assert gate_unit.within(float(signoff["rg_ratio"])) and gate_unit.within(float(signoff["cg_ratio"]))
 
-    # the RF mode's charge width shows as capacitance above the hand figure
+    # RF mode's extra capacitance
     assert float(table[("nmos", "rf")]["cg_ratio"]) > 1.5
 
 
@@ -218,7 +219,7 @@ def test_pmos_interface_resistance_over_its_effective_length():
 
 
 def test_command_with_garbled_itf(tmp_path, monkeypatch, capsys):
-    # the kit's model files beside an ITF file whose Cont has no number
+    # kit files, garbled Cont resistance
     kit = tmp_path / "kit"
     for name in (gate_unit.PARAMETERS, gate_unit.CORNER):
         (kit / name).parent.mkdir(parents=True, exist_ok=True)

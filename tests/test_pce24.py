@@ -57,7 +57,7 @@ def power_law(first_mw, exponent, nominal=pce24.NOMINAL_DBM):
 #  Search: reversed, zero and tiny outputs
 # ----------------------------------------------------------------------------
 
-# Design review R9: P_out is not monotonic in drive.
+# design review R9, non-monotonic curve
 R9 = {10.0: 0.032, 15.0: 0.0045, 20.0: 0.234}
 
 
@@ -69,8 +69,7 @@ def test_review_r9_points():
     assert best.pce_pct == pytest.approx(0.234, rel=1e-6)
 
 
-# Design review T1: a first point at or below zero, or so small that the
-# scaled drive passes the clamp, goes to 20 dBm, and 1 mW stays out of reach.
+# design review T1, first points
 @pytest.mark.parametrize("first", [-0.032, 0.0, 0.0045])
 def test_review_t1_first_points(first):
     curve = points({10.0: first, 20.0: 0.234})
@@ -93,7 +92,7 @@ def test_reversed_at_the_clamp_ends_search():
 
 
 def test_scaled_drive_just_inside_clamp():
-    # 1 mW needs just under 100 mW of drive, so the second run is not clamped
+    # 1 mW at 99 mW
     curve = power_law(1 / 99.0, 1.0, nominal=0.0)
     best, runs = pce24.search(curve, nominal=0.0)
     assert curve.drives[1] == pytest.approx(10 * math.log10(99.0))
@@ -111,9 +110,7 @@ def test_scaled_drive_just_past_clamp():
 # ----------------------------------------------------------------------------
 
 
-# Design review T3: on a convex curve a linear step lands low. 0.866 mW
-# at the first drive and 1.042 mW at the scaled one give an exponent of
-# about 1.29; the third run aims at 1.01 mW and lands in the window.
+# design review T3, exponent 1.29
 def test_review_t3_convex_curve():
     exponent = 1 - math.log(1.042) / math.log(0.866)
     curve = power_law(0.866, exponent)
@@ -131,10 +128,7 @@ def test_steep_curve_takes_a_fourth_run():
     assert pce24.WINDOW_MW[0] <= best.pout_mw <= pce24.WINDOW_MW[1]
 
 
-# On a cubic curve the scaled second run overshoots to 4 mW, and four runs
-# end at 0.89 mW. The search prints the closest run, so the row pout_24ghz
-# fails there rather than the bench. The rectifier's curve near 1 mW grows
-# about as P_av to the power 1.3 (design review T3).
+# The search prints the closest run, so pout_24ghz fails rather than the bench.
 def test_cubic_curve_ends_outside_window():
     curve = power_law(0.5, 3.0)
     best, runs = pce24.search(curve)
@@ -153,7 +147,7 @@ def test_window_edges(first, count):
 
 
 def test_never_more_than_four_runs():
-    # a step that jumps over the window wherever the search aims
+    # step over the window
     curve = Curve(lambda drive: 0.5 if drive < 4.5 else 1.5)
     best, runs = pce24.search(curve)
     assert len(runs) == pce24.MAX_RUNS
@@ -227,8 +221,7 @@ def signoff_like(folder, netlist):
                          "SIGNOFF_NETLIST": str(netlist), "SPICE_USERINIT_DIR": str(folder)}
 
 
-# The stand-in holds OUT at 1 V, which gives 1 mW into the load on the first
-# run, whatever the balun delivers to OP and ON.
+# OUT held at 1 V
 def test_deck_through_ngspice(tmp_path):
     done = run(signoff_like(tmp_path, CASES / "pce24_fixed_output.spice"))
     assert done.returncode == 0, done.stderr
@@ -237,7 +230,7 @@ def test_deck_through_ngspice(tmp_path):
     assert float(figures["pout_mw"]) == pytest.approx(1.0, abs=1e-5)
     assert float(figures["runs"]) == 1
     assert float(figures["pce_pct"]) == pytest.approx(100 / pce24.milliwatts(pce24.NOMINAL_DBM), rel=1e-4)
-    # OP and ON swing about 0 V while OUT sits at 1 V
+    # OP, ON about 0 V
     assert float(figures["vox_max_v"]) > 1.0
 
 

@@ -11,7 +11,7 @@ from geode_tiles.primitives.common import MAX_COUNT, MAX_ROWS
 from geode_tiles.primitives.cross_pair import pattern
 from geode_tiles.tech.grids import TAP_X, TAP_Y
 
-BOX = (0, 0, 4 * TAP_X, 4 * TAP_Y)     # an enclosed area of four by four ties
+BOX = (0, 0, 4 * TAP_X, 4 * TAP_Y)     # four by four ties inside
 
 
 # ----------------------------------------------------------------------------

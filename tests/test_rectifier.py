@@ -17,7 +17,7 @@ ROOT    = Path(__file__).resolve().parents[1]
 PATCH   = ROOT / "tests" / "faults" / "rectifier_swapped_gates.patch"
 SECONDS = 120
 
-# devices of architecture section 3.1: unit, count, and nets D G S B or top, bottom
+# unit, count and nets of each device (24 GHz rectifier, section 2)
 EXPECTED = {
     "XM1": ("nmos_lv_unit", 5,  ("OP", "ON", "VSS", "VSS")),
     "XM2": ("nmos_lv_unit", 5,  ("ON", "OP", "VSS", "VSS")),
@@ -123,7 +123,7 @@ def test_swapped_gates_patch(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     found = devices(netlist(folder))
 
-    # every transistor's gate now sits on its own drain
+    # gates on their own drains
     for name in ("XM1", "XM2", "XM3", "XM4"):
         (drain, gate, _, _), _, _ = found[name]
         assert gate == drain, name
@@ -135,7 +135,7 @@ def test_swapped_gates_patch_reaches_generator(tmp_path):
     done = subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
-    # the patched primitive, imported from the copy in a fresh interpreter
+    # patched copy, fresh interpreter
     script = ("from geode_tiles.primitives import cross_pair\n"
               "print(cross_pair('nmos_lv_unit', count=2, tie_source=True).spice)\n")
     done = subprocess.run([sys.executable, "-c", script], cwd=folder, capture_output=True, text=True,

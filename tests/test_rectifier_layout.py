@@ -89,9 +89,8 @@ def test_placed_primitive_reports_its_box(tech):
 #  Symmetry of OP and ON
 # ----------------------------------------------------------------------------
 
-# OP and ON see mirror images of each other's sheets and leads. The pairs
-# themselves, with their Metal4 strips, are symmetric under a half turn,
-# which tests/test_tiles.py checks on their tiles.
+# Metal4 is left out, since the pairs' strips follow a half turn, which
+# test_tiles.py checks.
 @pytest.mark.parametrize("metal", ["Metal5", "TopMetal1", "TopMetal2"])
 def test_upper_metals_mirrored(built, tech, metal):
     _, layout = built
@@ -155,7 +154,7 @@ def test_gap_test_finds_a_wire(built, tech):
 def test_counts_hold_total_width(tmp_path, width, expected):
     units = tmp_path / "units.toml"
     units.write_text(re.sub(r"(?m)^finger_width_um\s*=.*$", f"finger_width_um = {width}", UNITS.read_text()))
-    # the finger study's gate widths, 16 and 32 um per side
+    # finger study's gate widths
     drawn = generator.sizes(Technology(units_file=units), 16.0, 32.0)
     assert (drawn.nmos, drawn.pmos, drawn.per_row) == expected
     assert drawn.nmos_rows % 2 == 0 and drawn.pmos_rows % 2 == 0
@@ -176,6 +175,6 @@ def test_width_of_no_whole_count_fails(tech, widths, message):
 
 
 def test_odd_count_falls_back_to_narrower_rows(tech):
-    # 3 units per side fill pairs of rows only one unit to a row
+    # odd count, one per row
     assert generator.sizes(tech, 6.0, 32.0).per_row == 1
     assert generator.sizes(tech, 24.0, 32.0).per_row == 4

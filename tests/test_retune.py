@@ -13,7 +13,7 @@ import pytest
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "rectifier" / "retune.py"
 
-# The script imports pce24 from its own folder, as it does when run.
+# sibling imports, as when run
 sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("retune", SCRIPT)
 retune = importlib.util.module_from_spec(spec)

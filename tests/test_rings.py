@@ -14,10 +14,10 @@ from conftest import tie_instances
 from geode_tiles.rings import check, judge
 from geode_tiles.tech.pcell import create_variant, new_layout
 
-# the tie that the seeded fault draw cut out of tile_nmos_array8, in um
+# seeded fault's cut tie, um
 CUT_TIE = db.DBox(9.12, 2.94, 9.60, 3.36)
 
-TIE_WIDTH = 480             # ptap_unit and ntap1 unit, in nm
+TIE_WIDTH = 480             # tie units, nm
 
 
 # ----------------------------------------------------------------------------
@@ -87,7 +87,7 @@ def written(tmp_path, boxes, name="probe"):
 #  Built tiles
 # ----------------------------------------------------------------------------
 
-# every tile of the list, with the rings it must carry
+# rings each tile must carry
 TILE_RINGS = {
     "tile_nmos_unit":     ["p on VSS (1 hole)"],
     "tile_nmos_array8":   ["p on VSS (1 hole)"],
@@ -147,9 +147,8 @@ def test_ring_without_contact_fails(tiles, tech):
     assert faults_of(layout, tech) == "the p ring at (-0.960, -0.840) um has no contact"
 
 
-# A side tie moved along the ring leaves a gap of 1 nm on one side. Moved
-# outward by its width less 1 nm it still shares 1 nm of edge with both
-# neighbours; moved by its whole width it meets them at corners only.
+# Moved out by its width less 1 nm a side tie still shares 1 nm of edge,
+# and by its whole width it meets its neighbours at corners only.
 @pytest.mark.parametrize("dx, dy, passes", [
     (0, 1, False),
     (0, -1, False),
@@ -170,8 +169,7 @@ def test_tie_moved(tiles, tech, dx, dy, passes):
         assert verdict.faults[0].startswith("p ties form no closed loop"), verdict.line()
 
 
-# An NMOS gate of 0.13 by 1.0 um near the inner edge of the ring, left or
-# right. An offset of 1 nm leaves a gap, -1 nm puts the gate onto the ring.
+# gate near the ring's edge
 @pytest.mark.parametrize("side, offset, passes", [
     ("left", 1, True), ("left", 0, False), ("left", -1, False),
     ("right", 1, True), ("right", 0, False), ("right", -1, False),

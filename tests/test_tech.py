@@ -378,7 +378,7 @@ def test_units_abut(tech, tmp_path):
 def test_pcell_library_missing(monkeypatch, tmp_path):
     from geode_tiles.tech import pcell
 
-    # an empty kit folder, and no library registered yet in this name
+    # empty kit, no library yet
     (tmp_path / "libs.tech" / "klayout").mkdir(parents=True)
     monkeypatch.setattr(pcell, "klayout_tech", lambda name: tmp_path / "libs.tech" / "klayout")
     monkeypatch.setattr(pcell, "_loaded", {})

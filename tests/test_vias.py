@@ -67,7 +67,7 @@ def test_array_space(tech, cuts, rule):
 
 
 def test_array_space_just_below_wide_rule(tech):
-    # two rows of any length keep the narrow space; three by three is the first to widen
+    # 3 by 3 widens
     assert via_space(tech.rules, "Via3", (2, 9)) == um(tech.rules["Vn_b"])
     assert via_space(tech.rules, "Via3", (3, 3)) == um(tech.rules["Vn_b1"])
     assert via_space(tech.rules, "Via1", (9, 2)) == um(tech.rules["V1_b"])

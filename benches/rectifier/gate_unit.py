@@ -20,7 +20,7 @@ PARAMETERS = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
 CORNER     = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI       = "ihp-sg13g2/libs.tech/ngspice/osdi"
 COMPACT    = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-EPSILON_0  = 8.8541878128e-12   # F/m
+EPSILON_0  = 8.8541878128e-12   # vacuum permittivity, F/m
 FREQUENCY  = 24e9
 SUPPLY     = 1.2                # on-state |VGS|, VDS = 0
 BAND       = (0.67, 1.5)        # catches a factor of 2
@@ -68,7 +68,7 @@ class Card:
 
     oxide_f_m2:   float         # epsilon / toxo
     overlap_f_m2: float         # epsilon / toxovo
-    overlap_m:    float         # lov
+    overlap_m:    float         # the card's lov
     rint_ohm_m2:  float         # gate interface resistance times area
     length_m:     float         # lvaro (1 + lvarl Lnorm / L) - 2 lap + dlq is added to the drawn length
     lvarl:        float

@@ -144,7 +144,7 @@ class Kit:
     via_ohm:       float        # Via1 to Via4
     poly_sheet:    float        # GatPoly, Ohm per square
     metal3_sheet:  float
-    sidewall:      float        # Metal5 sidewall, aF um / um
+    sidewall:      float        # Metal5 sidewall, aF um/um
     offset:        float
     area:          float        # Metal5 area, aF per um2
     perimeter:     float        # Metal5 fringe, aF per um

@@ -39,7 +39,8 @@ def capacitance(tile, net, text):
     if not math.isfinite(value):
         raise BalanceError(f"{tile} {net.upper()} reads {text!r}, which is not a finite number")
     if value <= 0:
-        raise BalanceError(f"{tile} {net.upper()} reads {value:g} fF, which is not positive: the layout has lost that net")
+        raise BalanceError(f"{tile} {net.upper()} reads {value:g} fF, which is not positive: "
+                           f"the layout has lost that net")
     return value
 
 

@@ -24,13 +24,13 @@ CSTR_UNITS = 16
 CSTR_ROWS  = 4
 
 # placement in um
-RING_GAP   = 1.26           # p ring top to n ring bottom
-CSTR_GAP   = 2.0            # n ring top to C_STR bus
+RING_GAP   = 1.26           # between the two rings
+CSTR_GAP   = 2.0            # n ring to C_STR bus
 
 # wiring in um
-LEAD       = 1.5            # OP and ON below the p ring
-LEAD_LABEL = 0.5            # height of the OP and ON labels
-VSS_INSET  = 0.24           # middle of the p ring band
+LEAD       = 1.5            # OP and ON leads
+LEAD_LABEL = 0.5            # OP and ON label height
+VSS_INSET  = 0.24           # p ring band middle
 VSS_WIDTH  = 0.4            # Metal5 riser
 VSS_REACH  = 0.5            # riser into C_STR
 VSS_CUTS   = (1, 4)
@@ -38,9 +38,9 @@ VSS_LABEL  = (0.48, 0.84)   # one tie by two
 OUT_LABEL  = (0.96, 0.84)   # two ties by two
 OUT_CUTS   = (2, 2)
 OUT_PITCH  = 1.92           # one stack to a column
-OUT_MARGIN = 1.05           # half a 2 by 2 stack pad
+OUT_MARGIN = 1.05           # half a stack pad
 OUT_REACH  = 1.0            # TopMetal1 into C_STR's bus
-BUS_LABEL  = 2.0            # height of the C_STR bus label
+BUS_LABEL  = 2.0            # bus label height
 
 # ----------------------------------------------------------------------------
 #  Sizes
@@ -86,7 +86,7 @@ def sizes(tech, nmos_width=NMOS_WIDTH, pmos_width=PMOS_WIDTH):
     nmos = unit_count(nmos_width, unit_width, "NMOS")
     pmos = unit_count(pmos_width, unit_width, "PMOS")
 
-    # one unit to a row always fits
+    # one unit always fits
     per_row = max(units for units in range(1, ROW_UNITS + 1)
                   if all((2 * count) % units == 0 and (2 * count // units) % 2 == 0 for count in (nmos, pmos)))
     return Sizes(nmos, pmos, per_row)
@@ -135,7 +135,7 @@ def rectifier(tech=None, lead=LEAD, drawn=None):
     cstr_at = (axis - (cstr.bbox[0] + cstr.bbox[2]) // 2, pmos_box[3] + um(CSTR_GAP) - cstr.bbox[1])
     cstr_box = block.place(cstr, cstr_at)
 
-    # OP and ON sheets and leads
+    # OP and ON sheets
     bottom = nmos_box[1] - um(lead)
     top = max(upper[3] for _, upper in plates.values())
     for net, (lower, upper) in plates.items():
