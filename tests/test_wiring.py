@@ -114,8 +114,15 @@ def test_kit_read(tmp_path):
 
 
 def test_kit_line_missing_fails(tmp_path):
-    with pytest.raises(WiringError, match="no RPSQ of CONDUCTOR GatPoly"):
+    with pytest.raises(WiringError, match="gives no RPSQ for GatPoly"):
         read_kit(fake_kit(tmp_path, drop="CONDUCTOR GatPoly"))
+
+
+def test_kit_garbled_value_fails(tmp_path):
+    itf = fake_kit(tmp_path) / wiring.ITF
+    itf.write_text(itf.read_text().replace("RPV=9", "RPV=nine"))
+    with pytest.raises(WiringError, match="gives Via2 RPV as 'nine'"):
+        read_kit(tmp_path)
 
 
 def test_kit_files_missing_fail(tmp_path):

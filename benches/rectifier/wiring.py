@@ -13,9 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
+from geode_tiles.gate_model import ITF, ModelError, finger_of, itf_value
+
 ROOT      = Path(__file__).resolve().parents[2]
 GENERATOR = ROOT / "blocks" / "rectifier" / "layout.py"
-ITF       = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
 MAGIC     = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
 BAND      = (0.67, 1.5)     # extracted over hand
 PAIRS     = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -150,14 +151,6 @@ class Kit:
     perimeter:     float        # Metal5 fringe, aF per um
 
 
-def itf_value(text, kind, name, key, path):
-    match = re.search(rf"^{kind}\s+{name}\s+{{([^}}]*)}}", text, re.MULTILINE)
-    value = match and re.search(rf"\b{key}\s*=\s*([0-9.]+)", match[1])
-    if not value:
-        raise WiringError(f"{path} gives no {key} of {kind} {name}")
-    return float(value[1])
-
-
 def magic_value(text, keyword, fields, path):
     match = re.search(rf"^\s*{keyword}\s+allm5\s+metal5\s+((?:[0-9.]+\s*)+)$", text, re.MULTILINE)
     if not match or len(match[1].split()) != fields:
@@ -172,17 +165,20 @@ def read_kit(root):
     except OSError as error:
         raise WiringError(f"cannot read the kit's parasitic figures: {error}") from None
     sidewall, offset = magic_value(magic, "defaultsidewall", 2, magic_path)
-    return Kit(
-        contact_ohm  = itf_value(itf, "VIA", "Cont", "RPV", itf_path),
-        active_ohm   = itf_value(itf, "VIA", "ContIntActiv", "RPV", itf_path),
-        via_ohm      = itf_value(itf, "VIA", "Via2", "RPV", itf_path),
-        poly_sheet   = itf_value(itf, "CONDUCTOR", "GatPoly", "RPSQ", itf_path),
-        metal3_sheet = itf_value(itf, "CONDUCTOR", "Metal3", "RPSQ", itf_path),
-        sidewall     = sidewall,
-        offset       = offset,
-        area         = magic_value(magic, "defaultareacap", 1, magic_path)[0],
-        perimeter    = magic_value(magic, "defaultperimeter", 1, magic_path)[0],
-    )
+    try:
+        return Kit(
+            contact_ohm  = itf_value(itf, "VIA", "Cont", "RPV", itf_path),
+            active_ohm   = itf_value(itf, "VIA", "ContIntActiv", "RPV", itf_path),
+            via_ohm      = itf_value(itf, "VIA", "Via2", "RPV", itf_path),
+            poly_sheet   = itf_value(itf, "CONDUCTOR", "GatPoly", "RPSQ", itf_path),
+            metal3_sheet = itf_value(itf, "CONDUCTOR", "Metal3", "RPSQ", itf_path),
+            sidewall     = sidewall,
+            offset       = offset,
+            area         = magic_value(magic, "defaultareacap", 1, magic_path)[0],
+            perimeter    = magic_value(magic, "defaultperimeter", 1, magic_path)[0],
+        )
+    except ModelError as error:
+        raise WiringError(str(error)) from None
 
 # ----------------------------------------------------------------------------
 #  Hand figures
@@ -208,8 +204,6 @@ def gate_path_hand(kit, geometry, rules, units, riser_um, riser_width_um):
 
 def poly_hand(kit, geometry, units):
     """GatPoly of one side in Ohm, as geode_tiles.gate_model adds it to the project's netlist."""
-    from geode_tiles.gate_model import finger_of
-
     return finger_of(geometry).ohm(kit.poly_sheet) / geometry.fingers / units
 
 # ----------------------------------------------------------------------------
