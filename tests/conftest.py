@@ -20,7 +20,7 @@ class Tile:
     name:   str
     gds:    Path
     spice:  str
-    layout: object          # exporter's layout, PCells live
+    layout: object          # exporter's layout, live PCells
 
     def read(self):
         """A fresh layout read back from the written GDS."""

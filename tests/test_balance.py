@@ -28,7 +28,7 @@ SECONDS = 60
 
 def simulate(folder, fixtures, deck=None):
     """Run the deck on the fixture cells in its own folder, as signoff would."""
-    # default PMOS pair, 0.2 fF
+    # default PMOS pair
     if not any(name.startswith("balance_pmos") for name in fixtures):
         fixtures = [*fixtures, "balance_pmos.spice"]
     return run_deck(folder, deck or DECK.read_text(), [CASES / name for name in fixtures], SECONDS)

@@ -92,7 +92,7 @@ def test_reversed_at_the_clamp_ends_search():
 
 
 def test_scaled_drive_just_inside_clamp():
-    # 1 mW at 99 mW
+    # scaled drive 99 mW
     curve = power_law(1 / 99.0, 1.0, nominal=0.0)
     best, runs = pce24.search(curve, nominal=0.0)
     assert curve.drives[1] == pytest.approx(10 * math.log10(99.0))
@@ -230,7 +230,7 @@ def test_deck_through_ngspice(tmp_path):
     assert float(figures["pout_mw"]) == pytest.approx(1.0, abs=1e-5)
     assert float(figures["runs"]) == 1
     assert float(figures["pce_pct"]) == pytest.approx(100 / pce24.milliwatts(pce24.NOMINAL_DBM), rel=1e-4)
-    # OP, ON about 0 V
+    # OP, ON swing about ground
     assert float(figures["vox_max_v"]) > 1.0
 
 

@@ -11,8 +11,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-# Signoff's python3 has no geode_tiles installed, so the library comes from
-# this tree, whose gate_model imports the standard library alone.
+# Signoff runs this file with a plain python3, so the library is taken from
+# this tree, whose gate_model needs the standard library alone.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from geode_tiles.gate_model import LV_DEVICE  # noqa: E402
 
@@ -233,7 +233,7 @@ class Simulator:
 
 
 def main(argv=None):
-    # options in the environment of signoff sim
+    # options from signoff sim
     parser = argparse.ArgumentParser(prog="python3 benches/rectifier/pce24.py")
     parser.add_argument("--ghz", type=int, choices=sorted(BANDS), default=24, help="carrier frequency in GHz")
     parser.add_argument("--mode", choices=MODES, default=os.environ.get("PCE24_MODE", "standard"))
