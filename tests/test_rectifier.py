@@ -105,7 +105,7 @@ def test_no_ideal_element(written):
     assert lines and all(re.match(r"^X\S+ .* (sg13_lv_[np]mos|cap_cmim) ", line) for line in lines), lines
 
 
-def test_capacitance_near_plan(written, tech):
+def test_storage_capacitance_near_1_9_pf(written, tech):
     _, _, params = devices(written)["XC1"]
     side_um = float(params["w"]) * 1e6
     total_pf = int(params["m"]) * side_um ** 2 * 1.5e-3
