@@ -16,20 +16,20 @@ NET_LINE = re.compile(r"^\s*(\w+)_(op|on)_ff\s*=(.*)$", re.IGNORECASE)
 class BalanceError(LogError):
     pass
 
-
 # ----------------------------------------------------------------------------
 #  Log
 # ----------------------------------------------------------------------------
+
 
 def read_log(path):
     if not path.is_file():
         raise BalanceError(f"no bench log at {path}: the deck did not run there")
     return path.read_text(errors="replace")
 
-
 # ----------------------------------------------------------------------------
 #  Tiles
 # ----------------------------------------------------------------------------
+
 
 def capacitance(tile, net, text):
     try:
@@ -39,7 +39,8 @@ def capacitance(tile, net, text):
     if not math.isfinite(value):
         raise BalanceError(f"{tile} {net.upper()} reads {text!r}, which is not a finite number")
     if value <= 0:
-        raise BalanceError(f"{tile} {net.upper()} reads {value:g} fF, which is not positive: the layout has lost that net")
+        raise BalanceError(f"{tile} {net.upper()} reads {value:g} fF, which is not positive: "
+                           f"the layout has lost that net")
     return value
 
 
@@ -62,10 +63,10 @@ def read_tiles(text, path):
             raise BalanceError(f"{tile} lacks its {' and '.join(missing)} net: both nets of a pair must be printed")
     return tiles
 
-
 # ----------------------------------------------------------------------------
 #  Figure
 # ----------------------------------------------------------------------------
+
 
 def main(arguments):
     try:

@@ -39,7 +39,7 @@ def read_units(path=UNITS_FILE):
             if key not in units.get(unit, {}):
                 raise KitError(f"{path} lacks {unit}.{key}")
 
-    # the PMOS unit borrows its sizes, so that one edit changes both units
+    # PMOS unit borrows NMOS sizes
     pmos = units["pmos_lv_unit"]
     if own := [key for key in SIZE_KEYS if key in pmos]:
         raise KitError(f"pmos_lv_unit sets {', '.join(own)} itself; it takes its sizes from nmos_lv_unit")
@@ -117,7 +117,7 @@ class MosGeometry:
         self.gates_x      = [self.active_cont + self.contact + self.gate_cont + k * self.sd_pitch
                              for k in range(fingers)]
 
-        # unit frame, rounded to 10 nm
+        # unit frame, 10 nm grid
         track_x, track_y = to_um(TRACK_X), to_um(TRACK_Y)
         columns = math.ceil((self.active_x + rules["Act_b"]) / track_x)
         columns += columns % 2
@@ -129,7 +129,7 @@ class MosGeometry:
         top = self.offset_y + finger_width + self.metal_space + self.pad_half
         self.gate_row    = math.ceil(top / track_y - 1e-9)
 
-        # two drain rows at least, for the two nets of a cross-coupled pair
+        # at least two drain rows
         while True:
             self.gate_y     = self.gate_row * track_y
             low  = self.source_y + self.contact / 2 + self.metal_space + self.pad_half
@@ -148,9 +148,8 @@ class MosGeometry:
 def mos_unit(rules, parameters, name, dummy=False):
     fingers = parameters["fingers"]
     geometry = MosGeometry(rules, parameters["finger_width_um"], parameters["length_um"], fingers)
-    g = geometry
-    ox, oy = g.offset_x, g.offset_y
-    half = g.contact / 2
+    ox, oy = geometry.offset_x, geometry.offset_y
+    half = geometry.contact / 2
     shapes = []
 
     def rect(layer, x0, y0, x1, y1, purpose="drawing"):
@@ -160,48 +159,52 @@ def mos_unit(rules, parameters, name, dummy=False):
         shapes.append(rect(layer, x0, y0, x1, y1))
 
     # gate fingers and poly strap
-    strap_low, strap_high = g.gate_y - half - g.poly_cont, g.gate_y + half + g.poly_cont
-    for gate in g.gates_x:
-        add("GatPoly", ox + gate, oy + g.width + g.endcap - 0.01, ox + gate + g.length, strap_low + 0.01)
-    centres = [ox + gate + g.length / 2 for gate in g.gates_x]
-    add("GatPoly", centres[0] - half - g.poly_cont, strap_low, centres[-1] + half + g.poly_cont, strap_high)
+    strap_low = geometry.gate_y - half - geometry.poly_cont
+    strap_high = geometry.gate_y + half + geometry.poly_cont
+    finger_top = oy + geometry.width + geometry.endcap - 0.01
+    for gate in geometry.gates_x:
+        add("GatPoly", ox + gate, finger_top, ox + gate + geometry.length, strap_low + 0.01)
+    centres = [ox + gate + geometry.length / 2 for gate in geometry.gates_x]
+    add("GatPoly", centres[0] - half - geometry.poly_cont, strap_low,
+        centres[-1] + half + geometry.poly_cont, strap_high)
     for centre in centres:
-        add("Cont", centre - half, g.gate_y - half, centre + half, g.gate_y + half)
+        add("Cont", centre - half, geometry.gate_y - half, centre + half, geometry.gate_y + half)
 
-    # gate bar, reaching the via tracks next to each edge
+    # gate bar to edge tracks
     track = to_um(TRACK_X)
-    bar_left, bar_right = track - g.pad_half, (g.columns - 1) * track + g.pad_half
-    add("Metal1", bar_left, g.gate_y - half, bar_right, g.gate_y + half)
+    bar_left, bar_right = track - geometry.pad_half, (geometry.columns - 1) * track + geometry.pad_half
+    add("Metal1", bar_left, geometry.gate_y - half, bar_right, geometry.gate_y + half)
 
-    # source strips down to the source bar
-    sources = g.strips_x[0::2]
+    # source strips and bar
+    sources = geometry.strips_x[0::2]
     for strip in sources:
-        add("Metal1", ox + strip, g.source_y - half, ox + strip + g.contact, oy)
-    source_left, source_right = ox + sources[0], ox + sources[-1] + g.contact
-    add("Metal1", source_left, g.source_y - half, source_right, g.source_y + half)
+        add("Metal1", ox + strip, geometry.source_y - half, ox + strip + geometry.contact, oy)
+    source_left, source_right = ox + sources[0], ox + sources[-1] + geometry.contact
+    add("Metal1", source_left, geometry.source_y - half, source_right, geometry.source_y + half)
 
-    drain = ox + g.strips_x[1]
-    add("Metal1", drain, g.drain_low, drain + g.contact, g.drain_high)
+    # drain strip
+    drain = ox + geometry.strips_x[1]
+    add("Metal1", drain, geometry.drain_low, drain + geometry.contact, geometry.drain_high)
 
-    # The PCell's own pSD stops 0.18 um past Activ, which leaves a notch
-    # under pSD.b between abutted units. The whole unit is therefore pSD.
+    # The PCell's pSD stops 0.18 um past Activ and leaves a notch under pSD.b
+    # between abutted units, so pSD covers the whole unit.
     if parameters["pcell"] == "pmos":
-        add("pSD", 0, 0, g.unit_x, g.unit_y)
+        add("pSD", 0, 0, geometry.unit_x, geometry.unit_y)
 
     pins = {
-        "S": rect("Metal1", source_left, g.source_y - half, source_right, g.source_y + half, "pin"),
-        "G": rect("Metal1", bar_left, g.gate_y - half, bar_right, g.gate_y + half, "pin"),
-        "D": rect("Metal1", drain, g.drain_low, drain + g.contact, g.drain_high, "pin"),
+        "S": rect("Metal1", source_left, geometry.source_y - half, source_right, geometry.source_y + half, "pin"),
+        "G": rect("Metal1", bar_left, geometry.gate_y - half, bar_right, geometry.gate_y + half, "pin"),
+        "D": rect("Metal1", drain, geometry.drain_low, drain + geometry.contact, geometry.drain_high, "pin"),
     }
     if dummy:
-        # drain column carries gate and drain down to the source bar
-        add("Metal1", drain, g.source_y - half, drain + g.contact, g.gate_y + half)
+        # dummy tied to its source
+        add("Metal1", drain, geometry.source_y - half, drain + geometry.contact, geometry.gate_y + half)
         pins = {"B": pins["S"]}
 
-    device = {"w": pcell_value(fingers * g.width), "l": pcell_value(g.length), "ng": fingers}
+    device = {"w": pcell_value(fingers * geometry.width), "l": pcell_value(geometry.length), "ng": fingers}
     pcell = (parameters["pcell"], (um(ox), um(oy)),
              {"model": parameters["model"], "w": device["w"], "l": device["l"], "ng": str(fingers)})
-    template = CellTemplate(name, (um(round(g.unit_x, 4)), um(round(g.unit_y, 4))), shapes, [pcell], pins)
+    template = CellTemplate(name, (um(round(geometry.unit_x, 4)), um(round(geometry.unit_y, 4))), shapes, [pcell], pins)
     template.geometry = geometry
     template.model = parameters["model"]
     template.device_params = device
@@ -216,7 +219,7 @@ def tap_unit(parameters, name="ptap_unit", net="VSS"):
     width, height = um(parameters["width_um"]), um(parameters["height_um"])
     if (width, height) != (TAP_X, TAP_Y):
         raise KitError(f"{name} must be {to_um(TAP_X)} by {to_um(TAP_Y)} um, the tie placement pitch")
-    # Metal1 covers the whole unit, so abutted units form one strap
+    # Metal1 over the whole unit
     shapes = [box("Metal1", 0, 0, width, height)]
     pcell = (parameters["pcell"], (0, 0), {
         "w": pcell_value(parameters["width_um"]),
