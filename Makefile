@@ -48,8 +48,8 @@ build: $(LAYOUTS) $(NETLISTS) $(BLOCK_GDS) $(MODELS)
 $(LAYOUTS): $(BUILD)/gds/%.gds: $(SOURCES) $(STAMP)
 	$(PYTHON) -m geode_tiles.build --out $(BUILD) $*
 
-# Block layouts come from their generators. The rectifier's is drawn and
-# built here, while its sign-off still holds the schematic (step 2b).
+# Block layouts come from their generators. The rectifier signs off on the
+# project's netlist of this layout, made from it below.
 $(BLOCK_GDS): $(BUILD)/gds/%.gds: blocks/%/layout.py $(SOURCES) $(STAMP)
 	$(PYTHON) blocks/$*/layout.py --out $(BUILD)
 
@@ -101,7 +101,7 @@ wiring: build
 # ----------------------------------------------------------------------------
 #  Sign-off
 # ----------------------------------------------------------------------------
-# Every configuration runs whole; SIGNOFF FAIL or ERROR stops the job.
+# Every configuration runs whole, and SIGNOFF FAIL or ERROR stops the job.
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
