@@ -7,18 +7,51 @@
 Design review
 =============
 
-1 Findings
-==========
+1 Order of work
+===============
+
+The first release is built in the steps below, each carried through layout
+and sign-off in CI. The step numbers of this page and of the other documents
+refer to this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Step
+     - Content
+   * - 1
+     - Technology, exporter, lv NMOS unit, mos_array, cross_pair and the p
+       guard ring, with ``signoff run`` on the tiles in CI
+   * - 2a
+     - lv PMOS unit, ntap unit, n guard ring, cmim unit and cap_array as
+       tiles. Rectifier schematic, held to its rows by pce24 and its drive
+       search in CI.
+   * - 2b
+     - Whole rectifier layout, extraction, the secondary retuned, the
+       tuning-margin runs and the swapped-gates fault
+   * - 3
+     - Finger study, the secondary retuned for the chosen unit, and pce60
+   * - 4
+     - hv units, mirror, diff_pair, the pseudo-resistor unit, and the
+       amplifier schematic with every bench at every corner and crossing
+   * - 5
+     - Whole amplifier layout, extraction and both amplifier faults
+   * - 6
+     - Corner crossings on the extracted netlists, fill and the density
+       rules on both blocks, datasheets and the release
+
+The project is in step 3, with the rectifier signed off on the project's
+netlist of its layout. No amplifier bench has run yet.
+
+2 Review of the first-release plan
+==================================
 
 The first-release plan was reviewed against its requirements before any
-design work, and every finding led to a change of the plan. This page keeps
-each finding of Design review of the first-release plan, section 1, with its
-severity, its fix and the test or run that covers it.
-
-The findings are listed below, most serious first. Step numbers refer to the
-order of work in geode-tiles architecture, section 7. The project is in
-step 3, with the rectifier signed off on the project's netlist of its
-layout. No amplifier bench has run yet.
+design work, and every finding led to a change of the plan. The findings
+are listed below, most serious first, each with its severity, its fix and
+the test or run that covers it. Their figures come from that review. The
+project repeats a figure only where the last column names a run.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +85,7 @@ layout. No amplifier bench has run yet.
        40 fF added from OP to ON, at commit 98fd487. 20 fF fails row 1 at
        slow_hot. Rectifier tuning report, sections 3 and 4.
    * - R3
-     - The plan's CMRR formula was wrong. With A_cm = G (S_1 / S_2 - 1) and
+     - The first CMRR formula was wrong. With A_cm = G (S_1 / S_2 - 1) and
        S = C_IN + C_FB + C_P at each OTA input, 10 fF extra on one input
        gives 63 dB, 14 fF gives 60 dB and 1 % C_IN mismatch gives 56 dB. A
        shield on the inverting node alone makes such an imbalance, the same
@@ -132,19 +165,20 @@ layout. No amplifier bench has run yet.
      - ac bench at fast_cold prints fhp_hz. Comes with step 4, the amplifier
        benches. Not run yet.
    * - R11
-     - The plan called the dissertation's equation 16 a bound, yet the
-       schematic gives 34.8 % PCE against its 32.4 %.
+     - Equation 16 of Millimeter-Wave Wireless Power Transfer Systems for
+       the Internet of Things was called a bound, yet the schematic gives
+       34.8 % PCE against its 32.4 %.
      - minor
      - Called an estimate. The balun's own efficiency is compared with
        ``eta_max = k^2 Q^2 / (1 + sqrt(1 + k^2 Q^2))^2``.
      - Row balun_efficiency of signoff/rectifier.toml at every corner, and
        tests/test_balun_bench.py. doc/rectifier_bench.rst, section 6.
 
-2 Second review
+3 Second review
 ===============
 
-The cases of a second review of the plan are numbered from S1 and are listed
-below.
+A second review of the plan found the case below. Its cases are numbered
+from S1.
 
 .. list-table::
    :header-rows: 1
@@ -156,12 +190,11 @@ below.
      - Rule adopted
      - Status
    * - S1
-     - The corner-crossing check of geode-tiles architecture, section 5.2,
-       runs only the amplifier's shortest bench. That is the dc bench, which
-       measures the supply current and the input offsets and cannot see the
-       failures the check is meant to find. At slow process, -20 C and
-       2.97 V the tail cascode may leave saturation (geode-tiles
-       architecture, section 4.1). The supply current then falls, so its
+     - The corner-crossing check ran only each block's shortest bench. For
+       the amplifier that is the dc bench, which measures the supply
+       current and the input offsets and cannot see the failures the check
+       is meant to find. At slow process, -20 C and 2.97 V the tail cascode
+       may leave saturation (R8). The supply current then falls, so its
        5 uA limit passes, and feedback holds the inputs near VREF, so the
        offsets pass. CMRR, gain, noise and bandwidth are never measured
        there.
@@ -175,7 +208,7 @@ below.
        stands on the pending list under the rows ``amplifier:*`` and
        ``brief:study:corner_crossings``.
 
-3 Library findings
+4 Library findings
 ==================
 
 The cases below were found while the tiles were drawn and signed off. They
@@ -214,7 +247,7 @@ are numbered from L1 and listed most serious first.
    * - L3
      - The pmos PCell's own pSD stops 0.18 um beyond Activ. Abutted PMOS
        units then leave a notch of pSD under the 0.31 um of pSD.b, which
-       the kit's DRC found 34 times in tile_pmos_xpair16.
+       the kit's DRC found in tile_pmos_xpair16.
      - minor
      - pmos_lv_unit and pmos_lv_dummy lie wholly in pSD, so abutted units
        form one implant.
@@ -233,20 +266,20 @@ are numbered from L1 and listed most serious first.
    * - L5
      - The cmim pitch is 12 um, set by the 1.64 um TopMetal1 space between
        the PCell's plates and rounded up to three 4 um top tracks. C_STR
-       of 16 units then takes 2650 um². The area per unit behind the
-       9,000 um² for 10 pF in geode-tiles architecture, section 3.1, gives
-       about 1,700 um².
+       of 16 units then takes 2650 um². The first estimate of a 10 pF
+       C_STR, 9,000 um², implies about 1,700 um² for 16 units.
      - minor
      - None yet. The area is no row of the specification. A pitch between
        10.46 um and 12 um needs the top tracks off the 4 um grid.
      - area of tile_cap_cstr in ``signoff run signoff/tiles.toml``
 
-4 Rectifier steps
+5 Rectifier steps
 =================
 
 The cases below come from the review of the changes for step 2 and from a
 probe of the rectifier schematic in the RF mode of the lv models. They are
-listed in their own order, T1 to T3 and then M1.
+listed in their own order, T1 to T3 and then M1. Their figures come from
+that review and that probe, except where the last column names a run.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +305,7 @@ listed in their own order, T1 to T3 and then M1.
        ``signoff run signoff/rectifier.toml``.
    * - T2
      - PCE falls 3, 10 and 21 points with 10, 20 and 40 fF added from OP to
-       ON at tt, far more than the plan's rule of 0.4 points per fF. A new
+       ON at tt, far more than the earlier rule of 0.4 points per fF. A new
        unit that adds 40 fF from OP to ON would fail row 1.
      - major
      - OP to ON wiring is budgeted from the first femtofarad. The secondary
@@ -312,7 +345,7 @@ listed in their own order, T1 to T3 and then M1.
        signs off in the standard mode on the project's netlist, which adds
        the GatPoly of every finger. See F1 and F2.
 
-5 Rectifier layout
+6 Rectifier layout
 ==================
 
 The cases below were found on the layouts of the rectifier drawn by
@@ -333,18 +366,16 @@ own order.
      - The layout is clean in DRC, LVS and extraction, but after
        extraction with parasitics = "rc" PCE falls to 6.89 to 7.31 % at
        the three corners, and vox_max_v rises to 1.735 to 1.776 V. A probe
-       outside the repository ran one transient at 5 dBm on Magic's rc
-       netlist and on two copies of it. OUT reached 0.38 V on the netlist
-       as extracted, 0.87 V with only the resistors of OP and ON shorted,
-       and 0.90 V with every resistor shorted, against 1.06 V on the
-       schematic. The wiring capacitance, 19.3 fF from OP to ON, costs
-       less than the resistance. A nodal solve of Magic's resistor network
-       in the same probe puts about 15 Ohm between the OP port and the
-       devices, the same for ON, and about 22 Ohm between VSS and the NMOS
-       sources, which reach VSS through the p ring. The stacks from Metal3
-       to Metal5 have one cut each, 9 Ohm per cut in the kit's extraction
-       rules, and the Metal4 and Metal5 wires are 0.4 um wide. The gate
-       reactance of one side is estimated near 66 Ohm at 24 GHz.
+       outside the repository, which no committed run repeats, ran one
+       transient on Magic's rc netlist and on copies of it with resistors
+       shorted. Shorting the resistors of OP and ON alone brought OUT most
+       of the way back to its level on the schematic, so the wiring
+       resistance cost more than the wiring capacitance. A nodal solve of
+       the resistor network in the same probe put most of that resistance
+       between each of OP and ON and the devices, and between VSS and the
+       NMOS sources, which reach VSS through the p ring. The stacks from
+       Metal3 to Metal5 have one cut each, 9 Ohm per cut in the kit's
+       extraction rules, and the Metal4 and Metal5 wires are 0.4 um wide.
      - serious
      - Each pair feeds every strap of OP and ON from a Metal5 plate, at
        two tracks of every column in its net's half. One Metal5 sheet per
@@ -355,31 +386,37 @@ own order.
        25.32 to 29.35 % over the corners.
      - ``signoff run signoff/rectifier.toml`` at commit e185b3e, SIGNOFF
        FAIL, and at commit 19ef41b, every row met on the extracted
-       netlist. ``make wiring`` (24 GHz rectifier, sections 4 and 5).
+       netlist. ``make wiring`` at commit 98fd487, whose layout extracts
+       to the same network as that of commit 19ef41b.
    * - E2
      - The extracted netlist holds no GatPoly resistance, because the kit's
-       extraction rules give poly none. Its hand figure is 1.80 Ohm per side for
-       the NMOS pair and 0.90 Ohm for the PMOS pair, beside 6.27 and
-       3.25 Ohm of extracted path to their gates. The standard mode of the
-       lv models has no gate resistance either.
+       extraction rules give poly none. Its hand figure is 1.80 Ohm per
+       side for the NMOS pair and 0.90 Ohm for the PMOS pair, beside 6.27
+       and 3.25 Ohm of extracted path to their gates. The standard mode of
+       the lv models has no gate resistance either.
      - minor
      - Fixed in step 3. geode_tiles.gate_model adds a resistor of
        R_sheet (d + W / 3) / L in series with the gate of every finger of
        Magic's netlist, and the rectifier signs off on that netlist.
-     - ``make wiring`` prints both hand figures. The gate figures of each
-       unit against their hand figures are in Finger study of the lv unit,
-       section 3, and tests/test_gate_model.py covers the resistors.
+     - ``make wiring`` at commit 98fd487 printed these figures. The gate
+       figures of each unit against their hand figures are in Finger study
+       of the lv unit, section 3, and tests/test_gate_model.py covers the
+       resistors.
    * - E3
      - The kit's Metal5 sidewall rule does not depend on the wires' width.
-       For the two 9.31 um sheets of OP and ON the extraction gives
-       55.07 aF/um, which the rule's 54.16 aF/um matches. A rough
+       For the two 9.31 um sheets of OP and ON of step 2b the extraction
+       gives 55.07 aF/um, which the rule's 54.16 aF/um matches. A rough
        conformal-map estimate of the coupling through the oxide above and
        below the space gives about twice as much, which is about 1 fF more
-       from OP to ON over the sheets' 20 um.
+       from OP to ON over the sheets' 20 um. The estimate rests on no
+       committed run.
      - minor
      - None. No field solver was run. 1 fF is within the wiring budget of
-       the tuning report.
-     - ``make wiring``, row op_on_per_um
+       the tuning report. The sheets of the present layout are 6.43 um
+       wide and 20 um long, and their extraction still matches the rule
+       (24 GHz rectifier, section 5).
+     - ``make wiring``, row op_on_per_um, at commit 98fd487 for step 2b
+       and at commit fc974b5 for the present layout
    * - E4
      - retune.py accepted a missed row only in the form that signoff sim
        prints on the schematic ("missed on the schematic:"). On the
@@ -391,7 +428,7 @@ own order.
      - tests/test_retune.py, test_missed_row_on_layout_keeps_point and
        test_status_one_on_layout_with_row_unmeasured_fails
 
-6 Finger study and sign-off model
+7 Finger study and sign-off model
 =================================
 
 The cases below were found in step 3, while the gate figures of the lv units
@@ -436,12 +473,11 @@ from F1 and listed most serious first.
        a144ef3 and 1d249a9, and ``signoff run signoff/rectifier.toml`` at
        commit fc974b5
    * - F1
-     - geode-tiles architecture, section 3.5, says that the standard mode
-       carries no gate resistance. Its card has a gate interface resistance
-       RINT / (W L), 50 Ohm for the 2 um NMOS unit and 2.5 Ohm for the
-       PMOS unit. It depends on the gate area alone, which is why PCE was
-       flat in finger width in that mode. What the standard mode lacks is
-       the GatPoly of each finger.
+     - M1 took the standard mode to carry no gate resistance. Its card
+       has a gate interface resistance RINT / (W L), 50 Ohm for the 2 um
+       NMOS unit and 2.5 Ohm for the PMOS unit. It depends on the gate
+       area alone, which is why PCE was flat in finger width in that mode.
+       What the standard mode lacks is the GatPoly of each finger.
      - minor
      - The hand gate resistance counts RINT, the GatPoly and the contacts.
        The project's netlist adds the GatPoly (E2).
