@@ -12,8 +12,9 @@
 
 The rectifier turns the 24 GHz power that the balun delivers between OP and
 ON into DC on OUT, across a storage capacitor to VSS. It is a cross-coupled
-pair of NMOS units and a cross-coupled pair of PMOS units, as in geode-tiles
-architecture, section 3.1. It has no supply of its own. The bench pce24
+pair of NMOS units and a cross-coupled pair of PMOS units, the complementary
+rectifier of Millimeter-Wave Wireless Power Transfer Systems for the
+Internet of Things, Fig. 4.1(a). It has no supply of its own. The bench pce24
 drives it from a 50 Ohm source through the behavioural balun and loads OUT
 with 1 kOhm (Rectifier bench).
 
@@ -79,12 +80,12 @@ and ON on the right. The picture below was drawn by ``make pictures``.
    :width: 70%
    :alt: rectifier layout
 
-The resonant current of the balun flows in OP and ON. In a probe outside
-the repository on the schematic at tt and 5 dBm, 3 Ohm in series with each
-of OP and ON lowered PCE from 35.4 % to 27.9 %, while 3 Ohm at the drains or
-gates of one pair alone cost 0.3 to 1.3 points.
-The first layout lost its PCE this way (design review E1). The layout
-therefore keeps the common path short and wide, as listed below.
+The resonant current of the balun flows in OP and ON, so a resistance in
+series with them costs far more PCE than the same resistance at the drains
+or gates of one pair alone. This rests on a probe of the schematic outside
+the repository, which no committed run repeats. The first layout lost its
+PCE this way (design review E1). The layout therefore keeps the common path
+short and wide, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +121,8 @@ setting. The gate figures of the units behind this choice are in Finger
 study of the lv unit, section 3. ``signoff run signoff/rectifier.toml`` at
 commit fc974b5 gave the figures below, with the verdict SIGNOFF PASS. DRC
 with the kit's deck, LVS against the xschem netlist and extraction passed.
+signoff writes the same figures, with the wording of each row, to
+build/signoff/rectifier/spec/table.md.
 
 .. list-table::
    :header-rows: 1
@@ -155,23 +158,15 @@ with the kit's deck, LVS against the xschem netlist and extraction passed.
      - 1.000
      - 1.000
      - 1.000
+   * - pce_60ghz (%), stretch
+     - at least 20
+     - 16.30
+     - not run
+     - not run
 
-pce60 gave 16.30 % at tt against the 20 % of the stretch row pce_60ghz,
-which is printed and gates nothing (Finger study of the lv unit,
-section 8). The table that signoff left in
-build/signoff/rectifier/spec/table.md is reproduced below.
-
-.. code-block:: text
-
-   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-   |---|---|---|---|---|---|---|---|
-   | DC output power over available source power, 24 GHz, 50 Ohm source, while 1 mW is delivered into 1 kOhm | at least 20 | 29.922 | % | slow_hot | 29.922 | 35.37 | met |
-   | DC power into 1 kOhm at the operating point of pce_24ghz | at least 0.98, at most 1.02 | 1.012 | mW | fast_cold | 1.0009 | 1.012 | met |
-   | largest gate-source or gate-drain voltage of any device over one cycle (SG13G2 Process Specification, section 2.1) | at most 1.65 | 1.5922 | V | slow_hot | 1.5092 | 1.5922 | met |
-   | as pce_24ghz, at 60 GHz | at least 20 | 16.298 | % | tt | 16.298 | 16.298 | missed (stretch) |
-   | layout area of the whole rectifier | at most 10000 | 3854 | um2 | the bounding box of rectifier | 3854 | 3854 | met (stretch) |
-   | efficiency of the bench's balun into its optimum load over k^2 Q^2 / (1 + sqrt(1 + k^2 Q^2))^2, 24 GHz | at least 0.98, at most 1.02 | 1 | ratio | tt | 1 | 1 | met |
-   | power of the bench's source into 50 Ohm over the available power that divides pce_24ghz | at least 0.98, at most 1.02 | 1 | ratio | tt | 1 | 1 | met |
+The stretch row pce_60ghz is missed. It is printed and gates nothing, and
+pce60 runs at tt only (Finger study of the lv unit, section 8). The area
+row, also a stretch row, is met with the area of section 3.
 
 The fault rectifier_swapped_gates patches the schematic and the cross_pair
 generator alike. The same run rebuilt the copy with ``make netlists
@@ -280,10 +275,11 @@ contact.
 The sidewall coefficient of the kit's rules does not depend on the width
 of the two wires. For sheets 6.43 um wide, a field solution would add the
 coupling through the oxide above and below the space, which the rules leave
-out. No field solver was run. A rough conformal-map estimate for the sheets
-of 9.31 um gave about twice the coupling per um, which on the 20 um of the
-sheets is about 1 fF more from OP to ON (design review E3). This is listed
-in section 7.
+out. No field solver was run. A rough conformal-map estimate, made for the
+sheets of 9.31 um of step 2b, found that coupling of the same order as the
+coupling the rules give (design review E3). It rests on no committed run
+and was not made again for the present sheets. This is listed in
+section 7.
 
 6 RF mode of the lv models
 ==========================
@@ -308,13 +304,13 @@ The items below stand open after this sign-off.
      - State
    * - pce_60ghz
      - Stretch row, measured at tt and unmet (section 4 and Finger study of
-       the lv unit, section 7).
+       the lv unit, section 8).
    * - GatPoly over the corners
      - The project's netlist takes the typical sheet of 7.0 Ohm per square
        at every corner (Finger study of the lv unit, section 3.4).
    * - Coupling of wide sheets
-     - The kit's rules may give about half the coupling from OP to ON
-       along the sheets, about 1 fF (section 5).
+     - The kit's rules may leave out coupling from OP to ON along the
+       sheets of the same order as the coupling they give (section 5).
    * - Density and fill
-     - Come with the release in step 6. The configuration does not set
-       density, so its drc runs no density rule.
+     - Come with the release in step 6 (design review, section 1). The
+       configuration does not set density, so its drc runs no density rule.
