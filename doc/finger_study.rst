@@ -7,25 +7,31 @@
 Finger study of the lv unit
 ==============================
 
-1 Purpose
-=========
+1 Chosen unit and sign-off model
+================================
+
+The library keeps nmos_lv_unit and pmos_lv_unit at two fingers of 1.0 um by
+0.13 um. Of the four finger widths of this study, the 1 um unit gave the
+rectifier its highest PCE at tt and at slow_hot (section 5).
+
+The rectifier signs off in the standard mode of the lv models on the
+project's netlist, which is Magic's rc extraction with a GatPoly resistor
+in series with the gate of every finger. Of the three models of section 3,
+only this one reads the gate resistance and capacitance of the unit close
+to their hand figures at every finger width. It settles design review M1.
 
 The library draws every transistor as a count of one unit cell. Its claim is
 that the right unit beats a device of any other finger width, because wide
 fingers add gate resistance and narrow fingers add capacitance. This report
-tests the claim on the rectifier itself after extraction, as geode-tiles
-architecture, sections 3.4 and 3.5, asks for step 3. It settles the model in
-which the rectifier signs off (design review M1), gives the rectifier's PCE
-for four finger widths in that model, and names the unit that the library
-keeps. It also gives pce60, the rectifier at 60 GHz.
+tests the claim on the rectifier itself after extraction.
 
 2 Variants
 ==========
 
 Each variant is a whole rectifier drawn by blocks/rectifier/layout.py from a
 copy of geode_tiles/tech/units.toml with another finger width. The unit keeps
-two fingers of 0.13 um, and the counts hold the gate width of architecture
-section 3.1, 16 um per side for the NMOS pair and 32 um for the PMOS pair.
+two fingers of 0.13 um, and the counts hold the starting gate width of
+16 um per side for the NMOS pair and 32 um for the PMOS pair.
 The unit's height follows the finger, while its width of 1.92 um does not.
 The variants are listed below. Rows give the rows of the NMOS and of the
 PMOS pair, and the area is that of the whole block, whose 50 um width is
@@ -298,7 +304,8 @@ signoff/rectifier.toml signs off on it through its extracted setting.
 The GatPoly resistors take the typical sheet resistance at every corner,
 because signoff reads the extracted netlist's values as numbers. The kit's
 corners move the sheet by -14 to +14 % (rsh_rsil of cornerRES.lib), which at
-1 um changes the gate resistance of a side by at most 0.3 Ohm.
+1 um and the starting sizes changes the gate resistance of a side by at most
+0.3 Ohm.
 
 4 PCE against finger width
 ==========================
@@ -459,9 +466,8 @@ row 1 at slow_hot.
 
 The library keeps nmos_lv_unit and pmos_lv_unit at two fingers of 1.0 um,
 the value that geode_tiles/tech/units.toml already held, so no tile changes
-and none is signed off again. The study used the starting sizes of
-architecture section 3.1, and it was not repeated at the pair sizes of
-section 6.
+and none is signed off again. The study used the starting sizes of 16 and
+32 um, and it was not repeated at the pair sizes of section 6.
 
 6 Pair sizes
 ============
@@ -566,49 +572,9 @@ the block is a mirror image about x = 6.72 um.
 rectifier off on the project's netlist of the pairs of 10 and 20 um, with
 the secondary at 725 pH for every corner, and its verdict was SIGNOFF PASS.
 DRC, LVS and extraction passed, and the fault rectifier_swapped_gates was
-caught with 0.38 to 1.10 % of PCE. The figures are listed below. Against the
+caught. Its figures are those of 24 GHz rectifier, section 4. Against the
 starting pairs on Magic's netlist, signed off at commit 19ef41b with 25.32 %
 at slow_hot, the worst corner gains 4.6 points.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Row
-     - Limit
-     - tt
-     - slow_hot
-     - fast_cold
-   * - pce_24ghz (%)
-     - at least 20
-     - 33.08
-     - 29.92
-     - 35.37
-   * - pout_24ghz (mW)
-     - 0.98 to 1.02
-     - 1.002
-     - 1.001
-     - 1.012
-   * - oxide_24ghz (V)
-     - at most 1.65
-     - 1.543
-     - 1.592
-     - 1.509
-   * - drive (dBm)
-     - none
-     - 4.82
-     - 5.24
-     - 4.57
-   * - balun_efficiency, source_power
-     - 0.98 to 1.02
-     - 1.000
-     - 1.000
-     - 1.000
-   * - pce_60ghz (%), stretch
-     - at least 20
-     - 16.30
-     - not run
-     - not run
 
 8 PCE at 60 GHz
 ===============
@@ -657,8 +623,9 @@ which moves only the point where a search lands in the window of 0.98 to
      - 9.22
 
 The secondary is frozen at 120 pH. The stretch row pce_60ghz asks for 20 %
-at tt and is not met. The sign-off of section 7 gave 16.30 % at tt, from a search of two runs. On the starting pairs of 16 and 32 um
-the same sweep peaked at 70 pH with 11.84 % (commit 854f95d).
+at tt and is not met. The sign-off of section 7 gave the figure of 120 pH
+at tt, from a search of two runs. On the starting pairs of 16 and 32 um the
+same sweep peaked at 70 pH with 11.84 % (commit 854f95d).
 
 The dissertation reports 28.2 % at 1 mW in its abstract and 28.3 % at high
 input power in section 6.1, measured at 60 GHz into 1 kOhm (Millimeter-Wave
