@@ -12,9 +12,8 @@ Tile library
 
 The library draws every transistor as a count of one unit cell. A device of
 any size is a number of identical units, placed on fixed grids, so that
-finger width and finger count stay the same in every block (geode-tiles
-architecture, sections 1 and 2). Each unit is a PCell of the kit's SG13_dev
-library, wrapped in a laygo2 template.
+finger width and finger count stay the same in every block. Each unit is a
+PCell of the kit's SG13_dev library, wrapped in a laygo2 template.
 
 All coordinates are integers in units of 5 nm, the kit's manufacturing grid.
 Sizes in this guide are given in um.
@@ -71,9 +70,9 @@ and routes on them.
 The pitch of placement_lv is the size of nmos_lv_unit, which is four
 vertical tracks by six horizontal tracks. The pitch of placement_cmim is the
 size of cmim_unit, three top tracks each way. A wire ends half a via pad
-beyond its last track, so that the pad's end cap is always covered. The hv
-placement grid and routing_m3m4 of the plan come with the blocks that need
-them.
+beyond its last track, so that the pad's end cap is always covered. A
+placement grid for hv units and a routing grid of Metal3 and Metal4 come
+with the amplifier, which needs them.
 
 3 Templates
 ===========
@@ -178,7 +177,7 @@ ngspice capacitor with an area density CJ of cap_carea, 1.5 fF/um² at the
 typical corner and 10 % lower or higher at the bcs and wcs corners, and a
 sidewall density CJSW of 40 aF/um. One unit of side s holds
 s² CJ + 4 s CJSW. The side of 8.9 um gives 118.82 fF + 1.42 fF = 120.24 fF
-at tt, the nearest 5 nm step to the 120 fF of the plan.
+at tt, the nearest 5 nm step to a unit of 120 fF.
 
 The PCell draws MIM of the given side, Metal5 0.6 um beyond it (MIM.c), a
 field of Vmim cuts and a TopMetal1 plate that reaches 0.04 um inside MIM on
@@ -504,8 +503,9 @@ below.
 
 Nine ohms for each cut of Via1 to Via4 in the kit's extraction rules make
 the number of cuts a design figure at 24 GHz. The rectifier uses one cut
-per level inside the pairs, where 60 stacks feed each net in parallel, and
-arrays of 1 by 4 and 2 by 2 cuts at its VSS and OUT stacks.
+per level inside the pairs, where many stacks feed each net in parallel
+(24 GHz rectifier, section 3), and arrays of 1 by 4 and 2 by 2 cuts at its
+VSS and OUT stacks.
 
 5 Tiles
 =======
@@ -704,8 +704,9 @@ by design hold only ties. The ring check of section 6.1 stands in for it.
 
 A unit written in the schematic with its plates swapped fails the LVS of
 tile_cmim_unit with the message "in the layout, port TOP lacks 1 cap_cmim
-bottom plate and also has 1 cap_cmim top plate", and the same for BOT. This
-was seen once on an edited copy of the built schematic.
+bottom plate and also has 1 cap_cmim top plate", and the same for BOT. The
+message comes from one run on an edited copy of the built schematic, which
+no committed test repeats.
 
 6.1 Ring check
 --------------
