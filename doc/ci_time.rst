@@ -10,10 +10,9 @@ CI time
 1 Method
 ========
 
-CI must end within 60 minutes on a machine of two cores (geode-tiles
-architecture, section 5.5). Each configuration's ``signoff run`` is timed
-under ``taskset -c 0,1`` whenever a bench changes, and so is the whole CI
-job. The CI job is timed on a fresh clone with an empty HOME, as
+CI must end within 60 minutes on a machine of two cores. Each
+configuration's ``signoff run`` is timed under ``taskset -c 0,1`` whenever a
+bench changes, and so is the whole CI job. The CI job is timed on a fresh clone with an empty HOME, as
 ``taskset -c 0,1 bash .ci/run``. Its time includes the set-up of the Python
 environment from PyPI, the tests, the build of every layout and schematic
 and the sign-off.
@@ -72,12 +71,13 @@ commit it ran at.
        tt together, and 362 s for the fault.
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
-were 20 to 24 s for the sign-off and 79 s for the CI job. On the schematic
-one transient run of 20 ns took about 3 s. On the extracted layout with its
-resistor network, in the rectifier's run above, each run took 120 to 140 s
-in the standard mode, with three corners sharing the two cores.
-The RF mode, which the sign-off does not run, took about 11 minutes for one
-run on a loaded core. The job at commit d7c1135 used 22 of its 60 minutes.
+were 20 to 24 s for the sign-off and 79 s for the CI job. A transient run
+of 20 ns on the schematic takes seconds, as the rectifier's run at commit
+cbfb748 shows. On the extracted layout with its resistor network, in the
+rectifier's run at commit b28ae48, each run took 120 to 140 s in the
+standard mode, with three corners sharing the two cores. The RF mode, which
+the sign-off does not run, takes several times as long (Rectifier tuning
+report, section 6). The job at commit d7c1135 used 22 of its 60 minutes.
 
 At commit 7fddf97 the smaller pairs need two runs of the drive search at
 each corner. A run of pce60 at 60 GHz keeps 42 steps to a cycle, so it is
