@@ -12,10 +12,10 @@ CI time
 
 CI must end within 60 minutes on a machine of two cores. Each
 configuration's ``signoff run`` is timed under ``taskset -c 0,1`` whenever a
-bench changes, and so is the whole CI job. The CI job is timed on a fresh clone with an empty HOME, as
-``taskset -c 0,1 bash .ci/run``. Its time includes the set-up of the Python
-environment from PyPI, the tests, the build of every layout and schematic
-and the sign-off.
+bench changes, and so is the whole CI job. The CI job is timed on a fresh
+clone with an empty HOME, as ``taskset -c 0,1 bash .ci/run``. Its time
+includes the set-up of the Python environment from PyPI, the tests, the
+build of every layout and schematic and the sign-off.
 
 2 Results
 =========
