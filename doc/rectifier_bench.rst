@@ -14,11 +14,10 @@ The pce24 bench measures the rectifier's power conversion efficiency at
 24 GHz while 1 mW is delivered into 1 kOhm, and with it the rows
 pce_24ghz, pout_24ghz and oxide_24ghz of the specification. The PCE is
 taken over the available power of the bench's source, so it includes the
-loss of the bench's behavioural balun (geode-tiles architecture, sections
-3.2 and 3.3). Two hand checks hold these bench elements to their closed
-forms at every corner, so that an error of a factor of 2 in the source or
-in a winding resistance cannot pass as a change of PCE. The balun check is
-the one that design review item R11 asks for.
+loss of the bench's behavioural balun. Two hand checks hold these bench
+elements to their closed forms at every corner, so that an error of a
+factor of 2 in the source or in a winding resistance cannot pass as a change
+of PCE. The balun check is the one that design review item R11 asks for.
 
 2 pce24
 =======
@@ -86,9 +85,9 @@ the run whose power lies closest to 1 mW.
 
 No square root of a power is taken. The search assumes no monotonic curve.
 On a curve that grows as the cube of the drive, the four runs end at
-0.89 mW, outside the window, and the row pout_24ghz then fails. The rectifier's curve near
-1 mW grows about as the drive to the power 1.3, which the runs of design
-review T3 give.
+0.89 mW, outside the window, and the row pout_24ghz then fails. The
+rectifier's curve near 1 mW grows about as the drive to the power 1.3,
+which the runs of design review T3 give.
 
 The command takes the device mode from ``--mode`` or ``PCE24_MODE``. The
 standard mode uses the netlist as written. The RF mode adds ``rfmode=1`` to
@@ -145,10 +144,10 @@ The file holds the two subcircuits below.
 -------------------------------
 
 The secondary is loaded by a resistance R in series with the capacitor
-that resonates l_secondary at the bench frequency. With a = k^2 Q^2 and x = R / r2, where
-r2 is the secondary's winding resistance, the efficiency from the primary's
-port to R is a x / ((1 + x) (1 + x + a)). It is greatest at
-R = r2 sqrt(1 + k^2 Q^2), where it equals
+that resonates l_secondary at the bench frequency. With a = k^2 Q^2 and
+x = R / r2, where r2 is the secondary's winding resistance, the efficiency
+from the primary's port to R is a x / ((1 + x) (1 + x + a)). It is
+greatest at R = r2 sqrt(1 + k^2 Q^2), where it equals
 eta_max = k^2 Q^2 / (1 + sqrt(1 + k^2 Q^2))^2.
 
 An AC run at the bench frequency loads the secondary with that optimum. The
