@@ -14,10 +14,9 @@ The kit's lv models have a standard mode and an RF mode (instance parameter
 rfmode = 1). Only the RF mode carries the finger's gate resistance,
 non-quasi-static charge and a substrate network. The standard mode carries
 a gate interface resistance that depends on the gate area alone (design
-review F1). This report gives the rectifier's PCE at
-24 GHz on its schematic in both modes, each with the balun secondary
-retuned at tt for that mode, as geode-tiles architecture, section 3.5, and
-Design review of the first-release plan, section 7 (M1), ask from step 2a.
+review F1). This report gives the rectifier's PCE at 24 GHz on its
+schematic in both modes, each with the balun secondary retuned at tt for
+that mode, as design review M1 asks from step 2a.
 
 The rows of signoff/rectifier.toml are held in the standard mode until
 step 3 settles the sign-off model. The RF-mode figures here are recorded
@@ -30,7 +29,7 @@ extraction.
 Each point is one whole pce24 drive search, run by ``signoff sim`` on the
 schematic with PCE24_MODE and PCE24_SECONDARY set. The search steps the
 source drive until the load receives 0.98 to 1.02 mW, in at most four
-transient runs of 20 ns (geode-tiles architecture, section 3.2). The balun
+transient runs of 20 ns. The balun
 has k = 0.75 and the winding Q of the corner, 12 at tt and 10 at slow_hot,
 and a primary of 150 pH. In the RF mode the bench adds rfmode=1 to every
 lv device of the netlist.
@@ -78,7 +77,9 @@ byte for byte.
      - 9d53196
      - build/signoff/rectifier/
    * - C
-     - ``PCE24_MODE=standard PCE24_SECONDARY=600p signoff sim signoff/rectifier.toml pce24 --schematic -j 1 --out build/rectifier_model/standard_600p``
+     - ``PCE24_MODE=standard PCE24_SECONDARY=600p signoff sim
+       signoff/rectifier.toml pce24 --schematic -j 1 --out
+       build/rectifier_model/standard_600p``
      - 9d53196
      - build/rectifier_model/standard_600p/
 
@@ -242,37 +243,36 @@ of section 4.
 
 The standard mode's choice differs from the held value, so the SECONDARY
 table of benches/rectifier/pce24.py then held 625p for the standard mode and
-kept 400p for the RF mode, both frozen for every corner. Since the rows moved
-to the extracted layout, the table holds 450p for the standard mode and 375p
-for the RF mode, both retuned on the extracted netlist (Rectifier tuning
-report). The schematic figures of this report keep their own secondaries,
-which ``make rectifier-model`` retunes.
+kept 400p for the RF mode, both frozen for every corner. Since step 3 the
+band table of pce24.py holds 725p for the standard mode, retuned on the
+project's netlist of the layout, and no secondary for the RF mode
+(Rectifier bench, section 2.2). The schematic figures of this report keep
+their own secondaries, which ``make rectifier-model`` retunes.
 
 The two standard points differ by 0.011 points. Read from the two runs of
 each search in its command.log, PCE falls by 6 to 7 points per mW of
 delivered power in this range, so the landing point of the search within
-the 0.04 mW window alone moves the figure by up to about 0.25 points. Extended linearly through those two runs
-to 1.000 mW, the figure is about 36.22 % at 600 pH and 36.27 % at 625 pH,
-so 625 pH stays ahead at equal power by about 0.05 points. The optimum lies
-between the two values and the curve is flat there. The RF mode's choice
-leads the next best point by 0.43 points.
+the 0.04 mW window alone moves the figure by up to about 0.25 points.
+Extended linearly through those two runs to 1.000 mW, the figure is about
+36.22 % at 600 pH and 36.27 % at 625 pH, so 625 pH stays ahead at equal
+power by about 0.05 points. The optimum lies between the two values and the
+curve is flat there. The RF mode's choice leads the next best point by
+0.43 points.
 
 6 Figures at tt and slow_hot
 ============================
 
 The pce24 figures of run A with each mode's chosen secondary are given
-below, next to the PCE of the plan's schematic probe (geode-tiles
-architecture, sections 3.3 and 3.5).
+below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 11 11 11 11 11 11 11 11
+   :widths: 14 14 12 12 12 12 12 12
 
    * - Mode
      - Corner
      - Secondary
      - pce_pct
-     - Probe PCE
      - pout_mw
      - vout_v
      - vox_max_v
@@ -281,7 +281,6 @@ architecture, sections 3.3 and 3.5).
      - tt
      - 625p
      - 36.132
-     - 36 %
      - 1.0197
      - 1.0098
      - 1.4059
@@ -290,7 +289,6 @@ architecture, sections 3.3 and 3.5).
      - slow_hot
      - 625p
      - 33.668
-     - 31 to 33 %
      - 1.005
      - 1.0025
      - 1.43
@@ -299,7 +297,6 @@ architecture, sections 3.3 and 3.5).
      - tt
      - 400p
      - 24.118
-     - 24 %
      - 0.98531
      - 0.99263
      - 1.385
@@ -308,7 +305,6 @@ architecture, sections 3.3 and 3.5).
      - slow_hot
      - 400p
      - 22.157
-     - about 22 %
      - 1.0155
      - 1.0077
      - 1.438
@@ -316,9 +312,7 @@ architecture, sections 3.3 and 3.5).
 
 Every figure meets its row on the schematic in both modes. The RF mode
 costs 12.0 points at tt and 11.5 points at slow_hot, and it needs 1.6 to
-1.9 dB more drive for the same delivered power. The plan names a secondary
-of 600 pH for its standard-mode figure at tt (section 3.1) and about 400 pH
-for its RF-mode figures (section 3.5).
+1.9 dB more drive for the same delivered power.
 
 7 Rows held in the standard mode
 ================================
@@ -367,20 +361,20 @@ that ``signoff sim`` prints. Its fast_cold figures, and run C at the former
 The worst corner of the standard mode is slow_hot with either value. It
 gains 0.46 points with 625p, while fast_cold loses 0.60 points.
 
-8 Comparison with the plan's probe
-==================================
+8 Earlier schematic probe
+=========================
 
-The study agrees with the probe of section 6 at tt in both modes and with
-its RF-mode figure at slow_hot. The RF-mode secondary agrees with the
-probe's 400 pH. The standard mode's optimum moves
-by one step of the sweep, and at 600 pH the study gives the probe's 36 % at
-tt. The standard slow_hot figure lies 0.2 points above the probe's range at
-600 pH and 0.7 points above it at 625 pH.
+An earlier probe of the schematic, which rests on no committed run, used
+the secondaries held before this study (section 5). The study agrees with
+it to the nearest point at tt in both modes and in the RF mode at slow_hot.
+The standard mode's optimum moves by one step of the sweep. At slow_hot the
+standard mode lies a little above the probe's range with either secondary.
 
 Before extraction the RF mode holds 2.2 points above the 20 % limit of
-pce_24ghz at slow_hot. The plan's budget expects extraction to cost 3 to 5
-points, so row 1 stays at risk in the RF model until step 3 settles the
-sign-off model. No extracted netlist was simulated for this report.
+pce_24ghz at slow_hot. The PCE budget of the first release expects
+extraction to cost 3 to 5 points, so row 1 stays at risk in the RF model
+until step 3 settles the sign-off model. No extracted netlist was simulated
+for this report.
 
 9 Sign-off model
 ================
