@@ -79,10 +79,7 @@ Its table is listed below. The search ended in the window of 0.98 to
 450 pH is frozen in the SECONDARY table of benches/rectifier/pce24.py for
 every corner in the standard mode, from commit 19ef41b. It replaces the
 625 pH that was retuned on the schematic. The extracted input holds more
-capacitance from OP to ON, so the tank needs less inductance. A sweep from
-350 to 550 pH on the working tree before that commit, whose layout differed
-only in the Metal5 pads at the plate edges and the place of the OUT stacks,
-peaked at 450 pH as well.
+capacitance from OP to ON, so the tank needs less inductance.
 
 4 Wiring budget
 ===============
@@ -136,26 +133,25 @@ Every search ended within 0.98 to 1.02 mW. The largest gate voltage was
 1.48 V, at 40 fF and slow_hot. 20 fF more from OP to ON, with the secondary
 held, fails row 1 at slow_hot. The margin of the sign-off, 5.32 points at
 slow_hot, thus covers about 15 fF of further wiring or model error, or more
-once the secondary is retuned. On the schematic the plan's probe found 3,
-10 and 21 points for 10, 20 and 40 fF (design review T2). The extracted
-netlist loses less per femtofarad, because its PCE is lower to begin with.
+once the secondary is retuned. The extracted netlist loses less per
+femtofarad than the schematic (design review T2), because its PCE is lower
+to begin with.
 
 5 Extracted capacitance from OP to ON
 =====================================
 
 ``make wiring`` at commit 98fd487 gave 25.13 fF from OP to ON in the
-extracted netlist. Of these, the two pairs alone held 19.2 fF in the
-first layout, through the straps and gate risers within their units. The
-plates and the sheets of this layout add the rest. The sheets' coupling
-per length agrees with the kit's sidewall rule within 2 % (24 GHz
-rectifier, section 5).
+extracted netlist. Most of it lay already in the two pairs of the first
+layout, through the straps and gate risers within their units, and the
+plates and the sheets of this layout add the rest. That split rests on no
+committed run. The sheets' coupling per length agrees with the kit's
+sidewall rule within 2 % (design review E3).
 
-With every wiring resistor of the extracted netlist set to 1 mOhm and its
-capacitors kept, a probe outside the repository ran one transient at
-5.5 dBm and 450 pH at tt. It gave 31.02 % at 1.10 mW, against 27.74 % at
-0.99 mW for the netlist as extracted. The wiring resistance thus costs
-about 3 points at tt, and the capacitance and the units' own losses the
-rest of the 8.4 points between schematic and layout.
+With every wiring resistor of the extracted netlist shorted and its
+capacitors kept, a probe outside the repository ran one transient at tt
+and 450 pH. It found that the wiring resistance costs less than half of the
+8.4 points between schematic and layout at tt, and the capacitance and the
+units' own losses the rest. The probe rests on no committed run.
 
 6 RF mode on the extracted netlist
 ==================================
@@ -220,6 +216,7 @@ at slow_hot on the extracted netlist, 5.2 and 4.6 points below the standard
 mode. On the schematic it gave 24.1 % and 22.2 % at its own 400 pH
 (Rectifier in the two lv device modes). Row 1 would hold in this mode with
 0.7 points to spare at slow_hot. These figures are recorded only, until
-step 3 settles the sign-off model (design review M1). 375p replaces the
+step 3 settles the sign-off model (design review M1). 375p replaced the
 schematic's 400p in the SECONDARY table for the RF mode from the commit
-that adds this section, and the finger study of step 3 retunes it.
+that added this section. Step 3 dropped the RF mode's frozen secondary
+(Rectifier bench, section 2.2).
