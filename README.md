@@ -1,17 +1,30 @@
 # geode-tiles
 
-geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier. The present state is step 3 of the plan. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair with its Metal5 plates, cap_array, via stacks and the p and n guard rings, signed off tile by tile. The rectifier is drawn from the library by its layout generator and signed off at every corner by the pce24 bench on the project's netlist of its layout, Magic's rc extraction with the GatPoly resistance of every finger added (doc/rectifier.rst). The finger study of step 3 chose the lv unit of two 1 um fingers and settled that sign-off model (doc/finger_study.rst). The pce60 bench prints the rectifier's PCE at 60 GHz for the stretch row.
+geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier.
+
+The work stands at step 3 of the first release, whose steps are listed in doc/design_review.rst, section 1. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair with its Metal5 plates, cap_array, via stacks and the p and n guard rings, signed off tile by tile. The rectifier is drawn from the library by its layout generator and signed off at every corner by the pce24 bench on the project's netlist of its layout (doc/rectifier.rst). The finger study chose the lv unit of two 1 um fingers and settled that sign-off model (doc/finger_study.rst). The pce60 bench prints the rectifier's PCE at 60 GHz for the stretch row. The amplifier is not built yet.
 
 ## 1 Commands
 
-Two commands serve a fresh machine. Each sets up a Python environment in `.venv` first.
+`make` and `make test` serve a fresh machine. Every target that runs Python sets up the environment in `.venv` first. The commands are listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | sets up, builds every layout and schematic from source and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | sets up and runs the pytest tests |
+| `make` | runs `make build`, `make rings`, `make wiring` and `make signoff` |
+| `make setup` | makes `.venv` and installs the project and its test tools from PyPI |
+| `make build` | builds the tile layouts and schematics, the block layouts and netlists and the blocks' project netlists into `build/gds`, `build/spice` and `build/model` |
+| `make netlists` | writes the block netlists alone, through xschem |
+| `make rings` | runs the library's ring check on every built tile and on the rectifier |
+| `make wiring` | extracts a copy of the rectifier whose OP and ON leads are 10 um longer and compares the wire capacitance and gate-path resistance of Magic's two netlists with hand figures |
+| `make signoff` | runs `signoff run` on every configuration in `signoff/` and fails on a verdict other than SIGNOFF PASS or SIGNOFF OPEN |
+| `make test` | runs the pytest tests |
+| `make pictures` | redraws the layout pictures in `doc/tiles` and `doc/blocks` |
+| `make rectifier-model` | retunes the rectifier's balun secondary at tt in both device modes of the lv models and runs pce24 at tt and slow_hot with each, into `build/rectifier_model`, outside CI. It took about 15 minutes (doc/rectifier_model.rst, section 2). |
+| `make finger-study` | runs the finger study of the lv unit, four whole rectifiers with fingers of 0.5, 1, 2 and 4 um in `build/finger`, and redraws `doc/finger_study.png`, outside CI. A variant took 40 to 120 minutes on a shared machine (doc/finger_study.rst, section 4). `make -j4 finger-study FINGER_JOBS=2` runs the four side by side. |
+| `make clean` | removes `build/` |
+| `.ci/run` | the CI job. It runs the tests, rebuilds everything, runs the ring check and the wiring check, signs off every configuration and prints the sign-off tables and `signoff/pending`. |
 
-`make build` builds the tile layouts and schematics, the block netlists and the blocks' project netlists, into `build/gds`, `build/spice` and `build/model`. A project netlist is Magic's rc extraction, written to `build/magic` by `signoff extract`, with a GatPoly resistor in series with the gate of every finger (`python -m geode_tiles.gate_model`). `make netlists` writes the block netlists alone, through xschem. `make rings` runs the library's ring check on every built tile and on the rectifier. `make wiring` extracts a copy of the rectifier whose OP and ON leads are 10 um longer, and compares the wire capacitance and gate-path resistance of Magic's two netlists with hand figures. `make pictures` redraws the layout pictures in `doc/tiles` and `doc/blocks`. `make rectifier-model` retunes the rectifier's balun secondary at tt in both device modes of the lv models and runs pce24 at tt and slow_hot with each, into `build/rectifier_model`. It is not part of CI and takes about 15 minutes. `make finger-study` runs the finger study of the lv unit, four whole rectifiers with fingers of 0.5, 1, 2 and 4 um in `build/finger`, and redraws `doc/finger_study.png`. It is not part of CI. A variant took 40 to 120 minutes on a shared machine, and `make -j4 finger-study FINGER_JOBS=2` runs the four side by side. `.ci/run` is the CI job. It runs the tests, rebuilds everything, runs the ring check and the wiring check, signs off every configuration and prints `signoff/pending`.
+A project netlist is Magic's rc extraction, written to `build/magic` by `signoff extract`, with a GatPoly resistor in series with the gate of every finger, added by `python -m geode_tiles.gate_model`.
 
 ## 2 Tools
 
@@ -47,8 +60,21 @@ The folders are listed below.
 | `benches/rectifier` | the pce24 bench with its drive search at 24 and 60 GHz, the secondary sweep, the wiring hand checks, the finger study and the unit gate figures |
 | `signoff` | configurations, locked limits, cell lists read alone by extraction, pending items |
 | `tests`, `tests/cases`, `tests/faults` | pytest tests, their own inputs, fault patches |
-| `doc` | library guide, design review, CI timing, pictures |
+| `doc` | rectifier datasheet, study reports, library guide, design review, CI timing, pictures |
 
 ## 4 Documents
 
-The documents are in `doc/`. `doc/library.rst` describes the grids, templates, primitives and tiles with their pictures. `doc/design_review.rst` keeps the design review with the test or run that covers each finding. `doc/ci_time.rst` records the time of the sign-off and of the CI job on two cores. `doc/rectifier.rst` describes the rectifier's layout, its sign-off figures and its extracted wiring. `doc/rectifier_tuning.rst` gives the secondary retuned on the extracted layout and the cost of added OP to ON capacitance. `doc/rectifier_model.rst` gives the rectifier's PCE on its schematic in both device modes with the secondary retuned for each. `doc/finger_study.rst` gives the gate figures of the lv units against hand figures, the sign-off model, the PCE of each finger width and the rectifier at 60 GHz. The full datasheets of the rectifier and the amplifier come with the release.
+The documents are in `doc/` and cite each other by title and section. They are listed below.
+
+| File | Title | Content |
+|---|---|---|
+| `doc/library.rst` | Tile library | grids, templates, primitives and tiles with their pictures, and the ring and capacitance checks |
+| `doc/rectifier.rst` | 24 GHz rectifier | the rectifier's ports, layout, sign-off figures and extracted wiring |
+| `doc/rectifier_bench.rst` | Rectifier bench | the pce24 bench, its drive search and its checks of the balun and the source |
+| `doc/finger_study.rst` | Finger study of the lv unit | the chosen unit and the sign-off model, the gate figures of the lv units against hand figures, the PCE of each finger width, the pair sizes and the rectifier at 60 GHz |
+| `doc/rectifier_tuning.rst` | Rectifier tuning report | the secondary retuned on the extracted layout of step 2b and the cost of added OP to ON capacitance |
+| `doc/rectifier_model.rst` | Rectifier in the two lv device modes | the rectifier's PCE on its schematic in both device modes, with the secondary retuned for each |
+| `doc/design_review.rst` | Design review | the order of work, and every finding with the test or run that covers it |
+| `doc/ci_time.rst` | CI time | the time of each sign-off and of the CI job on two cores |
+
+The full datasheets of the rectifier and the amplifier come with the release.
