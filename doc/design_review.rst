@@ -119,7 +119,7 @@ project repeats a figure only where the last column names a run.
        V_OUT = 1 V, drive search of three runs, pce60 at the typical corner
        only. Each configuration timed on 2 cores whenever a bench changes.
      - ``signoff run`` of each configuration timed under ``taskset -c 0,1``
-       and kept in ``doc/ci_time.rst``. Step 1 starts the record with the
+       and kept in CI time, section 2. Step 1 starts the record with the
        tile library. The block benches' timings come with steps 2 to 6.
    * - R6
      - An 8/5 hv PMOS pseudo-resistor has a drain-to-well floor near
@@ -172,7 +172,7 @@ project repeats a figure only where the last column names a run.
      - Called an estimate. The balun's own efficiency is compared with
        ``eta_max = k^2 Q^2 / (1 + sqrt(1 + k^2 Q^2))^2``.
      - Row balun_efficiency of signoff/rectifier.toml at every corner, and
-       tests/test_balun_bench.py. doc/rectifier_bench.rst, section 6.
+       tests/test_balun_bench.py. Rectifier bench, section 6.
 
 3 Second review
 ===============
@@ -340,10 +340,11 @@ that review and that probe, except where the last column names a run.
        retuned for each. The rows are held in the standard mode until
        step 3 settles the sign-off model from the extracted unit's gate
        capacitance and resistance.
-     - doc/rectifier_model.rst for step 2a. Settled in step 3 by the gate
-       figures of Finger study of the lv unit, section 3: the rectifier
-       signs off in the standard mode on the project's netlist, which adds
-       the GatPoly of every finger. See F1 and F2.
+     - Rectifier in the two lv device modes, for step 2a. Settled in
+       step 3 by the gate figures of Finger study of the lv unit,
+       section 3. The rectifier signs off in the standard mode on the
+       project's netlist, which adds the GatPoly of every finger. See F1
+       and F2.
 
 6 Rectifier layout
 ==================
@@ -412,9 +413,9 @@ own order.
        committed run.
      - minor
      - None. No field solver was run. 1 fF is within the wiring budget of
-       the tuning report. The sheets of the present layout are 6.43 um
-       wide and 20 um long, and their extraction still matches the rule
-       (24 GHz rectifier, section 5).
+       Rectifier tuning report, section 4. The sheets of the present
+       layout are 6.43 um wide and 20 um long, and their extraction still
+       matches the rule (24 GHz rectifier, section 5).
      - ``make wiring``, row op_on_per_um, at commit 98fd487 for step 2b
        and at commit fc974b5 for the present layout
    * - E4

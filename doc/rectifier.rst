@@ -95,7 +95,7 @@ short and wide, as listed below.
      - Drawing
    * - OP and ON
      - Each pair rises to Metal5 plates through 12 or 24 single-cut stacks
-       per net (library guide, section 4.2). One Metal5 sheet per net, 6.43
+       per net (Tile library, section 4.2). One Metal5 sheet per net, 6.43
        um wide, covers the plates of both pairs and ends in the lead. The
        sheets are 0.96 um apart with nothing between them.
    * - VSS

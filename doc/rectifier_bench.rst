@@ -106,8 +106,8 @@ keep 42 steps to a cycle, the first drive is 8 dBm and the secondary is
 120 pH (Finger study of the lv unit, section 8).
 
 ``--added`` or ``PCE24_ADDED`` adds a capacitor from OP to ON in the bench,
-as 10f, for the wiring budget of the tuning report. A value of zero adds
-none, since ngspice refuses a capacitor of zero.
+as 10f, for the wiring budget of Rectifier tuning report, section 4. A
+value of zero adds none, since ngspice refuses a capacitor of zero.
 
 3 Shared source and balun
 =========================
