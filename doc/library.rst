@@ -448,14 +448,16 @@ The bottom plate is the common net, because one Metal5 sheet then needs no
 wiring of its own and shields every top plate and track from the
 substrate. The top plates, each a net of its own, run only on the two top
 metals, where nothing else is routed. The price is that the common node
-carries the sheet's capacitance to the substrate, 50 fF for tile_cap_pair
-at tt, which a block that puts an amplifier input on it must count.
+carries the sheet's capacitance to the substrate, tens of femtofarads for
+tile_cap_pair, which a block that puts an amplifier input on it must count.
+No committed check prints that figure.
 
 Each dummy ties its top plate to the sheet, so its MIM is a capacitor with
 both plates on the bottom net. signoff drops such shorted devices on both
 sides before it compares. The LVS of tile_cap_pair matched with the 20
-dummies written in the schematic and also with them left out, so the
-schematic lists them, to match the drawing. The ports are listed below.
+dummies written in the schematic, and in one run on an edited copy, which no
+committed test repeats, also with them left out. The schematic lists them,
+to match the drawing. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
