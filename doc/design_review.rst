@@ -47,8 +47,8 @@ netlist of its layout. No amplifier bench has run yet.
 2 Review of the first-release plan
 ==================================
 
-The first-release plan was reviewed against its requirements before any
-design work, and every finding led to a change of the plan. The findings
+The review of the first-release plan against its requirements came before
+any design work, and every finding led to a change of the plan. The findings
 are listed below, most serious first, each with its severity, its fix and
 the test or run that covers it. Their figures come from that review. The
 project repeats a figure only where the last column names a run.
