@@ -23,9 +23,9 @@ ifeq ($(strip $(CONFIGS)),)
 $(error signoff/ holds no configuration)
 endif
 
-.PHONY: all setup build netlists rings wiring signoff test pictures rectifier-model finger-study clean
+.PHONY: all setup build netlists rings antenna wiring signoff test pictures rectifier-model finger-study clean
 
-all: build rings wiring signoff
+all: build rings antenna wiring signoff
 
 # ----------------------------------------------------------------------------
 #  Set-up
@@ -79,6 +79,18 @@ $(MODELS): $(BUILD)/model/%.spice: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice sig
 
 rings: build
 	$(PYTHON) -m geode_tiles.rings $(LAYOUTS) $(BLOCK_GDS)
+
+# ----------------------------------------------------------------------------
+#  Antenna rules
+# ----------------------------------------------------------------------------
+# The sign-off's DRC of analog cells leaves antennas out, so the kit's own
+# antenna deck runs on every tile and block layout. A violation, a failed
+# run or an unread report stops the job before sign-off.
+
+ANTENNA_JOBS := 2
+
+antenna: build
+	$(PYTHON) -m geode_tiles.antenna --out $(BUILD)/antenna --jobs $(ANTENNA_JOBS) $(LAYOUTS) $(BLOCK_GDS)
 
 # ----------------------------------------------------------------------------
 #  Wiring hand checks
