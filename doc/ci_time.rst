@@ -16,7 +16,9 @@ under ``taskset -c 0,1`` whenever a bench changes, and so is the whole CI
 job. The CI job is timed on a fresh clone with an empty HOME, as
 ``taskset -c 0,1 bash .ci/run``. Its time includes the set-up of the Python
 environment from PyPI, the tests, the build of every layout and schematic
-and the sign-off.
+and the sign-off. The antenna check is timed as
+``taskset -c 0,1 make antenna`` after ``make build``, and the tests as
+``taskset -c 0,1 make test``.
 
 2 Results
 =========
@@ -70,6 +72,18 @@ commit it ran at.
        on the project's netlist of its pairs of 10 and 20 um, SIGNOFF PASS,
        with 180 s for DRC, 578 s for pce24 at three corners and pce60 at
        tt together, and 362 s for the fault.
+   * - ``make antenna``
+     - b88a17c
+     - 50 to 74 s
+     - two runs after a fresh ``make build``, twelve tiles and the
+       rectifier, two layouts at a time, ANTENNA PASS. One layout at a
+       time took 95 s.
+   * - ``make test``
+     - b88a17c
+     - 86 s
+     - one run, 643 tests in 81 s, of which 27 test the antenna check.
+       The other 616, run with ``--ignore tests/test_antenna.py``, took
+       62 s.
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
 were 20 to 24 s for the sign-off and 79 s for the CI job. On the schematic
@@ -83,3 +97,9 @@ At commit 7fddf97 the smaller pairs need two runs of the drive search at
 each corner. A run of pce60 at 60 GHz keeps 42 steps to a cycle, so it is
 about 2.5 times as long as one at 24 GHz, 5 to 7 minutes on a loaded core,
 and its search also took two runs. The job used 19 of its 60 minutes.
+
+At commit b88a17c the kit's antenna deck took 5 to 12 s for each layout,
+tile or rectifier alike, as its runner logged. The machine was shared with
+other jobs, at a load average of 5 to 11 on eight cores. The two tests that run the kit's deck take about 20 s of the
+tests' time. The antenna check adds one to two minutes to the CI job, which
+was not timed again at this commit.
