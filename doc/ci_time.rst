@@ -100,6 +100,7 @@ and its search also took two runs. The job used 19 of its 60 minutes.
 
 At commit b88a17c the kit's antenna deck took 5 to 12 s for each layout,
 tile or rectifier alike, as its runner logged. The machine was shared with
-other jobs, at a load average of 5 to 11 on eight cores. The two tests that run the kit's deck take about 20 s of the
-tests' time. The antenna check adds one to two minutes to the CI job, which
-was not timed again at this commit.
+other jobs, at a load average of 5 to 11 on eight cores. The two tests
+that run the kit's deck take about 20 s of the tests' time. The antenna
+check adds one to two minutes to the CI job, which was not timed again at
+this commit.
