@@ -697,6 +697,10 @@ below.
    * - Ring check
      - Twelve of twelve tiles pass ``make rings`` (section 6.1)
      - pass
+   * - Antenna rules
+     - Twelve of twelve tiles clean on the kit's antenna deck,
+       ``make antenna`` at commit b88a17c (section 6.2)
+     - pass
 
 The LVS of tile_pring and of tile_nring is open in signoff/pending. The
 sign-off's LVS refuses a schematic that holds no device, and the ring tiles
@@ -797,6 +801,78 @@ rectifier's layout too.
    tile_cap_cstr        PASS  no tie and no transistor, so no ring is needed
    rectifier            PASS  rings: p on VSS (1 hole), n on OUT (1 hole)
    RINGS PASS: 13 of 13 cells pass
+
+6.2 Antenna check
+-----------------
+
+The sign-off's DRC of analog cells leaves the antenna rules out.
+``make antenna`` therefore runs ``python -m geode_tiles.antenna`` on every
+built tile and on the rectifier, after the build and before the sign-off,
+and CI runs it in the same place. The check holds no rule of its own. For
+each layout it calls the kit's runner,
+``libs.tech/klayout/tech/drc/run_drc.py`` with ``--antenna_only``, in a
+folder of its own under build/antenna, which it empties first. It then
+reads the runner's report, LAYOUT_TOPCELL_antenna.lyrdb, itself.
+
+The kit's deck writes 31 rules, Ant.a to Ant.i, with Ant.b and Ant.e for
+each metal from Metal1 to TopMetal2 and Ant.d and Ant.f for each via from
+Via1 to TopVia2. A layout fails on any of the causes below, each printed
+on a line of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Cause
+     - Line printed
+   * - A violation
+     - The rule and the cell of each item of the report, with the lower
+       left corner of the shape that the deck marks
+   * - Runner error
+     - The runner's exit status, or its time-out of 300 s, and its log
+   * - No report
+     - The name of the report that the runner did not write
+   * - Unreadable report
+     - A report that is not well-formed XML or not a KLayout report
+       database
+   * - Incomplete report
+     - The number of the deck's rules that the report lacks, which marks
+       a run that stopped early or another deck, or a report without its
+       items section
+   * - Wrong layout
+     - A report of another top cell, or a layout that is missing, unreadable
+       or holds more than one top cell
+
+The kit's runner exits with status 1 when its report holds a violation, so
+a violation is printed with the runner's status as well. Ant.b and Ant.e
+are cumulative, so one gate over its limit on Metal2 is also reported for
+each metal above.
+
+``make antenna`` at commit b88a17c printed the lines below.
+
+.. code-block:: text
+
+   tile_nmos_unit       PASS  31 rules, 0 violations
+   tile_nmos_array8     PASS  31 rules, 0 violations
+   tile_nmos_array16    PASS  31 rules, 0 violations
+   tile_nmos_xpair8     PASS  31 rules, 0 violations
+   tile_pring           PASS  31 rules, 0 violations
+   tile_pmos_unit       PASS  31 rules, 0 violations
+   tile_pmos_xpair16    PASS  31 rules, 0 violations
+   tile_nring           PASS  31 rules, 0 violations
+   tile_cmim_unit       PASS  31 rules, 0 violations
+   tile_cap_pair        PASS  31 rules, 0 violations
+   tile_cap_binary      PASS  31 rules, 0 violations
+   tile_cap_cstr        PASS  31 rules, 0 violations
+   rectifier            PASS  31 rules, 0 violations
+   ANTENNA PASS: 13 of 13 layouts pass
+
+A copy of tile_nmos_unit with 60 um2 of Metal2 added on its gate, through
+one Via1 on the G strap, fails. Its two fingers hold 0.26 um2 of gate, so
+the ratio is about 231 against the deck's 200 for a gate without a diode.
+The deck reports Ant.b from Metal2 to TopMetal2 on each finger, twelve
+items. tests/test_antenna.py runs this copy through the kit's deck, with
+the mark kit_deck.
 
 7 Capacitance check
 ===================
