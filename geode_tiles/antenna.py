@@ -20,7 +20,7 @@ from .tech.kit import kit_root
 
 RUNNER  = Path("libs.tech/klayout/tech/drc/run_drc.py")
 OUT     = Path("build/antenna")
-SECONDS = 300               # per layout, against 7 to 11 s for a tile or the rectifier
+SECONDS = 300               # per layout, against 5 to 12 s for a tile or the rectifier
 
 # Rule names as the kit's antenna deck writes them, table 7.1. A report
 # without all of them comes from a run that stopped early or from another deck.
@@ -138,6 +138,7 @@ def check(layout, runner, out=OUT, seconds=SECONDS):
     layout = Path(layout).resolve()
     verdict = Verdict(layout.stem)
     try:
+        # The layout is held in a name, because its cells die with it.
         drawing = read(layout)
         top = drawing.top_cell().name
     except RingError as error:
