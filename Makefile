@@ -23,7 +23,8 @@ ifeq ($(strip $(CONFIGS)),)
 $(error signoff/ holds no configuration)
 endif
 
-.PHONY: all setup build netlists rings wiring signoff test pictures rectifier-model finger-study clean
+.PHONY: all setup build netlists rings wiring signoff test pictures rectifier-model finger-study \
+        rectifier-crossings clean
 
 all: build rings wiring signoff
 
@@ -157,6 +158,28 @@ finger-study: $(NETLISTS) $(STAMP)
 
 $(FINGER)/w%/result.csv: $(NETLISTS) $(STAMP)
 	$(PYTHON) benches/rectifier/finger_study.py run $* $(FINGER) --jobs $(FINGER_JOBS)
+
+# ----------------------------------------------------------------------------
+#  Rectifier corner crossings
+# ----------------------------------------------------------------------------
+# Outside CI. pce24 runs on the project's netlist at the crossed corners of
+# benches/rectifier/crossings.toml, with the secondary frozen in pce24.py,
+# each corner in a run folder of its own. A corner that misses a row stays
+# in the table. A search takes up to four transient runs, one ngspice
+# thread each.
+
+CROSSINGS       := $(BUILD)/crossings
+CROSSING_CONFIG := benches/rectifier/crossings.toml
+CROSSING_JOBS   := 6
+CROSSING_NAMES   = $(shell python3 -c "import tomllib; print(','.join(corner['name'] for corner in \
+                       tomllib.load(open('$(CROSSING_CONFIG)', 'rb'))['corner']))")
+FROZEN_SECONDARY = $(shell cd benches/rectifier && python3 -c "from pce24 import BANDS; \
+                       print(BANDS[24].secondary['standard'])")
+
+rectifier-crossings: $(MODELS) $(STAMP)
+	$(PYTHON) benches/rectifier/retune.py $(CROSSINGS) --config $(CROSSING_CONFIG) --layout \
+	    --secondary $(FROZEN_SECONDARY) --corners $(CROSSING_NAMES) --jobs $(CROSSING_JOBS)
+	@cat $(CROSSINGS)/figures.csv
 
 clean:
 	rm -rf $(BUILD)

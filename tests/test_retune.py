@@ -1,11 +1,12 @@
 # ============================================================================
-#  test_retune.py  --  secondary sweep of the rectifier on a fake runner
+#  test_retune.py  --  rectifier sweep and corner crossings on a fake runner
 # ============================================================================
 
 import csv
 import importlib.util
 import itertools
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -287,3 +288,92 @@ def test_sweep_of_60ghz_bench(tmp_path, capsys):
     assert retune.main([str(tmp_path), "--bench", "pce60", "--first", "55", "--last", "75", "--step", "10"],
                        runner=runner) == 0
     assert capsys.readouterr().out == "65p\n"
+
+# ----------------------------------------------------------------------------
+#  Corner crossings
+# ----------------------------------------------------------------------------
+
+CROSSINGS = "benches/rectifier/crossings.toml"
+
+
+def sim_of(answers, seen):
+    """A stand-in for subprocess.run that answers signoff sim by the corner it names."""
+    def run(command, env, **_):
+        seen.append(command)
+        corner = command[command.index("--corner") + 1]
+        status, text = answers[corner]
+        return type("Done", (), {"returncode": status, "stdout": text})()
+    return run
+
+
+def test_runner_passes_config(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(retune.subprocess, "run", sim_of({"tt_wcs": (0, output("tt_wcs"))}, seen))
+    retune.signoff_sim("standard", "725p", "tt_wcs", tmp_path, schematic=False, config=CROSSINGS)
+    retune.signoff_sim("standard", "725p", "tt_wcs", tmp_path, schematic=False)
+    assert [command[2] for command in seen] == [CROSSINGS, retune.CONFIG]
+
+
+def test_crossings_keep_missed_row(monkeypatch, tmp_path):
+    seen = []
+    answers = {"slow_cold": (0, output("slow_cold", 27.5, rows=layout_rows(27.5, "slow_cold"))),
+               "fast_hot":  (1, output("fast_hot", 19.9, rows=layout_rows(19.9, "fast_hot")))}
+    monkeypatch.setattr(retune.subprocess, "run", sim_of(answers, seen))
+    assert retune.main([str(tmp_path), "--config", CROSSINGS, "--layout", "--secondary", "725p",
+                        "--corners", "slow_cold,fast_hot", "--jobs", "2"]) == 0
+    assert all(command[2] == CROSSINGS and "--schematic" not in command for command in seen)
+    assert sorted(Path(command[command.index("--out") + 1]).name for command in seen) == \
+        ["sim_fast_hot", "sim_slow_cold"]
+    with open(tmp_path / "figures.csv") as handle:
+        rows = {row["corner"]: row for row in csv.DictReader(handle)}
+    assert (rows["slow_cold"]["pce_pct"], rows["fast_hot"]["pce_pct"]) == ("27.5", "19.9")
+    assert rows["fast_hot"]["secondary_ph"] == "725"
+
+
+@pytest.mark.parametrize("line", [
+    "pce_pct=27.5, pout_mw=1.0, vout_v=1, drive_dbm=5, runs=2",
+    "pce_pct=27.5, pout_mw=1.0, vout_v=1, vox_max_v=inf, drive_dbm=5, runs=2",
+])
+def test_crossings_stop_on_garbled_figure(monkeypatch, tmp_path, capsys, line):
+    answers = {"tt_wcs": (0, output("tt_wcs")), "tt_bcs": (0, output("tt_bcs", line=line))}
+    monkeypatch.setattr(retune.subprocess, "run", sim_of(answers, []))
+    assert retune.main([str(tmp_path), "--config", CROSSINGS, "--layout", "--secondary", "725p",
+                        "--corners", "tt_wcs,tt_bcs"]) == 1
+    assert "vox_max_v" in capsys.readouterr().err
+    assert not (tmp_path / "figures.csv").exists()
+
+
+def test_crossings_stop_on_unknown_corner(monkeypatch, tmp_path):
+    refused = "SIGNOFF ERROR: there is no corner nocorner; there are tt, slow_hot, fast_cold\n"
+    monkeypatch.setattr(retune.subprocess, "run", sim_of({"nocorner": (2, refused)}, []))
+    assert retune.main([str(tmp_path), "--config", CROSSINGS, "--layout", "--secondary", "725p",
+                        "--corners", "nocorner"]) == 1
+
+# ----------------------------------------------------------------------------
+#  Crossings configuration
+# ----------------------------------------------------------------------------
+
+
+def crossings():
+    with open(ROOT / CROSSINGS, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_crossings_take_whole_signoff_configuration():
+    config = crossings()
+    assert (config["include"], config["name"]) == ("signoff/rectifier.toml", "rectifier")
+
+
+def test_crossings_cover_each_crossed_corner_once():
+    found = sorted((corner["process"], corner["temp"], corner["res"], corner["cap"])
+                   for corner in crossings()["corner"])
+    assert found == sorted([("ss", -20, "wcs", "wcs"), ("ff", 85, "bcs", "bcs"), ("ss", 85, "bcs", "bcs"),
+                            ("ff", -20, "wcs", "wcs"), ("tt", 27, "wcs", "wcs"), ("tt", 27, "bcs", "bcs")])
+
+
+@pytest.mark.parametrize("corner", crossings()["corner"], ids=lambda corner: corner["name"])
+def test_crossing_balun_follows_temperature(corner):
+    quality = 12 / (1 + 0.0035 * (corner["temp"] - 27))
+    assert corner["params"]["balun_k"] == 0.75
+    assert corner["params"]["balun_q"] == pytest.approx(quality, abs=0.05)
+    assert corner["vdd"] == 1.2

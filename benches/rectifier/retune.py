@@ -1,5 +1,5 @@
 # ============================================================================
-#  retune.py  --  rectifier secondary sweep at tt in one mode
+#  retune.py  --  rectifier secondary sweep at tt, or one secondary at corners
 # ============================================================================
 
 import argparse
@@ -66,14 +66,16 @@ def picohenries(text):
 # ----------------------------------------------------------------------------
 
 
-def signoff_sim(mode, secondary, corner, folder, schematic=True, added=None, bench=BENCH, defines=()):
+def signoff_sim(mode, secondary, corner, folder, schematic=True, added=None, bench=BENCH, defines=(),
+                config=CONFIG):
     """signoff sim of the bench at one corner, in a run folder of its own.
 
     Without schematic the bench runs on the layout's extracted netlist.
     added is a capacitance from OP to ON that the bench adds, as 10f.
     defines are NAME=VALUE settings of the configuration's [vars].
+    config is the configuration that names the corner.
     """
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1", "--out", str(folder)]
     for define in defines:
         command += ["-D", define]
     if schematic:
@@ -197,9 +199,11 @@ def main(argv=None, runner=None):
     parser.add_argument("--bench", default=BENCH, choices=BENCHES, help="bench of the configuration to run")
     parser.add_argument("--define", action="append", default=[], metavar="NAME=VALUE",
                         help="a setting of the configuration's [vars], as gds=build/finger/w2/gds")
+    parser.add_argument("--config", default=CONFIG,
+                        help="configuration that names the corners, as benches/rectifier/crossings.toml")
     args = parser.parse_args(argv)
     runner = runner or partial(signoff_sim, schematic=not args.layout, added=args.added, bench=args.bench,
-                               defines=args.define)
+                               defines=args.define, config=args.config)
 
     def report(point):
         print(describe(point), file=sys.stderr, flush=True)
