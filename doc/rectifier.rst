@@ -318,3 +318,93 @@ The items below stand open after this sign-off.
    * - Density and fill
      - Come with the release in step 6. The configuration does not set
        density, so its drc runs no density rule.
+
+8 Corner crossings
+==================
+
+``make rectifier-crossings`` at commit 30b2ff8 ran pce24 on the project's
+netlist at the six crossed corners of benches/rectifier/crossings.toml,
+with k at 0.75 and Q from the temperature as in the limits file, and gave
+the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 8 10 12 12 12
+
+   * - Corner
+     - Process
+     - Temp (°C)
+     - Passives
+     - Q
+     - Drive (dBm)
+     - pce_pct (%)
+     - pout_mw (mW)
+     - vox_max_v (V)
+   * - slow_cold
+     - ss
+     - -20
+     - wcs
+     - 14.4
+     - 4.35
+     - 36.86
+     - 1.003
+     - 1.535
+   * - fast_hot
+     - ff
+     - 85
+     - bcs
+     - 10.0
+     - 5.39
+     - 28.70
+     - 0.993
+     - 1.551
+   * - ss_hot_bcs
+     - ss
+     - 85
+     - bcs
+     - 10.0
+     - 5.24
+     - 29.92
+     - 1.001
+     - 1.592
+   * - ff_cold_wcs
+     - ff
+     - -20
+     - wcs
+     - 14.4
+     - 4.56
+     - 35.38
+     - 1.012
+     - 1.509
+   * - tt_wcs
+     - tt
+     - 27
+     - wcs
+     - 12.0
+     - 4.81
+     - 33.08
+     - 1.002
+     - 1.543
+   * - tt_bcs
+     - tt
+     - 27
+     - bcs
+     - 12.0
+     - 4.82
+     - 33.08
+     - 1.002
+     - 1.542
+
+Every crossing meets pce_24ghz, pout_24ghz and oxide_24ghz. The least PCE
+is 28.70 % at fast_hot, 8.70 points above pce_24ghz and 1.22 points below
+slow_hot, so fast_hot bounds PCE over the nine corners. The greatest oxide
+voltage is 1.592 V at ss_hot_bcs, 58 mV below oxide_24ghz as at slow_hot.
+
+Temperature sets PCE more than the transistor corner does, with 35.4 to
+36.9 % at -20 °C and 28.7 to 29.9 % at 85 °C. A crossing against the
+opposite passives gives the PCE of the signed-off corner with the same
+transistors and temperature within 0.01 points (tt 33.08 %, slow_hot
+29.92 %, fast_cold 35.37 %). The passives corner reaches only the MIM
+capacitors of C_STR, since the extracted wiring and the GatPoly resistors
+are fixed elements of the project's netlist and Q follows the temperature
+alone.
