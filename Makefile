@@ -6,6 +6,7 @@ VENV      := .venv
 PYTHON    := $(VENV)/bin/python
 BUILD     := build
 STAMP     := $(VENV)/.installed
+COMMA     := ,
 
 # one list of tiles, shared with signoff/tiles.toml and the tests
 CELLS     := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('signoff/tiles.cells.toml','rb'))['library']['cells']))")
@@ -23,7 +24,7 @@ ifeq ($(strip $(CONFIGS)),)
 $(error signoff/ holds no configuration)
 endif
 
-.PHONY: all setup build netlists rings wiring signoff test pictures rectifier-model finger-study clean
+.PHONY: all setup build netlists rings wiring wiring-trace signoff test pictures rectifier-model finger-study clean
 
 all: build rings wiring signoff
 
@@ -97,6 +98,30 @@ wiring: build
 	    --out $(WIRING)/longer/signoff rectifier
 	$(PYTHON) benches/rectifier/wiring.py $(BUILD)/magic/rectifier.spice $(WIRING)/longer/rectifier.spice \
 	    --extra $(LEAD_EXTRA)
+
+# ----------------------------------------------------------------------------
+#  Wiring trace of ON against OP
+# ----------------------------------------------------------------------------
+# Outside CI. Copies of the rectifier without C_STR, then also without the
+# OUT riser, then also without the VSS wiring, are extracted like the built
+# one against the schematic less C_STR. wiring.py prints ON's figures less
+# OP's for the built layout and each copy.
+
+TRACE       := $(WIRING)/trace
+TRACE_PARTS := cstr cstr,out cstr,out,vss
+
+wiring-trace: build
+	@mkdir -p $(TRACE)/spice
+	@grep -q '^XC1 ' $(BUILD)/spice/rectifier.spice || { echo "no C_STR (XC1) in the rectifier schematic"; exit 1; }
+	grep -v '^XC1 ' $(BUILD)/spice/rectifier.spice > $(TRACE)/spice/rectifier.spice
+	@for parts in $(TRACE_PARTS); do \
+	    folder=$(TRACE)/$$(echo $$parts | tr , -); \
+	    $(PYTHON) blocks/rectifier/layout.py --out $$folder --without $$parts || exit 1; \
+	    signoff extract signoff/rectifier.cells.toml -D gds=$$folder/gds -D spice=$(TRACE)/spice --to $$folder \
+	        --out $$folder/signoff rectifier || exit 1; \
+	done
+	$(PYTHON) benches/rectifier/wiring.py --balance $(BUILD)/magic/rectifier.spice \
+	    $(foreach parts,$(TRACE_PARTS),$(TRACE)/$(subst $(COMMA),-,$(parts))/rectifier.spice)
 
 # ----------------------------------------------------------------------------
 #  Sign-off

@@ -168,3 +168,44 @@ def test_odd_count_falls_back_to_narrower_rows(tech):
     # 3 units per side fill pairs of rows only one unit to a row
     assert generator.sizes(tech, 6.0, 32.0).per_row == 1
     assert generator.sizes(tech, 24.0, 32.0).per_row == 4
+
+
+# ----------------------------------------------------------------------------
+#  Parts left out for the wiring trace
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def bare(tech, tmp_path_factory):
+    path = tmp_path_factory.mktemp("bare") / "rectifier.gds"
+    export(generator.rectifier(tech, without=generator.PARTS), path, tech)
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def test_bare_copy_keeps_pairs_and_sheets(built, bare, tech):
+    _, layout = built
+    for metal in ("MIM", "TopMetal1", "TopMetal2"):
+        assert not region(layout, tech, metal).is_empty(), metal
+        assert region(bare, tech, metal).is_empty(), metal
+
+    # the OP and ON sheets, over the pairs' plates, are all the Metal5 left
+    found = sheets(bare, tech)
+    assert found == sheets(layout, tech)
+    assert (region(bare, tech, "Metal5") ^ db.Region([found["OP"], found["ON"]])).is_empty()
+
+
+@pytest.mark.parametrize("without, message", [
+    (("cstr", "plates"), "no part plates to leave out"),
+    (("out",),           "C_STR hangs on the OUT and VSS wiring"),
+    (("vss",),           "C_STR hangs on the OUT and VSS wiring"),
+])
+def test_part_refused(tech, without, message):
+    with pytest.raises(ValueError, match=message):
+        generator.rectifier(tech, without=without)
+
+
+def test_command_line_refuses_a_part(tmp_path, capsys):
+    assert generator.main(["--out", str(tmp_path), "--without", "out"]) == 1
+    assert "C_STR hangs on the OUT and VSS wiring" in capsys.readouterr().err
+    assert not (tmp_path / "gds").exists()

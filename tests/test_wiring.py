@@ -2,6 +2,7 @@
 #  test_wiring.py  --  hand checks of the rectifier's extracted wiring
 # ============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -135,3 +136,62 @@ def test_missing_netlist_fails(tmp_path, capsys):
 def test_zero_extra_length_fails(tmp_path, capsys):
     assert wiring.main([str(tmp_path / "a.spice"), str(tmp_path / "b.spice"), "--extra", "0"]) == 1
     assert "positive length" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+#  ON against OP
+# ----------------------------------------------------------------------------
+
+def pair_netlist(op_out, on_out, on_drain):
+    """Both pairs on OP and ON, each terminal behind its own resistor; values in fF and Ohm."""
+    return (
+        "X1 OP__d1 ON__g1 VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+        "X2 ON__d2 OP__g2 VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+        "X3 OP__d3 ON__g3 OUT OUT sg13_lv_pmos w=1u l=0.13u\n"
+        "X4 ON__d4 OP__g4 OUT OUT sg13_lv_pmos w=1u l=0.13u\n"
+        "R1 OP OP__d1 1\nR2 OP OP__g2 2\nR3 OP OP__d3 3\nR4 OP OP__g4 4\n"
+        f"R5 ON ON__d2 {on_drain}\nR6 ON ON__g1 2\nR7 ON ON__d4 3\nR8 ON ON__g3 4\n"
+        f"C1 OP__d1 OUT {op_out}f\nC2 ON__d2 OUT__x {on_out}f\nC3 OP VSS 5f\nC4 ON VSS 5f\nC5 OP ON 7f\n"
+    )
+
+
+@pytest.mark.parametrize("op_out, on_out", [(2, 3), (3, 2)])
+def test_balance_is_on_less_op(op_out, on_out):
+    found = wiring.balance(read_network(pair_netlist(op_out, on_out, 1.5), "pairs"))
+    assert found["out_ff"] == pytest.approx(on_out - op_out)
+    assert found["vss_ff"] == pytest.approx(0)
+    assert found["nmos_drain_ohm"] == pytest.approx(0.5)
+    assert found["nmos_gate_ohm"] == pytest.approx(0)
+    assert "on_ff" not in found and "op_ff" not in found
+
+
+def test_balance_command_prints_each_netlist(tmp_path, capsys):
+    paths = [tmp_path / "a.spice", tmp_path / "b.spice"]
+    paths[0].write_text(pair_netlist(2, 3, 1))
+    paths[1].write_text(pair_netlist(3, 2, 1))
+    assert wiring.main(["--balance", *map(str, paths)]) == 0
+    printed = capsys.readouterr().out
+    assert printed.count("NETLIST ") == 2
+    assert re.findall(r"(?m)^FIGURE on_less_op_out_ff = (\S+)$", printed) == ["+1.000", "-1.000"]
+
+
+def test_balance_of_a_missing_netlist_fails(tmp_path, capsys):
+    (tmp_path / "a.spice").write_text(pair_netlist(2, 3, 1))
+    assert wiring.main(["--balance", str(tmp_path / "a.spice"), str(tmp_path / "b.spice")]) == 1
+    captured = capsys.readouterr()
+    assert "cannot read" in captured.err and "NETLIST" not in captured.out
+
+
+def test_balance_of_a_netlist_without_its_pairs_fails(tmp_path, capsys):
+    path = tmp_path / "a.spice"
+    path.write_text(DEVICE + "R1 OP OP__a 2\n")
+    assert wiring.main(["--balance", str(path)]) == 1
+    assert "wiring:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments", [["a.spice", "--balance", "b.spice"], ["--extra", "10", "--balance", "b.spice"],
+                                       ["a.spice", "b.spice"], ["a.spice"]])
+def test_arguments_refused(arguments):
+    with pytest.raises(SystemExit) as raised:
+        wiring.main(arguments)
+    assert raised.value.code == 2

@@ -268,6 +268,12 @@ def figures(network, net):
     found[f"{prefix}_every_terminal_ohm"] = shared_resistance(network, net, every)
     return found
 
+
+def balance(network):
+    """ON's figures less OP's, each named as OP's less its prefix; the coupling of OP to ON is left out."""
+    op, on = figures(network, "OP"), figures(network, "ON")
+    return {name[3:]: on[name] - op[f"op_{name[3:]}"] for name in on if name != "on_op_ff"}
+
 # ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------
@@ -289,10 +295,18 @@ def read(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/rectifier/wiring.py")
-    parser.add_argument("base", help="extracted netlist of the rectifier as built")
-    parser.add_argument("longer", help="extracted netlist of the variant with longer OP and ON leads")
-    parser.add_argument("--extra", type=float, required=True, help="how much longer its leads are, in um")
+    parser.add_argument("base", nargs="?", help="extracted netlist of the rectifier as built")
+    parser.add_argument("longer", nargs="?", help="extracted netlist of the variant with longer OP and ON leads")
+    parser.add_argument("--extra", type=float, help="how much longer its leads are, in um")
+    parser.add_argument("--balance", nargs="+", metavar="NETLIST",
+                        help="print only ON's figures less OP's of each extracted netlist, for the wiring trace")
     args = parser.parse_args(argv)
+    if args.balance:
+        if args.base or args.longer or args.extra is not None:
+            parser.error("--balance takes its netlists alone")
+        return balance_main(args.balance)
+    if not args.longer or args.extra is None:
+        parser.error("the base and longer netlists and --extra are required")
     try:
         if not args.extra > 0:
             raise WiringError(f"the leads must be longer by a positive length, not {args.extra} um")
@@ -338,6 +352,19 @@ def main(argv=None):
     print(f"WIRING {'PASS' if passed else 'FAIL'}: {sum(check.passed for check in found)} of {len(found)} "
           f"within {BAND[0]} to {BAND[1]} of the hand figure")
     return 0 if passed else 1
+
+
+def balance_main(paths):
+    try:
+        found = [(path, balance(read(path))) for path in paths]
+    except WiringError as error:
+        print(f"wiring: {error}", file=sys.stderr)
+        return 1
+    for path, differences in found:
+        print(f"NETLIST {path}")
+        for name, value in differences.items():
+            print(f"FIGURE on_less_op_{name} = {value:+.3f}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -39,6 +39,10 @@ OUT_CUTS   = (2, 2)
 OUT_PITCH  = 1.92           # stacks from the n ring to TopMetal1, one to a column
 OUT_MARGIN = 1.05           # half the TopMetal1 pad of a stack of 2 by 2 cuts
 
+# Parts that the wiring trace may leave out. C_STR must go with either of
+# the others, since it hangs on the OUT and VSS wiring.
+PARTS      = ("cstr", "out", "vss")
+
 # ----------------------------------------------------------------------------
 #  Sizes
 # ----------------------------------------------------------------------------
@@ -116,9 +120,14 @@ def moved(box, offset):
     return (box[0] + offset[0], box[1] + offset[1], box[2] + offset[0], box[3] + offset[1])
 
 
-def rectifier(tech=None, lead=LEAD, drawn=None):
+def rectifier(tech=None, lead=LEAD, drawn=None, without=()):
     tech = tech or technology()
     drawn = drawn or sizes(tech)
+    without = set(without)
+    if unknown := sorted(without - set(PARTS)):
+        raise ValueError(f"no part {', '.join(unknown)} to leave out; the parts are {', '.join(PARTS)}")
+    if without & {"out", "vss"} and "cstr" not in without:
+        raise ValueError("C_STR hangs on the OUT and VSS wiring, so it must be left out with either")
     nmos, pmos, cstr = parts(tech, drawn)
     block = Block(NAME, tech)
     pmos_at = (0, nmos.bbox[3] + um(RING_GAP) - pmos.bbox[1])
@@ -130,7 +139,7 @@ def rectifier(tech=None, lead=LEAD, drawn=None):
     if (nmos_box[0] + nmos_box[2]) // 2 != axis or (pmos_box[0] + pmos_box[2]) // 2 != axis:
         raise ValueError(f"the two pairs are not centred on x = {drawn.axis(tech)} um")
     cstr_at = (axis - (cstr.bbox[0] + cstr.bbox[2]) // 2, pmos_box[3] + um(CSTR_GAP) - cstr.bbox[1])
-    cstr_box = block.place(cstr, cstr_at)
+    cstr_box = moved(cstr.bbox, cstr_at) if "cstr" in without else block.place(cstr, cstr_at)
 
     # OP and ON: one Metal5 sheet over both plates, with a lead below the p ring
     bottom = nmos_box[1] - um(lead)
@@ -148,12 +157,15 @@ def rectifier(tech=None, lead=LEAD, drawn=None):
     band = (nmos_box[0] + um(0.24), nmos_box[2] - um(0.24))
     middle = (nmos_box[1] + nmos_box[3]) // 2
     for x in band:
-        block.stack(x, middle, "Metal1", "Metal5", VSS_CUTS)
-        block.wire("Metal5", (x, middle), (x, cstr_at[1] + um(0.5)), um(VSS_WIDTH))
+        if "vss" not in without:
+            block.stack(x, middle, "Metal1", "Metal5", VSS_CUTS)
+            block.wire("Metal5", (x, middle), (x, cstr_at[1] + um(0.5)), um(VSS_WIDTH))
     block.label("VSS", "Metal1", nmos_box[0], nmos_box[1], nmos_box[0] + um(0.48), nmos_box[1] + um(0.84))
     block.label("OUT", "Metal1", pmos_box[0], pmos_box[1], pmos_box[0] + um(0.96), pmos_box[1] + um(0.84))
 
     # OUT: the n ring's top band up to the bus of C_STR on TopMetal1
+    if "out" in without:
+        return block.design
     ring_band = pmos_box[3] - (pmos_at[1] - pmos_box[1]) // 2
     stacks = drawn.columns
     xs = [axis + (2 * index - stacks + 1) * um(OUT_PITCH) // 2 for index in range(stacks)]
@@ -177,15 +189,18 @@ def main(argv=None):
     parser.add_argument("--units", type=Path, help="unit-cell file in place of the library's, for the finger study")
     parser.add_argument("--nmos-width", type=float, default=NMOS_WIDTH, help="NMOS gate width per side in um")
     parser.add_argument("--pmos-width", type=float, default=PMOS_WIDTH, help="PMOS gate width per side in um")
+    parser.add_argument("--without", action="extend", default=[], type=lambda text: text.split(","),
+                        help=f"parts left out for the wiring trace, of {', '.join(PARTS)}, parted by commas")
     args = parser.parse_args(argv)
     path = Path(args.out) / "gds" / f"{NAME}.gds"
     tech = Technology(units_file=args.units) if args.units else technology()
     try:
         drawn = sizes(tech, args.nmos_width, args.pmos_width)
+        design = rectifier(tech, lead=LEAD + args.longer, drawn=drawn, without=args.without)
     except ValueError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
-    export(rectifier(tech, lead=LEAD + args.longer, drawn=drawn), path)
+    export(design, path)
     print(f"wrote {path}")
     return 0
 
