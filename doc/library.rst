@@ -707,6 +707,42 @@ tile_cmim_unit with the message "in the layout, port TOP lacks 1 cap_cmim
 bottom plate and also has 1 cap_cmim top plate", and the same for BOT. This
 was seen once on an edited copy of the built schematic.
 
+A cross-pair unit wired with its source and drain swapped passes DRC, LVS
+and the ring check, because LVS takes source and drain alike, and it stays
+inside the 1 fF of xpair_balance. The row xpair_symmetry of
+signoff/tiles.toml therefore holds the same figure to 0.1 fF, against 0 fF
+on every clean pair tile. It is a row of the library's own, like those of
+section 7, because signoff takes no ``[[goal]]`` as the check that catches
+a fault. The fault xpair_swapped_unit applies
+tests/faults/xpair_swapped_unit.patch to a copy of the project. The patch
+wires the unit of side B at (9.59, 2.52) to (11.53, 5.04) um in
+tile_pmos_xpair16 with its two outer diffusions on ON and its middle one on
+S, and Magic's extraction then moves 0.30 um² of junction from S to ON. The
+run of ``signoff run signoff/tiles.toml`` at commit fcfea9c gave the
+figures below for the faulted copy, where the clean tile reads 81.06 fF on
+each net at tt. xpair_symmetry failed at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - OP (fF)
+     - ON (fF)
+     - dcap_ff (fF)
+   * - tt
+     - 81.19
+     - 81.98
+     - 0.79
+   * - slow_hot
+     - 81.00
+     - 81.83
+     - 0.84
+   * - fast_cold
+     - 81.64
+     - 82.40
+     - 0.76
+
 6.1 Ring check
 --------------
 

@@ -193,7 +193,20 @@ rectifier as built and on that of a copy whose leads are 10 um longer. At
 commit fc974b5 it printed the figures below for OP. The CI job runs it too.
 Its figures for ON lie within 0.12 fF and 0.02 Ohm of these. The resistance
 of a kind of terminal is the mean drop from the port when each terminal of
-that kind draws an equal share of 1 A.
+that kind draws an equal share of 1 A. The largest difference is the
+capacitance to OUT, 16.03 fF for ON against 15.91 fF for OP. It comes from
+the OUT riser of the block and not from the pairs, which are exact images
+of each other under their half turn. ``make wiring-trace`` at commit
+fcfea9c extracts copies of the layout without C_STR, then also without the
+OUT riser, then also without the VSS wiring, and reads ON less OP to OUT as
+0.119 fF as built and 0.118, 0.018 and 0.018 fF in the copies. The riser's
+stacks stand on the n ring's top band, 1.47 um above the top ON strap of
+the PMOS pair and 2.31 um above the top OP strap, since the half turn puts
+an ON strap nearest the pair's top edge and an OP strap nearest its bottom
+edge, where no riser stands. At the cost of capacitance added from OP to
+ON, 2.86 points of PCE at tt for 10 fF (Rectifier tuning report, section
+4), the 0.12 fF is worth about 0.03 points. The resistance differences, up
+to 0.016 Ohm, are the same in every copy and were not traced further.
 
 .. list-table::
    :header-rows: 1
