@@ -71,6 +71,12 @@ commit it ran at.
        on the project's netlist of its pairs of 10 and 20 um, SIGNOFF PASS,
        with 180 s for DRC, 578 s for pce24 at three corners and pce60 at
        tt together, and 362 s for the fault.
+   * - ``signoff run signoff/tiles.toml``
+     - fcfea9c
+     - 47 s
+     - one run, twelve tiles with the row xpair_symmetry, verdict SIGNOFF
+       OPEN on the two ring tiles alone. The fault xpair_swapped_unit took
+       13 s of it.
    * - ``make antenna``
      - b88a17c
      - 50 to 74 s

@@ -204,9 +204,10 @@ from S1.
        transistor corner with the opposite passive corner. The benches run
        on the schematic in step 4 and again on the extracted netlist, held
        to the same rows as the corners.
-     - Not built yet. The amplifier and its benches do not exist. The case
+     - Open for the amplifier, whose benches do not exist yet. The case
        stands on the pending list under the rows ``amplifier:*`` and
-       ``brief:study:corner_crossings``.
+       ``brief:study:corner_crossings``. The rectifier's crossings ran
+       outside CI (V3).
 
 4 Library findings
 ==================
@@ -493,3 +494,73 @@ from F1 and listed most serious first.
      - benches/rectifier/finger_study.py gives each variant's build its own
        TMPDIR. The Makefile's build runs one generator at a time.
      - the finger study's runs of section 4 of Finger study of the lv unit
+
+8 Review of the signed-off rectifier
+====================================
+
+The signed-off rectifier and its tiles were read again, with a seeded draw
+of 18 random layout faults, of which 15 were caught and 2 were harmless.
+The cases below came from it and are numbered from V1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - One unit of tile_pmos_xpair16, side B in column 5 of row 1, wired
+       with its source and drain swapped, passes DRC, LVS and the ring
+       check, because LVS takes source and drain alike. 0.30 um² of
+       junction moves from S to ON, and the balance bench reads 0.76 to
+       0.84 fF over the corners, inside the 1 fF of xpair_balance, where
+       every clean pair tile reads 0.0000 fF.
+     - major
+     - The goal on xpair_balance and the library's row xpair_symmetry hold
+       the balance of every pair tile to 0.1 fF. The fault
+       xpair_swapped_unit patches cross_pair to wire that unit so. The
+       rectifier's ON reads 0.12 fF more than OP to OUT, which comes from
+       the OUT riser of the block and not from its pairs (24 GHz
+       rectifier, section 5).
+     - The fault xpair_swapped_unit in ``signoff run
+       signoff/tiles.toml``, caught at every corner at commit fcfea9c.
+       tests/test_pair_symmetry.py. ``make wiring-trace`` at commit
+       fcfea9c.
+   * - V2
+     - The DRC of ``signoff run`` leaves the antenna rules out, so the
+       kit's antenna deck ran on no layout. 60 um² of Metal2 on the gate
+       of a copy of tile_nmos_unit, a ratio of 231 against the deck's 200
+       for a gate without a diode, passes every other check.
+     - major
+     - ``make antenna`` runs the kit's antenna deck on every tile and on
+       the rectifier in CI, and fails on any violation, on a run that does
+       not finish and on a report that cannot be read.
+     - ``make antenna`` in .ci/run, clean on 13 of 13 layouts at commit
+       b88a17c. tests/test_antenna.py, with the planted copy in
+       test_kit_deck_catches_planted_antenna.
+   * - V3
+     - The rectifier's crossings had not been run.
+     - minor
+     - ``make rectifier-crossings`` runs pce24 on the project's netlist at
+       the six crossed corners of benches/rectifier/crossings.toml,
+       outside CI. Every crossing meets the three rows. The least PCE is
+       28.70 % at fast_hot, below the 29.92 % of slow_hot. A crossing
+       against the opposite passives moves only C_STR, since the extracted
+       wiring and the GatPoly resistors are fixed values.
+     - 24 GHz rectifier, section 8, at commit 30b2ff8
+   * - V4
+     - 18 % of the comments in the Python files were bare labels against
+       about three quarters, comments and documents sent the reader to the
+       plan, and some figures in the documents named no command.
+     - minor
+     - Comments as labels, one lv device expression for the gate model,
+       pce24 and the finger study, named sizes in the rectifier's
+       generator, documents that cite the project's own, and figures
+       without a command kept in words. Layouts and netlists unchanged.
+     - Every GDS and netlist of ``make build`` byte for byte equal to
+       those of commit 362eb42, at commit b44d15c. The xschem netlist of
+       the rectifier differs only in its first line, which names the
+       folder of the schematic.

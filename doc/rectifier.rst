@@ -173,6 +173,10 @@ generator alike. The same run rebuilt the copy with ``make netlists
 build/gds/rectifier.gds build/model/rectifier.spice``, and spec:pce_24ghz
 caught it with 0.38 to 1.10 % of PCE over the three corners.
 
+The DRC of ``signoff run`` leaves the antenna rules out. ``make antenna``
+runs the kit's own antenna deck on the layout in CI, and at commit b88a17c
+it found no violation of its 31 rules (Tile library, section 6.2).
+
 The oxide voltage of slow_hot lies 58 mV below row 3. The pair sizes were
 chosen to keep it at or below 1.60 V (Finger study of the lv unit,
 section 6), because smaller pairs with more PCE put more swing on OP and
@@ -334,7 +338,8 @@ The items below stand open after this sign-off.
 ``make rectifier-crossings`` at commit 30b2ff8 ran pce24 on the project's
 netlist at the six crossed corners of benches/rectifier/crossings.toml,
 with k at 0.75 and Q from the temperature as in the limits file, and gave
-the figures below.
+the figures below. The six drive searches ran side by side in about
+7 minutes on a shared machine of eight cores, each with two transient runs.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier.
 
-The work stands at step 3 of the first release, whose steps are listed in doc/design_review.rst, section 1. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair with its Metal5 plates, cap_array, via stacks and the p and n guard rings, signed off tile by tile. The rectifier is drawn from the library by its layout generator and signed off at every corner by the pce24 bench on the project's netlist of its layout (doc/rectifier.rst). The finger study chose the lv unit of two 1 um fingers and settled that sign-off model (doc/finger_study.rst). The pce60 bench prints the rectifier's PCE at 60 GHz for the stretch row. The amplifier is not built yet.
+The work stands at step 3 of the first release, whose steps are listed in doc/design_review.rst, section 1. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair with its Metal5 plates, cap_array, via stacks and the p and n guard rings, signed off tile by tile. The rectifier is drawn from the library by its layout generator and signed off at every corner by the pce24 bench on the project's netlist of its layout (doc/rectifier.rst). The finger study chose the lv unit of two 1 um fingers and settled that sign-off model (doc/finger_study.rst). The pce60 bench prints the rectifier's PCE at 60 GHz for the stretch row. The rectifier's corner crossings are run outside CI, and the kit's antenna deck runs on every layout in CI. The amplifier is not built yet.
 
 ## 1 Commands
 
@@ -10,19 +10,22 @@ The work stands at step 3 of the first release, whose steps are listed in doc/de
 
 | Command | What it does |
 |---|---|
-| `make` | runs `make build`, `make rings`, `make wiring` and `make signoff` |
+| `make` | runs `make build`, `make rings`, `make antenna`, `make wiring` and `make signoff` |
 | `make setup` | makes `.venv` and installs the project and its test tools from PyPI |
 | `make build` | builds the tile layouts and schematics, the block layouts and netlists and the blocks' project netlists into `build/gds`, `build/spice` and `build/model` |
 | `make netlists` | writes the block netlists alone, through xschem |
 | `make rings` | runs the library's ring check on every built tile and on the rectifier |
+| `make antenna` | runs the kit's antenna deck (`run_drc.py --antenna_only`) on every built tile and on the rectifier, and fails on any violation, on a run that does not finish and on a report that cannot be read |
 | `make wiring` | extracts a copy of the rectifier whose OP and ON leads are 10 um longer and compares the wire capacitance and gate-path resistance of Magic's two netlists with hand figures |
+| `make wiring-trace` | extracts copies of the rectifier without C_STR, then also without the OUT riser, then also without the VSS wiring, and prints ON's wiring figures less OP's for each, outside CI |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` and fails on a verdict other than SIGNOFF PASS or SIGNOFF OPEN |
 | `make test` | runs the pytest tests |
 | `make pictures` | redraws the layout pictures in `doc/tiles` and `doc/blocks` |
 | `make rectifier-model` | retunes the rectifier's balun secondary at tt in both device modes of the lv models and runs pce24 at tt and slow_hot with each, into `build/rectifier_model`, outside CI. It took about 15 minutes (doc/rectifier_model.rst, section 2). |
 | `make finger-study` | runs the finger study of the lv unit, four whole rectifiers with fingers of 0.5, 1, 2 and 4 um in `build/finger`, and redraws `doc/finger_study.png`, outside CI. A variant took 40 to 120 minutes on a shared machine (doc/finger_study.rst, section 4). `make -j4 finger-study FINGER_JOBS=2` runs the four side by side. |
+| `make rectifier-crossings` | runs pce24 on the rectifier's project netlist at the six crossed corners of `benches/rectifier/crossings.toml`, six at a time (`CROSSING_JOBS`), into `build/crossings`, outside CI. It took about 7 minutes on eight cores at commit 30b2ff8 (doc/rectifier.rst, section 8). |
 | `make clean` | removes `build/` |
-| `.ci/run` | the CI job. It runs the tests, rebuilds everything, runs the ring check and the wiring check, signs off every configuration and prints the sign-off tables and `signoff/pending`. |
+| `.ci/run` | the CI job. It runs the tests, rebuilds everything, runs the ring check, the antenna check and the wiring check, signs off every configuration and prints the sign-off tables and `signoff/pending`. |
 
 A project netlist is Magic's rc extraction, written to `build/magic` by `signoff extract`, with a GatPoly resistor in series with the gate of every finger, added by `python -m geode_tiles.gate_model`.
 
@@ -53,11 +56,12 @@ The folders are listed below.
 | `geode_tiles/export.py` | laygo2 design to KLayout layout and GDS |
 | `geode_tiles/tiles.py`, `geode_tiles/build.py` | tile cells and their build |
 | `geode_tiles/rings.py` | ring check of the built tiles |
+| `geode_tiles/antenna.py` | the kit's antenna deck run on each built layout, and its report read |
 | `geode_tiles/gate_model.py` | GatPoly resistance added to an extracted netlist |
 | `blocks/rectifier`, `blocks/xschemrc` | rectifier schematic, symbol and layout generator, xschem set-up |
 | `geode_tiles/block.py` | placement of primitives in a block and its upper-metal wiring |
 | `benches/tiles` | the balance bench of the cross-coupled pairs and the caps bench of the capacitor tiles |
-| `benches/rectifier` | the pce24 bench with its drive search at 24 and 60 GHz, the secondary sweep, the wiring hand checks, the finger study and the unit gate figures |
+| `benches/rectifier` | the pce24 bench with its drive search at 24 and 60 GHz, the secondary sweep, the wiring hand checks, the finger study, the unit gate figures and the configuration of the corner crossings |
 | `signoff` | configurations, locked limits, cell lists read alone by extraction, pending items |
 | `tests`, `tests/cases`, `tests/faults` | pytest tests, their own inputs, fault patches |
 | `doc` | rectifier datasheet, study reports, library guide, design review, CI timing, pictures |
@@ -69,7 +73,7 @@ The documents are in `doc/` and cite each other by title and section. They are l
 | File | Title | Content |
 |---|---|---|
 | `doc/library.rst` | Tile library | grids, templates, primitives and tiles with their pictures, and the ring and capacitance checks |
-| `doc/rectifier.rst` | 24 GHz rectifier | the rectifier's ports, layout, sign-off figures and extracted wiring |
+| `doc/rectifier.rst` | 24 GHz rectifier | the rectifier's ports, layout, sign-off figures, extracted wiring and corner crossings |
 | `doc/rectifier_bench.rst` | Rectifier bench | the pce24 bench, its drive search and its checks of the balun and the source |
 | `doc/finger_study.rst` | Finger study of the lv unit | the chosen unit and the sign-off model, the gate figures of the lv units against hand figures, the PCE of each finger width, the pair sizes and the rectifier at 60 GHz |
 | `doc/rectifier_tuning.rst` | Rectifier tuning report | the secondary retuned on the extracted layout of step 2b and the cost of added OP to ON capacitance |
