@@ -89,6 +89,14 @@ commit it ran at.
      - one run, 643 tests in 81 s, of which 27 test the antenna check.
        The other 616, run with ``--ignore tests/test_antenna.py``, took
        62 s.
+   * - ``bash .ci/run``
+     - a8384dc
+     - 1390 s
+     - one run, exit status 0, 685 tests in 84 s. The antenna check passed
+       13 of 13 layouts. The rectifier signed off, SIGNOFF PASS, with 693 s
+       for pce24 at three corners and pce60 at tt together and 410 s for
+       its fault. The tiles ended SIGNOFF OPEN on the two ring tiles alone,
+       with 16 s for the fault xpair_swapped_unit.
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
 were 20 to 24 s for the sign-off and 79 s for the CI job. A transient run
@@ -109,4 +117,4 @@ tile or rectifier alike, as its runner logged. The machine was shared with
 other jobs, at a load average of 5 to 11 on eight cores. The two tests
 that run the kit's deck take about 20 s of the tests' time. The antenna
 check adds one to two minutes to the CI job, which was not timed again at
-this commit.
+that commit. The job at commit a8384dc used 23 of its 60 minutes.
