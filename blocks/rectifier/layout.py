@@ -159,8 +159,8 @@ def rectifier(tech=None, lead=LEAD, drawn=None, without=()):
     # VSS risers to C_STR
     band = (nmos_box[0] + um(VSS_INSET), nmos_box[2] - um(VSS_INSET))
     middle = (nmos_box[1] + nmos_box[3]) // 2
-    for x in band:
-        if "vss" not in without:
+    if "vss" not in without:
+        for x in band:
             block.stack(x, middle, "Metal1", "Metal5", VSS_CUTS)
             block.wire("Metal5", (x, middle), (x, cstr_at[1] + um(VSS_REACH)), um(VSS_WIDTH))
 
