@@ -60,7 +60,7 @@ def unit_tile(template):
         kind = mos_kind("unit_tile", template)
         unit = tech.templates[template]
         design = Design(name=name, libname=LIBNAME)
-        design.place(inst=unit.generate(name="U0"), grid=tech.grids["placement_lv"], mn=[0, 0])
+        design.place(inst=unit.generate(name="U0"), grid=tech.grids[kind.grid], mn=[0, 0])
         for net, shape in unit.pin_shapes.items():
             pin(design, net, shape.xy, "Metal1")
         width, height = (int(v) for v in unit.size())
@@ -129,6 +129,8 @@ BUILDERS = {
     "tile_pmos_xpair16":  cross_pair_tile("pmos_lv_unit", 16, 4, True),
     "tile_nring":         ring_tile("n", "W"),
     "tile_cmim_unit":     cmim_unit_tile,
+    "tile_pmos_hv_unit":  unit_tile("pmos_hv_unit"),
+    "tile_nmos_hv_unit":  unit_tile("nmos_hv_unit"),
     "tile_cap_pair":      cap_tile({"A": 8, "B": 8}, "common_centroid", True, "BOT", 4),
     "tile_cap_binary":    cap_tile({"C0": 1, "C1": 1, "C2": 2, "C3": 4, "C4": 8}, "binary", True, "BOT", 2),
     "tile_cap_cstr":      cap_tile({"OUT": 16}, "plain", False, "VSS", 4),

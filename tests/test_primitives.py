@@ -55,10 +55,23 @@ def test_mos_array_refused(tech, count, rows, message):
 
 
 @pytest.mark.parametrize("make", [mos_array, cross_pair])
-@pytest.mark.parametrize("template", ["ptap_unit", "pmos_hv_unit", "nmos_lv_dummy"])
+@pytest.mark.parametrize("template", ["ptap_unit", "nmos_lv_dummy", "pmos_hv_dummy"])
 def test_other_template_refused(tech, make, template):
-    with pytest.raises(ValueError, match=f"draws nmos_lv_unit or pmos_lv_unit, not '{template}'"):
+    with pytest.raises(ValueError, match=f"pmos_lv_unit.*, not '{template}'"):
         make(template=template, count=8, tech=tech)
+
+
+def test_cross_pair_is_lv_only(tech):
+    with pytest.raises(ValueError, match="draws nmos_lv_unit or pmos_lv_unit, not 'pmos_hv_unit'"):
+        cross_pair(template="pmos_hv_unit", count=8, tech=tech)
+
+
+@pytest.mark.parametrize("template, model", [("pmos_hv_unit", "sg13_hv_pmos"), ("nmos_hv_unit", "sg13_hv_nmos")])
+def test_mos_array_of_hv_units(tech, template, model):
+    generated = mos_array(template=template, count=4, rows=2, tech=tech)
+    width = int(tech.templates[template].size()[0])
+    assert generated.bbox[2] == 4 * width
+    assert generated.spice.count(model) == 4
 
 
 def test_mos_array_without_dummies(tech):

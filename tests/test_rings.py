@@ -101,6 +101,8 @@ TILE_RINGS = {
     "tile_cap_pair":      [],
     "tile_cap_binary":    [],
     "tile_cap_cstr":      [],
+    "tile_pmos_hv_unit":  ["n on W (1 hole)"],
+    "tile_nmos_hv_unit":  ["p on VSS (1 hole)"],
 }
 
 

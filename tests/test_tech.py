@@ -161,6 +161,7 @@ def test_units_file_reads():
     assert units["nmos_lv_unit"]["fingers"] == 2
     assert units["ptap_unit"]["pcell"] == "ptap1"
     assert units["ntap_unit"]["pcell"] == "ntap1"
+    assert [units[unit]["fingers"] for unit in ("pmos_hv_unit", "nmos_hv_unit", "pmos_hv_pr")] == [1, 1, 1]
 
 
 def test_pmos_sizes_follow_nmos(tmp_path):
@@ -186,6 +187,11 @@ def test_pmos_sizes_follow_nmos(tmp_path):
     ("units_no_ntap.toml",        "lacks ntap_unit.pcell"),
     ("units_pmos_own_width.toml", "pmos_lv_unit sets finger_width_um itself"),
     ("units_pmos_other_sizes.toml", "pmos_lv_unit.sizes must name nmos_lv_unit"),
+    ("units_hv_two_fingers.toml", "pmos_hv_unit.fingers must be 1"),
+    ("units_hv_no_length.toml",   "lacks pmos_hv_pr.length_um"),
+    ("units_hv_text_width.toml",  "nmos_hv_unit.finger_width_um must be a positive number"),
+    ("units_hv_zero_length.toml", "pmos_hv_unit.length_um must be a positive number"),
+    ("units_hv_wrong_pcell.toml", "nmos_hv_unit.pcell must be nmosHV"),
 ])
 def test_units_file_refused(case, message):
     with pytest.raises(KitError, match=message):

@@ -22,17 +22,24 @@ class MosKind:
     dummy: str
     ring:  str
     bulk:  str
+    grid:  str = "placement_lv"
 
 
 MOS_UNITS = {
-    "nmos_lv_unit": MosKind(dummy="nmos_lv_dummy", ring="p", bulk="VSS"),
-    "pmos_lv_unit": MosKind(dummy="pmos_lv_dummy", ring="n", bulk="W"),
+    "nmos_lv_unit": MosKind(dummy="nmos_lv_dummy",    ring="p", bulk="VSS"),
+    "pmos_lv_unit": MosKind(dummy="pmos_lv_dummy",    ring="n", bulk="W"),
+    "pmos_hv_unit": MosKind(dummy="pmos_hv_dummy",    ring="n", bulk="W",   grid="placement_hv"),
+    "nmos_hv_unit": MosKind(dummy="nmos_hv_dummy",    ring="p", bulk="VSS", grid="placement_hv_nmos"),
+    "pmos_hv_pr":   MosKind(dummy="pmos_hv_pr_dummy", ring="n", bulk="W",   grid="placement_hv_pr"),
 }
 
 
-def mos_kind(primitive, template):
-    if template not in MOS_UNITS:
-        raise ValueError(f"{primitive} draws {' or '.join(MOS_UNITS)}, not {template!r}")
+LV_UNITS = ("nmos_lv_unit", "pmos_lv_unit")
+
+
+def mos_kind(primitive, template, allowed=tuple(MOS_UNITS)):
+    if template not in allowed:
+        raise ValueError(f"{primitive} draws {' or '.join(allowed)}, not {template!r}")
     return MOS_UNITS[template]
 
 

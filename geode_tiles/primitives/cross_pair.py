@@ -11,7 +11,8 @@ from ..tech import technology
 from ..tech.grids import WIRES
 from ..tech.kit import um
 from ..tech.vias import pad_size, stack_boxes
-from .common import MAX_COUNT, MAX_ROWS, Generated, Router, mos_kind, mos_line, new_design, pin, subckt, whole_number
+from .common import (LV_UNITS, MAX_COUNT, MAX_ROWS, Generated, Router, mos_kind, mos_line, new_design, pin, subckt,
+                     whole_number)
 from .mos_array import UnitFrame, place_units
 
 NETS = ["OP", "ON", "S"]
@@ -71,7 +72,7 @@ def layout(template, count, rows, source, plates, design, tech):
         drain, gate = SIDES[side]["drain"], SIDES[side]["gate"]
 
         # drain onto its strap
-        x = frame.x(column, geometry.columns // 2)
+        x = frame.x(column, geometry.drain_track)
         router.via1(x, strap_y(drain, row))
         straps[(drain, row)].append(x)
 
@@ -208,7 +209,7 @@ def cross_pair(template="nmos_lv_unit", count=1, rows=2, well=None, tie_source=F
     rise to Metal5 plates, which carry their pins.
     """
     tech = tech or technology()
-    kind = mos_kind("cross_pair", template)
+    kind = mos_kind("cross_pair", template, LV_UNITS)
     expected = WELLS[kind.ring]
     well = expected if well is None else well
     if well != expected:

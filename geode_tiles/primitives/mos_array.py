@@ -40,7 +40,7 @@ class UnitFrame:
         return column * self.width + track * TRACK_X
 
     def place(self, design, column, row, template):
-        grid = self.tech.grids["placement_lv"]
+        grid = self.tech.grids[mos_kind("placement", self.template.name).grid]
         transform = "MX" if self.mirrored(row) else "R0"
         instance = template.generate(name=f"U{row}_{column}", transform=transform)
         return design.place(inst=instance, grid=grid, mn=[column, row + 1 if self.mirrored(row) else row])
@@ -95,7 +95,7 @@ def layout(template, count, rows, dummies, design, tech):
     nets = {
         "S": (frame.source_row, [1, geometry.columns - 1], (0, 1)),
         "G": (geometry.gate_row, [1, geometry.columns - 1], (0, geometry.columns - 1)),
-        "D": (drain_row, [geometry.columns // 2], (last, geometry.columns // 2)),
+        "D": (drain_row, [geometry.drain_track], (last, geometry.drain_track)),
     }
     straps = {}
     for net, (local_row, tracks, join) in nets.items():

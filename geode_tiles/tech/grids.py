@@ -65,13 +65,16 @@ def routing_grid(name, vertical, horizontal, via, pitch=(TRACK_X, TRACK_Y)):
 
 
 def build_grids(templates):
-    unit = templates["nmos_lv_unit"]
-    width, height = (int(value) for value in unit.size(params={}))
-    cmim_size = [int(v) for v in templates["cmim_unit"].size()]
+    def size(name):
+        return [int(value) for value in templates[name].size()]
+
     return {
-        "placement_lv":   placement_grid("placement_lv", width, height),
+        "placement_lv":   placement_grid("placement_lv", *size("nmos_lv_unit")),
+        "placement_hv":   placement_grid("placement_hv", *size("pmos_hv_unit")),
+        "placement_hv_nmos": placement_grid("placement_hv_nmos", *size("nmos_hv_unit")),
+        "placement_hv_pr": placement_grid("placement_hv_pr", *size("pmos_hv_pr")),
         "placement_tap":  placement_grid("placement_tap", TAP_X, TAP_Y),
-        "placement_cmim": placement_grid("placement_cmim", *cmim_size),
+        "placement_cmim": placement_grid("placement_cmim", *size("cmim_unit")),
         "routing_m1m2":   routing_grid("routing_m1m2", "Metal1", "Metal2", templates["via_m1m2"]),
         "routing_m2m3":   routing_grid("routing_m2m3", "Metal3", "Metal2", templates["via_m2m3"]),
         "routing_top":    routing_grid("routing_top", "TopMetal2", "TopMetal1", templates["via_tm1tm2"], (TOP, TOP)),

@@ -21,6 +21,13 @@ UNITS_FILE = Path(__file__).with_name("units.toml")
 
 SIZE_KEYS = ("finger_width_um", "length_um", "fingers")
 
+# hv units and the PCell each one wraps
+HV_UNITS = {
+    "pmos_hv_unit": "pmosHV",
+    "nmos_hv_unit": "nmosHV",
+    "pmos_hv_pr":   "pmosHV",
+}
+
 
 def read_units(path=UNITS_FILE):
     try:
@@ -33,6 +40,7 @@ def read_units(path=UNITS_FILE):
         "pmos_lv_unit": ("pcell", "model", "sizes"),
         "ptap_unit":    ("pcell", "width_um", "height_um"),
         "ntap_unit":    ("pcell", "width_um", "height_um"),
+        **{unit: ("pcell", "model") + SIZE_KEYS for unit in HV_UNITS},
     }
     for unit, keys in wanted.items():
         for key in keys:
@@ -50,7 +58,14 @@ def read_units(path=UNITS_FILE):
     nmos = units["nmos_lv_unit"]
     if not isinstance(nmos["fingers"], int) or nmos["fingers"] != 2:
         raise KitError(f"nmos_lv_unit.fingers must be 2, the drain sits between them (got {nmos['fingers']!r})")
-    sizes = [("nmos_lv_unit", "finger_width_um"), ("nmos_lv_unit", "length_um"),
+    for unit in HV_UNITS:
+        fingers = units[unit]["fingers"]
+        if isinstance(fingers, bool) or fingers != 1:
+            raise KitError(f"{unit}.fingers must be 1, one source and one drain strip (got {fingers!r})")
+        if units[unit]["pcell"] != HV_UNITS[unit]:
+            raise KitError(f"{unit}.pcell must be {HV_UNITS[unit]} (got {units[unit]['pcell']!r})")
+    sizes = [(unit, key) for unit in HV_UNITS for key in ("finger_width_um", "length_um")]
+    sizes += [("nmos_lv_unit", "finger_width_um"), ("nmos_lv_unit", "length_um"),
              ("ptap_unit", "width_um"), ("ptap_unit", "height_um"),
              ("ntap_unit", "width_um"), ("ntap_unit", "height_um")]
     for unit, key in sizes:
@@ -60,6 +75,9 @@ def read_units(path=UNITS_FILE):
     check_cmim(units, path)
     return units
 
+
+def hv_dummy(unit):
+    return unit.removesuffix("_unit") + "_dummy"
 
 # ----------------------------------------------------------------------------
 #  Vias
@@ -141,6 +159,14 @@ class MosGeometry:
         self.rows        = self.gate_row + 1
         self.unit_y      = self.rows * track_y
         self.drain_x     = self.offset_x + self.active_x / 2
+
+        # A one-finger unit has its drain strip at the right edge, so a
+        # Metal1 bar brings it to the last track left of the strip.
+        if fingers == 1:
+            strip = self.offset_x + self.strips_x[1] + self.contact / 2
+            self.drain_track = math.floor(strip / track_x + 1e-9)
+        else:
+            self.drain_track = columns // 2
         self.drain_low   = min(self.offset_y, self.drain_rows[0] * track_y - self.pad_half)
         self.drain_high  = max(self.offset_y + finger_width, self.drain_rows[-1] * track_y + self.pad_half)
 
@@ -180,16 +206,30 @@ def mos_unit(rules, parameters, name, dummy=False):
     for strip in sources:
         add("Metal1", ox + strip, geometry.source_y - half, ox + strip + geometry.contact, oy)
     source_left, source_right = ox + sources[0], ox + sources[-1] + geometry.contact
+    if fingers == 1:
+        source_right = max(source_right, bar_right)
     add("Metal1", source_left, geometry.source_y - half, source_right, geometry.source_y + half)
 
     # drain strip
     drain = ox + geometry.strips_x[1]
     add("Metal1", drain, geometry.drain_low, drain + geometry.contact, geometry.drain_high)
+    if fingers == 1:
+        drain_y = geometry.drain_rows[len(geometry.drain_rows) // 2] * to_um(TRACK_Y)
+        add("Metal1", geometry.drain_track * track - geometry.pad_half, drain_y - half, drain + geometry.contact,
+            drain_y + half)
 
     # The PCell's pSD stops 0.18 um past Activ and leaves a notch under pSD.b
     # between abutted units, so pSD covers the whole unit.
-    if parameters["pcell"] == "pmos":
+    if parameters["pcell"] in ("pmos", "pmosHV"):
         add("pSD", 0, 0, geometry.unit_x, geometry.unit_y)
+
+    # The hv PCells draw ThickGateOx, and pmosHV its NWell, a little past
+    # Activ, which leaves gaps under TGO.f and NW.b between mirrored rows, so
+    # both cover the whole unit.
+    if parameters["pcell"] in HV_UNITS.values():
+        add("ThickGateOx", 0, 0, geometry.unit_x, geometry.unit_y)
+    if parameters["pcell"] == "pmosHV":
+        add("NWell", 0, 0, geometry.unit_x, geometry.unit_y)
 
     pins = {
         "S": rect("Metal1", source_left, geometry.source_y - half, source_right, geometry.source_y + half, "pin"),
@@ -246,6 +286,8 @@ def build_templates(rules, units):
         "nmos_lv_dummy": mos_unit(rules, units["nmos_lv_unit"], "nmos_lv_dummy", dummy=True),
         "pmos_lv_unit":  mos_unit(rules, units["pmos_lv_unit"], "pmos_lv_unit"),
         "pmos_lv_dummy": mos_unit(rules, units["pmos_lv_unit"], "pmos_lv_dummy", dummy=True),
+        **{name: mos_unit(rules, units[unit], name, dummy=dummy)
+           for unit in HV_UNITS for name, dummy in ((unit, False), (hv_dummy(unit), True))},
         "ptap_unit":     ptap_unit(units["ptap_unit"]),
         "ntap_unit":     ntap_unit(units["ntap_unit"]),
         "via_m1m2":      via_template(rules, "via_m1m2", "Via1", "Metal1", "Metal2", lower_vertical=True),

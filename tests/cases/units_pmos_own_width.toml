@@ -24,3 +24,26 @@ finger_width_um  = 2.0
 pcell            = "ntap1"
 width_um         = 0.48
 height_um        = 0.42
+
+# hv units of the amplifier, one finger each. The 0.3/10 unit is the
+# pseudo-resistor, narrow so that its drain junction stays small.
+[pmos_hv_unit]
+pcell            = "pmosHV"
+model            = "sg13_hv_pmos"
+finger_width_um  = 8.0
+length_um        = 5.0
+fingers          = 1
+
+[nmos_hv_unit]
+pcell            = "nmosHV"
+model            = "sg13_hv_nmos"
+finger_width_um  = 2.0
+length_um        = 8.0
+fingers          = 1
+
+[pmos_hv_pr]
+pcell            = "pmosHV"
+model            = "sg13_hv_pmos"
+finger_width_um  = 0.3
+length_um        = 10.0
+fingers          = 1
