@@ -223,9 +223,9 @@ def mos_unit(rules, parameters, name, dummy=False):
     if parameters["pcell"] in ("pmos", "pmosHV"):
         add("pSD", 0, 0, geometry.unit_x, geometry.unit_y)
 
-    # The hv PCells draw ThickGateOx, and pmosHV its NWell, a little past
-    # Activ, which leaves gaps under TGO.f and NW.b between mirrored rows, so
-    # both cover the whole unit.
+    # The hv PCells draw ThickGateOx, and pmosHV its NWell, 0.27 to 0.62 um
+    # past Activ. Mirrored rows would then leave gaps narrower than the
+    # technology file's TGO_e and NW.b spaces, so both cover the whole unit.
     if parameters["pcell"] in HV_UNITS.values():
         add("ThickGateOx", 0, 0, geometry.unit_x, geometry.unit_y)
     if parameters["pcell"] == "pmosHV":
