@@ -38,6 +38,21 @@ and routes on them.
      - 1.92 by 2.52
      - none
      - lv units and their dummies
+   * - placement_hv
+     - placement
+     - 6.72 by 9.66
+     - none
+     - pmos_hv_unit and its dummy
+   * - placement_hv_nmos
+     - placement
+     - 9.60 by 3.78
+     - none
+     - nmos_hv_unit and its dummy
+   * - placement_hv_pr
+     - placement
+     - 11.52 by 2.10
+     - none
+     - pmos_hv_pr and its dummy
    * - placement_tap
      - placement
      - 0.48 by 0.42
@@ -69,10 +84,11 @@ and routes on them.
 
 The pitch of placement_lv is the size of nmos_lv_unit, which is four
 vertical tracks by six horizontal tracks. The pitch of placement_cmim is the
-size of cmim_unit, three top tracks each way. A wire ends half a via pad
-beyond its last track, so that the pad's end cap is always covered. A
-placement grid for hv units and a routing grid of Metal3 and Metal4 come
-with the amplifier, which needs them.
+size of cmim_unit, three top tracks each way. Each hv placement grid has
+the size of its own unit, since the three hv units share no dimension. A
+wire ends half a via pad beyond its last track, so that the pad's end cap
+is always covered. A routing grid of Metal3 and Metal4 comes with the
+amplifier, which needs it.
 
 3 Templates
 ===========
@@ -108,6 +124,34 @@ The templates of this release are listed below.
      - as pmos_lv_unit
      - 1.92 by 2.52
      - As pmos_lv_unit, with gate and drain tied to the source bar. Pin B.
+   * - pmos_hv_unit
+     - pmosHV, sg13_hv_pmos, one finger of 8 by 5
+     - 6.72 by 9.66
+     - Gate poly strap, Metal1 gate bar, source bar across the whole unit,
+       drain strip with a Metal1 bar to track 12, and pSD, NWell and
+       ThickGateOx over the whole unit. Pins G, S and D.
+   * - pmos_hv_dummy
+     - as pmos_hv_unit
+     - 6.72 by 9.66
+     - As pmos_hv_unit, with gate and drain tied to the source bar. Pin B.
+   * - nmos_hv_unit
+     - nmosHV, sg13_hv_nmos, one finger of 2 by 8
+     - 9.60 by 3.78
+     - As pmos_hv_unit without pSD and NWell, drain bar to track 18. Pins
+       G, S and D.
+   * - nmos_hv_dummy
+     - as nmos_hv_unit
+     - 9.60 by 3.78
+     - As nmos_hv_unit, with gate and drain tied to the source bar. Pin B.
+   * - pmos_hv_pr
+     - pmosHV, sg13_hv_pmos, one finger of 0.3 by 10
+     - 11.52 by 2.10
+     - As pmos_hv_unit, drain bar to track 22. The pseudo-resistor unit.
+       Pins G, S and D.
+   * - pmos_hv_pr_dummy
+     - as pmos_hv_pr
+     - 11.52 by 2.10
+     - As pmos_hv_pr, with gate and drain tied to the source bar. Pin B.
    * - ptap_unit
      - ptap1
      - 0.48 by 0.42
@@ -164,8 +208,22 @@ The pmos PCell draws its pSD 0.18 um beyond Activ. Two abutted units would
 then leave a notch of pSD narrower than the 0.31 um of pSD.b, so the PMOS
 templates draw pSD over their whole outline. The PCell also draws an NWell
 of its own, and the n ring that surrounds every PMOS tile draws the well
-that joins them. The rule values
-behind every added shape are read from the kit's technology file, and the
+that joins them.
+
+The hv units have one finger each, so that the source strip lies at the
+left edge of Activ and the drain strip at the right. The source bar runs
+across the whole unit below Activ, and a Metal1 bar at the middle drain row
+brings the drain to the last track left of its strip, where the primitives
+place their drain vias. The pmosHV and nmosHV PCells draw ThickGateOx
+0.27 to 0.62 um beyond Activ, and pmosHV also its own NWell 0.62 um beyond.
+Between two mirrored rows these shapes would leave gaps narrower than the
+ThickGateOx space of 0.86 um and the NWell space of 0.62 um (NW.b), so the
+hv templates draw ThickGateOx, and the PMOS ones NWell, over their whole
+outline. An hv entry of units.toml names its PCell, model, finger width,
+length and a finger count of 1. Another count, the other PCell, or a
+missing or non-positive size is refused.
+
+The rule values behind every added shape are read from the kit's technology file, and the
 layers from the kit's layer properties, so that no rule or layer number is
 typed in the library.
 
@@ -230,7 +288,8 @@ subcircuit. Their parameters and limits are listed below.
      - Default
    * - mos_array
      - template
-     - nmos_lv_unit or pmos_lv_unit
+     - nmos_lv_unit, pmos_lv_unit, pmos_hv_unit, nmos_hv_unit or
+       pmos_hv_pr
      - nmos_lv_unit
    * - mos_array
      - count
@@ -310,9 +369,9 @@ subcircuit. Their parameters and limits are listed below.
 4.1 mos_array
 -------------
 
-mos_array places count units in rows on placement_lv, with one dummy at each
-row end when dummies is true. Odd rows are mirrored, so that the gates of
-two rows face each other. Each row has one Metal2 strap for each of source,
+mos_array places count units in rows on the placement grid of its unit,
+with one dummy at each row end when dummies is true. Odd rows are mirrored,
+so that the gates of two rows face each other. Each row has one Metal2 strap for each of source,
 gate and drain, and with more than one row a Metal3 join over the dummies
 connects the straps of all rows. The ports are listed below.
 
