@@ -38,11 +38,24 @@ def test_units_file_gets_the_width():
     assert text.replace("finger_width_um  = 2\n", "finger_width_um  = 1.0\n") == study.UNITS.read_text()
 
 
+def test_units_file_keeps_the_hv_widths():
+    text = study.units_text(study.UNITS.read_text(), 2.0)
+    assert text.count("finger_width_um  = 2\n") == 1
+    for width in ("8.0", "2.0", "0.3"):
+        assert f"finger_width_um  = {width}\n" in text
+
+
 @pytest.mark.parametrize("text", ["[nmos_lv_unit]\nlength_um = 0.13\n",
-                                  "finger_width_um = 1.0\nfinger_width_um = 1.0\n"])
+                                  "[nmos_lv_unit]\nfinger_width_um = 1.0\nfinger_width_um = 1.0\n",
+                                  "[nmos_lv_unit]\nlength_um = 0.13\n[pmos_hv_unit]\nfinger_width_um = 8.0\n"])
 def test_units_file_without_one_width_fails(text):
     with pytest.raises(study.StudyError, match="exactly once"):
         study.units_text(text, 2.0)
+
+
+def test_units_file_without_lv_table_fails():
+    with pytest.raises(study.StudyError, match="no \\[nmos_lv_unit\\] table"):
+        study.units_text("[pmos_hv_unit]\nfinger_width_um = 8.0\n", 2.0)
 
 
 @pytest.mark.parametrize("width", [0, -1.0])

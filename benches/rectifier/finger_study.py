@@ -31,6 +31,8 @@ NMOS_WIDTH  = 16.0              # um per side
 PMOS_WIDTH  = 32.0
 
 FINGER_LINE = re.compile(r"^(finger_width_um\s*=\s*)(\S+)(.*)$", re.MULTILINE)
+LV_TABLE    = re.compile(r"^\[nmos_lv_unit\][ \t]*$", re.MULTILINE)
+TABLE       = re.compile(r"^\[", re.MULTILINE)
 COLUMNS     = ("width_um", "corner", "secondary_ph", "pce_pct", "pout_mw", "vox_max_v", "drive_dbm")
 
 
@@ -56,9 +58,18 @@ def units_text(text, width):
     """The library's unit file with the lv finger width set to width."""
     if not width > 0:
         raise StudyError(f"finger width {width} um is not positive")
-    if len(FINGER_LINE.findall(text)) != 1:
-        raise StudyError("the unit file does not set finger_width_um exactly once")
-    return FINGER_LINE.sub(lambda match: f"{match[1]}{width:g}{match[3]}", text)
+
+    # lv entry only, since the hv units set widths of their own
+    start = LV_TABLE.search(text)
+    if start is None:
+        raise StudyError("the unit file has no [nmos_lv_unit] table")
+    following = TABLE.search(text, start.end())
+    end = following.start() if following else len(text)
+    table = text[start.end():end]
+    if len(FINGER_LINE.findall(table)) != 1:
+        raise StudyError("the unit file does not set finger_width_um exactly once in [nmos_lv_unit]")
+    table = FINGER_LINE.sub(lambda match: f"{match[1]}{width:g}{match[3]}", table)
+    return text[:start.end()] + table + text[end:]
 
 
 def schematic_text(text, unit_width, counts):
