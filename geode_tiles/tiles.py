@@ -131,6 +131,7 @@ BUILDERS = {
     "tile_cmim_unit":     cmim_unit_tile,
     "tile_pmos_hv_unit":  unit_tile("pmos_hv_unit"),
     "tile_nmos_hv_unit":  unit_tile("nmos_hv_unit"),
+    "tile_pmos_hv_array8": array_tile("pmos_hv_unit", 8, 2),
     "tile_cap_pair":      cap_tile({"A": 8, "B": 8}, "common_centroid", True, "BOT", 4),
     "tile_cap_binary":    cap_tile({"C0": 1, "C1": 1, "C2": 2, "C3": 4, "C4": 8}, "binary", True, "BOT", 2),
     "tile_cap_cstr":      cap_tile({"OUT": 16}, "plain", False, "VSS", 4),

@@ -93,8 +93,8 @@ def layout(template, count, rows, dummies, design, tech):
     last = frame.columns - 1
     drain_row = geometry.drain_rows[len(geometry.drain_rows) // 2]
     nets = {
-        "S": (frame.source_row, [1, geometry.columns - 1], (0, 1)),
-        "G": (geometry.gate_row, [1, geometry.columns - 1], (0, geometry.columns - 1)),
+        "S": (frame.source_row, list(geometry.bar_tracks), (0, 1)),
+        "G": (geometry.gate_row, list(geometry.bar_tracks), (0, geometry.columns - 1)),
         "D": (drain_row, [geometry.drain_track], (last, geometry.drain_track)),
     }
     straps = {}

@@ -162,13 +162,23 @@ class MosGeometry:
 
         # A one-finger unit has its drain strip at the right edge, so a
         # Metal1 bar brings it to the last track left of the strip.
+        # The primitives drop source and gate vias on bar_tracks, which
+        # stay left of a one-finger drain strip.
         if fingers == 1:
             strip = self.offset_x + self.strips_x[1] + self.contact / 2
             self.drain_track = math.floor(strip / track_x + 1e-9)
+            self.bar_tracks  = (1, self.drain_track - 1)
         else:
             self.drain_track = columns // 2
+            self.bar_tracks  = (1, columns - 1)
         self.drain_low   = min(self.offset_y, self.drain_rows[0] * track_y - self.pad_half)
         self.drain_high  = max(self.offset_y + finger_width, self.drain_rows[-1] * track_y + self.pad_half)
+
+        # one-finger strip from Activ to its bar
+        if fingers == 1:
+            bar = self.drain_rows[len(self.drain_rows) // 2] * track_y
+            self.drain_low  = self.offset_y
+            self.drain_high = max(self.offset_y + finger_width, bar + self.pad_half)
 
 
 def mos_unit(rules, parameters, name, dummy=False):
@@ -206,17 +216,22 @@ def mos_unit(rules, parameters, name, dummy=False):
     for strip in sources:
         add("Metal1", ox + strip, geometry.source_y - half, ox + strip + geometry.contact, oy)
     source_left, source_right = ox + sources[0], ox + sources[-1] + geometry.contact
+    source_low, source_high = geometry.source_y - half, geometry.source_y + half
+
+    # A one-finger bar runs the whole width as tall as a via pad, since a
+    # pad beside the lone source strip would leave a notch under M1.b.
     if fingers == 1:
-        source_right = max(source_right, bar_right)
-    add("Metal1", source_left, geometry.source_y - half, source_right, geometry.source_y + half)
+        source_left, source_right = min(source_left, bar_left), max(source_right, bar_right)
+        source_low, source_high = geometry.source_y - geometry.pad_half, geometry.source_y + geometry.pad_half
+    add("Metal1", source_left, source_low, source_right, source_high)
 
     # drain strip
     drain = ox + geometry.strips_x[1]
     add("Metal1", drain, geometry.drain_low, drain + geometry.contact, geometry.drain_high)
     if fingers == 1:
         drain_y = geometry.drain_rows[len(geometry.drain_rows) // 2] * to_um(TRACK_Y)
-        add("Metal1", geometry.drain_track * track - geometry.pad_half, drain_y - half, drain + geometry.contact,
-            drain_y + half)
+        add("Metal1", geometry.drain_track * track - geometry.pad_half, drain_y - geometry.pad_half,
+            drain + geometry.contact, drain_y + geometry.pad_half)
 
     # The PCell's pSD stops 0.18 um past Activ and leaves a notch under pSD.b
     # between abutted units, so pSD covers the whole unit.
@@ -225,14 +240,21 @@ def mos_unit(rules, parameters, name, dummy=False):
 
     # The hv PCells draw ThickGateOx, and pmosHV its NWell, 0.27 to 0.62 um
     # past Activ. Mirrored rows would then leave gaps narrower than the
-    # technology file's TGO_e and NW.b spaces, so both cover the whole unit.
+    # 0.86 um ThickGateOx space and the NW.b space, so both cover the whole
+    # unit. pmosHV's reach past Activ (NW_e1) overhangs the unit's sides by
+    # 0.1 um, and the cover takes it over the whole height, so that the rows
+    # of an array end in one straight edge.
     if parameters["pcell"] in HV_UNITS.values():
-        add("ThickGateOx", 0, 0, geometry.unit_x, geometry.unit_y)
-    if parameters["pcell"] == "pmosHV":
-        add("NWell", 0, 0, geometry.unit_x, geometry.unit_y)
+        reach = rules["NW_e1"] if parameters["pcell"] == "pmosHV" else 0
+        cover = (min(0, ox - reach), min(0, oy - reach),
+                 max(geometry.unit_x, ox + geometry.active_x + reach),
+                 max(geometry.unit_y, oy + geometry.width + reach))
+        add("ThickGateOx", *cover)
+        if parameters["pcell"] == "pmosHV":
+            add("NWell", *cover)
 
     pins = {
-        "S": rect("Metal1", source_left, geometry.source_y - half, source_right, geometry.source_y + half, "pin"),
+        "S": rect("Metal1", source_left, source_low, source_right, source_high, "pin"),
         "G": rect("Metal1", bar_left, geometry.gate_y - half, bar_right, geometry.gate_y + half, "pin"),
         "D": rect("Metal1", drain, geometry.drain_low, drain + geometry.contact, geometry.drain_high, "pin"),
     }
