@@ -11,6 +11,7 @@ from .primitives import cap_array, cross_pair, guard_ring, mos_array
 from .primitives.common import Generated, mos_kind, mos_line, pin, subckt
 from .primitives.guard_ring import tie
 from .primitives.mos_array import ports
+from .primitives.pr_pair import pr_pair
 from .tech import technology
 from .tech.grids import TRACK_X, TRACK_Y
 from .tech.kit import um
@@ -87,6 +88,11 @@ def cross_pair_tile(template, count, rows, plates):
     return build
 
 
+def pr_pair_tile(name, tech):
+    generated = pr_pair(design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
+    return _with_ring(name, generated, tech)
+
+
 def ring_tile(kind, net):
     # ring around four-by-four tracks
     def build(name, tech):
@@ -134,6 +140,7 @@ BUILDERS = {
     "tile_cap_pair":      cap_tile({"A": 8, "B": 8}, "common_centroid", True, "BOT", 4),
     "tile_cap_binary":    cap_tile({"C0": 1, "C1": 1, "C2": 2, "C3": 4, "C4": 8}, "binary", True, "BOT", 2),
     "tile_cap_cstr":      cap_tile({"OUT": 16}, "plain", False, "VSS", 4),
+    "tile_pmos_hv_pr_pair": pr_pair_tile,
 }
 
 

@@ -7,5 +7,6 @@ from .common import Generated
 from .cross_pair import cross_pair
 from .guard_ring import guard_ring
 from .mos_array import mos_array
+from .pr_pair import pr_pair
 
-__all__ = ["Generated", "cap_array", "cross_pair", "guard_ring", "mos_array"]
+__all__ = ["Generated", "cap_array", "cross_pair", "guard_ring", "mos_array", "pr_pair"]
