@@ -61,6 +61,7 @@ The folders are listed below.
 | `blocks/rectifier`, `blocks/xschemrc` | rectifier schematic, symbol and layout generator, xschem set-up |
 | `geode_tiles/block.py` | placement of primitives in a block and its upper-metal wiring |
 | `benches/tiles` | the balance bench of the cross-coupled pairs and the caps bench of the capacitor tiles |
+| `benches/tiles/hv.sp`, `benches/tiles/hv.py` | the hv bench, with the gate capacitance of the hv unit against Cox W L of the kit's card and the pseudo-resistor unit's resistance at slow_hot against the kit model's figures |
 | `benches/rectifier` | the pce24 bench with its drive search at 24 and 60 GHz, the secondary sweep, the wiring hand checks, the finger study, the unit gate figures and the configuration of the corner crossings |
 | `signoff` | configurations, locked limits, cell lists read alone by extraction, pending items |
 | `tests`, `tests/cases`, `tests/faults` | pytest tests, their own inputs, fault patches |
