@@ -7,7 +7,6 @@ from laygo2.object.physical import Rect
 
 from ..tech import technology
 from ..tech.grids import TRACK_X, TRACK_Y, WIRES
-from ..tech.kit import um
 from .common import Generated, Router, mos_kind, mos_line, new_design, pin, subckt
 
 UNIT  = "pmos_hv_pr"
@@ -52,12 +51,6 @@ def pr_pair(design=None, name="pr_pair", tech=None):
     x0, x1 = int(source["A"][0][0]), int(source["A"][1][0])
     y0, y1 = int(source["A"][0][1]), int(source["B"][1][1])
     design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=["Metal1", "drawing"]))
-
-    # The PCell's ThickGateOx reaches past the unit's sides, which leaves a
-    # notch under TGO.e between the two units, so one box covers both.
-    reach = um(max(tech.rules["TGO_a"], tech.rules["NW_c1"]) - geometry.offset_x)
-    if reach > 0:
-        design.append(Rect(xy=np.array([[-reach, 0], [width + reach, 2 * height]]), layer=["ThickGateOx", "drawing"]))
 
     # gate link on Metal3
     gate_x = TRACK_X
