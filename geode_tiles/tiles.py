@@ -7,7 +7,7 @@ from pathlib import Path
 
 from laygo2.object.database import Design
 
-from .primitives import cap_array, cross_pair, guard_ring, mos_array
+from .primitives import cap_array, cross_pair, diff_pair, guard_ring, mos_array
 from .primitives.common import Generated, mos_kind, mos_line, pin, subckt
 from .primitives.guard_ring import tie
 from .primitives.mos_array import ports
@@ -87,6 +87,14 @@ def cross_pair_tile(template, count, rows, plates):
     return build
 
 
+def diff_pair_tile(template, count, rows):
+    def build(name, tech):
+        generated = diff_pair(template, count=count, rows=rows, design=Design(name=name, libname=LIBNAME), name=name,
+                              tech=tech)
+        return _with_ring(name, generated, tech)
+    return build
+
+
 def ring_tile(kind, net):
     # ring around four-by-four tracks
     def build(name, tech):
@@ -134,6 +142,7 @@ BUILDERS = {
     "tile_cap_pair":      cap_tile({"A": 8, "B": 8}, "common_centroid", True, "BOT", 4),
     "tile_cap_binary":    cap_tile({"C0": 1, "C1": 1, "C2": 2, "C3": 4, "C4": 8}, "binary", True, "BOT", 2),
     "tile_cap_cstr":      cap_tile({"OUT": 16}, "plain", False, "VSS", 4),
+    "tile_pmos_hv_dpair24": diff_pair_tile("pmos_hv_unit", 24, 4),
 }
 
 
