@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,10 +17,16 @@ ROOT    = Path(__file__).resolve().parents[1]
 DECK    = ROOT / "benches" / "tiles" / "balance.sp"
 SCRIPT  = ROOT / "benches" / "tiles" / "balance.py"
 CASES   = ROOT / "tests" / "cases"
+CONFIG  = ROOT / "signoff" / "tiles.toml"
 TILE    = "tile_nmos_xpair8"
 SECOND  = "tile_nmos_xpair4"
 PMOS    = "tile_pmos_xpair16"
+DPAIR   = "tile_pmos_hv_dpair24"
+DPAIR8  = "tile_pmos_hv_dpair8"
 SECONDS = 60
+
+# a diff pair's lines for logs that test the cross pairs
+DPAIR_LINES = [f"{DPAIR}_ga_ff = 2.4e+01", f"{DPAIR}_gb_ff = 2.43e+01"]
 
 
 # ----------------------------------------------------------------------------
@@ -28,9 +35,11 @@ SECONDS = 60
 
 def simulate(folder, fixtures, deck=None):
     """Run the deck on the fixture cells in its own folder, as signoff would."""
-    # default PMOS pair
+    # default PMOS pair and diff pair
     if not any(name.startswith("balance_pmos") for name in fixtures):
         fixtures = [*fixtures, "balance_pmos.spice"]
+    if not any(name.startswith("balance_dpair24") for name in fixtures):
+        fixtures = [*fixtures, "balance_dpair24.spice"]
     return run_deck(folder, deck or DECK.read_text(), [CASES / name for name in fixtures], SECONDS)
 
 
@@ -47,28 +56,36 @@ def printed(text, name):
     return float(values[0])
 
 
-def balance(folder, fixtures, deck=None):
-    """The deck's log and the figure dcap_ff, from a clean run of both."""
+def balance(folder, fixtures, deck=None, figure="dcap_ff"):
+    """The deck's log and one figure, from a clean run of both."""
     code, log = simulate(folder, fixtures, deck)
     assert code == 0, log
     assert not re.search(r"(?mi)^\s*(error|fatal|warning)", log), log
 
     done = post(folder)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.strip().count("\n") == 0, done.stdout
-    return log, printed(done.stdout, "dcap_ff")
+    assert done.stdout.strip().count("\n") == 1, done.stdout
+    printed(done.stdout, "gate_dcap_ff" if figure == "dcap_ff" else "dcap_ff")
+    return log, printed(done.stdout, figure)
 
 
-def with_second_tile(first):
-    """The deck with tile_nmos_xpair4 added by copying every line that names the present tile."""
+def with_second_tile(first, present=TILE, second=SECOND):
+    """The deck with a second tile added by copying every line that names the present tile."""
     lines = []
     for line in DECK.read_text().split("\n"):
-        if TILE in line:
-            copy = line.replace(TILE, SECOND)
-            lines += [copy, line] if first == SECOND else [line, copy]
+        if present in line:
+            copy = line.replace(present, second)
+            lines += [copy, line] if first == second else [line, copy]
         else:
             lines.append(line)
     return "\n".join(lines)
+
+
+def row_limit(name):
+    """max of a spec row of the tile configuration."""
+    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["name"] == name]
+    assert len(rows) == 1, f"{CONFIG} holds {len(rows)} rows named {name}"
+    return rows[0]["max"]
 
 
 def write_log(folder, text):
@@ -118,6 +135,32 @@ def test_pmos_pair_counted(tmp_path, fixture, expected):
     assert figure == pytest.approx(expected, rel=0.01)
 
 
+def test_diff_pair_gate_balance(tmp_path):
+    log, figure = balance(tmp_path, ["balance_hand.spice", "balance_dpair24.spice"], figure="gate_dcap_ff")
+    assert printed(log, f"{DPAIR}_ga_ff") == pytest.approx(24.0, rel=0.01)
+    assert printed(log, f"{DPAIR}_gb_ff") == pytest.approx(24.3, rel=0.01)
+    assert figure == pytest.approx(0.3, rel=0.01)
+
+
+@pytest.mark.parametrize("fixture, expected, past", [
+    ("balance_dpair24_over.spice",   1.05, True),
+    ("balance_dpair24_inside.spice", 0.95, False),
+])
+def test_gate_balance_near_limit(tmp_path, fixture, expected, past):
+    _, figure = balance(tmp_path, ["balance_hand.spice", fixture], figure="gate_dcap_ff")
+    assert figure == pytest.approx(expected, rel=0.01)
+    assert (figure > row_limit("dpair_gate_balance")) is past
+
+
+@pytest.mark.parametrize("first", [DPAIR, DPAIR8])
+def test_largest_of_two_diff_pairs(tmp_path, first):
+    deck = with_second_tile(first, DPAIR, DPAIR8)
+    log, figure = balance(tmp_path, ["balance_hand.spice", "balance_dpair8.spice"], deck, figure="gate_dcap_ff")
+    order = re.findall(r"(?m)^(tile_\w+)_ga_ff\s*=", log)
+    assert order == [first, DPAIR8 if first == DPAIR else DPAIR]
+    assert figure == pytest.approx(0.7, rel=0.01)
+
+
 # ----------------------------------------------------------------------------
 #  Figures from written logs
 # ----------------------------------------------------------------------------
@@ -127,10 +170,23 @@ def test_pmos_pair_counted(tmp_path, fixture, expected):
     ["tile_b_op_ff = 2.0e+01", "tile_b_on_ff = 2.05e+01", "tile_a_op_ff = 1.0e+01", "tile_a_on_ff = 1.2e+01"],
 ])
 def test_largest_of_two_logged_tiles(tmp_path, lines):
-    path = write_log(tmp_path, "\n".join(["Doing analysis at TEMP = 27.000000", *lines, ""]))
+    path = write_log(tmp_path, "\n".join(["Doing analysis at TEMP = 27.000000", *lines, *DPAIR_LINES, ""]))
     done = post(tmp_path, path)
     assert done.returncode == 0, done.stderr
     assert printed(done.stdout, "dcap_ff") == pytest.approx(2.0, rel=0.01)
+    assert printed(done.stdout, "gate_dcap_ff") == pytest.approx(0.3, rel=0.01)
+
+
+@pytest.mark.parametrize("lines", [
+    ["tile_c_ga_ff = 3.0e+01", "tile_c_gb_ff = 3.07e+01", "tile_d_ga_ff = 1.2e+01", "tile_d_gb_ff = 1.0e+01"],
+    ["tile_d_ga_ff = 1.2e+01", "tile_d_gb_ff = 1.0e+01", "tile_c_ga_ff = 3.0e+01", "tile_c_gb_ff = 3.07e+01"],
+])
+def test_largest_of_two_logged_diff_pairs(tmp_path, lines):
+    path = write_log(tmp_path, "\n".join([f"{TILE}_op_ff = 1.0e+01", f"{TILE}_on_ff = 1.01e+01", *lines, ""]))
+    done = post(tmp_path, path)
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout, "gate_dcap_ff") == pytest.approx(2.0, rel=0.01)
+    assert printed(done.stdout, "dcap_ff") == pytest.approx(0.1, rel=0.01)
 
 
 # ----------------------------------------------------------------------------
@@ -152,9 +208,37 @@ def test_garbled_number(tmp_path, value):
     assert "number" in failure(post(tmp_path, path))
 
 
+@pytest.mark.parametrize("value", ["2.4e+0x1", "", "inf", "2.4e+01 fF"])
+def test_garbled_gate_value(tmp_path, value):
+    path = write_log(tmp_path, f"{TILE}_op_ff = 1.0e+01\n{TILE}_on_ff = 1.0e+01\n"
+                               f"{DPAIR}_ga_ff = 2.4e+01\n{DPAIR}_gb_ff = {value}\n")
+    assert f"{DPAIR} GB reads" in failure(post(tmp_path, path))
+
+
 def test_one_net_missing(tmp_path):
     path = write_log(tmp_path, f"{TILE}_op_ff = 1.0e+01\n")
     assert "lacks its ON net" in failure(post(tmp_path, path))
+
+
+def test_gate_line_missing(tmp_path):
+    path = write_log(tmp_path, "\n".join([f"{TILE}_op_ff = 1.0e+01", f"{TILE}_on_ff = 1.0e+01", DPAIR_LINES[0], ""]))
+    assert f"{DPAIR} lacks its GB net" in failure(post(tmp_path, path))
+
+
+def test_log_without_diff_pair(tmp_path):
+    path = write_log(tmp_path, f"{TILE}_op_ff = 1.0e+01\n{TILE}_on_ff = 1.0e+01\n")
+    assert "no diff-pair tile" in failure(post(tmp_path, path))
+
+
+def test_log_without_cross_pair(tmp_path):
+    path = write_log(tmp_path, "\n".join([*DPAIR_LINES, ""]))
+    assert "no cross-pair tile" in failure(post(tmp_path, path))
+
+
+def test_tile_of_both_kinds(tmp_path):
+    path = write_log(tmp_path, "\n".join([f"{TILE}_op_ff = 1.0e+01", f"{TILE}_on_ff = 1.0e+01",
+                                          f"{TILE}_ga_ff = 1.0e+01", *DPAIR_LINES, ""]))
+    assert "both a cross pair and a diff pair" in failure(post(tmp_path, path))
 
 
 @pytest.mark.parametrize("value", ["0.000000e+00", "-1.0e+01"])
@@ -194,6 +278,23 @@ def test_deck_measures_every_cross_pair(tiles):
             instance = re.search(rf"(?m)^X{name}_{net}\s+(.*)$", deck)
             assert instance, f"{name} {net.upper()} is not instantiated"
             # driven net alone, others grounded
+            driven = tiles[name].ports.index(net.upper())
+            nodes = ["0"] * ports
+            nodes[driven] = f"{name}_{net}"
+            assert instance[1].split() == nodes + [name]
+            assert re.search(rf"(?m)^let {name}_{net}_ff\s*=\s*abs\(imag\(i\(v{name}_{net}\)\)\)", deck)
+            assert re.search(rf"(?m)^print .*\b{name}_{net}_ff\b", deck)
+
+
+def test_deck_measures_every_diff_pair(tiles):
+    pairs = [name for name, tile in tiles.items() if {"GA", "GB"} <= set(tile.ports)]
+    assert pairs == [DPAIR]
+    deck = DECK.read_text()
+    for name in pairs:
+        ports = len(tiles[name].ports)
+        for net in ("ga", "gb"):
+            instance = re.search(rf"(?m)^X{name}_{net}\s+(.*)$", deck)
+            assert instance, f"{name} {net.upper()} is not instantiated"
             driven = tiles[name].ports.index(net.upper())
             nodes = ["0"] * ports
             nodes[driven] = f"{name}_{net}"

@@ -1,5 +1,5 @@
 # ============================================================================
-#  balance.py  --  cross-pair capacitance balance from the bench log
+#  balance.py  --  pair capacitance balance from the bench log
 # ============================================================================
 
 import math
@@ -9,8 +9,13 @@ from pathlib import Path
 
 from runlog import LogError, log_path
 
-NETS     = ("op", "on")
-NET_LINE = re.compile(r"^\s*(\w+)_(op|on)_ff\s*=(.*)$", re.IGNORECASE)
+NET_LINE = re.compile(r"^\s*(\w+)_(op|on|ga|gb)_ff\s*=(.*)$", re.IGNORECASE)
+
+# the two nets of each kind of pair, and the figure of their difference
+KINDS = {
+    "cross-pair": {"nets": ("op", "on"), "figure": "dcap_ff"},
+    "diff-pair":  {"nets": ("ga", "gb"), "figure": "gate_dcap_ff"},
+}
 
 
 class BalanceError(LogError):
@@ -44,7 +49,19 @@ def capacitance(tile, net, text):
     return value
 
 
+def pair_kind(tile, nets):
+    kinds = [kind for kind, entry in KINDS.items() if set(nets) & set(entry["nets"])]
+    if len(kinds) > 1:
+        raise BalanceError(f"{tile} prints the nets of both a cross pair and a diff pair: "
+                           f"{', '.join(net.upper() for net in sorted(nets))}")
+    kind = kinds[0]
+    if missing := [net.upper() for net in KINDS[kind]["nets"] if net not in nets]:
+        raise BalanceError(f"{tile} lacks its {' and '.join(missing)} net: both nets of a {kind} tile must be printed")
+    return kind
+
+
 def read_tiles(text, path):
+    """Nets of each tile, grouped by the kind of pair."""
     tiles = {}
     for line in text.splitlines():
         match = NET_LINE.match(line)
@@ -57,11 +74,18 @@ def read_tiles(text, path):
         nets[net] = capacitance(tile, net, match[3].strip())
 
     if not tiles:
-        raise BalanceError(f"{path} holds no tile: no line NAME_op_ff = or NAME_on_ff = was printed")
+        raise BalanceError(f"{path} holds no tile: no line NAME_op_ff =, NAME_on_ff =, NAME_ga_ff = or "
+                           f"NAME_gb_ff = was printed")
+    grouped = {kind: {} for kind in KINDS}
     for tile, nets in tiles.items():
-        if missing := [net.upper() for net in NETS if net not in nets]:
-            raise BalanceError(f"{tile} lacks its {' and '.join(missing)} net: both nets of a pair must be printed")
-    return tiles
+        grouped[pair_kind(tile, nets)][tile] = nets
+
+    # The deck measures both kinds, so a kind with no tile is a lost instance.
+    for kind, found in grouped.items():
+        if not found:
+            names = " or ".join(f"NAME_{net}_ff =" for net in KINDS[kind]["nets"])
+            raise BalanceError(f"{path} holds no {kind} tile: no line {names} was printed")
+    return grouped
 
 # ----------------------------------------------------------------------------
 #  Figure
@@ -75,8 +99,10 @@ def main(arguments):
     except LogError as error:
         sys.exit(f"balance: {error}")
 
-    worst = max(abs(nets["op"] - nets["on"]) for nets in tiles.values())
-    print(f"dcap_ff = {worst:.4f}")
+    for kind, found in tiles.items():
+        first, second = KINDS[kind]["nets"]
+        worst = max(abs(nets[first] - nets[second]) for nets in found.values())
+        print(f"{KINDS[kind]['figure']} = {worst:.4f}")
 
 
 if __name__ == "__main__":

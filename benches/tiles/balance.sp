@@ -1,6 +1,6 @@
-* balance bench of the cross-pair tiles
+* balance bench of the cross-pair and diff-pair tiles
 * ============================================================================
-*  balance.sp  --  cross-pair capacitance balance at 1 MHz
+*  balance.sp  --  pair capacitance balance at 1 MHz
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -26,6 +26,18 @@ Xtile_pmos_xpair16_on  0                     tile_pmos_xpair16_on  0     tile_pm
 Vtile_pmos_xpair16_on  tile_pmos_xpair16_on  0                     dc 0  ac 1
 
 * ----------------------------------------------------------------------------
+*  Diff-pair tiles
+* ----------------------------------------------------------------------------
+* The two gate nets are measured in the same way, GA and GB each driven
+* alone. A PMOS diff pair has the ports GA GB DA DB S, its well being on S.
+
+* tile_pmos_hv_dpair24
+Xtile_pmos_hv_dpair24_ga  tile_pmos_hv_dpair24_ga  0                        0  0  0  tile_pmos_hv_dpair24
+Vtile_pmos_hv_dpair24_ga  tile_pmos_hv_dpair24_ga  0                        dc 0  ac 1
+Xtile_pmos_hv_dpair24_gb  0                        tile_pmos_hv_dpair24_gb  0  0  0  tile_pmos_hv_dpair24
+Vtile_pmos_hv_dpair24_gb  tile_pmos_hv_dpair24_gb  0                        dc 0  ac 1
+
+* ----------------------------------------------------------------------------
 *  Analysis and figures
 * ----------------------------------------------------------------------------
 * The single point at 1 MHz keeps the wire resistance of an rc extraction
@@ -43,10 +55,13 @@ let tile_nmos_xpair8_op_ff  = abs(imag(i(vtile_nmos_xpair8_op)))  * ff_per_sieme
 let tile_nmos_xpair8_on_ff  = abs(imag(i(vtile_nmos_xpair8_on)))  * ff_per_siemens
 let tile_pmos_xpair16_op_ff = abs(imag(i(vtile_pmos_xpair16_op))) * ff_per_siemens
 let tile_pmos_xpair16_on_ff = abs(imag(i(vtile_pmos_xpair16_on))) * ff_per_siemens
+let tile_pmos_hv_dpair24_ga_ff = abs(imag(i(vtile_pmos_hv_dpair24_ga))) * ff_per_siemens
+let tile_pmos_hv_dpair24_gb_ff = abs(imag(i(vtile_pmos_hv_dpair24_gb))) * ff_per_siemens
 
 * one line per net
 print tile_nmos_xpair8_op_ff tile_nmos_xpair8_on_ff
 print tile_pmos_xpair16_op_ff tile_pmos_xpair16_on_ff
+print tile_pmos_hv_dpair24_ga_ff tile_pmos_hv_dpair24_gb_ff
 .endc
 
 .end
