@@ -306,6 +306,24 @@ subcircuit. Their parameters and limits are listed below.
      - bottom
      - name of the common bottom-plate net
      - BOT
+   * - diff_pair
+     - template
+     - pmos_hv_unit or nmos_hv_unit
+     - pmos_hv_unit
+   * - diff_pair
+     - count
+     - 4 to 128 units per side, in whole ABBA groups of four per side
+     - 8
+   * - diff_pair
+     - rows
+     - a multiple of 4 from 4 to 16 whose pairs of rows each take an equal
+       share of the groups, with the middle of the array within the
+       latch-up distance of the ring
+     - 4
+   * - diff_pair
+     - well
+     - S or another net name for pmos_hv_unit, VSS for nmos_hv_unit
+     - S for pmos_hv_unit, VSS for nmos_hv_unit
 
 4.1 mos_array
 -------------
@@ -510,6 +528,76 @@ per level inside the pairs, where many stacks feed each net in parallel
 (24 GHz rectifier, section 3), and arrays of 1 by 4 and 2 by 2 cuts at its
 VSS and OUT stacks.
 
+4.6 diff_pair
+-------------
+
+diff_pair places count units per side in ABBA groups. A group is two rows
+of four units, ABBA over BAAB, so that the units of side A and those of side
+B have their centroid at the group's centre. Side A drains DA and is gated
+by GA, and side B drains DB and is gated by GB. Each row ends in a dummy at
+both sides.
+
+Odd rows are mirrored as in mos_array, so that the two rows of a group face
+each other with their gates, and two groups face each other with their
+sources. The upper half of the array is the lower half turned by 180
+degrees with the sides swapped, units and wiring alike, so its units are
+placed MY and R180. Every shape of GA is then the half turn of a shape of
+GB, and every shape of DA the half turn of one of DB, and the two gates and
+the two drains carry equal capacitance by construction. The amplifier's
+CMRR rests on the two gates, which are its OTA input nets.
+
+Each gate and each drain rises through Via1 and Via2 at its contact and
+runs on Metal3 to the Metal2 strap of its net in its row. The gate straps
+lie between the drain row and the gate row, and the drain straps between
+the source row and the drain row. The source bars of two facing rows share
+one Metal2 bus, and the bus across the middle of the array is the source
+bus. Metal3 joins over the left dummies carry GA, DA and S, and their half
+turns over the right dummies carry GB, DB and S.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Description
+   * - GA
+     - Gates of side A. Metal3 join over the left dummies.
+   * - GB
+     - Gates of side B. Metal3 join over the right dummies.
+   * - DA
+     - Drains of side A. Metal3 join over the left dummies.
+   * - DB
+     - Drains of side B. Metal3 join over the right dummies.
+   * - S
+     - Common source. Metal3 joins over the dummies at both row ends, the
+       pin on the left one. With the well on S, also the n-well and its
+       ring.
+   * - well
+     - Present when the well is not on S. The n-well of a PMOS pair on the
+       net that well names, or the substrate VSS of an NMOS pair, reached
+       through the dummies.
+
+A PMOS pair holds its n-well on S unless well names another net. Via1 at
+both S joins then ties the S straps to the dummies' source bars, which the
+tile ties to its n ring. An NMOS pair sits on VSS and its ring is a p ring.
+
+The generator refuses an array whose middle lies farther from the ring
+than the kit's latch-up distance, 20 um in LU.a for PMOS units and in LU.b
+for NMOS units. It takes the distance from the array's centre to the
+ring's inner edge in the shorter direction. Four rows of pmos_hv_unit reach
+19.74 um and pass LU.a in DRC. An array of 16 units per side in eight rows
+of pmos_hv_unit failed LU.a in one DRC run with the check bypassed.
+
+The hv PCells draw ThickGateOx 0.62 um past Activ, which puts each row's
+oxide 0.10 um past the array's ends, with gaps under TGO.e between the
+rows. diff_pair draws one ThickGateOx box over all rows and both ends.
+
+A pair of nmos_hv_unit and a pmos_hv_unit pair with its well on W, each of
+8 units per side in four rows inside its ring, passed DRC and LVS in one
+sign-off run outside the tile list, which no committed test repeats.
+
 5 Tiles
 =======
 
@@ -571,6 +659,10 @@ reported at commit 98fd487.
      - cap_array, OUT of 16 units, plain, rows 4, no dummies, bottom VSS.
        C_STR of the rectifier, about 1.9 pF.
      - 2650
+   * - tile_pmos_hv_dpair24
+     - diff_pair of pmos_hv_unit, count 24 per side, rows 4, six ABBA
+       groups, n ring on S. The input pair of the amplifier.
+     - 4057.4
 
 The pictures below show each tile with the kit's layer colours, every
 hierarchy level drawn, and the tile's own port labels. doc/render_tiles.py
