@@ -15,8 +15,9 @@ from .mos_array import UnitFrame
 
 HV_UNITS = ("pmos_hv_unit", "nmos_hv_unit")
 SIDES    = {"A": {"gate": "GA", "drain": "DA"}, "B": {"gate": "GB", "drain": "DB"}}
-SWAP     = {"A": "B", "B": "A", "GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA", "S": "S"}
-NETS     = ["GA", "GB", "DA", "DB", "S"]
+SWAP     = {"A": "B", "B": "A", "GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"}
+SIGNALS  = ["GA", "GB", "DA", "DB"]
+NETS     = SIGNALS + ["S"]
 GROUP    = 4                # units per side in one ABBA group
 
 # An NMOS pair sits in the substrate on VSS, a PMOS pair's well on its source.
@@ -65,10 +66,10 @@ class Tracks:
 
     def __init__(self, frame):
         geometry = frame.geometry
-        self.source     = frame.source_row
-        self.gate       = geometry.gate_row
-        self.drain      = geometry.drain_rows[len(geometry.drain_rows) // 2]
-        self.gate_track = geometry.columns // 2
+        self.source      = frame.source_row
+        self.gate        = geometry.gate_row
+        self.drain       = geometry.drain_rows[len(geometry.drain_rows) // 2]
+        self.gate_track  = geometry.columns // 2
         self.drain_track = geometry.drain_track
 
         # Gate straps lie between the drain row and the gate row, drain
@@ -281,7 +282,7 @@ def check_well(template, ring, well):
     well = expected if well is None else well
     if ring == "p" and well != expected:
         raise ValueError(f"the well of a {template} pair is the substrate on VSS, not {well!r}")
-    if ring == "n" and (not isinstance(well, str) or not NET.match(well) or well == "VSS" or well in NETS[:4]):
+    if ring == "n" and (not isinstance(well, str) or not NET.match(well) or well == "VSS" or well in SIGNALS):
         raise ValueError(f"the well of a {template} pair needs a net name other than VSS, GA, GB, DA and DB, "
                          f"not {well!r}")
     return well
