@@ -7,7 +7,7 @@ from pathlib import Path
 
 from laygo2.object.database import Design
 
-from .primitives import cap_array, cross_pair, guard_ring, mos_array
+from .primitives import cap_array, cross_pair, diff_pair, guard_ring, mos_array
 from .primitives.common import Generated, mos_kind, mos_line, pin, subckt
 from .primitives.guard_ring import tie
 from .primitives.mos_array import ports
@@ -93,6 +93,14 @@ def pr_pair_tile(name, tech):
     return _with_ring(name, generated, tech)
 
 
+def diff_pair_tile(template, count, rows):
+    def build(name, tech):
+        generated = diff_pair(template, count=count, rows=rows, design=Design(name=name, libname=LIBNAME), name=name,
+                              tech=tech)
+        return _with_ring(name, generated, tech)
+    return build
+
+
 def ring_tile(kind, net):
     # ring around four-by-four tracks
     def build(name, tech):
@@ -126,22 +134,23 @@ def cap_tile(capacitors, order, dummies, bottom, rows):
 
 
 BUILDERS = {
-    "tile_nmos_unit":     unit_tile("nmos_lv_unit"),
-    "tile_nmos_array8":   array_tile("nmos_lv_unit", 8, 1),
-    "tile_nmos_array16":  array_tile("nmos_lv_unit", 16, 2),
-    "tile_nmos_xpair8":   cross_pair_tile("nmos_lv_unit", 8, 2, True),
-    "tile_pring":         ring_tile("p", "VSS"),
-    "tile_pmos_unit":     unit_tile("pmos_lv_unit"),
-    "tile_pmos_xpair16":  cross_pair_tile("pmos_lv_unit", 16, 4, True),
-    "tile_nring":         ring_tile("n", "W"),
-    "tile_cmim_unit":     cmim_unit_tile,
-    "tile_pmos_hv_unit":  unit_tile("pmos_hv_unit"),
-    "tile_nmos_hv_unit":  unit_tile("nmos_hv_unit"),
-    "tile_pmos_hv_array8": array_tile("pmos_hv_unit", 8, 2),
-    "tile_cap_pair":      cap_tile({"A": 8, "B": 8}, "common_centroid", True, "BOT", 4),
-    "tile_cap_binary":    cap_tile({"C0": 1, "C1": 1, "C2": 2, "C3": 4, "C4": 8}, "binary", True, "BOT", 2),
-    "tile_cap_cstr":      cap_tile({"OUT": 16}, "plain", False, "VSS", 4),
+    "tile_nmos_unit":       unit_tile("nmos_lv_unit"),
+    "tile_nmos_array8":     array_tile("nmos_lv_unit", 8, 1),
+    "tile_nmos_array16":    array_tile("nmos_lv_unit", 16, 2),
+    "tile_nmos_xpair8":     cross_pair_tile("nmos_lv_unit", 8, 2, True),
+    "tile_pring":           ring_tile("p", "VSS"),
+    "tile_pmos_unit":       unit_tile("pmos_lv_unit"),
+    "tile_pmos_xpair16":    cross_pair_tile("pmos_lv_unit", 16, 4, True),
+    "tile_nring":           ring_tile("n", "W"),
+    "tile_cmim_unit":       cmim_unit_tile,
+    "tile_cap_pair":        cap_tile({"A": 8, "B": 8}, "common_centroid", True, "BOT", 4),
+    "tile_cap_binary":      cap_tile({"C0": 1, "C1": 1, "C2": 2, "C3": 4, "C4": 8}, "binary", True, "BOT", 2),
+    "tile_cap_cstr":        cap_tile({"OUT": 16}, "plain", False, "VSS", 4),
+    "tile_pmos_hv_unit":    unit_tile("pmos_hv_unit"),
+    "tile_nmos_hv_unit":    unit_tile("nmos_hv_unit"),
+    "tile_pmos_hv_array8":  array_tile("pmos_hv_unit", 8, 2),
     "tile_pmos_hv_pr_pair": pr_pair_tile,
+    "tile_pmos_hv_dpair24": diff_pair_tile("pmos_hv_unit", 24, 4),
 }
 
 
