@@ -7,7 +7,7 @@ from pathlib import Path
 
 from laygo2.object.database import Design
 
-from .primitives import cap_array, cross_pair, guard_ring, mos_array
+from .primitives import cap_array, cross_pair, guard_ring, mirror, mos_array
 from .primitives.common import Generated, mos_kind, mos_line, pin, subckt
 from .primitives.guard_ring import tie
 from .primitives.mos_array import ports
@@ -87,6 +87,14 @@ def cross_pair_tile(template, count, rows, plates):
     return build
 
 
+def mirror_tile(template, counts, stack, diode):
+    def build(name, tech):
+        generated = mirror(template, counts=counts, stack=stack, diode=diode,
+                           design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
+        return _with_ring(name, generated, tech)
+    return build
+
+
 def ring_tile(kind, net):
     # ring around four-by-four tracks
     def build(name, tech):
@@ -134,6 +142,7 @@ BUILDERS = {
     "tile_cap_pair":      cap_tile({"A": 8, "B": 8}, "common_centroid", True, "BOT", 4),
     "tile_cap_binary":    cap_tile({"C0": 1, "C1": 1, "C2": 2, "C3": 4, "C4": 8}, "binary", True, "BOT", 2),
     "tile_cap_cstr":      cap_tile({"OUT": 16}, "plain", False, "VSS", 4),
+    "tile_nmos_hv_mirror": mirror_tile("nmos_hv_unit", {"IN": 4, "OUT": 4}, 4, "IN"),
 }
 
 
