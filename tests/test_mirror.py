@@ -48,54 +48,57 @@ class Probe:
     """Nets of the drawn metals from Metal1 to Metal3, named by their labels."""
 
     def __init__(self, layout, tech):
-        self.layout = layout
-        top = layout.top_cell()
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        layers = [self.make(tech, name) for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")]
-        for lower, upper in zip(layers, layers[1:]):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
+        layers = {}
+        for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+            layers[name] = self.l2n.make_layer(layout.layer(*tech.layers[(name, "drawing")]), name)
+            self.l2n.connect(layers[name])
+        ordered = list(layers.values())
+        for lower, upper in zip(ordered, ordered[1:]):
             self.l2n.connect(lower, upper)
-        for index in (0, 4):
-            name = ("Metal1", "Metal3")[index // 4]
+        for name in ("Metal1", "Metal3"):
             texts = self.l2n.make_text_layer(layout.layer(*tech.layers[(name, "text")]), f"{name}_text")
-            self.l2n.connect(layers[index], texts)
-        self.metal1 = layers[0]
+            self.l2n.connect(layers[name], texts)
+        self.metal1 = layers["Metal1"]
         self.l2n.extract_netlist()
-
-    def make(self, tech, name):
-        layer = self.l2n.make_layer(self.layout.layer(*tech.layers[(name, "drawing")]), name)
-        self.l2n.connect(layer)
-        return layer
 
     def net(self, point):
         net = self.l2n.probe_net(self.metal1, point)
         return net.name if net is not None and net.name else None
 
 
+def pin_centre(unit, name):
+    (x0, y0), (x1, y1) = unit.pin_shapes[name].xy.tolist()
+    return db.DPoint(to_um(x0 + x1) / 2, to_um(y0 + y1) / 2)
+
+
 def units_by_row(layout, tech, template):
-    """Gate centres (um) of the active units, grouped by row, with each row's top drain net."""
-    unit = tech.templates[template]
+    """Active units of each row, left to right, as (instance, gate centre in um), and the row's top drain net."""
     cell = layout.cell(template)
     channel = (db.Region(cell.begin_shapes_rec(layout.layer(*tech.layers[("GatPoly", "drawing")]))) &
                db.Region(cell.begin_shapes_rec(layout.layer(*tech.layers[("Activ", "drawing")]))))
     centre = channel.bbox().center().to_dtype(layout.dbu)
-    (x0, y0), (x1, y1) = unit.pin_shapes["D"].xy.tolist()
-    drain = db.DPoint(to_um(x0 + x1) / 2, to_um(y0 + y1) / 2)
-    probe = Probe(layout, tech)
     rows = {}
     for instance in layout.top_cell().each_inst():
         if instance.cell.name == template:
-            trans = instance.dcplx_trans
             row = round(instance.dbbox().center().y, 3)
-            rows.setdefault(row, []).append((trans * centre, probe.net(trans * drain)))
-    return {row: (units, units[-1][1]) for row, units in ((row, sorted(units, key=lambda unit: unit[0].x))
-                                                           for row, units in rows.items())}
+            rows.setdefault(row, []).append((instance, instance.dcplx_trans * centre))
+
+    # branch of each row
+    probe = Probe(layout, tech)
+    drain = pin_centre(tech.templates[template], "D")
+    found = {}
+    for row, units in rows.items():
+        units.sort(key=lambda unit: unit[1].x)
+        found[row] = (units, probe.net(units[-1][0].dcplx_trans * drain))
+    return found
 
 
 def centroids(layout, tech, template):
     """Centroid of each branch's gates, the branch read from its rows' top drains."""
     sums = {}
     for units, branch in units_by_row(layout, tech, template).values():
-        for point, _ in units:
+        for _, point in units:
             x, y, n = sums.get(branch, (0.0, 0.0, 0))
             sums[branch] = (x + point.x, y + point.y, n + 1)
     return {branch: (round(x / n, 4), round(y / n, 4)) for branch, (x, y, n) in sums.items()}
@@ -332,6 +335,18 @@ def test_tile_diode_rows_in_the_middle(tiles, tech):
     rows = units_by_row(tiles["tile_nmos_hv_mirror"].read(), tech, "nmos_hv_unit")
     assert [rows[y][1] for y in sorted(rows)] == ["OUT", "OUT", "IN", "IN", "IN", "IN", "OUT", "OUT"]
     assert all(len(units) == 4 for units, _ in rows.values())
+
+
+# Every gate on the diode branch, the first unit of each stack on the rail
+# and the others on series nodes, as drawn.
+def test_tile_gates_and_rail(tiles, tech):
+    layout = tiles["tile_nmos_hv_mirror"].read()
+    unit = tech.templates["nmos_hv_unit"]
+    probe = Probe(layout, tech)
+    gate, source = pin_centre(unit, "G"), pin_centre(unit, "S")
+    for units, _ in units_by_row(layout, tech, "nmos_hv_unit").values():
+        assert [probe.net(instance.dcplx_trans * gate) for instance, _ in units] == ["IN"] * 4
+        assert [probe.net(instance.dcplx_trans * source) for instance, _ in units] == ["VSS", None, None, None]
 
 
 def test_pmos_mirror_is_common_centroid(tech, tmp_path):
