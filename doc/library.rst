@@ -510,6 +510,143 @@ per level inside the pairs, where many stacks feed each net in parallel
 (24 GHz rectifier, section 3), and arrays of 1 by 4 and 2 by 2 cuts at its
 VSS and OUT stacks.
 
+4.6 mirror
+----------
+
+mirror draws a current mirror of one-finger hv units, nmos_hv_unit or
+pmos_hv_unit. Each branch has a count of stacks in parallel, and each stack
+has the same number of units in series. The top drains of the diode branch
+sit on the common gate, so that branch's port is also the gate of every
+unit. The bottom sources sit on the rail. The lv units are refused, because
+their drain lies between two source strips. The parameters are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - Parameter
+     - Range
+     - Default
+   * - template
+     - nmos_hv_unit or pmos_hv_unit
+     - nmos_hv_unit
+   * - counts
+     - two or more branch names mapped to stack counts, each even and from
+       2 to 16, and at most 16 in all
+     - none
+   * - stack
+     - 1 to 16 units in series
+     - 1
+   * - diode
+     - the name of one branch
+     - none
+   * - rail
+     - VSS for nmos_hv_unit. For pmos_hv_unit a name other than VSS, which
+       also holds the n-well and the ring.
+     - VSS for nmos_hv_unit, none for pmos_hv_unit
+
+Branch names and the rail must be plain SPICE names that differ in more
+than case. The node between units k and k+1 of stack i of branch B is the
+net B_i_k of the subcircuit, and a port that would take such a name is
+refused.
+
+Each stack is one row of units, abutted side by side, with one dummy at
+each row end. A Metal1 link joins the drain strip at the right edge of each
+unit to the source strip at the left edge of the next. It runs on the drain
+row nearest the middle of the unit that still lies on the source strip, so
+the series nodes need no via.
+
+The rows of the diode branch lie in the middle. Every other branch puts
+half of its rows below them and half above, in the order given, the first
+branch nearest the middle, so that row r and row N-1-r always belong to one
+branch. Odd rows are mirrored as in mos_array, and with an even number of
+rows a row and its image have opposite orientations. Every branch then has
+the centroid of its gates at the centre of the array. An odd count would
+break this and is refused. For IN and OUT of four stacks each, with IN the
+diode branch, the rows are OUT, OUT, IN, IN, IN, IN, OUT and OUT from the
+bottom.
+
+Each row has three Metal2 straps. The gate strap joins the gate bars of
+its units and runs to the Metal3 join of the diode branch. The rail strap
+runs from the source bar of the first unit to the Metal3 join of the rail.
+The drain strap runs from the drain bar of the last unit to the Metal3
+join of its branch. The rail's join lies over the left dummies, where a
+Via1 in each row also ties the rail to the dummy's source bar and so to
+the ring. The branches' joins lie over the right dummies, the diode
+branch's first. The pins are on the joins.
+
+The shapes below are added for the kit's rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Shape
+     - Reason
+   * - Via1 on the gate and source bars at two tracks only, 3 and 17 of
+       nmos_hv_unit and 3 and 11 of pmos_hv_unit
+     - A pad nearer a source or drain strip leaves a gap under M1.b.
+   * - Metal1 around the top drain's Via1, out to the drain strip
+     - The pad stands taller than the drain bar, and the notch that it
+       leaves beside the strip is under M1.b.
+   * - One ThickGateOx sheet over a pmos_hv_unit array, 0.10 um past each
+       row end
+     - The pmosHV PCell draws its oxide as far past Activ as its NWell,
+       0.62 um (NW.c1), which is 0.10 um past the unit. The gap between the
+       overhangs of two rows is under the 0.86 um of TGO.e.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Description
+   * - one per branch
+     - Top drains of its stacks, and for the diode branch also every
+       gate. Metal3 join over the right dummies.
+   * - rail
+     - Bottom sources of every stack and the dummies' source bars. Metal3
+       join over the left dummies. For pmos_hv_unit also the n-well.
+
+Each unit is one line of the subcircuit, drain, gate, source and bulk, as
+in ``XMIN_0_1 IN_0_2 IN IN_0_1 VSS sg13_hv_nmos w=2u l=8u ng=1``.
+
+tile_nmos_hv_mirror is the amplifier's NMOS load of one side with its
+mirror, nmos_hv_unit with IN and OUT of four stacks of four, diode IN, in a
+p ring on VSS. Its ring's ties span 59.52 by 31.92 um, and its outline
+59.58 by 31.98 um. The results of ``signoff run signoff/tiles.toml``,
+``make rings`` and ``make antenna`` on it at commit 8c5ff16 are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Check
+     - Result
+   * - DRC
+     - No violation, latch-up rules LU.a and LU.b included
+   * - LVS
+     - 32 devices and 3 ports match
+   * - Area
+     - 1905.4 um²
+   * - Extraction
+     - 137.5 fF of wiring
+   * - Ring check
+     - PASS, p on VSS (1 hole)
+   * - Antenna rules
+     - PASS, 31 rules, 0 violations
+
+A PMOS mirror of pmos_hv_unit with A, B and C of 2, 4 and 2 stacks of
+three, diode B and rail VDD, passed the same DRC, LVS, ring and antenna
+checks as a tile in one run on a working copy, which no committed test or
+tile repeats. The generator does not check latch-up distances. The
+sign-off's DRC holds LU.a and LU.b on the tile, and a block that places a
+taller or wider mirror must hold them on its own layout.
+
 5 Tiles
 =======
 
