@@ -5,6 +5,7 @@
 import importlib
 from collections import Counter
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
@@ -266,6 +267,19 @@ def test_link_row_on_the_source_strip(tech, template, row):
     assert row * to_um(TRACK_Y) + geometry.contact / 2 <= top + 1e-9
     if row < geometry.drain_rows[len(geometry.drain_rows) // 2]:
         assert (row + 1) * to_um(TRACK_Y) + geometry.contact / 2 > top
+
+
+# A unit too narrow for the link, or too short for two vias, cannot be stacked.
+def test_link_row_needs_a_drain_row_on_the_strip():
+    geometry = SimpleNamespace(offset_y=0.75, width=0.15, contact=0.16, drain_rows=[2, 3])
+    with pytest.raises(ValueError, match="no drain row of the unit lies on its source strip"):
+        link_row(geometry)
+
+
+def test_via_tracks_need_room(tech):
+    geometry = SimpleNamespace(offset_x=0.46, strips_x=[0.07, 1.0], contact=0.16)
+    with pytest.raises(ValueError, match="no track for a Via1 clear of both strips"):
+        via_tracks(geometry, tech.rules)
 
 
 # pmosHV's oxide follows its NWell 0.62 um past Activ, 0.10 um past the unit.

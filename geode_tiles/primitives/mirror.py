@@ -108,8 +108,9 @@ def link_row(geometry):
     """
     top = geometry.offset_y + geometry.width - geometry.contact / 2
     rows = [row for row in geometry.drain_rows if row * to_um(TRACK_Y) <= top + 1e-9]
-    middle = geometry.drain_rows[len(geometry.drain_rows) // 2]
-    return min(rows, key=lambda row: (abs(row - middle), -row))
+    if not rows:
+        raise ValueError("no drain row of the unit lies on its source strip, so its stacks cannot be linked")
+    return min(geometry.drain_rows[len(geometry.drain_rows) // 2], max(rows))
 
 
 def via_tracks(geometry, rules):
@@ -118,7 +119,10 @@ def via_tracks(geometry, rules):
     reach = rules["V1_a"] / 2 + rules["V1_c"] + rules["M1_b"]
     source = geometry.offset_x + geometry.strips_x[0] + geometry.contact
     drain = geometry.offset_x + geometry.strips_x[1]
-    return (math.ceil((source + reach) / track - 1e-9), math.floor((drain - reach) / track + 1e-9))
+    first, last = math.ceil((source + reach) / track - 1e-9), math.floor((drain - reach) / track + 1e-9)
+    if first > last:
+        raise ValueError("the unit leaves no track for a Via1 clear of both strips")
+    return first, last
 
 
 def oxide_overhang(template, rules):
