@@ -7,11 +7,10 @@ from pathlib import Path
 
 from laygo2.object.database import Design
 
-from .primitives import cap_array, cross_pair, diff_pair, guard_ring, mos_array
+from .primitives import cap_array, cross_pair, diff_pair, guard_ring, mirror, mos_array, pr_pair
 from .primitives.common import Generated, mos_kind, mos_line, pin, subckt
 from .primitives.guard_ring import tie
 from .primitives.mos_array import ports
-from .primitives.pr_pair import pr_pair
 from .tech import technology
 from .tech.grids import TRACK_X, TRACK_Y
 from .tech.kit import um
@@ -101,6 +100,14 @@ def diff_pair_tile(template, count, rows):
     return build
 
 
+def mirror_tile(template, counts, stack, diode):
+    def build(name, tech):
+        generated = mirror(template, counts=counts, stack=stack, diode=diode,
+                           design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
+        return _with_ring(name, generated, tech)
+    return build
+
+
 def ring_tile(kind, net):
     # ring around four-by-four tracks
     def build(name, tech):
@@ -151,6 +158,7 @@ BUILDERS = {
     "tile_pmos_hv_array8":  array_tile("pmos_hv_unit", 8, 2),
     "tile_pmos_hv_pr_pair": pr_pair_tile,
     "tile_pmos_hv_dpair24": diff_pair_tile("pmos_hv_unit", 24, 4),
+    "tile_nmos_hv_mirror":  mirror_tile("nmos_hv_unit", {"IN": 4, "OUT": 4}, 4, "IN"),
 }
 
 

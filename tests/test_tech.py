@@ -395,3 +395,17 @@ def test_pcell_library_missing(monkeypatch, tmp_path):
 def test_pcell_unknown():
     with pytest.raises(KitError, match="SG13_dev has no PCell 'nmosx'"):
         create_variant(new_layout(), "nmosx", {"w": "2u"})
+
+
+# pmosHV reaches 0.62 um past Activ, 0.10 um past the unit's sides
+@pytest.mark.parametrize("unit, layers, overhang", [
+    ("pmos_hv_unit", ("ThickGateOx", "NWell"), 20),
+    ("pmos_hv_pr",   ("ThickGateOx", "NWell"), 40),
+    ("nmos_hv_unit", ("ThickGateOx",),         0),
+])
+def test_hv_cover(tech, unit, layers, overhang):
+    template = tech.templates[unit]
+    width, height = (int(value) for value in template.size())
+    for layer in layers:
+        covers = [shape.xy.tolist() for shape in template.shapes if list(shape.layer) == [layer, "drawing"]]
+        assert covers == [[[-overhang, 0], [width + overhang, height]]]
