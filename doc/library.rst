@@ -649,9 +649,9 @@ ring's inner edge in the shorter direction. Four rows of pmos_hv_unit reach
 19.74 um and pass LU.a in DRC. An array of 16 units per side in eight rows
 of pmos_hv_unit failed LU.a in one DRC run with the check bypassed.
 
-The hv PCells draw ThickGateOx 0.62 um past Activ, which puts each row's
-oxide 0.10 um past the array's ends, with gaps under TGO.e between the
-rows. diff_pair draws one ThickGateOx box over all rows and both ends.
+The ThickGateOx and NWell of pmos_hv_unit reach 0.10 um past the unit's
+sides over its whole height (section 3), so the rows of the array end in
+one straight edge of each layer and leave no gap between them.
 
 A pair of nmos_hv_unit and a pmos_hv_unit pair with its well on W, each of
 8 units per side in four rows inside its ring, passed DRC and LVS in one
