@@ -41,8 +41,10 @@ refer to this table.
      - Corner crossings on the extracted netlists, fill and the density
        rules on both blocks, datasheets and the release
 
-The project is in step 3, with the rectifier signed off on the project's
-netlist of its layout. No amplifier bench has run yet.
+The project is in step 4. The rectifier is signed off on the project's
+netlist of its layout, and the hv units, mirror, diff_pair and the
+pseudo-resistor pair are signed off as tiles. No amplifier bench has run
+yet.
 
 2 Review of the first-release plan
 ==================================
@@ -564,3 +566,88 @@ The cases below came from it and are numbered from V1.
        those of commit 362eb42, at commit b44d15c. The xschem netlist of
        the rectifier differs only in its first line, which names the
        folder of the schematic.
+
+9 hv library findings
+=====================
+
+The cases below were found while the hv units and their primitives were
+drawn and signed off in step 4. They are numbered from H1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - H1
+     - Arrays of the one-finger hv units failed the kit's DRC while the
+       units alone passed. The pmosHV PCell's ThickGateOx and NWell reach
+       0.10 um past the unit's sides over Activ only, which left gaps
+       under the 0.86 um ThickGateOx space (TGO.e) between rows. A Via1
+       pad beside a lone source or drain strip left notches under M1.b and
+       islands under M1.d, and the source and gate vias of mos_array sat
+       0.13 um from the drain strip.
+     - major
+     - The hv templates draw ThickGateOx, and NWell for pmosHV, over the
+       unit and the PCell's overhang at full height. The source bar of a
+       one-finger unit runs the whole width as tall as a via pad, the drain
+       strip runs from Activ to its bar, the drain bar is as tall as a via
+       pad, and mos_array drops its source and gate vias on the unit's
+       bar_tracks, left of the drain.
+     - DRC of tile_pmos_hv_array8, tile_pmos_hv_dpair24,
+       tile_nmos_hv_mirror and tile_pmos_hv_pr_pair in ``signoff run
+       signoff/tiles.toml``. test_hv_cover in tests/test_tech.py.
+   * - H2
+     - The quarter input pair of the planned amplifier fault, 6 units per
+       side, cannot be drawn by diff_pair, whose smallest pair is 8 per
+       side. No drawing of 6 per side is both common centroid and its own
+       half turn with the sides swapped (Tile library, section 4.7).
+     - major
+     - None yet. The fault is planted in the schematic in step 4. Step 5
+       draws its layout copy with a generator option that gives up the
+       half-turn symmetry, which a fault copy does not need, or the
+       amplifier's fault entry states the drawn count.
+     - test_diff_pair.py refuses 6 per side. Open until step 5.
+   * - H3
+     - The kit model's resistances of the 0.3/10 unit at ss and 85 C are
+       chords over plus and minus 10 mV. The slope at zero, which an ac
+       bench reads, is 2.5 to 5.5 % lower.
+     - minor
+     - The hv bench compares the extracted slope with the chords, from 0.9
+       to 1.1, and says so.
+     - hv bench rows pr_unit_gate_at_source, pr_unit_gate_200mv and
+       pr_unit_gate_400mv, 0.946 to 0.975 at commit 4f91142
+   * - H4
+     - At tt the pseudo-resistor unit reads 41.8 TOhm with its gate at its
+       source and 658 TOhm 0.2 V above it, and at fast_cold 518 to
+       999 TOhm. The PSP model adds 1e-15 S from drain to source, so no
+       simulated unit exceeds 1000 TOhm, and a figure near that is the
+       model's floor. The 5 to 20 TOhm that the amplifier asks needs the
+       gate below the source at tt and at -20 C.
+     - major
+     - None in the library. The amplifier's replica bias sets the gate
+       for each corner, and its pseudo_r bench holds the pair between 5
+       and 20 TOhm with the floor in view.
+     - hv bench figures at tt and fast_cold, printed and not held.
+       Amplifier pseudo_r bench, step 4.
+   * - H5
+     - Magic extracts no diode from the pseudo-resistor's n-well, on M, to
+       the substrate, only 1.17 fF. The well's leakage onto the middle
+       node is not simulated.
+     - minor
+     - None in the library. The amplifier budgets the leakage at each
+       middle node from the junction and well areas, as its DC method
+       asks.
+     - Amplifier dc bench, step 4
+   * - H6
+     - The mirror generator does not bound the distance of its units from
+       the ring. A mirror much larger than tile_nmos_hv_mirror would pass
+       the generator and fail LU.a or LU.b.
+     - minor
+     - None in the generator. The sign-off's DRC holds LU.a and LU.b on
+       every tile and block that places a mirror. diff_pair refuses an
+       array whose middle lies beyond 20 um of its ring.
+     - DRC in ``signoff run``, test_diff_pair.py

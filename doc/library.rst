@@ -365,6 +365,28 @@ subcircuit. Their parameters and limits are listed below.
      - bottom
      - name of the common bottom-plate net
      - BOT
+   * - mirror
+     - template
+     - nmos_hv_unit or pmos_hv_unit
+     - nmos_hv_unit
+   * - mirror
+     - counts
+     - two or more branch names mapped to stack counts, each even and from
+       2 to 16, and at most 16 in all
+     - none
+   * - mirror
+     - stack
+     - 1 to 16 units in series
+     - 1
+   * - mirror
+     - diode
+     - the name of one branch
+     - none
+   * - mirror
+     - rail
+     - VSS for nmos_hv_unit. For pmos_hv_unit a name other than VSS, which
+       also holds the n-well and the ring.
+     - VSS for nmos_hv_unit, none for pmos_hv_unit
    * - diff_pair
      - template
      - pmos_hv_unit or nmos_hv_unit
@@ -587,31 +609,6 @@ per level inside the pairs, where many stacks feed each net in parallel
 (24 GHz rectifier, section 3), and arrays of 1 by 4 and 2 by 2 cuts at its
 VSS and OUT stacks.
 
-4.6 diff_pair
--------------
-
-diff_pair places count units per side in ABBA groups. A group is two rows
-of four units, ABBA over BAAB, so that the units of side A and those of side
-B have their centroid at the group's centre. Side A drains DA and is gated
-by GA, and side B drains DB and is gated by GB. Each row ends in a dummy at
-both sides.
-
-Odd rows are mirrored as in mos_array, so that the two rows of a group face
-each other with their gates, and two groups face each other with their
-sources. The upper half of the array is the lower half turned by 180
-degrees with the sides swapped, units and wiring alike, so its units are
-placed MY and R180. Every shape of GA is then the half turn of a shape of
-GB, and every shape of DA the half turn of one of DB, and the two gates and
-the two drains carry equal capacitance by construction. The amplifier's
-CMRR rests on the two gates, which are its OTA input nets.
-
-Each gate and each drain rises through Via1 and Via2 at its contact and
-runs on Metal3 to the Metal2 strap of its net in its row. The gate straps
-lie between the drain row and the gate row, and the drain straps between
-the source row and the drain row. The source bars of two facing rows share
-one Metal2 bus, and the bus across the middle of the array is the source
-bus. Metal3 joins over the left dummies carry GA, DA and S, and their half
-turns over the right dummies carry GB, DB and S.
 4.6 mirror
 ----------
 
@@ -620,33 +617,8 @@ pmos_hv_unit. Each branch has a count of stacks in parallel, and each stack
 has the same number of units in series. The top drains of the diode branch
 sit on the common gate, so that branch's port is also the gate of every
 unit. The bottom sources sit on the rail. The lv units are refused, because
-their drain lies between two source strips. The parameters are listed
-below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 60 24
-
-   * - Parameter
-     - Range
-     - Default
-   * - template
-     - nmos_hv_unit or pmos_hv_unit
-     - nmos_hv_unit
-   * - counts
-     - two or more branch names mapped to stack counts, each even and from
-       2 to 16, and at most 16 in all
-     - none
-   * - stack
-     - 1 to 16 units in series
-     - 1
-   * - diode
-     - the name of one branch
-     - none
-   * - rail
-     - VSS for nmos_hv_unit. For pmos_hv_unit a name other than VSS, which
-       also holds the n-well and the ring.
-     - VSS for nmos_hv_unit, none for pmos_hv_unit
+their drain lies between two source strips. The parameters are listed in
+the table of section 4.
 
 Branch names and the rail must be plain SPICE names that differ in more
 than case. The node between units k and k+1 of stack i of branch B is the
@@ -678,25 +650,63 @@ Via1 in each row also ties the rail to the dummy's source bar and so to
 the ring. The branches' joins lie over the right dummies, the diode
 branch's first. The pins are on the joins.
 
-The shapes below are added for the kit's rules.
+Via1 on the gate and source bars sits on two tracks only, 3 and 17 of
+nmos_hv_unit and 3 and 11 of pmos_hv_unit, because a pad nearer a source or
+drain strip leaves a gap under M1.b. The units themselves carry drain bars
+as tall as a via pad, and ThickGateOx and NWell over the row ends
+(section 3).
+
+The ports are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 20 80
 
-   * - Shape
-     - Reason
-   * - Via1 on the gate and source bars at two tracks only, 3 and 17 of
-       nmos_hv_unit and 3 and 11 of pmos_hv_unit
-     - A pad nearer a source or drain strip leaves a gap under M1.b.
-   * - Metal1 around the top drain's Via1, out to the drain strip
-     - The pad stands taller than the drain bar, and the notch that it
-       leaves beside the strip is under M1.b.
-   * - One ThickGateOx sheet over a pmos_hv_unit array, 0.10 um past each
-       row end
-     - The pmosHV PCell draws its oxide as far past Activ as its NWell,
-       0.62 um (NW.c1), which is 0.10 um past the unit. The gap between the
-       overhangs of two rows is under the 0.86 um of TGO.e.
+   * - Port
+     - Description
+   * - one per branch
+     - Top drains of its stacks, and for the diode branch also every
+       gate. Metal3 join over the right dummies.
+   * - rail
+     - Bottom sources of every stack and the dummies' source bars. Metal3
+       join over the left dummies. For pmos_hv_unit also the n-well.
+
+Each unit is one line of the subcircuit, drain, gate, source and bulk, as
+in ``XMIN_0_1 IN_0_2 IN IN_0_1 VSS sg13_hv_nmos w=2u l=8u ng=1``.
+
+A PMOS mirror of pmos_hv_unit with A, B and C of 2, 4 and 2 stacks of
+three, diode B and rail VDD, passed the sign-off's DRC and LVS, the ring
+check and the antenna check as a tile in one run at commit 4f91142, built
+by a script outside the repository, which no committed test or tile
+repeats. The generator does not check latch-up distances. The
+sign-off's DRC holds LU.a and LU.b on the tile, and a block that places a
+taller or wider mirror must hold them on its own layout.
+
+4.7 diff_pair
+-------------
+
+diff_pair places count units per side in ABBA groups. A group is two rows
+of four units, ABBA over BAAB, so that the units of side A and those of side
+B have their centroid at the group's centre. Side A drains DA and is gated
+by GA, and side B drains DB and is gated by GB. Each row ends in a dummy at
+both sides.
+
+Odd rows are mirrored as in mos_array, so that the two rows of a group face
+each other with their gates, and two groups face each other with their
+sources. The upper half of the array is the lower half turned by 180
+degrees with the sides swapped, units and wiring alike, so its units are
+placed MY and R180. Every shape of GA is then the half turn of a shape of
+GB, and every shape of DA the half turn of one of DB, and the two gates and
+the two drains carry equal capacitance by construction. The amplifier's
+CMRR rests on the two gates, which are its OTA input nets.
+
+Each gate and each drain rises through Via1 and Via2 at its contact and
+runs on Metal3 to the Metal2 strap of its net in its row. The gate straps
+lie between the drain row and the gate row, and the drain straps between
+the source row and the drain row. The source bars of two facing rows share
+one Metal2 bus, and the bus across the middle of the array is the source
+bus. Metal3 joins over the left dummies carry GA, DA and S, and their half
+turns over the right dummies carry GB, DB and S.
 
 The ports are listed below.
 
@@ -739,54 +749,51 @@ sides over its whole height (section 3), so the rows of the array end in
 one straight edge of each layer and leave no gap between them.
 
 A pair of nmos_hv_unit and a pmos_hv_unit pair with its well on W, each of
-8 units per side in four rows inside its ring, passed DRC and LVS in one
-sign-off run outside the tile list, which no committed test repeats.
-   :widths: 20 80
+8 units per side in four rows inside its ring, passed the sign-off's DRC
+and LVS, the ring check and the antenna check in one run at commit
+4f91142, outside the tile list, which no committed test repeats.
 
-   * - Port
-     - Description
-   * - one per branch
-     - Top drains of its stacks, and for the diode branch also every
-       gate. Metal3 join over the right dummies.
-   * - rail
-     - Bottom sources of every stack and the dummies' source bars. Metal3
-       join over the left dummies. For pmos_hv_unit also the n-well.
+The smallest pair that diff_pair draws has 8 units per side. A pair of 6
+units per side, a quarter of the amplifier's input pair, cannot be both
+common centroid and its own half turn with the sides swapped. In two rows
+of six, the half turn puts the centroid of side A at the sum of A's column
+positions in the first row over three, which cannot reach the middle, 2.5.
+In four rows of three the row positions fail in the same way.
 
-Each unit is one line of the subcircuit, drain, gate, source and bulk, as
-in ``XMIN_0_1 IN_0_2 IN IN_0_1 VSS sg13_hv_nmos w=2u l=8u ng=1``.
+4.8 pr_pair
+-----------
 
-tile_nmos_hv_mirror is the amplifier's NMOS load of one side with its
-mirror, nmos_hv_unit with IN and OUT of four stacks of four, diode IN, in a
-p ring on VSS. Its ring's ties span 59.52 by 31.92 um, and its outline
-59.58 by 31.98 um. The results of ``signoff run signoff/tiles.toml``,
-``make rings`` and ``make antenna`` on it at commit 8c5ff16 are listed
-below.
+pr_pair draws the pseudo-resistor of the amplifier, two pmos_hv_pr units in
+series and back to back. It takes no parameter. Unit A lies mirrored under
+unit B, so that the two source bars face each other across the middle line
+and one Metal1 plate joins them. That plate is the middle node M, which is
+also the n-well of both units, and it meets the n ring at both ends of the
+middle line. A Metal3 link joins the two gate bars into G. A and B are the
+drains, at the outer edges.
+
+The ports are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 75
+   :widths: 15 85
 
-   * - Check
-     - Result
-   * - DRC
-     - No violation, latch-up rules LU.a and LU.b included
-   * - LVS
-     - 32 devices and 3 ports match
-   * - Area
-     - 1905.4 um²
-   * - Extraction
-     - 137.5 fF of wiring
-   * - Ring check
-     - PASS, p on VSS (1 hole)
-   * - Antenna rules
-     - PASS, 31 rules, 0 violations
+   * - Port
+     - Description
+   * - A
+     - Drain of unit A. Metal1 drain strip of the lower unit.
+   * - B
+     - Drain of unit B. Metal1 drain strip of the upper unit.
+   * - M
+     - Sources of both units, their n-well and the ring
+   * - G
+     - Gates of both units. Metal3 link between the gate bars.
 
-A PMOS mirror of pmos_hv_unit with A, B and C of 2, 4 and 2 stacks of
-three, diode B and rail VDD, passed the same DRC, LVS, ring and antenna
-checks as a tile in one run on a working copy, which no committed test or
-tile repeats. The generator does not check latch-up distances. The
-sign-off's DRC holds LU.a and LU.b on the tile, and a block that places a
-taller or wider mirror must hold them on its own layout.
+The subcircuit holds ``XMA A G M M`` and ``XMB B G M M``, each sg13_hv_pmos
+of 0.3 by 10 um and one finger. With the well on M, the leakage of the
+n-well to the substrate lands on the middle node and not on the node at
+either end. A and B are mirror images about the middle line, so the two
+units see the same surroundings without dummies, and the ring alone holds
+LU.a and LU.b.
 
 5 Tiles
 =======
@@ -797,7 +804,8 @@ PMOS tile in an n ring of width 2 with its NWell. The tiles that carry a
 dummy tie each dummy's source bar to the ring on Metal1. A capacitor tile
 has no ring, since nothing in it touches the substrate. The tiles are
 listed below, with the cell area that ``signoff run signoff/tiles.toml``
-reported at commit 98fd487.
+reported at commit 98fd487 for the lv and capacitor tiles and at commit
+4f91142 for the hv tiles.
 
 .. list-table::
    :header-rows: 1
@@ -849,10 +857,28 @@ reported at commit 98fd487.
      - cap_array, OUT of 16 units, plain, rows 4, no dummies, bottom VSS.
        C_STR of the rectifier, about 1.9 pF.
      - 2650
+   * - tile_pmos_hv_unit
+     - One pmos_hv_unit with its pins G, D and S, in an n ring on W
+     - 127.61
+   * - tile_nmos_hv_unit
+     - One nmos_hv_unit with its pins G, D and S, in a p ring on VSS
+     - 63.922
+   * - tile_pmos_hv_array8
+     - mos_array of pmos_hv_unit, count 8, rows 2, dummies, n ring on W.
+       The count of the amplifier's tail.
+     - 974.94
+   * - tile_pmos_hv_pr_pair
+     - pr_pair, n ring on M. The pseudo-resistor of the amplifier.
+     - 107.14
    * - tile_pmos_hv_dpair24
      - diff_pair of pmos_hv_unit, count 24 per side, rows 4, six ABBA
        groups, n ring on S. The input pair of the amplifier.
      - 4057.4
+   * - tile_nmos_hv_mirror
+     - mirror of nmos_hv_unit, IN and OUT of four stacks of four, diode
+       IN, p ring on VSS. The amplifier's NMOS load of one side, 8/32 as
+       four units of 2/8 in series by four in parallel, with its mirror.
+     - 1905.4
 
 The pictures below show each tile with the kit's layer colours, every
 hierarchy level drawn, and the tile's own port labels. doc/render_tiles.py
@@ -945,15 +971,61 @@ on OUT.
    :width: 70%
    :alt: tile_cap_cstr layout
 
+tile_pmos_hv_unit shows the one finger of 8 by 5 um with the source strip
+at the left, the drain strip and its bar at the right, the source bar below
+and the gate bar above, in an n ring on W.
+
+.. image:: tiles/tile_pmos_hv_unit.png
+   :width: 45%
+   :alt: tile_pmos_hv_unit layout
+
+tile_nmos_hv_unit shows the unit of 2 by 8 um in a p ring.
+
+.. image:: tiles/tile_nmos_hv_unit.png
+   :width: 70%
+   :alt: tile_nmos_hv_unit layout
+
+tile_pmos_hv_array8 shows two rows of four hv units between their dummies,
+gates facing in the middle, with the Metal3 joins over the dummies.
+
+.. image:: tiles/tile_pmos_hv_array8.png
+   :width: 70%
+   :alt: tile_pmos_hv_array8 layout
+
+tile_pmos_hv_pr_pair shows unit A below and unit B above, their source bars
+joined into M along the middle line, the Metal3 gate link at the left and
+the drains A and B at the right.
+
+.. image:: tiles/tile_pmos_hv_pr_pair.png
+   :width: 70%
+   :alt: tile_pmos_hv_pr_pair layout
+
+tile_pmos_hv_dpair24 shows four rows of twelve units between their dummies,
+the source bus across the middle, and the joins of GA, DA and S at the left
+and of GB, DB and S at the right.
+
+.. image:: tiles/tile_pmos_hv_dpair24.png
+   :width: 100%
+   :alt: tile_pmos_hv_dpair24 layout
+
+tile_nmos_hv_mirror shows eight rows, each a stack of four units between
+two dummies, the VSS join over the left dummies and the joins of IN and OUT
+over the right dummies.
+
+.. image:: tiles/tile_nmos_hv_mirror.png
+   :width: 100%
+   :alt: tile_nmos_hv_mirror layout
+
 6 Sign-off status
 =================
 
 ``signoff run signoff/tiles.toml`` checks every tile by DRC with the kit's
 deck, LVS through Magic and netgen, and parasitic extraction. The balance
-bench drives each cross-coupled net of the extracted cross-pair tiles alone
-and compares their capacitances. The caps bench measures the capacitor
-tiles (section 7). The results of the run at commit 98fd487 are listed
-below.
+bench drives each cross-coupled net of the extracted cross-pair tiles alone,
+and each gate net of the diff-pair tile, and compares their capacitances.
+The caps bench measures the capacitor tiles (section 7), and the hv bench
+the hv gate and the pseudo-resistor (section 8). The results of the run at
+commit 4f91142 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -963,28 +1035,44 @@ below.
      - Result
      - Status
    * - DRC
-     - Twelve of twelve tiles clean, latch-up rules LU.a and LU.b included
+     - 18 of 18 tiles clean, latch-up rules LU.a and LU.b included
      - pass
    * - LVS
-     - Ten of twelve tiles match. tile_pring and tile_nring are open.
+     - 16 of 18 tiles match. tile_pring and tile_nring are open.
      - open
    * - Extraction
-     - Twelve of twelve tiles extracted
+     - 18 of 18 tiles extracted
      - pass
    * - xpair_balance
      - 0 fF difference at every corner against a limit of 1.0 fF.
        tile_nmos_xpair8 carries 47.38 fF on each net at tt, and
        tile_pmos_xpair16 81.06 fF, plates included.
      - pass
+   * - xpair_symmetry
+     - 0 fF at every corner against 0.1 fF, and the goal on xpair_balance
+       met
+     - pass
+   * - dpair_gate_balance
+     - 0 fF difference between GA and GB of tile_pmos_hv_dpair24 at every
+       corner against 1.0 fF, and its goal met. Each gate carries
+       1868.19 fF at tt, 1881.78 fF at slow_hot and 1859.89 fF at
+       fast_cold.
+     - pass
    * - Capacitor rows
      - The five rows of section 7 met at every corner
      - pass
+   * - hv rows
+     - The four rows of section 8 met
+     - pass
+   * - Fault xpair_swapped_unit
+     - Caught by xpair_symmetry
+     - pass
    * - Ring check
-     - Twelve of twelve tiles pass ``make rings`` (section 6.1)
+     - 18 of 18 tiles and the rectifier pass ``make rings`` (section 6.1)
      - pass
    * - Antenna rules
-     - Twelve of twelve tiles clean on the kit's antenna deck,
-       ``make antenna`` at commit b88a17c (section 6.2)
+     - 18 of 18 tiles and the rectifier clean on the kit's antenna deck,
+       ``make antenna`` (section 6.2)
      - pass
 
 The LVS of tile_pring and of tile_nring is open in signoff/pending. The
@@ -1104,7 +1192,7 @@ compare it with the schematic. It requires one contact on a ring, not a
 contact on every tie. Ties in isolated p-wells, and rings closed on a
 metal other than Metal1, are not recognised.
 
-``make rings`` at commit 98fd487 printed the lines below. It checks the
+``make rings`` at commit 4f91142 printed the lines below. It checks the
 rectifier's layout too.
 
 .. code-block:: text
@@ -1121,8 +1209,14 @@ rectifier's layout too.
    tile_cap_pair        PASS  no tie and no transistor, so no ring is needed
    tile_cap_binary      PASS  no tie and no transistor, so no ring is needed
    tile_cap_cstr        PASS  no tie and no transistor, so no ring is needed
+   tile_pmos_hv_unit    PASS  rings: n on W (1 hole)
+   tile_nmos_hv_unit    PASS  rings: p on VSS (1 hole)
+   tile_pmos_hv_array8  PASS  rings: n on W (1 hole)
+   tile_pmos_hv_pr_pair PASS  rings: n on M (1 hole)
+   tile_pmos_hv_dpair24 PASS  rings: n on S (1 hole)
+   tile_nmos_hv_mirror  PASS  rings: p on VSS (1 hole)
    rectifier            PASS  rings: p on VSS (1 hole), n on OUT (1 hole)
-   RINGS PASS: 13 of 13 cells pass
+   RINGS PASS: 19 of 19 cells pass
 
 6.2 Antenna check
 -----------------
@@ -1170,7 +1264,7 @@ a violation is printed with the runner's status as well. Ant.b and Ant.e
 are cumulative, so one gate over its limit on Metal2 is also reported for
 each metal above.
 
-``make antenna`` at commit b88a17c printed the lines below.
+``make antenna`` at commit 4f91142 printed the lines below.
 
 .. code-block:: text
 
@@ -1186,8 +1280,14 @@ each metal above.
    tile_cap_pair        PASS  31 rules, 0 violations
    tile_cap_binary      PASS  31 rules, 0 violations
    tile_cap_cstr        PASS  31 rules, 0 violations
+   tile_pmos_hv_unit    PASS  31 rules, 0 violations
+   tile_nmos_hv_unit    PASS  31 rules, 0 violations
+   tile_pmos_hv_array8  PASS  31 rules, 0 violations
+   tile_pmos_hv_pr_pair PASS  31 rules, 0 violations
+   tile_pmos_hv_dpair24 PASS  31 rules, 0 violations
+   tile_nmos_hv_mirror  PASS  31 rules, 0 violations
    rectifier            PASS  31 rules, 0 violations
-   ANTENNA PASS: 13 of 13 layouts pass
+   ANTENNA PASS: 19 of 19 layouts pass
 
 A copy of tile_nmos_unit with 60 um2 of Metal2 added on its gate, through
 one Via1 on the G strap, fails. Its two fingers hold 0.26 um2 of gate, so
@@ -1285,3 +1385,117 @@ The wiring of a binary capacitor does not grow with its count. C0 carries
 reads 14.8 % high per unit against C4. A block that needs these weights to
 better than that must add wiring in proportion to the count or trim the
 small capacitors, and its own bench must hold the result.
+
+8 hv hand checks
+================
+
+The hv bench (benches/tiles/hv.sp) runs on the extracted tiles at every
+corner, and its post script (benches/tiles/hv.py) compares each figure with
+a hand figure. Its rows are the library's own in signoff/tiles.toml. The
+figures below come from ``signoff run signoff/tiles.toml`` at commit
+4f91142.
+
+8.1 Gate of the hv unit
+-----------------------
+
+The bench holds the gate of tile_pmos_hv_unit at -vdd_hv against drain,
+source and well at 0 V, which inverts the channel, and reads the gate's
+capacitance at 1 MHz. The hand figure is Cox W L. The post script reads the
+oxide thickness toxo and permittivity epsroxo of the sg13_hv_pmos card in
+the kit's sg13g2_moshv_parm.lib, and the deck prints the corner's factor on
+toxo. At tt, 3.9 times 8.854e-12 F/m over 6.945 nm gives 4.972 fF/um², and
+the unit's 8 by 5 um give 198.9 fF. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - toxo factor
+     - Cox W L (fF)
+     - Extracted (fF)
+     - gate_vs_hand
+   * - tt
+     - 1.00
+     - 198.89
+     - 180.21
+     - 0.906
+   * - slow_hot
+     - 1.04
+     - 191.24
+     - 173.66
+     - 0.908
+   * - fast_cold
+     - 0.96
+     - 207.17
+     - 186.81
+     - 0.902
+
+The row hv_gate_hand holds the ratio from 0.85 to 1.05 at every corner. The
+inverted channel holds its charge a little below the oxide and the poly
+gate depletes, which takes about 12 % off Cox W L in the card. The device
+alone in a plain ngspice run at tt read 0.877 of Cox W L, and the 5.7 fF
+of extracted wiring brings the tile to 0.906. The card's overlap terms add
+less than 0.5 %. A factor of 2 in oxide or area moves the ratio to about
+0.45 or 1.8.
+
+The same model gives one unit 69.89 fF at tt with all its terminals at
+0 V, in a plain ngspice run of the device alone. The 24 units of a side of
+tile_pmos_hv_dpair24 then hold 1677.4 fF, and the 1868.19 fF that the
+balance bench reads on GA leaves 190.8 fF, about 10 %, for the wiring of
+the gate net.
+
+8.2 Pseudo-resistor unit
+------------------------
+
+The bench drives A of tile_pmos_hv_pr_pair while B and M sit at 0 V, so
+that unit B is shorted and the current at A is that of unit A alone. Its
+gate sits 0, 0.2 and 0.4 V above its source M. The unit's terohms and
+femtofarads put its corner near 1 Hz, so the resistance is the inverse of
+the real part of the admittance at 1 mHz. The solver's abstol and gmin are
+1e-22, far below the femtoamperes per millivolt that the unit carries.
+
+The reference figures are those of the kit's model for the schematic unit
+of 0.3 by 10 um with source and well joined, at ss and 85 C, 1.7, 10.8 and
+12.7 TOhm. They are chords over plus and minus 10 mV. A plain ngspice run
+of the schematic unit at ss and 85 C gave 1.724, 10.78 and 12.75 TOhm as
+such chords, and 1.608, 10.40 and 12.38 TOhm as the slope at zero, both at
+1 mHz and from two DC points of plus and minus 1 mV. The unit conducts less
+at -10 mV than at +10 mV, so the slope at zero reads 2.5 to 5.5 % under
+the chord. Magic gives the extracted unit's drain 0.102 um² and 1.28 um,
+the same junction as the schematic device, and the extracted unit reads the
+schematic's slope to five digits. The figures at slow_hot are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Gate above M
+     - Extracted (TOhm)
+     - Model chord (TOhm)
+     - Ratio
+   * - 0 V
+     - 1.608
+     - 1.7
+     - 0.946
+   * - 0.2 V
+     - 10.40
+     - 10.8
+     - 0.963
+   * - 0.4 V
+     - 12.38
+     - 12.7
+     - 0.975
+
+The rows pr_unit_gate_at_source, pr_unit_gate_200mv and pr_unit_gate_400mv
+hold each ratio from 0.9 to 1.1 at slow_hot alone, the corner of the
+model's figures, so a factor of 2 fails.
+
+The bench prints the resistances at the other corners too, and no row
+holds them. They are 41.8, 658 and 802 TOhm at tt and 518, 995 and
+999 TOhm at fast_cold. The PSP model adds a fixed 1e-15 S from drain to
+source, so no simulated unit exceeds 1000 TOhm, and the figures at
+fast_cold sit on that floor. At slow_hot the floor lowers the 0.4 V figure
+by 1.2 %. Magic extracts no diode from the n-well on M to the substrate,
+only 1.17 fF, so the well's leakage onto M is not simulated and is the
+amplifier's to budget from the well's area.

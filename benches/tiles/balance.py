@@ -5,7 +5,6 @@
 import math
 import re
 import sys
-from pathlib import Path
 
 from runlog import LogError, log_path
 

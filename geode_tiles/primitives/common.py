@@ -2,14 +2,16 @@
 #  common.py  --  shared parts of the primitive generators
 # ============================================================================
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin
+from laygo2.object.physical import Pin, Rect
 
 from ..tech import technology
 from ..tech.cells import LIBNAME
+from ..tech.kit import um
 
 MAX_COUNT = 256             # units in one primitive
 MAX_ROWS  = 16
@@ -114,3 +116,12 @@ class Router:
 
     def metal3(self, x, y0, y1):
         return self.design.route(grid=self.m2m3, mn=[self.mn(self.m2m3, x, y0), self.mn(self.m2m3, x, y1)])
+
+
+def metal2_stub(router, x, y):
+    """A Metal2 piece long enough for the layer's minimum area."""
+    rules = router.tech.rules
+    width = um(rules["Mn_a"])
+    length = um(math.ceil(rules["Mn_d"] / rules["Mn_a"] * 100 - 1e-9) / 100)
+    return Rect(xy=np.array([[x - length // 2, y - width // 2], [x + length // 2, y + width // 2]]),
+                layer=["Metal2", "drawing"])

@@ -2,8 +2,6 @@
 #  cross_pair.py  --  cross-coupled pair in interleaved ABBA columns
 # ============================================================================
 
-import math
-
 import numpy as np
 from laygo2.object.physical import Rect
 
@@ -11,8 +9,8 @@ from ..tech import technology
 from ..tech.grids import WIRES
 from ..tech.kit import um
 from ..tech.vias import pad_size, stack_boxes
-from .common import (LV_UNITS, MAX_COUNT, MAX_ROWS, Generated, Router, mos_kind, mos_line, new_design, pin, subckt,
-                     whole_number)
+from .common import (LV_UNITS, MAX_COUNT, MAX_ROWS, Generated, Router, metal2_stub, mos_kind, mos_line, new_design,
+                     pin, subckt, whole_number)
 from .mos_array import UnitFrame, place_units
 
 NETS = ["OP", "ON", "S"]
@@ -81,7 +79,7 @@ def layout(template, count, rows, source, plates, design, tech):
         y_gate = frame.y(row, geometry.gate_row)
         router.via1(x, y_gate)
         router.via2(x, y_gate)
-        design.append(_metal2_stub(router, x, y_gate))
+        design.append(metal2_stub(router, x, y_gate))
         router.metal3(x, y_gate, strap_y(gate, row))
         router.via2(x, strap_y(gate, row))
         straps[(gate, row)].append(x)
@@ -177,15 +175,6 @@ def draw_plates(design, frame, rows, strap_y, strap_span, feeds, tech):
     for layer, (x0, y0, x1, y1) in shapes:
         design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"]))
     return plates
-
-
-def _metal2_stub(router, x, y):
-    """A Metal2 piece long enough for the layer's minimum area."""
-    rules = router.tech.rules
-    width = um(rules["Mn_a"])
-    length = um(math.ceil(rules["Mn_d"] / rules["Mn_a"] * 100 - 1e-9) / 100)
-    return Rect(xy=np.array([[x - length // 2, y - width // 2], [x + length // 2, y + width // 2]]),
-                layer=["Metal2", "drawing"])
 
 
 def netlist(name, template, count, well, source, tech):

@@ -8,8 +8,8 @@ from laygo2.object.physical import Rect
 from ..tech import technology
 from ..tech.grids import TAP_X, TAP_Y, WIRES
 from ..tech.kit import to_um
-from .common import MAX_COUNT, MAX_ROWS, Generated, Router, mos_kind, mos_line, new_design, pin, subckt, whole_number
-from .cross_pair import _metal2_stub
+from .common import (MAX_COUNT, MAX_ROWS, Generated, Router, metal2_stub, mos_kind, mos_line, new_design, pin, subckt,
+                     whole_number)
 from .guard_ring import NET
 from .mos_array import UnitFrame
 
@@ -135,7 +135,7 @@ def emit(design, router, kind, values):
     elif kind == "metal3":
         router.metal3(*values)
     elif kind == "stub":
-        design.append(_metal2_stub(router, *values))
+        design.append(metal2_stub(router, *values))
     else:
         layer, (x0, y0, x1, y1) = values
         design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"]))
@@ -150,7 +150,6 @@ def layout(template, count, rows, well, design, tech):
     kind = mos_kind("diff_pair", template)
     per_row = 2 * count // rows
     frame = TurnedFrame(tech, unit, per_row + 2, rows)
-    geometry = frame.geometry
     tracks = Tracks(frame)
     router = Router(design, tech)
     width, height = frame.columns * frame.width, rows * frame.height

@@ -135,7 +135,6 @@ def layout(template, order, stack, rail, diode, design, tech):
     tracks = via_tracks(geometry, tech.rules)
     drain_row = geometry.drain_rows[len(geometry.drain_rows) // 2]
     half = um(geometry.contact) // 2
-    pad = um(geometry.pad_half)
 
     # joins over the dummies
     outputs = [diode] + [name for name in dict.fromkeys(order) if name != diode]
@@ -145,7 +144,6 @@ def layout(template, order, stack, rail, diode, design, tech):
 
     # links along each stack
     drain_left = um(geometry.offset_x + geometry.strips_x[1])
-    drain_right = drain_left + um(geometry.contact)
     source_right = um(geometry.offset_x + geometry.strips_x[0] + geometry.contact)
     link = link_row(geometry)
     for row in range(len(order)):

@@ -2,7 +2,7 @@
 
 geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier.
 
-The work stands at step 3 of the first release, whose steps are listed in doc/design_review.rst, section 1. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the cmim unit, mos_array, cross_pair with its Metal5 plates, cap_array, via stacks and the p and n guard rings, signed off tile by tile. The rectifier is drawn from the library by its layout generator and signed off at every corner by the pce24 bench on the project's netlist of its layout (doc/rectifier.rst). The finger study chose the lv unit of two 1 um fingers and settled that sign-off model (doc/finger_study.rst). The pce60 bench prints the rectifier's PCE at 60 GHz for the stretch row. The rectifier's corner crossings are run outside CI, and the kit's antenna deck runs on every layout in CI. The amplifier is not built yet.
+The work stands at step 4 of the first release, whose steps are listed in doc/design_review.rst, section 1. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the hv input, load and pseudo-resistor units, the cmim unit, mos_array, cross_pair with its Metal5 plates, mirror with stacked units, diff_pair, the pseudo-resistor pair, cap_array, via stacks and the p and n guard rings, signed off tile by tile. The rectifier is drawn from the library by its layout generator and signed off at every corner by the pce24 bench on the project's netlist of its layout (doc/rectifier.rst). The finger study chose the lv unit of two 1 um fingers and settled that sign-off model (doc/finger_study.rst). The pce60 bench prints the rectifier's PCE at 60 GHz for the stretch row. The rectifier's corner crossings are run outside CI, and the kit's antenna deck runs on every layout in CI. The amplifier is not built yet.
 
 ## 1 Commands
 
@@ -52,7 +52,7 @@ The folders are listed below.
 | Path | Holds |
 |---|---|
 | `geode_tiles/tech` | layer table, rule values, PCell loader, grids, unit-cell templates, via stacks, `units.toml` |
-| `geode_tiles/primitives` | mos_array, cross_pair, guard_ring, cap_array |
+| `geode_tiles/primitives` | mos_array, cross_pair, mirror, diff_pair, pr_pair, guard_ring, cap_array |
 | `geode_tiles/export.py` | laygo2 design to KLayout layout and GDS |
 | `geode_tiles/tiles.py`, `geode_tiles/build.py` | tile cells and their build |
 | `geode_tiles/rings.py` | ring check of the built tiles |
@@ -60,8 +60,7 @@ The folders are listed below.
 | `geode_tiles/gate_model.py` | GatPoly resistance added to an extracted netlist |
 | `blocks/rectifier`, `blocks/xschemrc` | rectifier schematic, symbol and layout generator, xschem set-up |
 | `geode_tiles/block.py` | placement of primitives in a block and its upper-metal wiring |
-| `benches/tiles` | the balance bench of the cross-coupled pairs and the caps bench of the capacitor tiles |
-| `benches/tiles/hv.sp`, `benches/tiles/hv.py` | the hv bench, with the gate capacitance of the hv unit against Cox W L of the kit's card and the pseudo-resistor unit's resistance at slow_hot against the kit model's figures |
+| `benches/tiles` | the balance bench of the cross-coupled pairs and the diff pair's gates, the caps bench of the capacitor tiles, and the hv bench of the hv gate against Cox W L of the kit's card and of the pseudo-resistor unit's resistance at slow_hot against the kit model's figures |
 | `benches/rectifier` | the pce24 bench with its drive search at 24 and 60 GHz, the secondary sweep, the wiring hand checks, the finger study, the unit gate figures and the configuration of the corner crossings |
 | `signoff` | configurations, locked limits, cell lists read alone by extraction, pending items |
 | `tests`, `tests/cases`, `tests/faults` | pytest tests, their own inputs, fault patches |
@@ -73,7 +72,7 @@ The documents are in `doc/` and cite each other by title and section. They are l
 
 | File | Title | Content |
 |---|---|---|
-| `doc/library.rst` | Tile library | grids, templates, primitives and tiles with their pictures, and the ring and capacitance checks |
+| `doc/library.rst` | Tile library | grids, templates, primitives and tiles with their pictures, and the ring, antenna, capacitance and hv checks |
 | `doc/rectifier.rst` | 24 GHz rectifier | the rectifier's ports, layout, sign-off figures, extracted wiring and corner crossings |
 | `doc/rectifier_bench.rst` | Rectifier bench | the pce24 bench, its drive search and its checks of the balun and the source |
 | `doc/finger_study.rst` | Finger study of the lv unit | the chosen unit and the sign-off model, the gate figures of the lv units against hand figures, the PCE of each finger width, the pair sizes and the rectifier at 60 GHz |
