@@ -71,39 +71,10 @@ def unit_tile(template):
     return build
 
 
-def array_tile(template, count, rows):
+def ringed_tile(primitive, **parameters):
+    """A primitive with fixed parameters inside its guard ring."""
     def build(name, tech):
-        generated = mos_array(template, count=count, rows=rows, dummies=True,
-                              design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
-        return _with_ring(name, generated, tech)
-    return build
-
-
-def cross_pair_tile(template, count, rows, plates):
-    def build(name, tech):
-        generated = cross_pair(template, count=count, rows=rows, plates=plates,
-                               design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
-        return _with_ring(name, generated, tech)
-    return build
-
-
-def pr_pair_tile(name, tech):
-    generated = pr_pair(design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
-    return _with_ring(name, generated, tech)
-
-
-def diff_pair_tile(template, count, rows):
-    def build(name, tech):
-        generated = diff_pair(template, count=count, rows=rows, design=Design(name=name, libname=LIBNAME), name=name,
-                              tech=tech)
-        return _with_ring(name, generated, tech)
-    return build
-
-
-def mirror_tile(template, counts, stack, diode):
-    def build(name, tech):
-        generated = mirror(template, counts=counts, stack=stack, diode=diode,
-                           design=Design(name=name, libname=LIBNAME), name=name, tech=tech)
+        generated = primitive(design=Design(name=name, libname=LIBNAME), name=name, tech=tech, **parameters)
         return _with_ring(name, generated, tech)
     return build
 
@@ -142,12 +113,12 @@ def cap_tile(capacitors, order, dummies, bottom, rows):
 
 BUILDERS = {
     "tile_nmos_unit":       unit_tile("nmos_lv_unit"),
-    "tile_nmos_array8":     array_tile("nmos_lv_unit", 8, 1),
-    "tile_nmos_array16":    array_tile("nmos_lv_unit", 16, 2),
-    "tile_nmos_xpair8":     cross_pair_tile("nmos_lv_unit", 8, 2, True),
+    "tile_nmos_array8":     ringed_tile(mos_array, template="nmos_lv_unit", count=8, rows=1),
+    "tile_nmos_array16":    ringed_tile(mos_array, template="nmos_lv_unit", count=16, rows=2),
+    "tile_nmos_xpair8":     ringed_tile(cross_pair, template="nmos_lv_unit", count=8, rows=2, plates=True),
     "tile_pring":           ring_tile("p", "VSS"),
     "tile_pmos_unit":       unit_tile("pmos_lv_unit"),
-    "tile_pmos_xpair16":    cross_pair_tile("pmos_lv_unit", 16, 4, True),
+    "tile_pmos_xpair16":    ringed_tile(cross_pair, template="pmos_lv_unit", count=16, rows=4, plates=True),
     "tile_nring":           ring_tile("n", "W"),
     "tile_cmim_unit":       cmim_unit_tile,
     "tile_cap_pair":        cap_tile({"A": 8, "B": 8}, "common_centroid", True, "BOT", 4),
@@ -155,10 +126,11 @@ BUILDERS = {
     "tile_cap_cstr":        cap_tile({"OUT": 16}, "plain", False, "VSS", 4),
     "tile_pmos_hv_unit":    unit_tile("pmos_hv_unit"),
     "tile_nmos_hv_unit":    unit_tile("nmos_hv_unit"),
-    "tile_pmos_hv_array8":  array_tile("pmos_hv_unit", 8, 2),
-    "tile_pmos_hv_pr_pair": pr_pair_tile,
-    "tile_pmos_hv_dpair24": diff_pair_tile("pmos_hv_unit", 24, 4),
-    "tile_nmos_hv_mirror":  mirror_tile("nmos_hv_unit", {"IN": 4, "OUT": 4}, 4, "IN"),
+    "tile_pmos_hv_array8":  ringed_tile(mos_array, template="pmos_hv_unit", count=8, rows=2),
+    "tile_pmos_hv_pr_pair": ringed_tile(pr_pair),
+    "tile_pmos_hv_dpair24": ringed_tile(diff_pair, template="pmos_hv_unit", count=24, rows=4),
+    "tile_nmos_hv_mirror":  ringed_tile(mirror, template="nmos_hv_unit", counts={"IN": 4, "OUT": 4}, stack=4,
+                                        diode="IN"),
 }
 
 

@@ -79,3 +79,14 @@ def tiles(tmp_path_factory, tech):
         layout = export(design, gds, tech)
         built[name] = Tile(name=name, gds=gds, spice=spice, layout=layout)
     return built
+
+
+def subckt_ports(spice):
+    header = [line for line in spice.splitlines() if line.startswith(".subckt")]
+    assert len(header) == 1, spice
+    return header[0].split()[2:]
+
+
+def devices(spice):
+    """(drain, gate, source, bulk) of every transistor line."""
+    return [tuple(line.split()[1:5]) for line in spice.splitlines() if line.startswith("X")]

@@ -268,33 +268,21 @@ def test_tile_with_bare_on_port(tmp_path):
 #  Deck coverage
 # ----------------------------------------------------------------------------
 
-def test_deck_measures_every_cross_pair(tiles):
-    pairs = [name for name, tile in tiles.items() if {"OP", "ON"} <= set(tile.ports)]
-    assert sorted(pairs) == ["tile_nmos_xpair8", "tile_pmos_xpair16"]
+@pytest.mark.parametrize("nets, expected", [
+    (("op", "on"), ["tile_nmos_xpair8", "tile_pmos_xpair16"]),
+    (("ga", "gb"), [DPAIR]),
+])
+def test_deck_measures_every_pair(tiles, nets, expected):
+    pairs = sorted(name for name, tile in tiles.items() if {net.upper() for net in nets} <= set(tile.ports))
+    assert pairs == expected
     deck = DECK.read_text()
     for name in pairs:
         ports = len(tiles[name].ports)
-        for net in ("op", "on"):
+        for net in nets:
             instance = re.search(rf"(?m)^X{name}_{net}\s+(.*)$", deck)
             assert instance, f"{name} {net.upper()} is not instantiated"
+
             # driven net alone, others grounded
-            driven = tiles[name].ports.index(net.upper())
-            nodes = ["0"] * ports
-            nodes[driven] = f"{name}_{net}"
-            assert instance[1].split() == nodes + [name]
-            assert re.search(rf"(?m)^let {name}_{net}_ff\s*=\s*abs\(imag\(i\(v{name}_{net}\)\)\)", deck)
-            assert re.search(rf"(?m)^print .*\b{name}_{net}_ff\b", deck)
-
-
-def test_deck_measures_every_diff_pair(tiles):
-    pairs = [name for name, tile in tiles.items() if {"GA", "GB"} <= set(tile.ports)]
-    assert pairs == [DPAIR]
-    deck = DECK.read_text()
-    for name in pairs:
-        ports = len(tiles[name].ports)
-        for net in ("ga", "gb"):
-            instance = re.search(rf"(?m)^X{name}_{net}\s+(.*)$", deck)
-            assert instance, f"{name} {net.upper()} is not instantiated"
             driven = tiles[name].ports.index(net.upper())
             nodes = ["0"] * ports
             nodes[driven] = f"{name}_{net}"

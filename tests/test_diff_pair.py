@@ -7,6 +7,7 @@ from collections import Counter
 
 import klayout.db as db
 import pytest
+from conftest import devices, subckt_ports
 
 from geode_tiles.primitives import diff_pair
 from geode_tiles.primitives.common import MAX_COUNT, MAX_ROWS
@@ -22,17 +23,6 @@ IMAGES  = [("GA", "GB"), ("DA", "DB"), ("S", "S")]
 # ----------------------------------------------------------------------------
 #  Helpers
 # ----------------------------------------------------------------------------
-
-def subckt_ports(spice):
-    header = [line for line in spice.splitlines() if line.startswith(".subckt")]
-    assert len(header) == 1, spice
-    return header[0].split()[2:]
-
-
-def devices(spice):
-    """(drain, gate, source, bulk) of every transistor line."""
-    return [tuple(line.split()[1:5]) for line in spice.splitlines() if line.startswith("X")]
-
 
 def half_turn(layout):
     box = layout.top_cell().bbox()

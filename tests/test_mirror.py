@@ -9,6 +9,7 @@ from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
+from conftest import devices, subckt_ports
 
 from geode_tiles.export import export
 from geode_tiles.primitives import mirror
@@ -25,17 +26,6 @@ MODULE = importlib.import_module("geode_tiles.primitives.mirror")
 # ----------------------------------------------------------------------------
 #  Helpers
 # ----------------------------------------------------------------------------
-
-def subckt_ports(spice):
-    header = [line for line in spice.splitlines() if line.startswith(".subckt")]
-    assert len(header) == 1, spice
-    return header[0].split()[2:]
-
-
-def devices(spice):
-    """(drain, gate, source, bulk) of every transistor line."""
-    return [tuple(line.split()[1:5]) for line in spice.splitlines() if line.startswith("X")]
-
 
 def read_layout(tech, design, folder):
     path = folder / f"{design.cellname}.gds"

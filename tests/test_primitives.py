@@ -5,6 +5,7 @@
 from collections import Counter
 
 import pytest
+from conftest import devices, subckt_ports
 
 from geode_tiles.primitives import cross_pair, guard_ring, mos_array
 from geode_tiles.primitives.common import MAX_COUNT, MAX_ROWS
@@ -12,21 +13,6 @@ from geode_tiles.primitives.cross_pair import pattern
 from geode_tiles.tech.grids import TAP_X, TAP_Y
 
 BOX = (0, 0, 4 * TAP_X, 4 * TAP_Y)     # four by four ties inside
-
-
-# ----------------------------------------------------------------------------
-#  Helpers
-# ----------------------------------------------------------------------------
-
-def subckt_ports(spice):
-    header = [line for line in spice.splitlines() if line.startswith(".subckt")]
-    assert len(header) == 1, spice
-    return header[0].split()[2:]
-
-
-def devices(spice):
-    """(drain, gate, source, bulk) of every transistor line."""
-    return [tuple(line.split()[1:5]) for line in spice.splitlines() if line.startswith("X")]
 
 
 # ----------------------------------------------------------------------------

@@ -2,17 +2,16 @@
 #  caps.py  --  capacitor tile figures against the drawn units
 # ============================================================================
 
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
+import runlog
 from runlog import LogError, log_path
 
 ROOT     = Path(__file__).resolve().parents[2]
 MODELS   = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models" / "capacitors_mod.lib"
-FIGURE   = re.compile(r"^\s*(\w+)\s*=(.*)$")
 DEVICE   = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.IGNORECASE)
 SIZE     = re.compile(r"\b([wl])\s*=\s*([0-9.]+)u\b", re.IGNORECASE)
 CORE     = re.compile(r"^\.model\s+cmim_core\s+C\s*\(([^)]*)\)", re.IGNORECASE | re.MULTILINE)
@@ -34,32 +33,12 @@ class CapsError(LogError):
 
 
 def read_text(path, what):
-    if not path.is_file():
-        raise CapsError(f"no {what} at {path}")
-    return path.read_text(errors="replace")
+    return runlog.read_text(path, what, CapsError)
 
 
 def read_log(text, path):
     """The printed figures, each once, each a positive finite number."""
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match[1].lower() not in WANTED:
-            continue
-        name, raw = match[1].lower(), match[2].strip()
-        if name in values:
-            raise CapsError(f"{name} is printed twice in {path}")
-        try:
-            value = float(raw)
-        except ValueError:
-            raise CapsError(f"{name} reads {raw!r}, which is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise CapsError(f"{name} reads {raw!r}, which is not a positive finite number")
-        values[name] = value
-    missing = [name for name in WANTED if name not in values]
-    if missing:
-        raise CapsError(f"{path} lacks {', '.join(missing)}: the deck did not print every figure")
-    return values
+    return runlog.read_figures(text, path, WANTED, CapsError)
 
 
 def drawn_units(text, path):

@@ -8,6 +8,7 @@ import re
 import sys
 from pathlib import Path
 
+import runlog
 from runlog import LogError, log_path
 
 ROOT    = Path(__file__).resolve().parents[2]
@@ -15,7 +16,6 @@ CARD    = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models" / "sg13g2_mosh
 TILE    = "tile_pmos_hv_unit"
 EPS0    = 8.8541878128e-12          # F/m
 
-FIGURE  = re.compile(r"^\s*(\w+)\s*=(.*)$")
 DEVICE  = re.compile(r"^X\S+(\s+\S+){4}\s+sg13_hv_pmos\b(.*)$", re.IGNORECASE)
 SIZE    = re.compile(r"\b([wl])\s*=\s*([0-9.]+)u\b", re.IGNORECASE)
 FINGERS = re.compile(r"\bng\s*=\s*(\d+)\b", re.IGNORECASE)
@@ -44,32 +44,12 @@ class HvError(LogError):
 
 
 def read_text(path, what):
-    if not path.is_file():
-        raise HvError(f"no {what} at {path}")
-    return path.read_text(errors="replace")
+    return runlog.read_text(path, what, HvError)
 
 
 def read_log(text, path):
     """The printed figures, each once, each a positive finite number."""
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match[1].lower() not in WANTED:
-            continue
-        name, raw = match[1].lower(), match[2].strip()
-        if name in values:
-            raise HvError(f"{name} is printed twice in {path}")
-        try:
-            value = float(raw)
-        except ValueError:
-            raise HvError(f"{name} reads {raw!r}, which is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise HvError(f"{name} reads {raw!r}, which is not a positive finite number")
-        values[name] = value
-    missing = [name for name in WANTED if name not in values]
-    if missing:
-        raise HvError(f"{path} lacks {', '.join(missing)}: the deck did not print every figure")
-    return values
+    return runlog.read_figures(text, path, WANTED, HvError)
 
 
 def gate_area(text, path):

@@ -2,8 +2,12 @@
 #  runlog.py  --  where a post script finds its bench log
 # ============================================================================
 
+import math
 import os
+import re
 from pathlib import Path
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=(.*)$")
 
 
 class LogError(Exception):
@@ -18,3 +22,32 @@ def log_path(arguments):
     if not folder:
         raise LogError("give the bench log as the argument, or set SIGNOFF_DIR to its run folder")
     return Path(folder) / "run.log"
+
+
+def read_text(path, what, error=LogError):
+    if not path.is_file():
+        raise error(f"no {what} at {path}")
+    return path.read_text(errors="replace")
+
+
+def read_figures(text, path, wanted, error=LogError):
+    """The wanted figures that a deck printed, each once, each a positive finite number."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match[1].lower() not in wanted:
+            continue
+        name, raw = match[1].lower(), match[2].strip()
+        if name in values:
+            raise error(f"{name} is printed twice in {path}")
+        try:
+            value = float(raw)
+        except ValueError:
+            raise error(f"{name} reads {raw!r}, which is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise error(f"{name} reads {raw!r}, which is not a positive finite number")
+        values[name] = value
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise error(f"{path} lacks {', '.join(missing)}: the deck did not print every figure")
+    return values
