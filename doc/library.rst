@@ -1058,6 +1058,10 @@ commit 4f91142 are listed below.
        1868.19 fF at tt, 1881.78 fF at slow_hot and 1859.89 fF at
        fast_cold.
      - pass
+   * - dpair_gate_symmetry
+     - The same 0 fF against 0.1 fF, a tenth of the goal, as xpair_symmetry
+       holds the cross pairs. No planted fault of the diff pair tests it.
+     - pass
    * - Capacitor rows
      - The five rows of section 7 met at every corner
      - pass
