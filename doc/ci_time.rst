@@ -97,6 +97,34 @@ commit it ran at.
        for pce24 at three corners and pce60 at tt together and 410 s for
        its fault. The tiles ended SIGNOFF OPEN on the two ring tiles alone,
        with 16 s for the fault xpair_swapped_unit.
+   * - ``signoff run signoff/tiles.toml``
+     - 4f91142
+     - 62 s
+     - one run on cores 6 and 7, eighteen tiles with the hv units, mirror,
+       diff pair and pseudo-resistor pair and the hv bench, verdict SIGNOFF
+       OPEN on the two ring tiles alone. DRC took 41 s, the benches 44 s
+       and the fault 17 s, partly side by side.
+   * - ``make antenna``
+     - 4f91142
+     - 59 s
+     - one run on cores 6 and 7, eighteen tiles and the rectifier, ANTENNA
+       PASS
+   * - ``make test``
+     - 4f91142
+     - 102 s
+     - one run of 882 tests on cores 6 and 7
+   * - ``bash .ci/run``
+     - 4dbe76e
+     - 1338 s
+     - one run, exit status 0, 882 tests in 104 s. Rings and antennas
+       passed 19 of 19 layouts. The rectifier signed off, SIGNOFF PASS,
+       with 646 s for its benches and 358 s for its fault. The tiles ended
+       SIGNOFF OPEN on the two ring tiles alone.
+   * - ``signoff run signoff/tiles.toml``
+     - fd6354f
+     - 65 s
+     - one run on cores 4 and 5 with the row dpair_gate_symmetry, verdict
+       SIGNOFF OPEN on the two ring tiles alone
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
 were 20 to 24 s for the sign-off and 79 s for the CI job. A transient run
@@ -118,3 +146,6 @@ other jobs, at a load average of 5 to 11 on eight cores. The two tests
 that run the kit's deck take about 20 s of the tests' time. The antenna
 check adds one to two minutes to the CI job, which was not timed again at
 that commit. The job at commit a8384dc used 23 of its 60 minutes.
+The six hv tiles of step 4 and the hv bench took the tiles' sign-off from
+47 s to 62 to 65 s, and the job at commit 4dbe76e used 22 of its 60
+minutes.

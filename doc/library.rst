@@ -1025,7 +1025,8 @@ bench drives each cross-coupled net of the extracted cross-pair tiles alone,
 and each gate net of the diff-pair tile, and compares their capacitances.
 The caps bench measures the capacitor tiles (section 7), and the hv bench
 the hv gate and the pseudo-resistor (section 8). The results of the run at
-commit 4f91142 are listed below.
+commit fd6354f are listed below. The run at commit 4f91142, before the row
+dpair_gate_symmetry was added, gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -1396,8 +1397,8 @@ small capacitors, and its own bench must hold the result.
 The hv bench (benches/tiles/hv.sp) runs on the extracted tiles at every
 corner, and its post script (benches/tiles/hv.py) compares each figure with
 a hand figure. Its rows are the library's own in signoff/tiles.toml. The
-figures below come from ``signoff run signoff/tiles.toml`` at commit
-4f91142.
+figures below come from ``signoff run signoff/tiles.toml`` at commits
+4f91142 and fd6354f, which agreed to the last digit.
 
 8.1 Gate of the hv unit
 -----------------------
