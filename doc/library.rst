@@ -650,11 +650,10 @@ Via1 in each row also ties the rail to the dummy's source bar and so to
 the ring. The branches' joins lie over the right dummies, the diode
 branch's first. The pins are on the joins.
 
-Via1 on the gate and source bars sits on two tracks only, 3 and 17 of
-nmos_hv_unit and 3 and 11 of pmos_hv_unit, because a pad nearer a source or
-drain strip leaves a gap under M1.b. The units themselves carry drain bars
-as tall as a via pad, and ThickGateOx and NWell over the row ends
-(section 3).
+Via1 on the gate and source bars sits on the unit's bar tracks, track 1 and
+the track left of the drain bar, as in mos_array. The units themselves
+carry drain bars as tall as a via pad, and ThickGateOx and NWell over the
+row ends (section 3).
 
 The ports are listed below.
 

@@ -14,7 +14,7 @@ from conftest import devices, subckt_ports
 from geode_tiles.export import export
 from geode_tiles.primitives import mirror
 from geode_tiles.primitives.common import MAX_ROWS
-from geode_tiles.primitives.mirror import MAX_STACK, arrange, link_row, via_tracks
+from geode_tiles.primitives.mirror import MAX_STACK, arrange, link_row
 from geode_tiles.tech import KitError, Technology, technology, to_um
 from geode_tiles.tech.grids import TRACK_X, TRACK_Y
 
@@ -235,20 +235,6 @@ def test_rail_refused(tech, template, rail, message):
 #  Unit geometry
 # ----------------------------------------------------------------------------
 
-# The outermost pads keep M1.b from both strips, and one track further out
-# they would not.
-@pytest.mark.parametrize("template", ["nmos_hv_unit", "pmos_hv_unit"])
-def test_via_tracks_clear_of_strips(tech, template):
-    geometry = tech.templates[template].geometry
-    first, last = via_tracks(geometry, tech.rules)
-    track, space = to_um(TRACK_X), tech.rules["M1_b"]
-    pad = tech.rules["V1_a"] / 2 + tech.rules["V1_c"]
-    source = geometry.offset_x + geometry.strips_x[0] + geometry.contact
-    drain = geometry.offset_x + geometry.strips_x[1]
-    assert round(first * track - pad - source, 4) >= space > round((first - 1) * track - pad - source, 4)
-    assert round(drain - last * track - pad, 4) >= space > round(drain - (last + 1) * track - pad, 4)
-
-
 @pytest.mark.parametrize("template, row", [("nmos_hv_unit", 5), ("pmos_hv_unit", 12), ("pmos_hv_pr", 2)])
 def test_link_row_on_the_source_strip(tech, template, row):
     geometry = tech.templates[template].geometry
@@ -264,12 +250,6 @@ def test_link_row_needs_a_drain_row_on_the_strip():
     geometry = SimpleNamespace(offset_y=0.75, width=0.15, contact=0.16, drain_rows=[2, 3])
     with pytest.raises(ValueError, match="no drain row of the unit lies on its source strip"):
         link_row(geometry)
-
-
-def test_via_tracks_need_room(tech):
-    geometry = SimpleNamespace(offset_x=0.46, strips_x=[0.07, 1.0], contact=0.16)
-    with pytest.raises(ValueError, match="no track for a Via1 clear of both strips"):
-        via_tracks(geometry, tech.rules)
 
 
 # ----------------------------------------------------------------------------

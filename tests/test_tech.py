@@ -11,7 +11,8 @@ from laygo2.object.database import Design
 
 from geode_tiles.export import export
 from geode_tiles.tech import KIT_NAME, KitError, LayerTable, Rules, Technology
-from geode_tiles.tech.kit import RESOLUTION, kit_root
+from geode_tiles.tech.grids import TRACK_X
+from geode_tiles.tech.kit import RESOLUTION, kit_root, to_um
 from geode_tiles.tech.pcell import create_variant, new_layout
 from geode_tiles.tech.cells import LIBNAME
 from geode_tiles.tech.templates import UNITS_FILE, ntap_unit, ptap_unit, read_units
@@ -409,3 +410,16 @@ def test_hv_cover(tech, unit, layers, overhang):
     for layer in layers:
         covers = [shape.xy.tolist() for shape in template.shapes if list(shape.layer) == [layer, "drawing"]]
         assert covers == [[[-overhang, 0], [width + overhang, height]]]
+
+
+# source and gate vias left of a one-finger drain, M1.b clear of its bar
+@pytest.mark.parametrize("unit", ["pmos_hv_unit", "nmos_hv_unit", "pmos_hv_pr"])
+def test_hv_bar_tracks_clear_of_drain(tech, unit):
+    geometry = tech.templates[unit].geometry
+    pad = tech.rules["V1_a"] / 2 + tech.rules["V1_c"]
+    first, last = geometry.bar_tracks
+    assert first == 1 and last == geometry.drain_track - 1
+    drain_bar = geometry.drain_track * to_um(TRACK_X) - geometry.pad_half
+    assert round(drain_bar - (last * to_um(TRACK_X) + pad), 4) >= tech.rules["M1_b"]
+    strip = geometry.offset_x + geometry.strips_x[1]
+    assert geometry.drain_track * to_um(TRACK_X) <= strip + geometry.contact

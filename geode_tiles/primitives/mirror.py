@@ -2,7 +2,6 @@
 #  mirror.py  --  stacked current mirror in common-centroid rows
 # ============================================================================
 
-import math
 import re
 
 import numpy as np
@@ -113,18 +112,6 @@ def link_row(geometry):
     return min(geometry.drain_rows[len(geometry.drain_rows) // 2], max(rows))
 
 
-def via_tracks(geometry, rules):
-    """The first and last tracks whose Via1 pads keep M1.b from the source and drain strips."""
-    track = to_um(TRACK_X)
-    reach = rules["V1_a"] / 2 + rules["V1_c"] + rules["M1_b"]
-    source = geometry.offset_x + geometry.strips_x[0] + geometry.contact
-    drain = geometry.offset_x + geometry.strips_x[1]
-    first, last = math.ceil((source + reach) / track - 1e-9), math.floor((drain - reach) / track + 1e-9)
-    if first > last:
-        raise ValueError("the unit leaves no track for a Via1 clear of both strips")
-    return first, last
-
-
 def layout(template, order, stack, rail, diode, design, tech):
     template = tech.templates[template]
     frame = UnitFrame(tech, template, stack + 2, len(order))
@@ -132,7 +119,7 @@ def layout(template, order, stack, rail, diode, design, tech):
     geometry = frame.geometry
     router = Router(design, tech)
     last = frame.columns - 1
-    tracks = via_tracks(geometry, tech.rules)
+    tracks = geometry.bar_tracks
     drain_row = geometry.drain_rows[len(geometry.drain_rows) // 2]
     half = um(geometry.contact) // 2
 
