@@ -675,7 +675,7 @@ in ``XMIN_0_1 IN_0_2 IN IN_0_1 VSS sg13_hv_nmos w=2u l=8u ng=1``.
 
 A PMOS mirror of pmos_hv_unit with A, B and C of 2, 4 and 2 stacks of
 three, diode B and rail VDD, passed the sign-off's DRC and LVS, the ring
-check and the antenna check as a tile in one run at commit 4f91142, built
+check and the antenna check as a tile in one run at commit 2884712, built
 by a script outside the repository, which no committed test or tile
 repeats. The generator does not check latch-up distances. The
 sign-off's DRC holds LU.a and LU.b on the tile, and a block that places a
