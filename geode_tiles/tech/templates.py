@@ -160,25 +160,23 @@ class MosGeometry:
         self.unit_y      = self.rows * track_y
         self.drain_x     = self.offset_x + self.active_x / 2
 
-        # A one-finger unit has its drain strip at the right edge, so a
-        # Metal1 bar brings it to the last track left of the strip.
-        # The primitives drop source and gate vias on bar_tracks, which
-        # stay left of a one-finger drain strip.
+        # A one-finger unit has its drain strip at its right edge. A Metal1
+        # bar on the middle drain row brings it to the last track left of
+        # the strip, and the strip runs from Activ to that bar only. The
+        # primitives keep their source and gate vias on bar_tracks, left of
+        # the drain.
         if fingers == 1:
             strip = self.offset_x + self.strips_x[1] + self.contact / 2
+            bar = self.drain_rows[len(self.drain_rows) // 2] * track_y
             self.drain_track = math.floor(strip / track_x + 1e-9)
             self.bar_tracks  = (1, self.drain_track - 1)
+            self.drain_low   = self.offset_y
+            self.drain_high  = max(self.offset_y + finger_width, bar + self.pad_half)
         else:
             self.drain_track = columns // 2
             self.bar_tracks  = (1, columns - 1)
-        self.drain_low   = min(self.offset_y, self.drain_rows[0] * track_y - self.pad_half)
-        self.drain_high  = max(self.offset_y + finger_width, self.drain_rows[-1] * track_y + self.pad_half)
-
-        # one-finger strip from Activ to its bar
-        if fingers == 1:
-            bar = self.drain_rows[len(self.drain_rows) // 2] * track_y
-            self.drain_low  = self.offset_y
-            self.drain_high = max(self.offset_y + finger_width, bar + self.pad_half)
+            self.drain_low   = min(self.offset_y, self.drain_rows[0] * track_y - self.pad_half)
+            self.drain_high  = max(self.offset_y + finger_width, self.drain_rows[-1] * track_y + self.pad_half)
 
 
 def mos_unit(rules, parameters, name, dummy=False):
