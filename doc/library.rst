@@ -214,7 +214,10 @@ The hv units have one finger each, so that the source strip lies at the
 left edge of Activ and the drain strip at the right. The source bar runs
 across the whole unit below Activ, and a Metal1 bar at the middle drain row
 brings the drain to the last track left of its strip, where the primitives
-place their drain vias. The pmosHV and nmosHV PCells draw ThickGateOx
+place their drain vias. Both bars are as tall as a via pad, and the drain
+strip runs from Activ to its bar only, because a pad beside a lone strip
+leaves a notch under M1.b. The primitives place their source and gate vias
+on track 1 and on the track left of the drain bar, the unit's bar tracks. The pmosHV and nmosHV PCells draw ThickGateOx
 0.27 to 0.62 um beyond Activ, and pmosHV also its own NWell 0.62 um beyond.
 Between two mirrored rows these shapes would leave gaps narrower than the
 ThickGateOx space of 0.86 um and the NWell space of 0.62 um (NW.b), so the
