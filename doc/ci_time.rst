@@ -125,6 +125,13 @@ commit it ran at.
      - 65 s
      - one run on cores 4 and 5 with the row dpair_gate_symmetry, verdict
        SIGNOFF OPEN on the two ring tiles alone
+   * - ``bash .ci/run``
+     - 2afe782
+     - 1348 s
+     - one run, exit status 0, 882 tests in 90 s. Rings and antennas
+       passed 19 of 19 layouts. The rectifier signed off, SIGNOFF PASS. The
+       tiles ended SIGNOFF OPEN on the two ring tiles alone, with 14 of 14
+       rows and 2 of 2 goals met.
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
 were 20 to 24 s for the sign-off and 79 s for the CI job. A transient run
@@ -147,5 +154,5 @@ that run the kit's deck take about 20 s of the tests' time. The antenna
 check adds one to two minutes to the CI job, which was not timed again at
 that commit. The job at commit a8384dc used 23 of its 60 minutes.
 The six hv tiles of step 4 and the hv bench took the tiles' sign-off from
-47 s to 62 to 65 s, and the job at commit 4dbe76e used 22 of its 60
-minutes.
+47 s to 62 to 65 s, and the jobs at commits 4dbe76e and 2afe782 used 22
+and 23 of their 60 minutes.
