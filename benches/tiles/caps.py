@@ -7,8 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-import runlog
-from runlog import LogError, log_path
+from runlog import LogError, log_path, read_figures, read_text
 
 ROOT     = Path(__file__).resolve().parents[2]
 MODELS   = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models" / "capacitors_mod.lib"
@@ -30,15 +29,6 @@ class CapsError(LogError):
 # ----------------------------------------------------------------------------
 #  Inputs
 # ----------------------------------------------------------------------------
-
-
-def read_text(path, what):
-    return runlog.read_text(path, what, CapsError)
-
-
-def read_log(text, path):
-    """The printed figures, each once, each a positive finite number."""
-    return runlog.read_figures(text, path, WANTED, CapsError)
 
 
 def drawn_units(text, path):
@@ -123,7 +113,7 @@ def main(arguments):
     try:
         path = log_path(arguments[:1])
         folder = Path(arguments[1]) if len(arguments) > 1 else ROOT / "build" / "spice"
-        values = read_log(read_text(path, "bench log"), path)
+        values = read_figures(read_text(path, "bench log"), path, WANTED)
         schematics = {name: read_text(folder / f"{name}.spice", "schematic") for name in TILES}
         kit = os.environ.get("PDK_ROOT")
         if not kit:

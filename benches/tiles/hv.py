@@ -8,8 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-import runlog
-from runlog import LogError, log_path
+from runlog import LogError, log_path, read_figures, read_text
 
 ROOT    = Path(__file__).resolve().parents[2]
 CARD    = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_parm.lib"
@@ -41,15 +40,6 @@ class HvError(LogError):
 # ----------------------------------------------------------------------------
 #  Inputs
 # ----------------------------------------------------------------------------
-
-
-def read_text(path, what):
-    return runlog.read_text(path, what, HvError)
-
-
-def read_log(text, path):
-    """The printed figures, each once, each a positive finite number."""
-    return runlog.read_figures(text, path, WANTED, HvError)
 
 
 def gate_area(text, path):
@@ -111,7 +101,7 @@ def main(arguments):
     try:
         path = log_path(arguments[:1])
         folder = Path(arguments[1]) if len(arguments) > 1 else ROOT / "build" / "spice"
-        values = read_log(read_text(path, "bench log"), path)
+        values = read_figures(read_text(path, "bench log"), path, WANTED)
         schematic = folder / f"{TILE}.spice"
         area = gate_area(read_text(schematic, "schematic"), schematic)
         kit = os.environ.get("PDK_ROOT")

@@ -24,13 +24,13 @@ def log_path(arguments):
     return Path(folder) / "run.log"
 
 
-def read_text(path, what, error=LogError):
+def read_text(path, what):
     if not path.is_file():
-        raise error(f"no {what} at {path}")
+        raise LogError(f"no {what} at {path}")
     return path.read_text(errors="replace")
 
 
-def read_figures(text, path, wanted, error=LogError):
+def read_figures(text, path, wanted):
     """The wanted figures that a deck printed, each once, each a positive finite number."""
     values = {}
     for line in text.splitlines():
@@ -39,15 +39,15 @@ def read_figures(text, path, wanted, error=LogError):
             continue
         name, raw = match[1].lower(), match[2].strip()
         if name in values:
-            raise error(f"{name} is printed twice in {path}")
+            raise LogError(f"{name} is printed twice in {path}")
         try:
             value = float(raw)
         except ValueError:
-            raise error(f"{name} reads {raw!r}, which is not a number") from None
+            raise LogError(f"{name} reads {raw!r}, which is not a number") from None
         if not math.isfinite(value) or value <= 0:
-            raise error(f"{name} reads {raw!r}, which is not a positive finite number")
+            raise LogError(f"{name} reads {raw!r}, which is not a positive finite number")
         values[name] = value
     missing = [name for name in wanted if name not in values]
     if missing:
-        raise error(f"{path} lacks {', '.join(missing)}: the deck did not print every figure")
+        raise LogError(f"{path} lacks {', '.join(missing)}: the deck did not print every figure")
     return values
