@@ -13,7 +13,8 @@ CELLS     := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(ope
 CONFIGS   := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
 LAYOUTS   := $(CELLS:%=$(BUILD)/gds/%.gds)
 BLOCKS    := rectifier
-NETLISTS  := $(BLOCKS:%=$(BUILD)/spice/%.spice)
+SHEETS    := rectifier amplifier
+NETLISTS  := $(SHEETS:%=$(BUILD)/spice/%.spice)
 MODELS    := $(BLOCKS:%=$(BUILD)/model/%.spice)
 BLOCK_GDS := $(BLOCKS:%=$(BUILD)/gds/%.gds)
 SOURCES   := $(shell find geode_tiles -name '*.py' -o -name '*.toml') signoff/tiles.cells.toml
@@ -56,13 +57,16 @@ $(BLOCK_GDS): $(BUILD)/gds/%.gds: blocks/%/layout.py $(SOURCES) $(STAMP)
 	$(PYTHON) blocks/$*/layout.py --out $(BUILD)
 
 # Block netlists come from their xschem schematics. xschem writes the top
-# level as a subcircuit only with top_is_subckt set before the netlist.
+# level as a subcircuit only with top_is_subckt set before the netlist. The
+# amplifier's sheets are written by its schematic.py, and a sheet that no
+# longer matches the generator's tables stops the build.
 netlists: $(NETLISTS)
 
 .SECONDEXPANSION:
-$(BUILD)/spice/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym blocks/xschemrc
+$(BUILD)/spice/%.spice: $$(wildcard blocks/$$*/*.sch) $$(wildcard blocks/$$*/*.sym) blocks/xschemrc
+	@if [ -f blocks/$*/schematic.py ]; then python3 blocks/$*/schematic.py --check; fi
 	@mkdir -p $(@D)
-	PDK=ihp-sg13g2 HOME=$(abspath $(BUILD)) xschem --rcfile blocks/xschemrc --tcl "set top_is_subckt 1" -q -x -n -s -o $(abspath $(@D)) $< > $(BUILD)/xschem_$*.log 2>&1
+	PDK=ihp-sg13g2 HOME=$(abspath $(BUILD)) xschem --rcfile blocks/xschemrc --tcl "set top_is_subckt 1" -q -x -n -s -o $(abspath $(@D)) blocks/$*/$*.sch > $(BUILD)/xschem_$*.log 2>&1
 	@! grep -i "error" $(BUILD)/xschem_$*.log
 	@grep -q "^\.subckt $* " $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
 

@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -80 60 -80 {}
+L 4 60 -80 60 80 {}
+L 4 60 80 -60 80 {}
+L 4 -60 80 -60 -80 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VREF dir=in}
+T {VREF} -55 -25 0 0 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=IREF dir=in}
+T {IREF} -55 15 0 0 0.15 0.15 {}
+L 4 80 -40 60 -40 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=GPR dir=out}
+T {GPR} 30 -45 0 0 0.15 0.15 {}
+L 4 80 0 60 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VDD dir=inout}
+T {VDD} 30 -5 0 0 0.15 0.15 {}
+L 4 80 40 60 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=VSS dir=inout}
+T {VSS} 30 35 0 0 0.15 0.15 {}
+T {@symname} -50 -75 0 0 0.2 0.2 {}
+T {@name} -50 85 0 0 0.2 0.2 {}
