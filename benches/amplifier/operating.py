@@ -109,9 +109,10 @@ def run_deck(folder, name, text):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
     log = deck.with_suffix(".log")
+    # Line buffering keeps a message on stderr out of a printed number.
     with open(log, "w") as handle:
         try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
                                   stdout=handle, stderr=subprocess.STDOUT, timeout=SECONDS)
         except subprocess.TimeoutExpired:
             raise SolveError(f"ngspice ran past {SECONDS} s on {deck}") from None
@@ -137,11 +138,10 @@ def figures(text):
 def read_raw(path):
     """Node voltages at the last point of an ASCII raw file."""
     text = Path(path).read_text()
-    try:
-        head, values = text.split("\nValues:", 1)
-        variables = head.split("\nVariables:", 1)[1]
-    except IndexError:
-        raise SolveError(f"{path} holds no variables or values") from None
+    if "\nValues:" not in text or "\nVariables:" not in text:
+        raise SolveError(f"{path} holds no variables or values")
+    head, values = text.split("\nValues:", 1)
+    variables = head.split("\nVariables:", 1)[1]
     names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", variables, re.MULTILINE)
     numbers = values.split()
     width = len(names) + 1
