@@ -48,12 +48,12 @@ def test_netlist_without_capacitors_refused(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_raw_last_point():
-    nodes = operating.read_raw(CASES / "amplifier_step_a.raw")
+    nodes = operating.read_raw(CASES / "amplifier_step_a_raw.txt")
     assert nodes["temp-sweep"] == 26.0 and nodes["v(out)"] == 1.650002 and nodes["i(vdd)"] == -3.96e-06
 
 
 def test_raw_garbled(tmp_path):
-    text = (CASES / "amplifier_step_a.raw").read_text()
+    text = (CASES / "amplifier_step_a_raw.txt").read_text()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[:text.rindex("-3.96e-06")])
     with pytest.raises(operating.SolveError, match="do not fill"):
