@@ -203,3 +203,61 @@ def analyse(corner, circuit, nodes, control, name="run"):
     if stepped := STEPPED.search(output):
         raise SolveError(f"{Path(folder) / name}.log: {stepped[0].strip()} although every node had a nodeset")
     return output
+
+
+# ----------------------------------------------------------------------------
+#  Sweep of a source from a step A solution
+# ----------------------------------------------------------------------------
+
+
+def read_points(path, scale):
+    """Every point of an ASCII raw file, as (value of scale, node voltages at that point)."""
+    text = Path(path).read_text()
+    try:
+        head, values = text.split("\nValues:", 1)
+        variables = head.split("\nVariables:", 1)[1]
+    except IndexError:
+        raise SolveError(f"{path} holds no variables or values") from None
+    names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", variables, re.MULTILINE)]
+    numbers = values.split()
+    width = len(names) + 1
+    if not names or not numbers or len(numbers) % width:
+        raise SolveError(f"{path}: {len(numbers)} values do not fill points of {len(names)} variables")
+    if names[0] != scale:
+        raise SolveError(f"{path}: the first variable is {names[0]}, not the sweep's {scale}")
+
+    points = []
+    for start in range(0, len(numbers), width):
+        try:
+            row = [float(value) for value in numbers[start + 1:start + width]]
+        except ValueError:
+            raise SolveError(f"{path}: point {start // width} holds a value that is no number") from None
+        nodes = {name: value for name, value in zip(names[1:], row[1:]) if name.startswith("v(")}
+        points.append((row[0], nodes))
+    return points
+
+
+def sweep(corner, circuit, nodes, source, stop, step, name="sweep"):
+    """Step A continued: a DC sweep of source from 0 to stop, from the nodesets of nodes.
+
+    The netlist is taken without its capacitors, as in solve. Each point starts
+    from the last, and the result lists (source value, node voltages) for every
+    point from 0 to stop."""
+    folder = Path(corner.folder)
+    text, dropped = without_capacitors(corner.netlist.read_text())
+    if not dropped:
+        raise SolveError(f"{corner.netlist} holds no capacitor; is it the amplifier's netlist?")
+    bare = folder / f"{name}_bare.spice"
+    bare.write_text(text)
+
+    # source continuation
+    raw = folder / f"{name}.raw"
+    control = f"dc {source} 0 {stop:.6g} {step:.6g}\nset filetype=ascii\nwrite {raw.name}"
+    output = run_deck(folder, name, deck_text(f"{name}, step A sweep", corner, bare.name,
+                                              circuit + "\n" + nodesets(nodes), control))
+    if stepped := STEPPED.search(output):
+        raise SolveError(f"{folder / name}.log: {stepped[0].strip()} although every node had a nodeset")
+    points = read_points(raw, "v(v-sweep)")
+    if abs(points[-1][0] - stop) > abs(step) / 100:
+        raise SolveError(f"{raw}: the sweep ended at {points[-1][0]:g} V, not at {stop:g} V")
+    return points
