@@ -216,7 +216,7 @@ def read_points(path, scale):
     try:
         head, values = text.split("\nValues:", 1)
         variables = head.split("\nVariables:", 1)[1]
-    except IndexError:
+    except (IndexError, ValueError):
         raise SolveError(f"{path} holds no variables or values") from None
     names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", variables, re.MULTILINE)]
     numbers = values.split()
