@@ -242,14 +242,14 @@ def test_every_other_ota_device_is_a_diode_or_inside_a_listed_stack():
 # ----------------------------------------------------------------------------
 
 
-def test_series_resistance_by_hand():
+def test_series_resistance_of_a_worked_case():
     # ro 1 MOhm each: 1 + 1 + 100 MOhm, then 1 + 102 + 100 x 102 MOhm
     assert ota.series_resistance([(1e-4, 1e-6)]) == pytest.approx(1e6)
     assert ota.series_resistance([(1e-4, 1e-6), (1e-4, 1e-6)]) == pytest.approx(1.02e8)
     assert ota.series_resistance([(1e-4, 1e-6)] * 3) == pytest.approx(1.0303e10)
 
 
-def test_gain_estimate_by_hand():
+def test_gain_estimate_of_a_worked_case():
     # gm 10 uS, ro 100 MOhm: upper 2e8 + 1e11, lower about 1e20, gain 1.002e6
     found = {}
     for unit, model in [*ota.OUTPUT_SIDE.values(), *((unit, ota.NMOS) for unit in ota.OUTPUT_STACK)]:
