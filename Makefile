@@ -26,7 +26,7 @@ $(error signoff/ holds no configuration)
 endif
 
 .PHONY: all setup build netlists rings antenna wiring wiring-trace signoff test pictures rectifier-model \
-        finger-study rectifier-crossings clean
+        finger-study rectifier-crossings amplifier-methods clean
 
 all: build rings antenna wiring signoff
 
@@ -139,6 +139,21 @@ wiring-trace: build
 	done
 	$(PYTHON) benches/rectifier/wiring.py --balance $(BUILD)/magic/rectifier.spice \
 	    $(foreach parts,$(TRACE_PARTS),$(TRACE)/$(subst $(COMMA),-,$(parts))/rectifier.spice)
+
+# ----------------------------------------------------------------------------
+#  DC methods of the amplifier
+# ----------------------------------------------------------------------------
+# Outside CI. Each method tried for the amplifier's DC solution, at the
+# three corners and two crossings of benches/amplifier/methods.toml, each
+# corner in a folder of its own.
+
+METHOD_CORNERS := tt slow_hot fast_cold slow_cold fast_hot
+
+amplifier-methods: netlists
+	@for corner in $(METHOD_CORNERS); do \
+	    signoff sim benches/amplifier/methods.toml dc_methods --corner $$corner \
+	        --out $(BUILD)/methods/$$corner || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 #  Sign-off

@@ -651,3 +651,110 @@ drawn and signed off in step 4. They are numbered from H1.
        every tile and block that places a mirror. diff_pair refuses an
        array whose middle lies beyond 20 um of its ring.
      - DRC in ``signoff run``, test_diff_pair.py
+
+10 Amplifier schematic and DC solution
+======================================
+
+The amplifier plan was probed on a schematic and reviewed before step 4
+(P1 to P5, Q1 to Q5). The cases below restate those findings in the
+project's terms, each with the run that now covers it or the step that
+will, and add those found while the schematic and its benches were built
+(A1 to A8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - P1
+     - With the kit's PSP pseudo-resistors in the loop, ngspice finds no
+       operating point and goes on silently from its transient operating
+       point. The probe read 39.7 dB at tt, which looks healthy, and
+       20.0 dB at slow_hot.
+     - serious
+     - The DC method was settled before any other bench. Every amplifier
+       bench solves in two steps and fails on any stepping failure or
+       transient operating point (Amplifier DC method, sections 2 and 3).
+     - dc_methods at five corners, the dc bench at every corner,
+       tests/test_operating.py
+   * - P2
+     - With VREF at half of VDD the output-side PMOS cascode left
+       saturation 0.24 V above VREF at slow_hot, so an ECG of 2.4 mV
+       would clip.
+     - major
+     - A swing goal of 0.3 V each way at every corner, measured by the
+       OTA's open-loop gain (Q1).
+     - ota bench, rows swing_up and swing_down with their goals
+   * - P3
+     - The CMRR formula with a fixed C_P predicts 63 dB for 10 fF more on
+       one input. The probe read 67 to 68.5 dB.
+     - minor
+     - The cmrr bench compares formula and simulation at one point and
+       explains the difference.
+     - cmrr hand check, step 4, next issue
+   * - P4
+     - The upper corner was stated as at least 7 kHz at slow_hot, and the
+       probe read 6.9 kHz. The row asks 1 kHz.
+     - minor
+     - Stated as about 7 kHz.
+     - ac bench, step 4, next issue
+   * - P5
+     - The quartered pair was budgeted at 5.9 uVrms. The probe read 5.6
+       at tt and 6.4 at slow_hot, so the fault still fails row 4.
+     - minor
+     - Restated.
+     - fault amplifier_quarter_input_pair, step 4, next issue, and step 5
+   * - Q1
+     - Above VREF the output-side pair device and the output cascode
+       share V_SG of the pair less both saturation voltages, which
+       neither VREF nor the cascode gate enters. With the pair's wells on
+       its common source, the gain fell below 80 dB 0.26 V above VREF at
+       slow_hot.
+     - serious
+     - The swing is the output range over which the OTA's incremental
+       open-loop gain stays at 80 dB or more, with both inputs held near
+       VREF by a DC servo and never in a follower. V_SG was raised
+       without more current by putting the pair's wells on VDD, whose
+       body effect adds about 0.3 V. A longer and narrower unit of the
+       same area would have added about 60 mV.
+     - ota bench at every corner, swing 0.537 V up and 0.792 V down at
+       slow_hot, 2.97 V
+   * - Q2
+     - A gate of the input-side cascodes set a fixed stack below VDD
+       would move the pair's drains by 0.66 V over the supply range while
+       their sources follow VREF.
+     - serious
+     - The gate VCP comes from a replica input unit whose gate sits at
+       VREF.
+     - ota bench at 2.97 and 3.63 V, the pair's margin 44.7 and 43.6 mV at
+       fast_cold
+   * - Q3
+     - A window on the OTA inputs neither proves nor disproves an
+       operating point. Leakage into terohms moves both inputs by tens of
+       millivolts at a true solution, and a run stuck at its start reads
+       no offset.
+     - serious
+     - The dc bench proves the solution from the current balance at each
+       OTA input and middle node against a junction budget, counts the
+       common-mode shift in the pair and tail margins, and prints its
+       figures when the proof fails. A goal holds OUT within 5 mV of VREF.
+     - dc bench, rows out_offset and dc_balance with their goals, fault
+       amplifier_unbalanced_leak
+   * - Q4
+     - Starting from the solution with RST asserted is the probe's failed
+       nodeset again, and one switch across a series pair leaves its
+       middle node on two units at zero V_DS.
+     - major
+     - RST shorts each unit, so each middle node is tied. The start from
+       reset was tried as method 2 and failed at four of five corners.
+     - test_each_pseudo_resistor_unit_has_its_switch, dc_methods
+   * - Q5
+     - 25 units per side cannot be common centroid in ABBA, and 6 is not a
+       quarter of 25.
+     - minor
+     - 24 units per side in six ABBA groups. The fault quarters to 6.
+     - test_counts, tile_pmos_hv_dpair24, the fault in the next issue
