@@ -205,15 +205,12 @@ def analyse(corner, circuit, nodes, control, name="run"):
     return output
 
 
-def polish(corner, circuit, nodes, control="", name="polish"):
-    """Step A once more by Newton alone, from the nodes of step A as nodesets.
 
-    The temperature sweep stops as soon as its last update is inside the
-    solver's tolerance, and the gate of an OTA input then still takes up to
-    half a femtoampere of the last update, which is no current of the circuit.
-    An op from nodes that already hold the solution ends within a few aA. The
-    result maps every vector of the op, node voltages and source currents
-    alike, to its value, and the log follows it."""
+def bare_op(corner, circuit, nodes, control, name="bare_op"):
+    """An op of the netlist without capacitors from the nodes of step A as
+    nodesets, then control's commands, for what a node voltage does not hold,
+    such as a device's operating-point values. Returns the op's vectors and
+    the log."""
     folder = Path(corner.folder)
     text, dropped = without_capacitors(corner.netlist.read_text())
     if not dropped:
@@ -221,10 +218,9 @@ def polish(corner, circuit, nodes, control="", name="polish"):
     bare = folder / f"{name}_bare.spice"
     bare.write_text(text)
     raw = folder / f"{name}.raw"
-    starts = {key: value for key, value in nodes.items() if key.startswith("v(")}
     commands = f"op\nset filetype=ascii\nwrite {raw.name}\n{control}"
-    output = run_deck(folder, name, deck_text(f"{name}, step A polished", corner, bare.name,
-                                               circuit + "\n" + nodesets(starts), commands))
+    output = run_deck(folder, name, deck_text(f"{name}, op without capacitors", corner, bare.name,
+                                               circuit + "\n" + nodesets(nodes), commands))
     if stepped := STEPPED.search(output):
         raise SolveError(f"{folder / name}.log: {stepped[0].strip()} although every node had a nodeset")
     return read_raw(raw), output
