@@ -26,7 +26,7 @@ $(error signoff/ holds no configuration)
 endif
 
 .PHONY: all setup build netlists rings antenna wiring wiring-trace signoff test pictures rectifier-model \
-        finger-study rectifier-crossings clean
+        finger-study rectifier-crossings amplifier-release clean
 
 all: build rings antenna wiring signoff
 
@@ -221,6 +221,19 @@ rectifier-crossings: $(MODELS) $(STAMP)
 	$(PYTHON) benches/rectifier/retune.py $(CROSSINGS) --config $(CROSSING_CONFIG) --layout \
 	    --secondary $(FROZEN_SECONDARY) --corners $(CROSSING_NAMES) --jobs $(CROSSING_JOBS)
 	@cat $(CROSSINGS)/figures.csv
+
+# ----------------------------------------------------------------------------
+#  Amplifier release transient
+# ----------------------------------------------------------------------------
+# Outside CI. The dc bench runs at RELEASE_CORNER, then the amplifier runs
+# from its RST-asserted solution for 3000 s of circuit time after RST falls,
+# without aids, once bare and once with the n-well diodes of the pair tiles,
+# into build/release. It took about 20 s on one ngspice thread.
+
+RELEASE_CORNER := slow_hot
+
+amplifier-release: $(BUILD)/spice/amplifier.spice
+	python3 benches/amplifier/release.py $(BUILD)/release --corner $(RELEASE_CORNER)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,229 @@
+# ============================================================================
+#  release.py  --  long transient after RST falls, against the dc budget
+# ============================================================================
+# Outside CI. The amplifier starts from its RST-asserted solution, RST falls
+# at 1 ms and the run goes on for minutes of circuit time with no aid on any
+# node, once as the netlist stands and once with the n-well diode of each
+# pseudo-resistor pair tile on its middle node. The dc bench runs first at
+# the same corner, and both its budget and the transients' end are printed.
+
+import argparse
+import os
+import re
+import sys
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+
+import dc         # noqa: E402
+import operating  # noqa: E402
+
+LIMITS   = ROOT / "signoff" / "amplifier.limits.toml"
+KIT      = Path("ihp-sg13g2") / "libs.tech" / "ngspice"
+OSDI     = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+EDGE     = 1e-3                 # s, RST falls
+FALL     = 0.1e-3               # s
+STOP     = 3000.0               # s, some 25 R C at slow_hot
+MAX_STEP = 2.0                  # s
+SAMPLES  = (0.9e-3, 10e-3, 1.0, 10.0, 100.0, 300.0, 1000.0, 2000.0, 2500.0, STOP)
+SAVED    = ("v(xdut.xp)", "v(xdut.xn)", "v(xdut.mp)", "v(xdut.mn)", "v(out)", "v(vref)")
+
+# RST high from the start, then low
+RELEASE = """\
+Vdd   vdd  0    {vdd}
+Vss   vss  0    0
+Vref  vref 0    {vdd/2}
+Iref  vdd  iref 250n
+Vinp  inp  0    {vdd/2}
+Vinn  inn  0    {vdd/2}
+Cload out  0    5p
+xdut  inp inn out vref iref rst vdd vss amplifier
+"""
+HELD    = "Vrst  rst  0    {vdd}\n"
+FALLING = f"Vrst  rst  0    pwl(0 {{vdd}} {EDGE:g} {{vdd}} {EDGE + FALL:g} 0)\n"
+WELLS   = (f"xwell_mp xdut.mp 0 {dc.WELL_DIODE} ab={dc.WELL_AREA:.6e} pb={dc.WELL_PERIM:.6e}\n"
+           f"xwell_mn xdut.mn 0 {dc.WELL_DIODE} ab={dc.WELL_AREA:.6e} pb={dc.WELL_PERIM:.6e}\n")
+
+
+class ReleaseError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+#  Corner from the limits
+# ----------------------------------------------------------------------------
+
+
+def corner_header(entry, kit):
+    models = kit / KIT / "models"
+    process = entry["process"]
+    lines = [
+        f"* {entry['name']}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{entry.get('res', 'typ')}",
+        f".lib {models / 'cornerCAP.lib'} cap_{entry.get('cap', 'typ')}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{entry.get('hbt', 'typ')}",
+        f".lib {models / 'cornerDIO.lib'} dio_{process}",
+        f".temp {entry['temp']:g}",
+        f".param vdd={entry['vdd']:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def start_up(folder, kit):
+    """ngspice's start-up file in the run folder: one thread and the kit's OSDI models."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {kit / KIT / 'osdi' / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+
+def corner_of(name, folder, netlist):
+    entries = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in entries:
+        raise ReleaseError(f"{LIMITS} holds no corner {name}")
+    if not (root := os.environ.get("PDK_ROOT")):
+        raise ReleaseError("PDK_ROOT is not set, so the kit cannot be found")
+    kit = Path(root)
+    folder.mkdir(parents=True, exist_ok=True)
+    start_up(folder, kit)
+    entry = entries[name]
+    header = corner_header(entry, kit)
+    (folder / "header.spice").write_text(header)
+    return operating.Corner(folder, header, netlist.resolve(), float(entry["temp"]), float(entry["vdd"]))
+
+
+# ----------------------------------------------------------------------------
+#  Transient
+# ----------------------------------------------------------------------------
+
+
+def ideal_capacitors(text):
+    """The netlist with each cap_cmim written as the kit's cmim_core capacitor alone.
+
+    The kit's cap_cmim puts 55 mOhm in series with its plate, 0.55 mOhm for
+    C_IN, and beside the pseudo-resistors' 1e-13 S the solver then finds no
+    operating point with RST high, even from nodesets (Amplifier dc bench,
+    section 5). The series resistor and C_IN form a time constant of under a
+    picosecond, nothing against a run of minutes."""
+    kept, found = [], 0
+    for line in operating.joined_lines(text):
+        words = line.split()
+        if words and words[0][0] in "Xx" and "cap_cmim" in (word.lower() for word in words):
+            match = re.fullmatch(r"X(\S+) (\S+) (\S+) cap_cmim w=(\S+) l=(\S+) m=(\d+)", line.strip(), re.I)
+            if not match:
+                raise ReleaseError(f"a cmim unit written in an unknown way: {line}")
+            name, plus, minus, width, length, count = match.groups()
+            try:
+                width_um, length_um = float(width) / 1e-6, float(length) / 1e-6
+            except ValueError:
+                raise ReleaseError(f"a cmim unit with an unreadable size: {line}") from None
+            kept.append(f"C{name} {plus} {minus} cmim_core l={length_um:g} w={width_um:g} m={count} scale=1")
+            found += 1
+            continue
+        kept.append(line)
+    if not found:
+        raise ReleaseError("the netlist holds no cap_cmim")
+    return "\n".join(kept) + "\n"
+
+
+def read_points(path):
+    """Every point of an ASCII raw file, as a list of {name: value}."""
+    text = Path(path).read_text()
+    try:
+        head, values = text.split("\nValues:", 1)
+        variables = head.split("\nVariables:", 1)[1]
+    except IndexError:
+        raise ReleaseError(f"{path} holds no variables or values") from None
+    names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", variables, re.MULTILINE)]
+    numbers = values.split()
+    width = len(names) + 1
+    if not names or not numbers or len(numbers) % width:
+        raise ReleaseError(f"{path}: {len(numbers)} values do not fill points of {len(names)} variables")
+    try:
+        return [{name: float(value) for name, value in zip(names, numbers[start + 1:start + width])}
+                for start in range(0, len(numbers), width)]
+    except ValueError:
+        raise ReleaseError(f"{path}: a value is no number") from None
+
+
+def at(points, time):
+    """The point at time or just before it."""
+    earlier = [point for point in points if point["time"] <= time]
+    if not earlier:
+        raise ReleaseError(f"the run holds no point at or before {time} s")
+    return earlier[-1]
+
+
+def release(corner, wells, name):
+    extra = WELLS if wells else ""
+    held = operating.solve(corner, RELEASE + HELD + extra, name=f"{name}_held")
+    raw = f"{name}.raw"
+    control = (f"save {' '.join(SAVED)}\ntran {MAX_STEP / 10:g} {STOP:g} 0 {MAX_STEP:g}\n"
+               f"set filetype=ascii\nwrite {raw}")
+    operating.analyse(corner, RELEASE + FALLING + extra, held, control, name=name)
+    points = read_points(Path(corner.folder) / raw)
+    if abs(points[-1]["time"] - STOP) > 1e-6 * STOP:
+        raise ReleaseError(f"{name} ended at {points[-1]['time']} s, not at {STOP:g} s")
+    return points
+
+
+def summary(points):
+    rows = []
+    for time in SAMPLES:
+        point = at(points, time)
+        vref = point["v(vref)"]
+        rows.append((point["time"], *((point[key] - vref) * 1e3 for key in SAVED[:5])))
+    return rows
+
+
+# ----------------------------------------------------------------------------
+#  Command line
+# ----------------------------------------------------------------------------
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/amplifier/release.py")
+    parser.add_argument("folder", type=Path, help="run folder")
+    parser.add_argument("--corner", default="slow_hot")
+    parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "spice" / "amplifier.spice")
+    args = parser.parse_args(argv)
+    try:
+        corner = corner_of(args.corner, args.folder, args.netlist)
+        budget, _, _ = dc.run(corner)
+        ideal = corner.folder / "ideal.spice"
+        ideal.write_text(ideal_capacitors(corner.netlist.read_text()))
+        corner = replace(corner, netlist=ideal)
+        runs = {"bare": release(corner, False, "release"), "wells": release(corner, True, "release_wells")}
+    except (operating.SolveError, dc.BenchError, dc.junctions.JunctionError, ReleaseError, OSError) as error:
+        print(f"release: {error}", file=sys.stderr)
+        return 1
+
+    # the dc bench's budget
+    for name in ("out_offset_mv", "leak_xp_fa", "leak_mp_fa", "well_mp_fa", "r_pair_tohm", "cm_shift_mv",
+                 "cm_limit_mv", "balance_ok"):
+        print(f"{name} = {budget[name]:.6g}")
+    bare = -(budget["leak_xp_fa"] + budget["leak_mp_fa"] / 2) * budget["r_pair_tohm"] * 1e-3
+    print(f"cm_shift_no_well_mv = {bare:.6g}")
+
+    # the transients
+    for run, points in runs.items():
+        print(f"* {run}: time s, then XP, XN, MP, MN and OUT less VREF in mV")
+        for row in summary(points):
+            print("* " + "  ".join(f"{value:12.5g}" for value in row))
+        end = summary(points)[-1]
+        before = summary(points)[-2]
+        print(f"{run}_cm_final_mv = {(end[1] + end[2]) / 2:.6g}")
+        print(f"{run}_out_final_mv = {end[5]:.6g}")
+        print(f"{run}_cm_last_step_mv = {(end[1] + end[2]) / 2 - (before[1] + before[2]) / 2:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
