@@ -205,11 +205,11 @@ def main(argv=None):
         print(f"release: {error}", file=sys.stderr)
         return 1
 
-    # the dc bench's budget
+    # the dc bench's budget, fA times TOhm in mV
     for name in ("out_offset_mv", "leak_xp_fa", "leak_mp_fa", "well_mp_fa", "r_pair_tohm", "cm_shift_mv",
                  "cm_limit_mv", "balance_ok"):
         print(f"{name} = {budget[name]:.6g}")
-    bare = -(budget["leak_xp_fa"] + budget["leak_mp_fa"] / 2) * budget["r_pair_tohm"] * 1e-3
+    bare = -(budget["leak_xp_fa"] + budget["leak_mp_fa"] / 2) * budget["r_pair_tohm"]
     print(f"cm_shift_no_well_mv = {bare:.6g}")
 
     # the transients
