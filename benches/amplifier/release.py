@@ -29,6 +29,7 @@ EDGE     = 1e-3                 # s, RST falls
 FALL     = 0.1e-3               # s
 STOP     = 3000.0               # s, some 25 R C at slow_hot
 MAX_STEP = 2.0                  # s
+GMIN     = 1e-21                # S, beside each diode of the wells
 SAMPLES  = (0.9e-3, 10e-3, 1.0, 10.0, 100.0, 300.0, 1000.0, 2000.0, 2500.0, STOP)
 SAVED    = ("v(xdut.xp)", "v(xdut.xn)", "v(xdut.mp)", "v(xdut.mn)", "v(out)", "v(vref)")
 
@@ -165,7 +166,9 @@ def release(corner, wells, name):
     extra = WELLS if wells else ""
     held = operating.solve(corner, RELEASE + HELD + extra, name=f"{name}_held")
     raw = f"{name}.raw"
-    control = (f"save {' '.join(SAVED)}\ntran {MAX_STEP / 10:g} {STOP:g} 0 {MAX_STEP:g}\n"
+    # The kit's diodes take gmin in parallel, and at 1e-15 S the four of a
+    # well tile add 7 fA, above the well's own leakage at -20 C.
+    control = (f"option gmin={GMIN:g}\nsave {' '.join(SAVED)}\ntran {MAX_STEP / 10:g} {STOP:g} 0 {MAX_STEP:g}\n"
                f"set filetype=ascii\nwrite {raw}")
     operating.analyse(corner, RELEASE + FALLING + extra, held, control, name=name)
     points = read_points(Path(corner.folder) / raw)
