@@ -58,8 +58,9 @@ VREF_AID  = f"Ramp  xdut.mp vref    {AID:g} ac=1e30 noisy=0\n"
 SHIFT_AID = f"Ramp  xdut.mp vcm     {AID:g} ac=1e30 noisy=0\nVcm   vcm  0    {{volts:.9f}}\n"
 
 # 1 A at the probe frequency into the virtual ground. The same probe on XP
-# reads a few TOhm of roundoff, the cmim's 0.55 mOhm beside the pair's
-# 1e-13 S, because XP moves with the probe and XN does not.
+# read 4.0 TOhm at tt where XN read 15.4, the roundoff of the cmim's 0.55
+# mOhm beside the pair's 1e-13 S, because XP moves with the probe and XN
+# does not.
 PROBE = "Iprobe 0 xdut.xn dc 0 ac 1\n"
 STEP_B = f"""\
 op

@@ -111,7 +111,7 @@ def ideal_capacitors(text):
     The kit's cap_cmim puts 55 mOhm in series with its plate, 0.55 mOhm for
     C_IN, and beside the pseudo-resistors' 1e-13 S the solver then finds no
     operating point with RST high, even from nodesets (Amplifier dc bench,
-    section 5). The series resistor and C_IN form a time constant of under a
+    section 6). The series resistor and C_IN form a time constant of under a
     picosecond, nothing against a run of minutes."""
     kept, found = [], 0
     for line in operating.joined_lines(text):
