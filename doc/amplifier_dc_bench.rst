@@ -316,8 +316,8 @@ Within 10 ms of RST falling the middle nodes had moved by 37 to 274 mV,
 charge from the switch gates on a node of a few femtofarads, and the
 inputs by 0.9 to 1.4 mV.
 
-7 Supply current by hand
-========================
+7 Supply current from the mirror ratios
+=======================================
 
 idd_hand_ua is the sum of IREF and every branch that a mirror sets from it,
 each the reference's current times the ratio of parallel over series unit

@@ -65,7 +65,7 @@ def ideal(current_density, area, volts, phit=PHIT):
 #  Junction budget on the made-up card
 # ----------------------------------------------------------------------------
 
-def test_switch_junction_by_hand(kit_copy):
+def test_switch_junction_of_the_ideal_term(kit_copy):
     card = cards(kit_copy)["sg13_hv_nmos"]
     area, sti, gate, count = SWITCH.geometry(card)
     assert (area, sti, gate, count) == pytest.approx((AREA_SW, 2 * (2e-6 + 0.34e-6) - 1.94e-6, 1.94e-6, 1))
@@ -79,7 +79,7 @@ def test_corner_scales_the_card(kit_copy):
     assert card.current(-1.0, 27.0, AREA_SW, 0, 0) == pytest.approx(ideal(2e-6, AREA_SW, -1.0), rel=1e-9)
 
 
-def test_temperature_by_hand(kit_copy):
+def test_temperature_scaling_of_the_ideal_term(kit_copy):
     card = cards(kit_copy)["sg13_hv_nmos"]
 
     # ftd of JUNCAP2 at 85 C against 27 C, bandgap 1.16 V at 0 K
@@ -116,7 +116,7 @@ def test_budget_without_a_voltage_fails(kit_copy):
         junctions.budget([SWITCH], cards(kit_copy), {"XP": 1.65, "MP": 1.65}, 27.0, ("XP",))
 
 
-def test_forward_voltage_by_hand(kit_copy):
+def test_forward_voltage_of_the_ideal_term(kit_copy):
     card = cards(kit_copy)["sg13_hv_pmos"]
     current = 1e-15
     hand = PHIT * math.log(current / (2e-6 * AREA_PR) + 1)
@@ -232,11 +232,13 @@ def test_inputs_split_from_the_ota():
     assert "XM1 D1 XP S VDD" in text
 
 
+OTA_LINE = "xota XP XN OUT VREF IREF VDD VSS ota\n"
+
+
 @pytest.mark.parametrize("old, new, says", [
     ("xota XP XN ", "xota XN XP ", "does not take XP and XN first"),
-    ("xota XP XN OUT VREF IREF VDD VSS ota\n", "", "0 OTA instances"),
-    ("xota XP XN OUT VREF IREF VDD VSS ota\n", "xota XP XN OUT VREF IREF VDD VSS ota\nxotb XP XN OUT VREF IREF VDD VSS ota\n",
-     "2 OTA instances"),
+    (OTA_LINE, "", "0 OTA instances"),
+    (OTA_LINE, OTA_LINE + OTA_LINE.replace("xota", "xotb"), "2 OTA instances"),
 ])
 def test_split_refuses(old, new, says):
     text = (CASES / "dc_amplifier.spice").read_text().replace(old, new, 1)
@@ -313,7 +315,7 @@ def test_not_a_number_fails():
 #  Readings
 # ----------------------------------------------------------------------------
 
-def test_aid_currents_by_hand():
+def test_aid_currents():
     nodes = {"v(xdut.xp)": 1.649990, "v(xdut.xn)": 1.649992, "v(xdut.mp)": 1.649994, "v(xdut.mn)": 1.649995,
              "v(vref)": 1.65, "v(out)": 1.649999}
     found = dc.aid_leaks(nodes)
@@ -326,7 +328,7 @@ def test_aid_currents_by_hand():
         dc.aid_leaks(nodes)
 
 
-def test_common_mode_shift_by_hand():
+def test_common_mode_shift_arithmetic():
     wells = {"MP": 2.0 * FEMTO, "MN": 2.0 * FEMTO}
     shift = dc.common_mode_shift(leaks(xp=1.0, mp=2.0), wells, 10e12)
     assert shift == pytest.approx(-(1.0 + (2.0 + 2.0) / 2) * FEMTO * 10e12)

@@ -1,6 +1,6 @@
 * Junction parameters of a made-up hv card for the dc bench's tests.
 * Only the ideal current of the bottom component is on, so that the
-* budget can be worked out by hand.
+* budget follows the closed form of the ideal diode.
 
 .model sg13g2_hv_nmos_psp psp103va             type          =  +1
 + trj           =  27.0  imax          =  1.0  frev          =  1000.0
