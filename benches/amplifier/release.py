@@ -1,11 +1,9 @@
 # ============================================================================
 #  release.py  --  long transient after RST falls, against the dc budget
 # ============================================================================
-# Outside CI. The amplifier starts from its RST-asserted solution, RST falls
-# at 1 ms and the run goes on for minutes of circuit time with no aid on any
-# node, once as the netlist stands and once with the n-well diode of each
-# pseudo-resistor pair tile on its middle node. The dc bench runs first at
-# the same corner, and both its budget and the transients' end are printed.
+# Outside CI, through make amplifier-release. No aid holds any node here, so
+# the end of the run is the state that RST leaves as far as the models go,
+# and the dc bench's budget of that state is printed beside it.
 
 import argparse
 import os
@@ -34,13 +32,13 @@ SAMPLES  = (0.9e-3, 10e-3, 1.0, 10.0, 100.0, 300.0, 1000.0, 2000.0, 2500.0, STOP
 SAVED    = ("v(xdut.xp)", "v(xdut.xn)", "v(xdut.mp)", "v(xdut.mn)", "v(out)", "v(vref)")
 
 # RST high from the start, then low
-RELEASE = """\
-Vdd   vdd  0    {vdd}
+RELEASE = f"""\
+Vdd   vdd  0    {{vdd}}
 Vss   vss  0    0
-Vref  vref 0    {vdd/2}
-Iref  vdd  iref 250n
-Vinp  inp  0    {vdd/2}
-Vinn  inn  0    {vdd/2}
+Vref  vref 0    {{vdd/2}}
+Iref  vdd  iref {dc.IREF:g}
+Vinp  inp  0    {{vdd/2}}
+Vinn  inn  0    {{vdd/2}}
 Cload out  0    5p
 xdut  inp inn out vref iref rst vdd vss amplifier
 """
@@ -140,7 +138,7 @@ def read_points(path):
     try:
         head, values = text.split("\nValues:", 1)
         variables = head.split("\nVariables:", 1)[1]
-    except IndexError:
+    except (IndexError, ValueError):
         raise ReleaseError(f"{path} holds no variables or values") from None
     names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", variables, re.MULTILINE)]
     numbers = values.split()
