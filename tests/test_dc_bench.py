@@ -380,6 +380,19 @@ def test_missing_or_short_raw_file(tmp_path):
         operating.read_raw(CASES / "dc_raw_short.txt")
 
 
+def test_raw_file_without_values(tmp_path):
+    (tmp_path / "op_a.raw").write_text("Title: * op\nVariables:\n\t0\tv(out)\tvoltage\n")
+    with pytest.raises(operating.SolveError, match="holds no variables or values"):
+        operating.read_raw(tmp_path / "op_a.raw")
+
+
+def test_bench_exits_1_on_a_raw_file_without_values(signoff_run, monkeypatch, capsys):
+    (signoff_run / "op_a.raw").write_text("Title: * op\n")
+    monkeypatch.setattr(operating, "run_deck", lambda *args, **keys: "")
+    assert dc.main() == 1
+    assert capsys.readouterr().out == ""
+
+
 # ----------------------------------------------------------------------------
 #  Failed steps
 # ----------------------------------------------------------------------------

@@ -373,7 +373,7 @@ def main():
     try:
         corner = operating.Corner.from_environment()
         values, proof, branches = run(corner)
-    except (operating.SolveError, junctions.JunctionError, BenchError, OSError) as error:
+    except (operating.SolveError, junctions.JunctionError, BenchError, OSError, ValueError) as error:
         print(f"dc: {error}", file=sys.stderr)
         return 1
     for miss in proof.misses:
