@@ -228,7 +228,7 @@ rectifier-crossings: $(MODELS) $(STAMP)
 # Outside CI. The dc bench runs at RELEASE_CORNER, then the amplifier runs
 # from its RST-asserted solution for 3000 s of circuit time after RST falls,
 # without aids, once bare and once with the n-well diodes of the pair tiles,
-# into build/release. It took about 20 s on one ngspice thread.
+# into build/release. It took about 30 s on one ngspice thread.
 
 RELEASE_CORNER := slow_hot
 
