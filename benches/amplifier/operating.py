@@ -261,3 +261,28 @@ def sweep(corner, circuit, nodes, source, stop, step, name="sweep"):
     if abs(points[-1][0] - stop) > abs(step) / 100:
         raise SolveError(f"{raw}: the sweep ended at {points[-1][0]:g} V, not at {stop:g} V")
     return points
+
+
+# ----------------------------------------------------------------------------
+#  Op without capacitors
+# ----------------------------------------------------------------------------
+
+
+def bare_op(corner, circuit, nodes, control, name="bare_op"):
+    """An op of the netlist without capacitors from the nodes of step A as
+    nodesets, then control's commands, for what a node voltage does not hold,
+    such as a device's operating-point values. Returns the op's vectors and
+    the log."""
+    folder = Path(corner.folder)
+    text, dropped = without_capacitors(corner.netlist.read_text())
+    if not dropped:
+        raise SolveError(f"{corner.netlist} holds no capacitor; is it the amplifier's netlist?")
+    bare = folder / f"{name}_bare.spice"
+    bare.write_text(text)
+    raw = folder / f"{name}.raw"
+    commands = f"op\nset filetype=ascii\nwrite {raw.name}\n{control}"
+    output = run_deck(folder, name, deck_text(f"{name}, op without capacitors", corner, bare.name,
+                                               circuit + "\n" + nodesets(nodes), commands))
+    if stepped := STEPPED.search(output):
+        raise SolveError(f"{folder / name}.log: {stepped[0].strip()} although every node had a nodeset")
+    return read_raw(raw), output
