@@ -43,8 +43,9 @@ refer to this table.
 
 The project is in step 4. The rectifier is signed off on the project's
 netlist of its layout, and the hv units, mirror, diff_pair and the
-pseudo-resistor pair are signed off as tiles. No amplifier bench has run
-yet.
+pseudo-resistor pair are signed off as tiles. The amplifier's schematic is
+held at every corner by its dc, pseudo_r and ota benches. Its ac, noise and
+cmrr benches and its crossings follow in the next issue of step 4.
 
 2 Review of the first-release plan
 ==================================
@@ -758,3 +759,98 @@ will, and add those found while the schematic and its benches were built
      - minor
      - 24 units per side in six ABBA groups. The fault quarters to 6.
      - test_counts, tile_pmos_hv_dpair24, the fault in the next issue
+   * - A1
+     - The kit's cap_cmim holds 55 mOhm in series with its plate, so C_IN
+       puts 0.55 mOhm on each OTA input beside gigaohm paths. ngspice then
+       stepped to failure and fell back to a transient operating point at
+       slow_hot, fast_cold and ss, -20 C, and a converged solution carried
+       about 0.3 pA of numerical error at the OTA inputs.
+     - serious
+     - Step A of every bench solves the netlist without capacitors, which
+       carry no DC current. The proof reads step A, and step B's shift from
+       it is printed and bounded at 1.5 mV.
+     - dc_methods (Amplifier DC method, section 2), dc bench figure
+       step_b_shift_uv
+   * - A2
+     - At ff and -20 C the bias network defeats gmin and source stepping
+       even without capacitors.
+     - major
+     - Step A reaches the corner by a DC sweep of the temperature from
+       27 C.
+     - dc_methods at five corners, every amplifier bench
+   * - A3
+     - A replica diode with its source on VREF cannot take the
+       pseudo-resistor's V_SG below zero, where slow_hot needs it. At zero
+       V_SG the unit reads 1.61 TOhm at slow_hot, too low for the 5 TOhm
+       that the pair needs.
+     - major
+     - pr_bias shifts GPR about 50 mV above the replica's gate by a PTAT
+       pair of pmos_hv_unit at a density ratio of 6.
+     - pseudo_r bench, 15.44, 7.67 and 12.27 TOhm at tt, slow_hot and
+       fast_cold, with the unit alone at 0.998 to 1.030 of half the pair
+   * - A4
+     - At ff, 85 C and 2.97 V the feedback pair reads 2.69 TOhm and the
+       pair on XP 2.60 TOhm, below the 5 TOhm of the plan. The spread from
+       tt to that crossing is 5.7 to 1, wider than the 4 to 1 window.
+     - minor
+     - None yet. The crossings of the next issue decide between a new
+       centre of the replica and a row of its own.
+     - pseudo_r bench at the crossing, outside CI
+   * - A5
+     - VREF sources the replica's current of about 0.2 pA, while the plan
+       gave it no DC current.
+     - minor
+     - Stated in the port table (Amplifier DC method, section 1). The
+       bias block of the next release must supply it.
+     - dc bench, IDD against its hand sum
+   * - A6
+     - The input pair's wells sit on VDD in the schematic, while
+       tile_pmos_hv_dpair24 ties its well to the common source.
+     - minor
+     - Step 5 draws the pair with its well on a net of its own.
+     - LVS of the amplifier in step 5
+   * - A7
+     - The n-well of each pseudo-resistor pair lies on its middle node.
+       Budgeted with ddnwpsub, the kit's nearest diode, it leaks 3.6 pA
+       into the substrate at 85 C, 108 times the switch junctions on the
+       same side. After RST is released both inputs fall by about 0.45 V
+       at slow_hot, and the input pair leaves saturation by 123 mV. With
+       the inputs low, the output-side cascode would also lose most of
+       its swing above VREF. A probe with the wells of the
+       pseudo-resistors and the replica on VDD read 23.6, 17228 and
+       17.5 TOhm at tt, slow_hot and fast_cold, so that is no fix as it
+       stands.
+     - serious
+     - None yet. The high-pass element needs its well off the middle
+       node and a new replica centre, and the plan a new review. The row
+       pair_margin_released stays open with its figure.
+     - dc bench, rows pair_margin_released and tail_margin_released, and
+       the release transient of ``make amplifier-release``
+   * - A8
+     - The linear budget of the common-mode shift is not conservative. The
+       release transients ended 18 to 44 % beyond it at tt and slow_hot,
+       because a pseudo-resistor unit's resistance grows with its voltage.
+     - minor
+     - The dc bench bounds the shift by the forward-biased drain junction
+       of the unit on VREF, and the transient is run once per change.
+     - ``make amplifier-release``
+   * - A9
+     - On the XP side, an AC reading of the pair's resistance through the
+       1 A test current is lost to rounding next to C_IN's series
+       resistance, and the PSP gate resistance puts about 1 S on the rows
+       of XP and XN, which spoils the aid currents there by up to 18 %.
+     - minor
+     - The pseudo_r bench divides each pair's voltage by its own probed
+       current, and the dc bench solves step A with a 0 V source between
+       each input and the OTA's pin.
+     - pseudo_r bench figure r_bound_ppm, dc bench tests
+   * - A10
+     - The least saturation margins are 36.7 mV in the tail-bias stacks
+       at fast_cold and 43.5 mV in the input pair at fast_cold with
+       3.63 V.
+     - minor
+     - The row saturation_margin holds every device saturated at 2.97 and
+       3.63 V. A bound of 50 mV was first written and set to zero before
+       any sign-off run judged it, since nothing in the specification asks
+       more than saturation.
+     - ota bench, row saturation_margin

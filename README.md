@@ -25,6 +25,7 @@ The work stands at step 4 of the first release, whose steps are listed in doc/de
 | `make finger-study` | runs the finger study of the lv unit, four whole rectifiers with fingers of 0.5, 1, 2 and 4 um in `build/finger`, and redraws `doc/finger_study.png`, outside CI. A variant took 40 to 120 minutes on a shared machine (doc/finger_study.rst, section 4). `make -j4 finger-study FINGER_JOBS=2` runs the four side by side. |
 | `make rectifier-crossings` | runs pce24 on the rectifier's project netlist at the six crossed corners of `benches/rectifier/crossings.toml`, six at a time (`CROSSING_JOBS`), into `build/crossings`, outside CI. It took about 7 minutes on eight cores at commit 30b2ff8 (doc/rectifier.rst, section 8). |
 | `make amplifier-methods` | runs each DC method tried for the amplifier at the three corners and two crossings of `benches/amplifier/methods.toml`, into `build/methods`, outside CI (doc/amplifier_dc.rst, section 2) |
+| `make amplifier-release` | runs the release transient of the amplifier after RST falls, with and without the budgeted n-well leakage, at the three corners, outside CI (doc/amplifier_dc_bench.rst, section 6) |
 | `make clean` | removes `build/` |
 | `.ci/run` | the CI job. It runs the tests, rebuilds everything, runs the ring check, the antenna check and the wiring check, signs off every configuration and prints the sign-off tables and `signoff/pending`. |
 
@@ -64,7 +65,7 @@ The folders are listed below.
 | `geode_tiles/block.py` | placement of primitives in a block and its upper-metal wiring |
 | `benches/tiles` | the balance bench of the cross-coupled pairs and the diff pair's gates, the caps bench of the capacitor tiles, and the hv bench of the hv gate against Cox W L of the kit's card and of the pseudo-resistor unit's resistance at slow_hot against the kit model's figures |
 | `benches/rectifier` | the pce24 bench with its drive search at 24 and 60 GHz, the secondary sweep, the wiring hand checks, the finger study, the unit gate figures and the configuration of the corner crossings |
-| `benches/amplifier` | the two-step DC solution shared by the amplifier benches (`operating.py`), the dc, pseudo_r and ota benches, and the DC methods tried with their configuration `methods.toml` |
+| `benches/amplifier` | the two-step DC solution shared by the amplifier benches (`operating.py`), the dc, pseudo_r and ota benches, the junction budget of the hv units from the kit's PSP card (`junctions.py`), the release transient (`release.py`), and the DC methods tried with their configuration `methods.toml` |
 | `signoff` | configurations, locked limits, cell lists read alone by extraction, pending items |
 | `tests`, `tests/cases`, `tests/faults` | pytest tests, their own inputs, fault patches |
 | `doc` | rectifier datasheet, study reports, library guide, design review, CI timing, pictures |
@@ -82,6 +83,7 @@ The documents are in `doc/` and cite each other by title and section. They are l
 | `doc/rectifier_tuning.rst` | Rectifier tuning report | the secondary retuned on the extracted layout of step 2b and the cost of added OP to ON capacitance |
 | `doc/rectifier_model.rst` | Rectifier in the two lv device modes | the rectifier's PCE on its schematic in both device modes, with the secondary retuned for each |
 | `doc/amplifier_dc.rst` | Amplifier DC method | the amplifier's schematic, the DC methods tried, the two-step method in use, the proof of the operating point and the figures of the dc, pseudo_r and ota benches |
+| `doc/amplifier_dc_bench.rst` | Amplifier dc bench | the dc bench's solution, its balance proof, the junction budget, the n-well term, the common-mode shift and margins, the release transient, the supply current from the mirror ratios and the balance fault |
 | `doc/design_review.rst` | Design review | the order of work, and every finding with the test or run that covers it |
 | `doc/ci_time.rst` | CI time | the time of each sign-off and of the CI job on two cores |
 
