@@ -183,3 +183,138 @@ converge without any stepping. The aids belong to the bench and never to the
 block. They hold the DC state that RST leaves, with each middle node tied,
 and are open and silent in AC and noise. Their price is that the drift after
 RST is released is not simulated, so it is budgeted (section 4).
+
+4 Figures on the schematic
+==========================
+
+The dc bench proves the solution from the current balance at XP, XN, MP and
+MN against a budget from the junction areas in the kit's PSP card, counts
+the common-mode shift after RST is released in the pair and tail margins,
+and checks the supply current against the branch currents set by IREF and
+the mirror ratios (Amplifier dc bench, sections 3 to 7). The pseudo_r bench
+reads each pseudo-resistor pair at its operating point in the amplifier and
+compares the feedback pair with one unit alone at the same V_SG. The ota
+bench holds the OTA alone with its bias network at an output set by a DC
+servo, with both inputs within microvolts of VREF, and reads its open-loop
+gain at each output level.
+
+The figures below come from ``signoff run signoff/amplifier.toml`` at
+commit f268efb, which took 180 s on two cores. The saturation margin is the
+least over 2.97 and 3.63 V at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 14 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+   * - Supply current (uA)
+     - at most 5
+     - 3.951
+     - 3.940
+     - 3.972
+   * - Supply current over its hand sum
+     - 0.9 to 1.1
+     - 0.996
+     - 0.994
+     - 1.002
+   * - OUT less VREF (mV)
+     - -5 to 5
+     - -0.0008
+     - -0.0008
+     - -0.0010
+   * - Balance proof
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Pair margin after release (mV)
+     - at least 0
+     - 19.0
+     - -123.1
+     - 39.0
+   * - Tail margin after release (mV)
+     - at least 0
+     - 82.2
+     - 102.1
+     - 67.1
+   * - Feedback pseudo-resistor pair (TOhm)
+     - 5 to 20
+     - 15.44
+     - 7.67
+     - 12.27
+   * - Pseudo-resistor pair on XP (TOhm)
+     - 5 to 20
+     - 15.01
+     - 6.73
+     - 12.23
+   * - Feedback pair over twice one unit
+     - 0.8 to 1.25
+     - 1.000
+     - 1.030
+     - 0.998
+   * - OTA open-loop gain (dB)
+     - at least 80
+     - 120.0
+     - 116.9
+     - 120.7
+   * - Swing above VREF (V)
+     - at least 0.3
+     - 0.651
+     - 0.537
+     - 0.728
+   * - Swing below VREF (V)
+     - at least 0.3
+     - 0.975
+     - 0.792
+     - 1.159
+   * - Least saturation margin (mV)
+     - at least 0
+     - 46.2
+     - 59.2
+     - 36.7
+
+The pair's margin after release misses its row at slow_hot. The n-well of
+each pseudo-resistor pair lies on its middle node, and its leakage to the
+substrate, 3.6 pA at 85 C with the kit's nearest diode, takes both inputs
+about 0.45 V below VREF once RST is released (design review A7). The row
+stays open until the high-pass element is redesigned. The balance fault,
+which drops the RST switch from XP to MP, reads a balance proof of 0 at
+every corner and is caught by the row dc_balance.
+
+5 Crossings
+===========
+
+The benches were also run outside CI at ss, -20 C, 2.97 V and at ff, 85 C,
+2.97 V from scratch configurations. The figures below were read there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - ss, -20 C, 2.97 V
+     - ff, 85 C, 2.97 V
+   * - Feedback pseudo-resistor pair (TOhm)
+     - 13.85
+     - 2.69
+   * - OTA open-loop gain (dB)
+     - 120.6
+     - 111.0
+   * - Swing above and below VREF (V)
+     - 0.721 and 0.744
+     - 0.464 and 0.849
+   * - Tail margins MT and MTC (mV)
+     - 70.0 and 179.8
+     - 98.1 and 248.2
+   * - Least saturation margin (mV)
+     - 39.7
+     - 47.1
+
+The tail keeps 70 mV of margin at ss, -20 C and 2.97 V, the check that the
+swing fix asks. The pseudo-resistor pair falls to 2.69 TOhm at ff, 85 C,
+below the 5 TOhm of the plan (design review A4). The full crossings, with
+the ac, noise and cmrr benches, come in the next issue.
