@@ -289,7 +289,10 @@ every corner and is caught by the row dc_balance.
 ===========
 
 The benches were also run outside CI at ss, -20 C, 2.97 V and at ff, 85 C,
-2.97 V from scratch configurations. The figures below were read there.
+2.97 V, with ``signoff sim`` on a configuration that adds the two corners
+to the three of the specification. The pseudo_r figures are from commit
+a8aefcc and the ota figures from commit 0deb472, whose circuit and benches
+are those of this section.
 
 .. list-table::
    :header-rows: 1
