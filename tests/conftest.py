@@ -55,6 +55,24 @@ def run_deck(folder, deck, includes, seconds=60):
     return done.returncode, (folder / "run.log").read_text()
 
 
+def copied_sources(folder):
+    """The sources that the netlist build reads, copied into folder."""
+    root = Path(__file__).resolve().parents[1]
+    for name in ("Makefile", "pyproject.toml", "blocks", "signoff", "geode_tiles"):
+        source = root / name
+        (shutil.copytree if source.is_dir() else shutil.copy)(source, folder / name)
+    return folder
+
+
+def block_netlist(folder, block, seconds=120):
+    """A block's netlist as the build writes it, from the sources in folder."""
+    assert shutil.which("xschem"), "xschem is not on PATH, and the schematic cannot be netlisted"
+    done = subprocess.run(["make", "-s", "netlists", f"BUILD={folder / 'build'}"], cwd=folder,
+                          capture_output=True, text=True, timeout=seconds)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return (folder / "build" / "spice" / f"{block}.spice").read_text()
+
+
 def tie_instances(top, name="ptap_unit"):
     """Single tie instances, with every array of ties broken up."""
     for instance in list(top.each_inst()):

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import block_netlist, copied_sources
+
 ROOT    = Path(__file__).resolve().parents[1]
 BLOCK   = ROOT / "blocks" / "amplifier"
 SECONDS = 120
@@ -52,18 +54,11 @@ def generator():
 
 
 def copied(folder):
-    for name in ("Makefile", "pyproject.toml", "blocks", "signoff", "geode_tiles"):
-        source = ROOT / name
-        (shutil.copytree if source.is_dir() else shutil.copy)(source, folder / name)
-    return folder
+    return copied_sources(folder)
 
 
 def netlist(folder):
-    assert shutil.which("xschem"), "xschem is not on PATH, and the schematic cannot be netlisted"
-    done = subprocess.run(["make", "-s", "netlists", f"BUILD={folder / 'build'}"], cwd=folder,
-                          capture_output=True, text=True, timeout=SECONDS)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return (folder / "build" / "spice" / "amplifier.spice").read_text()
+    return block_netlist(folder, "amplifier", SECONDS)
 
 
 def subcircuits(text):

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import block_netlist, copied_sources
+
 ROOT    = Path(__file__).resolve().parents[1]
 PATCH   = ROOT / "tests" / "faults" / "rectifier_swapped_gates.patch"
 SECONDS = 120
@@ -32,20 +34,11 @@ EXPECTED = {
 # ----------------------------------------------------------------------------
 
 def copied(folder):
-    """The sources that the netlist build reads, copied into folder."""
-    for name in ("Makefile", "pyproject.toml", "blocks", "signoff", "geode_tiles"):
-        source = ROOT / name
-        (shutil.copytree if source.is_dir() else shutil.copy)(source, folder / name)
-    return folder
+    return copied_sources(folder)
 
 
 def netlist(folder):
-    """The block netlist as the build writes it, from the sources in folder."""
-    assert shutil.which("xschem"), "xschem is not on PATH, and the schematic cannot be netlisted"
-    done = subprocess.run(["make", "-s", "netlists", f"BUILD={folder / 'build'}"], cwd=folder,
-                          capture_output=True, text=True, timeout=SECONDS)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return (folder / "build" / "spice" / "rectifier.spice").read_text()
+    return block_netlist(folder, "rectifier", SECONDS)
 
 
 def devices(text):

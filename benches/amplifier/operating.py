@@ -99,6 +99,16 @@ def without_capacitors(text):
     return "\n".join(kept) + "\n", dropped
 
 
+def bare_netlist(corner, name):
+    """The corner's netlist without capacitors, written beside the decks of name."""
+    text, dropped = without_capacitors(corner.netlist.read_text())
+    if not dropped:
+        raise SolveError(f"{corner.netlist} holds no capacitor; is it the amplifier's netlist?")
+    bare = Path(corner.folder) / f"{name}_bare.spice"
+    bare.write_text(text)
+    return bare
+
+
 # ----------------------------------------------------------------------------
 #  ngspice
 # ----------------------------------------------------------------------------
@@ -135,23 +145,31 @@ def figures(text):
     return found
 
 
-def read_raw(path):
-    """Node voltages at the last point of an ASCII raw file."""
+def raw_table(path):
+    """Variable names and the rows of numbers of an ASCII raw file."""
     text = Path(path).read_text()
     if "\nValues:" not in text or "\nVariables:" not in text:
         raise SolveError(f"{path} holds no variables or values")
     head, values = text.split("\nValues:", 1)
     variables = head.split("\nVariables:", 1)[1]
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", variables, re.MULTILINE)
+    names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", variables, re.MULTILINE)]
     numbers = values.split()
     width = len(names) + 1
     if not names or not numbers or len(numbers) % width:
         raise SolveError(f"{path}: {len(numbers)} values do not fill points of {len(names)} variables")
-    last = numbers[-width:]
-    try:
-        return {name.lower(): float(value) for name, value in zip(names, last[1:])}
-    except ValueError:
-        raise SolveError(f"{path}: the last point holds a value that is no number") from None
+    rows = []
+    for start in range(0, len(numbers), width):
+        try:
+            rows.append([float(value) for value in numbers[start + 1:start + width]])
+        except ValueError:
+            raise SolveError(f"{path}: point {start // width} holds a value that is no number") from None
+    return names, rows
+
+
+def read_raw(path):
+    """Node voltages at the last point of an ASCII raw file."""
+    names, rows = raw_table(path)
+    return dict(zip(names, rows[-1]))
 
 
 # ----------------------------------------------------------------------------
@@ -170,11 +188,7 @@ def solve(corner, circuit, name="op"):
     circuit holds the bench's sources, aids and the instance of the block. The
     result maps each node, as v(node), to its voltage."""
     folder = Path(corner.folder)
-    text, dropped = without_capacitors(corner.netlist.read_text())
-    if not dropped:
-        raise SolveError(f"{corner.netlist} holds no capacitor; is it the amplifier's netlist?")
-    bare = folder / f"{name}_bare.spice"
-    bare.write_text(text)
+    bare = bare_netlist(corner, name)
 
     # temperature continuation
     step = 1.0 if corner.temp >= START_TEMP else -1.0
@@ -212,29 +226,11 @@ def analyse(corner, circuit, nodes, control, name="run"):
 
 def read_points(path, scale):
     """Every point of an ASCII raw file, as (value of scale, node voltages at that point)."""
-    text = Path(path).read_text()
-    try:
-        head, values = text.split("\nValues:", 1)
-        variables = head.split("\nVariables:", 1)[1]
-    except (IndexError, ValueError):
-        raise SolveError(f"{path} holds no variables or values") from None
-    names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", variables, re.MULTILINE)]
-    numbers = values.split()
-    width = len(names) + 1
-    if not names or not numbers or len(numbers) % width:
-        raise SolveError(f"{path}: {len(numbers)} values do not fill points of {len(names)} variables")
+    names, rows = raw_table(path)
     if names[0] != scale:
         raise SolveError(f"{path}: the first variable is {names[0]}, not the sweep's {scale}")
-
-    points = []
-    for start in range(0, len(numbers), width):
-        try:
-            row = [float(value) for value in numbers[start + 1:start + width]]
-        except ValueError:
-            raise SolveError(f"{path}: point {start // width} holds a value that is no number") from None
-        nodes = {name: value for name, value in zip(names[1:], row[1:]) if name.startswith("v(")}
-        points.append((row[0], nodes))
-    return points
+    return [(row[0], {name: value for name, value in zip(names[1:], row[1:]) if name.startswith("v(")})
+            for row in rows]
 
 
 def sweep(corner, circuit, nodes, source, stop, step, name="sweep"):
@@ -244,11 +240,7 @@ def sweep(corner, circuit, nodes, source, stop, step, name="sweep"):
     from the last, and the result lists (source value, node voltages) for every
     point from 0 to stop."""
     folder = Path(corner.folder)
-    text, dropped = without_capacitors(corner.netlist.read_text())
-    if not dropped:
-        raise SolveError(f"{corner.netlist} holds no capacitor; is it the amplifier's netlist?")
-    bare = folder / f"{name}_bare.spice"
-    bare.write_text(text)
+    bare = bare_netlist(corner, name)
 
     # source continuation
     raw = folder / f"{name}.raw"
@@ -274,11 +266,7 @@ def bare_op(corner, circuit, nodes, control, name="bare_op"):
     such as a device's operating-point values. Returns the op's vectors and
     the log."""
     folder = Path(corner.folder)
-    text, dropped = without_capacitors(corner.netlist.read_text())
-    if not dropped:
-        raise SolveError(f"{corner.netlist} holds no capacitor; is it the amplifier's netlist?")
-    bare = folder / f"{name}_bare.spice"
-    bare.write_text(text)
+    bare = bare_netlist(corner, name)
     raw = folder / f"{name}.raw"
     commands = f"op\nset filetype=ascii\nwrite {raw.name}\n{control}"
     output = run_deck(folder, name, deck_text(f"{name}, op without capacitors", corner, bare.name,
