@@ -5,7 +5,6 @@
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 from collections import Counter
