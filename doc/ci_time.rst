@@ -132,6 +132,22 @@ commit it ran at.
        passed 19 of 19 layouts. The rectifier signed off, SIGNOFF PASS. The
        tiles ended SIGNOFF OPEN on the two ring tiles alone, with 14 of 14
        rows and 2 of 2 goals met.
+   * - ``signoff run signoff/amplifier.toml``
+     - f268efb
+     - 180 s
+     - one run on cores 0 and 1, the dc, pseudo_r and ota benches at the
+       three corners with the ota bench at 2.97 and 3.63 V each, 152 s,
+       then the balance fault. SIGNOFF OPEN on the rows that wait for the
+       layout, the ac, noise and cmrr benches, and the released pair
+       margin.
+   * - ``bash .ci/run``
+     - 8e0d796
+     - 1475 s
+     - one run, exit status 0, 1105 tests in 96 s. Rings and antennas
+       passed 19 of 19 layouts. The rectifier signed off, SIGNOFF PASS,
+       with 390 s for its fault. The tiles ended SIGNOFF OPEN on the two
+       ring tiles alone. The amplifier ended SIGNOFF OPEN, with 133 s for
+       its benches and 22 s for its fault.
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
 were 20 to 24 s for the sign-off and 79 s for the CI job. A transient run
@@ -156,3 +172,7 @@ that commit. The job at commit a8384dc used 23 of its 60 minutes.
 The six hv tiles of step 4 and the hv bench took the tiles' sign-off from
 47 s to 62 to 65 s, and the jobs at commits 4dbe76e and 2afe782 used 22
 and 23 of their 60 minutes.
+The amplifier's schematic and its three benches added about two and a half
+minutes to the job at commit 8e0d796, which used 25 of its 60 minutes. Its
+ac, noise and cmrr benches, with 30 mismatch samples for the last, come in
+the next issue and must fit the remaining budget.
