@@ -812,18 +812,26 @@ will, and add those found while the schematic and its benches were built
    * - A7
      - The n-well of each pseudo-resistor pair lies on its middle node.
        Budgeted with ddnwpsub, the kit's nearest diode, it leaks 3.6 pA
-       into the substrate at 85 C, 108 times the switch junctions on the
-       same side. After RST is released both inputs fall by about 0.45 V
-       at slow_hot, and the input pair leaves saturation by 123 mV. With
-       the inputs low, the output-side cascode would also lose most of
-       its swing above VREF. A probe with the wells of the
-       pseudo-resistors and the replica on VDD read 23.6, 17228 and
-       17.5 TOhm at tt, slow_hot and fast_cold, so that is no fix as it
-       stands.
+       into the substrate at 85 C, 108 times the RST switches' junctions
+       on the same side. After RST is released both inputs fall by about
+       0.45 V at slow_hot, and the input pair leaves saturation by 123 mV.
+       The switches' n+ junctions alone take the inputs 0.24 V down there
+       and the pair 75 mV out of saturation, because the gate of the
+       input-side cascodes follows VREF and not the inputs. With the
+       inputs low, the output-side cascode would also lose most of its
+       swing above VREF. Two probes outside the repository tried fixes. With
+       the wells of the pseudo-resistors and the replica on VDD, the pair
+       read 23.6, 17228 and 17.5 TOhm at tt, slow_hot and fast_cold. With
+       those wells on VREF and the RST switches made pmos_hv_pr units in
+       the same well, driven through an inverter, the current that each
+       input and middle node drew fell below 0.5 fA at all three corners,
+       but the pseudo_r bench then read the two pairs 19.2 and 3.4 TOhm at
+       slow_hot and its unit check failed there, for a reason not yet
+       found.
      - serious
-     - None yet. The high-pass element needs its well off the middle
-       node and a new replica centre, and the plan a new review. The row
-       pair_margin_released stays open with its figure.
+     - None yet. The high-pass element needs its wells and switches off
+       the high-impedance nodes, a new replica centre and a new review.
+       The row pair_margin_released stays open with its figure.
      - dc bench, rows pair_margin_released and tail_margin_released, and
        the release transient of ``make amplifier-release``
    * - A8
