@@ -280,8 +280,11 @@ least over 2.97 and 3.63 V at each corner.
 The pair's margin after release misses its row at slow_hot. The n-well of
 each pseudo-resistor pair lies on its middle node, and its leakage to the
 substrate, 3.6 pA at 85 C with the kit's nearest diode, takes both inputs
-about 0.45 V below VREF once RST is released (design review A7). The row
-stays open until the high-pass element is redesigned. The balance fault,
+about 0.45 V below VREF once RST is released. The RST switches' junctions
+alone would take them 0.24 V down (design review A7). The gate of the
+input-side cascodes follows VREF and not the inputs, so the pair's
+drain-source voltage loses what the inputs lose. The row stays open until
+the high-pass element is redesigned. The balance fault,
 which drops the RST switch from XP to MP, reads a balance proof of 0 at
 every corner and is caught by the row dc_balance.
 
