@@ -210,12 +210,16 @@ def nodesets(nodes):
 
 def analyse(corner, circuit, nodes, control, name="run"):
     """Step B: the whole netlist from the nodesets of step A, then control's analyses."""
+    return from_nodesets(corner, name, "step B", corner.netlist.resolve(), circuit, nodes, control)
+
+
+def from_nodesets(corner, name, title, netlist, circuit, nodes, control):
+    """A deck of netlist that starts from the nodes of step A; any stepping fails it."""
     folder = Path(corner.folder)
-    text = deck_text(f"{name}, step B", corner, corner.netlist.resolve(), circuit + "\n" + nodesets(nodes),
-                     control)
-    output = run_deck(folder, name, text)
+    output = run_deck(folder, name, deck_text(f"{name}, {title}", corner, netlist,
+                                              circuit + "\n" + nodesets(nodes), control))
     if stepped := STEPPED.search(output):
-        raise SolveError(f"{Path(folder) / name}.log: {stepped[0].strip()} although every node had a nodeset")
+        raise SolveError(f"{folder / name}.log: {stepped[0].strip()} although every node had a nodeset")
     return output
 
 
@@ -245,10 +249,7 @@ def sweep(corner, circuit, nodes, source, stop, step, name="sweep"):
     # source continuation
     raw = folder / f"{name}.raw"
     control = f"dc {source} 0 {stop:.6g} {step:.6g}\nset filetype=ascii\nwrite {raw.name}"
-    output = run_deck(folder, name, deck_text(f"{name}, step A sweep", corner, bare.name,
-                                              circuit + "\n" + nodesets(nodes), control))
-    if stepped := STEPPED.search(output):
-        raise SolveError(f"{folder / name}.log: {stepped[0].strip()} although every node had a nodeset")
+    from_nodesets(corner, name, "step A sweep", bare.name, circuit, nodes, control)
     points = read_points(raw, "v(v-sweep)")
     if abs(points[-1][0] - stop) > abs(step) / 100:
         raise SolveError(f"{raw}: the sweep ended at {points[-1][0]:g} V, not at {stop:g} V")
@@ -269,8 +270,5 @@ def bare_op(corner, circuit, nodes, control, name="bare_op"):
     bare = bare_netlist(corner, name)
     raw = folder / f"{name}.raw"
     commands = f"op\nset filetype=ascii\nwrite {raw.name}\n{control}"
-    output = run_deck(folder, name, deck_text(f"{name}, op without capacitors", corner, bare.name,
-                                               circuit + "\n" + nodesets(nodes), commands))
-    if stepped := STEPPED.search(output):
-        raise SolveError(f"{folder / name}.log: {stepped[0].strip()} although every node had a nodeset")
+    output = from_nodesets(corner, name, "op without capacitors", bare.name, circuit, nodes, commands)
     return read_raw(raw), output
