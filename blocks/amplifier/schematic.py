@@ -3,7 +3,7 @@
 # ============================================================================
 # The amplifier holds more than a hundred unit instances, most of them in
 # series stacks, so its sheets are written from the device tables below
-# rather than drawn in the editor. Every device is a count of one library unit,
+# rather than drawn by hand. Every device is a count of one library unit,
 # with the unit's w, l and ng taken from geode_tiles/tech/units.toml.
 
 import argparse
