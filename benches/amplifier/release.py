@@ -134,22 +134,11 @@ def ideal_capacitors(text):
 
 def read_points(path):
     """Every point of an ASCII raw file, as a list of {name: value}."""
-    text = Path(path).read_text()
     try:
-        head, values = text.split("\nValues:", 1)
-        variables = head.split("\nVariables:", 1)[1]
-    except (IndexError, ValueError):
-        raise ReleaseError(f"{path} holds no variables or values") from None
-    names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", variables, re.MULTILINE)]
-    numbers = values.split()
-    width = len(names) + 1
-    if not names or not numbers or len(numbers) % width:
-        raise ReleaseError(f"{path}: {len(numbers)} values do not fill points of {len(names)} variables")
-    try:
-        return [{name: float(value) for name, value in zip(names, numbers[start + 1:start + width])}
-                for start in range(0, len(numbers), width)]
-    except ValueError:
-        raise ReleaseError(f"{path}: a value is no number") from None
+        names, rows = operating.raw_table(path)
+    except operating.SolveError as reason:
+        raise ReleaseError(str(reason)) from None
+    return [dict(zip(names, row)) for row in rows]
 
 
 def at(points, time):
@@ -215,11 +204,11 @@ def main(argv=None):
 
     # the transients
     for run, points in runs.items():
+        rows = summary(points)
         print(f"* {run}: time s, then XP, XN, MP, MN and OUT less VREF in mV")
-        for row in summary(points):
+        for row in rows:
             print("* " + "  ".join(f"{value:12.5g}" for value in row))
-        end = summary(points)[-1]
-        before = summary(points)[-2]
+        before, end = rows[-2], rows[-1]
         print(f"{run}_cm_final_mv = {(end[1] + end[2]) / 2:.6g}")
         print(f"{run}_out_final_mv = {end[5]:.6g}")
         print(f"{run}_cm_last_step_mv = {(end[1] + end[2]) / 2 - (before[1] + before[2]) / 2:.6g}")
