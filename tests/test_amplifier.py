@@ -23,6 +23,7 @@ PORTS = {
     "amplifier": "INP INN OUT VREF IREF RST VDD VSS",
     "ota":       "XP XN OUT VREF IREF VDD VSS",
     "pr_bias":   "VREF IREF GPR VDD VSS",
+    "pr_well":   "MP MN IREF WP WN VDD VSS",
 }
 
 # unit and count of the devices that set the specification
@@ -39,6 +40,8 @@ COUNTS = {
     ("amplifier", "XMRN2"): ("pmos_hv_pr", 1),
     ("amplifier", "XMRP1"): ("pmos_hv_pr", 1),
     ("amplifier", "XMRP2"): ("pmos_hv_pr", 1),
+    ("amplifier", "XMSN1"): ("pmos_hv_pr", 1),
+    ("amplifier", "XMSP1"): ("pmos_hv_pr", 1),
 }
 
 
@@ -172,7 +175,7 @@ def test_sides_are_mirror_images(written):
         assert found[plus][2:] == found[minus][2:], (plus, minus)
 
     # nets of the non-inverting side mapped onto the inverting side
-    mapping = {"XP": "XN", "MP": "MN", "VREF": "OUT", "INP": "INN"}
+    mapping = {"XP": "XN", "MP": "MN", "WP": "WN", "VREF": "OUT", "INP": "INN"}
     for plus, minus in pairs:
         assert [mapping.get(net, net) for net in found[plus][1]] == found[minus][1], (plus, minus)
 
@@ -184,10 +187,59 @@ def test_top_plates_on_the_ota_inputs(written):
 
 def test_each_pseudo_resistor_unit_has_its_switch(written):
     found = [instance(line) for line in written["amplifier"]["lines"]]
-    units = {frozenset((nets[0], nets[2])) for _, nets, model, _ in found if model == "sg13_hv_pmos"}
-    switches = {frozenset((nets[0], nets[2])) for _, nets, model, _ in found
-                if model == "sg13_hv_nmos" and nets[1] == "RST"}
-    assert units and units == switches
+    units = {frozenset((nets[0], nets[2])) for _, nets, _, _ in found if nets[1] == "GPR"}
+    switches = {frozenset((nets[0], nets[2])) for _, nets, _, _ in found if nets[1] == "RSTB"}
+    assert len(units) == 4 and units == switches
+
+
+def test_reset_inverter(written):
+    found = {instance(line)[0]: instance(line) for line in written["amplifier"]["lines"]}
+    assert found["XMIP"][1:3] == (["RSTB", "RST", "VDD", "VDD"], "sg13_hv_pmos")
+    assert found["XMIN"][1:3] == (["RSTB", "RST", "VSS", "VSS"], "sg13_hv_nmos")
+
+
+def test_every_junction_on_an_input_or_middle_node_sits_in_its_pair_well(written):
+    # No reverse-biased junction may sit on XP, XN, MP or MN, so every
+    # diffusion there lies in the well that follows the pair's middle node.
+    wells = {"XP": "WP", "MP": "WP", "XN": "WN", "MN": "WN"}
+    seen = set()
+    for line in written["amplifier"]["lines"]:
+        name, nets, model, _ = instance(line)
+        if model not in ("sg13_hv_pmos", "sg13_hv_nmos"):
+            continue
+        drain, _, source, bulk = nets
+        for terminal in {drain, source} & set(wells):
+            assert (model, bulk) == ("sg13_hv_pmos", wells[terminal]), line
+            seen.add(terminal)
+    assert seen == set(wells)
+
+
+def test_followers_take_the_middle_nodes_on_gates(written):
+    found = {instance(line)[0]: instance(line) for line in written["pr_well"]["lines"]}
+    for side in "PN":
+        assert found[f"XMF{side}1"][1] == [f"D{side}", f"M{side}", f"T{side}", f"T{side}"]
+        assert found[f"XMF{side}2"][1] == [f"W{side}", f"W{side}", f"T{side}", f"T{side}"]
+    for line in written["pr_well"]["lines"]:
+        _, nets, _, _ = instance(line)
+        assert not {nets[0], nets[2], nets[3]} & {"MP", "MN"}, line
+
+
+def test_followers_are_mirror_images(written):
+    nets = {"MP": "MN", "WP": "WN", "TP": "TN", "DP": "DN"}
+
+    def other_side(word):
+        for plus, minus in (("MTP", "MTN"), ("MFP", "MFN"), ("MLP", "MLN")):
+            if plus in word:
+                return word.replace(plus, minus)
+        return nets.get(word, word)
+
+    found = {instance(line)[0]: instance(line) for line in written["pr_well"]["lines"]}
+    plus = [name for name in found if name[:4] in ("XMTP", "XMFP", "XMLP")]
+    minus = [name for name in found if name[:4] in ("XMTN", "XMFN", "XMLN")]
+    assert plus and sorted(map(other_side, plus)) == sorted(minus)
+    for name in plus:
+        _, terminals, model, params = found[name]
+        assert found[other_side(name)][1:] == ([other_side(net) for net in terminals], model, params), name
 
 
 def test_inverting_input_drives_the_output_side(written):

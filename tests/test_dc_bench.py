@@ -27,9 +27,9 @@ import junctions  # noqa: E402
 import operating  # noqa: E402
 import schematic  # noqa: E402
 
-SWITCH  = junctions.Device("XMSP1", "sg13_hv_nmos", ("XP", "RST", "MP", "VSS"), 2e-6, 8e-6, 1, 1)
+NMOS_HV = junctions.Device("XMIN", "sg13_hv_nmos", ("XP", "RST", "MP", "VSS"), 2e-6, 8e-6, 1, 1)
 UNIT_PR = junctions.Device("XMRP1", "sg13_hv_pmos", ("XP", "GPR", "MP", "MP"), 0.3e-6, 10e-6, 1, 1)
-AREA_SW = 2e-6 * 0.34e-6            # m2, w z1
+AREA_HV = 2e-6 * 0.34e-6            # m2, w z1
 AREA_PR = 0.3e-6 * 0.34e-6
 
 
@@ -67,16 +67,16 @@ def ideal(current_density, area, volts, phit=PHIT):
 
 def test_switch_junction_of_the_ideal_term(kit_copy):
     card = cards(kit_copy)["sg13_hv_nmos"]
-    area, sti, gate, count = SWITCH.geometry(card)
-    assert (area, sti, gate, count) == pytest.approx((AREA_SW, 2 * (2e-6 + 0.34e-6) - 1.94e-6, 1.94e-6, 1))
-    assert card.current(-1.65, 27.0, area, sti, gate) == pytest.approx(ideal(1e-6, AREA_SW, -1.65), rel=1e-9)
+    area, sti, gate, count = NMOS_HV.geometry(card)
+    assert (area, sti, gate, count) == pytest.approx((AREA_HV, 2 * (2e-6 + 0.34e-6) - 1.94e-6, 1.94e-6, 1))
+    assert card.current(-1.65, 27.0, area, sti, gate) == pytest.approx(ideal(1e-6, AREA_HV, -1.65), rel=1e-9)
 
 
 def test_corner_scales_the_card(kit_copy):
     card = cards(kit_copy, "mos_ss")["sg13_hv_nmos"]
     assert card.values["idsatrbot"] == pytest.approx(2e-6)
     assert card.values["cjorbot"] == pytest.approx(1.08e-3)
-    assert card.current(-1.0, 27.0, AREA_SW, 0, 0) == pytest.approx(ideal(2e-6, AREA_SW, -1.0), rel=1e-9)
+    assert card.current(-1.0, 27.0, AREA_HV, 0, 0) == pytest.approx(ideal(2e-6, AREA_HV, -1.0), rel=1e-9)
 
 
 def test_temperature_scaling_of_the_ideal_term(kit_copy):
@@ -87,18 +87,18 @@ def test_temperature_scaling_of_the_ideal_term(kit_copy):
     phitr, phitd = PHIT, PHIT * tkd / tkr
     gap = lambda kelvin: 1.16 - 7.02e-4 * kelvin ** 2 / (1108 + kelvin)   # noqa: E731
     ftd = (tkd / tkr) ** 1.5 * math.exp(0.5 * (gap(tkr) / phitr - gap(tkd) / phitd))
-    hand = ideal(1e-6 * ftd ** 2, AREA_SW, -1.65, phitd)
-    assert card.current(-1.65, 85.0, AREA_SW, 0, 0) == pytest.approx(hand, rel=1e-9)
+    hand = ideal(1e-6 * ftd ** 2, AREA_HV, -1.65, phitd)
+    assert card.current(-1.65, 85.0, AREA_HV, 0, 0) == pytest.approx(hand, rel=1e-9)
 
 
 def test_budget_signs_and_shared_well(kit_copy):
     both = cards(kit_copy)
     volts = {"XP": 1.7, "MP": 1.6, "VSS": 0.0, "RST": 0.0, "GPR": 1.8}
-    budget = junctions.budget([SWITCH, UNIT_PR], both, volts, 27.0, ("XP", "MP"))
+    budget = junctions.budget([NMOS_HV, UNIT_PR], both, volts, 27.0, ("XP", "MP"))
 
     # n+ to substrate leaves its node; p+ on XP feeds MP through the well
-    drain = -ideal(1e-6, AREA_SW, -1.7)
-    source = -ideal(1e-6, AREA_SW, -1.6)
+    drain = -ideal(1e-6, AREA_HV, -1.7)
+    source = -ideal(1e-6, AREA_HV, -1.6)
     forward = ideal(2e-6, AREA_PR, 0.1)
     assert budget["XP"] == pytest.approx(drain + forward, rel=1e-9)
     assert budget["MP"] == pytest.approx(source - forward, rel=1e-9)
@@ -108,23 +108,12 @@ def test_budget_signs_and_shared_well(kit_copy):
 def test_budget_skips_a_junction_on_its_own_bulk(kit_copy):
     tied = junctions.Device("XT", "sg13_hv_nmos", ("XP", "RST", "VSS", "VSS"), 2e-6, 8e-6, 1, 3)
     budget = junctions.budget([tied], cards(kit_copy), {"XP": 1.65, "VSS": 0.0}, 27.0, ("XP",))
-    assert budget["XP"] == pytest.approx(-3 * ideal(1e-6, AREA_SW, -1.65), rel=1e-9)
+    assert budget["XP"] == pytest.approx(-3 * ideal(1e-6, AREA_HV, -1.65), rel=1e-9)
 
 
 def test_budget_without_a_voltage_fails(kit_copy):
     with pytest.raises(junctions.JunctionError, match="no voltage for net 'VSS'"):
-        junctions.budget([SWITCH], cards(kit_copy), {"XP": 1.65, "MP": 1.65}, 27.0, ("XP",))
-
-
-def test_forward_voltage_of_the_ideal_term(kit_copy):
-    card = cards(kit_copy)["sg13_hv_pmos"]
-    current = 1e-15
-    hand = PHIT * math.log(current / (2e-6 * AREA_PR) + 1)
-    assert junctions.forward_voltage(card, 27.0, current, AREA_PR, 0, 0) == pytest.approx(hand, abs=1e-9)
-    with pytest.raises(junctions.JunctionError, match="no forward voltage"):
-        junctions.forward_voltage(card, 27.0, 0.0, AREA_PR, 0, 0)
-    with pytest.raises(junctions.JunctionError, match="carries less"):
-        junctions.forward_voltage(card, 27.0, 1e3, AREA_PR, 0, 0)
+        junctions.budget([NMOS_HV], cards(kit_copy), {"XP": 1.65, "MP": 1.65}, 27.0, ("XP",))
 
 
 def test_even_fingers_fail(kit_copy):
@@ -196,7 +185,7 @@ def test_kit_card_against_ngspice(tmp_path):
     found = operating.figures(done.stdout)
     assert "junction" in found, done.stdout[-2000:]
     card = junctions.load_cards(corner)["sg13_hv_nmos"]
-    area, sti, gate, _ = SWITCH.geometry(card)
+    area, sti, gate, _ = NMOS_HV.geometry(card)
     assert card.current(-1.485, 85.0, area, sti, gate) == pytest.approx(found["junction"], rel=1e-6)
 
 
@@ -206,16 +195,16 @@ def test_kit_card_against_ngspice(tmp_path):
 
 def test_devices_of_the_amplifier():
     devices = junctions.subckt_devices((CASES / "dc_amplifier.spice").read_text(), "amplifier")
-    assert [device.name for device in devices] == ["XMRP1", "XMRP2", "XMSP1", "XMSP2"]
-    assert devices[1].nets == ("VREF", "GPR", "MP", "MP")
+    assert [device.name for device in devices] == ["XMRP1", "XMRP2", "XMSP1", "XMSP2", "XMIN"]
+    assert devices[1].nets == ("VREF", "GPR", "MP", "WP")
     assert (devices[1].w, devices[1].l, devices[1].ng, devices[1].m) == pytest.approx((0.3e-6, 10e-6, 1, 1))
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("w=2u l=8u ng=1 m=1\nXMSP2", "w=2u l=8u ng=1 m=1 as=1p\nXMSP2", "own junction geometry"),
-    ("XMSP1 XP RST MP VSS sg13_hv_nmos w=2u", "XMSP1 XP RST MP VSS sg13_hv_nmos w=2x", "not a size"),
-    ("XMSP1 XP RST MP VSS sg13_hv_nmos w=2u l=8u", "XMSP1 XP RST MP VSS sg13_hv_nmos w=2u", "no w and l"),
-    ("xota XP XN OUT VREF IREF VDD VSS ota\n.ends\n", "xota XP XN OUT VREF IREF VDD VSS ota\n", "has no .ends"),
+    ("w=0.3u l=10u ng=1 m=1\nXMSP2", "w=0.3u l=10u ng=1 m=1 as=1p\nXMSP2", "own junction geometry"),
+    ("XMSP1 XP RSTB MP WP sg13_hv_pmos w=0.3u", "XMSP1 XP RSTB MP WP sg13_hv_pmos w=0.3x", "not a size"),
+    ("XMSP1 XP RSTB MP WP sg13_hv_pmos w=0.3u l=10u", "XMSP1 XP RSTB MP WP sg13_hv_pmos w=0.3u", "no w and l"),
+    ("pr_well\n.ends\n", "pr_well\n", "has no .ends"),
     (".subckt amplifier ", ".subckt nokit ", "no .subckt amplifier"),
 ])
 def test_garbled_netlist_fails(old, new, says):
@@ -225,32 +214,43 @@ def test_garbled_netlist_fails(old, new, says):
         junctions.subckt_devices(text.replace(old, new, 1), "amplifier")
 
 
-def test_inputs_split_from_the_ota():
+def test_inputs_split_from_the_ota_and_the_followers():
     text = dc.split_inputs((CASES / "dc_amplifier.spice").read_text())
     assert "xota XP_GATE XN_GATE OUT VREF IREF VDD VSS ota" in text
-    assert text.index("Vgate_xp XP XP_GATE 0") < text.index(".ends")
-    assert "XM1 D1 XP S VDD" in text
+    assert "xwell MP_GATE MN_GATE IREF WP WN VDD VSS pr_well" in text
+    for net in ("xp", "xn", "mp", "mn"):
+        assert text.index(f"Vgate_{net} {net.upper()} {net.upper()}_GATE 0") < text.index(".ends")
+    assert "XM1 D1 XP S VDD" in text and "XMFP1 DP MP TP TP" in text
 
 
-OTA_LINE = "xota XP XN OUT VREF IREF VDD VSS ota\n"
+OTA_LINE  = "xota XP XN OUT VREF IREF VDD VSS ota\n"
+WELL_LINE = "xwell MP MN IREF WP WN VDD VSS pr_well\n"
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("xota XP XN ", "xota XN XP ", "does not take XP and XN first"),
-    (OTA_LINE, "", "0 OTA instances"),
-    (OTA_LINE, OTA_LINE + OTA_LINE.replace("xota", "xotb"), "2 OTA instances"),
+    ("xota XP XN ", "xota XN XP ", "ota instance does not take XP and XN first"),
+    ("xwell MP MN ", "xwell MN MP ", "pr_well instance does not take MP and MN first"),
+    (OTA_LINE, "", "0 ota instances"),
+    (OTA_LINE, OTA_LINE + OTA_LINE.replace("xota", "xotb"), "2 ota instances"),
+    (WELL_LINE, "", "0 pr_well instances"),
+    (WELL_LINE, WELL_LINE + WELL_LINE.replace("xwell", "xwelb"), "2 pr_well instances"),
 ])
 def test_split_refuses(old, new, says):
-    text = (CASES / "dc_amplifier.spice").read_text().replace(old, new, 1)
+    text = (CASES / "dc_amplifier.spice").read_text()
+    assert old in text, old
     with pytest.raises(dc.BenchError, match=says):
-        dc.split_inputs(text)
+        dc.split_inputs(text.replace(old, new, 1))
 
 
-def test_ota_input_with_a_junction_fails():
+@pytest.mark.parametrize("old, new, says", [
+    ("XM1 D1 XP S VDD", "XM1 XP XP S VDD", "XM1 of the ota has a junction on an input"),
+    ("XMFN1 DN MN TN TN", "XMFN1 DN MN TN MN", "XMFN1 of the pr_well has a junction on an input"),
+])
+def test_input_with_a_junction_fails(old, new, says):
     text = (CASES / "dc_amplifier.spice").read_text()
     dc.gate_only(text)
-    with pytest.raises(dc.BenchError, match="XM1 of the OTA has a junction on an input"):
-        dc.gate_only(text.replace("XM1 D1 XP S VDD", "XM1 XP XP S VDD"))
+    with pytest.raises(dc.BenchError, match=says):
+        dc.gate_only(text.replace(old, new))
 
 
 # ----------------------------------------------------------------------------
@@ -329,25 +329,10 @@ def test_aid_currents():
 
 
 def test_common_mode_shift_arithmetic():
-    wells = {"MP": 2.0 * FEMTO, "MN": 2.0 * FEMTO}
-    shift = dc.common_mode_shift(leaks(xp=1.0, mp=2.0), wells, 10e12)
-    assert shift == pytest.approx(-(1.0 + (2.0 + 2.0) / 2) * FEMTO * 10e12)
-
-
-def test_upward_shift_has_no_floor(kit_copy):
-    devices = junctions.subckt_devices((CASES / "dc_amplifier.spice").read_text(), "amplifier")
-    wells = {"MP": 0.0, "MN": 0.0}
-    negative = leaks(xp=-1.0, mp=-1.0)
-    limit = dc.shift_limit(devices, cards(kit_copy), negative, wells, 10e12, 27.0)
-    assert limit == pytest.approx(dc.common_mode_shift(negative, wells, 10e12))
-
-
-def test_floor_from_the_forward_junction(kit_copy):
-    devices = junctions.subckt_devices((CASES / "dc_amplifier.spice").read_text(), "amplifier")
-    wells = {"MP": 7.0 * FEMTO, "MN": 7.0 * FEMTO}
-    limit = dc.shift_limit(devices, cards(kit_copy), leaks(xp=1.0, mp=2.0), wells, 10e12, 27.0)
-    forward = PHIT * math.log(10.0 * FEMTO / (2e-6 * AREA_PR) + 1)
-    assert limit == pytest.approx(-(forward + FEMTO * 5e12), abs=1e-9)
+    shift = dc.common_mode_shift(leaks(xp=1.0, mp=2.0), 10e12)
+    assert shift == pytest.approx(-(1.0 + 2.0 / 2) * FEMTO * 10e12)
+    upward = dc.common_mode_shift(leaks(xp=-1.0, mp=-3.0), 10e12)
+    assert upward == pytest.approx((1.0 + 3.0 / 2) * FEMTO * 10e12)
 
 
 @pytest.mark.parametrize("text", ["", "r_pair_ohm = nan\n", "r_pair_ohm = 1.5e+13x\n"])
@@ -366,10 +351,10 @@ def test_margins_from_a_log():
 
 
 def test_well_log_without_figure_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(operating, "run_deck", lambda folder, name, text: "well_mp = -1e-15\n")
+    monkeypatch.setattr(operating, "run_deck", lambda folder, name, text: "well_wp = -1e-15\n")
     corner = operating.Corner(tmp_path, "* corner\n", tmp_path / "none.spice", 27.0, 3.3)
-    nodes = {"v(xdut.mp)": 1.65, "v(xdut.mn)": 1.65}
-    with pytest.raises(dc.BenchError, match="prints no well_mn"):
+    nodes = {"v(xdut.wp)": 1.65, "v(xdut.wn)": 1.65}
+    with pytest.raises(dc.BenchError, match="prints no well_wn"):
         dc.well_leaks(corner, nodes)
 
 
@@ -409,9 +394,10 @@ def signoff_run(kit_copy, monkeypatch):
 
 
 NODES = {"v(xdut.xp)": 1.65, "v(xdut.xn)": 1.65, "v(xdut.mp)": 1.65, "v(xdut.mn)": 1.65, "v(xdut.gpr)": 1.57,
-         "v(vref)": 1.65, "v(out)": 1.65, "v(rst)": 0.0, "v(vss)": 0.0}
+         "v(xdut.wp)": 1.6497, "v(xdut.wn)": 1.6497, "v(xdut.rstb)": 3.3, "v(vref)": 1.65, "v(out)": 1.65,
+         "v(rst)": 0.0, "v(vss)": 0.0}
 STEP_B_LOG = "idd_b = 3.95e-06\nout_b = 1.65\nxp_b = 1.65\nxn_b = 1.65\nr_pair_ohm = 1.5e+13\n"
-WELL_LOG = "well_mp = 2.4e-15\nwell_mn = 2.4e-15\n"
+WELL_LOG = "well_wp = 2.4e-15\nwell_wn = 2.4e-15\n"
 
 
 @pytest.mark.parametrize("step", ["solve", "analyse", "bare_op"])
@@ -433,7 +419,7 @@ MARGIN_LOG = "".join(f"{device}_{name} = {value}\n" for device in ("xm1", "xm2",
                      for name, value in (("vds", 0.2), ("vdss", 0.1)))
 FIGURES = ("idd_ua", "idd_hand_ua", "idd_vs_hand", "out_offset_mv", "xp_offset_mv", "xn_offset_mv", "step_b_shift_uv",
            "leak_xp_fa", "leak_xn_fa", "leak_mp_fa", "leak_mn_fa", "budget_xp_fa", "budget_xn_fa", "budget_mp_fa",
-           "budget_mn_fa", "well_mp_fa", "well_mn_fa", "r_pair_tohm", "cm_shift_mv", "cm_limit_mv", "pair_margin_mv",
+           "budget_mn_fa", "well_wp_fa", "well_wn_fa", "r_pair_tohm", "cm_shift_mv", "pair_margin_mv",
            "tail_margin_mv", "balance_ok")
 
 
@@ -474,7 +460,7 @@ def test_troubled_ngspice_run_fails(tmp_path, monkeypatch, log, status):
 # ----------------------------------------------------------------------------
 
 def tables():
-    return schematic.ota_devices() + schematic.bias_devices()
+    return schematic.ota_devices() + schematic.bias_devices() + schematic.well_devices()
 
 
 def changed(devices, name, count):
@@ -487,7 +473,8 @@ def test_hand_current_of_the_tables():
     assert branches["sr"] == pytest.approx(0.2e-6)
     assert branches["pd1"] == pytest.approx(250e-9 / 20)
     assert branches["nd2"] == pytest.approx(250e-9 / 20 / 256)
-    assert total == pytest.approx((3.2 + 0.5 + 0.25) * 1e-6 + 250e-9 / 20 * (1 + 1 / 256 + 2 / 16 + 1 / 16))
+    assert (branches["vbw"], branches["tp"], branches["tn"]) == pytest.approx((0.1e-6, 0.2e-6, 0.2e-6))
+    assert total == pytest.approx((3.2 + 0.5 + 0.25 + 0.5) * 1e-6 + 250e-9 / 20 * (1 + 1 / 256 + 2 / 16 + 1 / 16))
 
 
 def test_changed_tail_count_moves_the_hand_current():

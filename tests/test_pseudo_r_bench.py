@@ -166,6 +166,13 @@ def test_bench_writes_the_unit_deck_from_the_netlist(bench, tmp_path):
     gate = float(re.search(r"^Vgate\s+gate\s+0\s+(\S+)$", deck, re.MULTILINE)[1])
     assert gate == pytest.approx(1.485 - (1.484965097362978 - 1.543366904864510), abs=1e-10)
 
+    # the unit's RST switch across it, off, in the same well
+    assert re.search(r"^Xunit\s+drain\s+gate\s+source\s+source\s+sg13_hv_pmos", deck, re.MULTILINE)
+    assert re.search(r"^Xswitch\s+drain\s+off\s+source\s+source\s+sg13_hv_pmos w=0.3u l=10u ng=1 m=1$",
+                     deck, re.MULTILINE)
+    off = float(re.search(r"^Voff\s+off\s+0\s+(\S+)$", deck, re.MULTILINE)[1])
+    assert off == pytest.approx(2.97, abs=1e-9)
+
 
 @pytest.mark.parametrize("stage", ["a", "b", "unit"])
 def test_failed_step_fails_the_bench(bench, stage):
@@ -216,6 +223,17 @@ def test_hand_window(ratio, inside):
     figures = pseudo_r.result(with_ratio(ratio), UNIT_G, POINT)
     assert figures["r_vs_unit"] == pytest.approx(ratio, rel=1e-9)
     assert figures["hand_ok"] == inside
+
+
+@pytest.mark.parametrize("fb, ref", [(1.5e13, 1.2e13), (1.2e13, 1.5e13)])
+def test_sides_ratio_is_larger_over_smaller(fb, ref):
+    figures = pseudo_r.result(GOOD | {"fb_re": fb, "ref_re": ref}, UNIT_G, POINT)
+    assert figures["r_sides"] == pytest.approx(1.25, rel=1e-12)
+
+
+def test_equal_sides_read_one():
+    figures = pseudo_r.result(GOOD | {"ref_re": GOOD["fb_re"]}, UNIT_G, POINT)
+    assert figures["r_sides"] == 1.0
 
 
 def test_unit_without_conductance_fails():
@@ -326,14 +344,14 @@ def test_probes_sit_on_the_driven_nets():
     lines = set(text.splitlines())
     for line in ("vprobe_pair_xn XN vprobe_pair_xn_net 0", "vprobe_pair_xp XP vprobe_pair_xp_net 0",
                  "vprobe_ota_xn XN vprobe_ota_xn_net 0", "vprobe_cfb_xp XP vprobe_cfb_xp_net 0",
-                 "XMRN1 vprobe_pair_xn_net GPR MN MN sg13_hv_pmos w=0.3u l=10u ng=1 m=1",
-                 "XMSP1 vprobe_pair_xp_net RST MP VSS sg13_hv_nmos w=2u l=8u ng=1 m=1",
+                 "XMRN1 vprobe_pair_xn_net GPR MN WN sg13_hv_pmos w=0.3u l=10u ng=1 m=1",
+                 "XMSP1 vprobe_pair_xp_net RSTB MP WP sg13_hv_pmos w=0.3u l=10u ng=1 m=1",
                  "xota vprobe_ota_xp_net vprobe_ota_xn_net OUT VREF IREF VDD VSS ota",
                  "XCFB1 vprobe_cfb_xn_net OUT cap_cmim w=8.9e-6 l=8.9e-6 m=1"):
         assert line in lines
 
     # other units and other subcircuits keep their nets
-    assert "XMRN2 OUT GPR MN MN sg13_hv_pmos w=0.3u l=10u ng=1 m=1" in lines
+    assert "XMRN2 OUT GPR MN WN sg13_hv_pmos w=0.3u l=10u ng=1 m=1" in lines
     assert "XCIN2 XN INN cap_cmim w=8.9e-6 l=8.9e-6 m=100" in lines
     assert "XM2 D2 XN S VDD sg13_hv_pmos w=8u l=5u ng=1 m=24" in lines
     assert text.count("vprobe_") == 20
@@ -347,14 +365,26 @@ def test_probe_without_its_instance_fails():
 
 def test_unit_size_from_netlist():
     assert pseudo_r.unit_size(NETLIST.read_text()) == {"w": "0.3u", "l": "10u", "ng": "1"}
+    assert pseudo_r.unit_size(NETLIST.read_text(), pseudo_r.SWITCH) == {"w": "0.3u", "l": "10u", "ng": "1"}
+
+
+@pytest.mark.parametrize("line, words", [
+    ("",                                                           "0 instances XMSN1"),
+    ("XMSN1 XN RSTB MN WN sg13_hv_nmos w=0.3u l=10u ng=1 m=1",     "XMSN1 is no sg13_hv_pmos"),
+    ("XMSN1 XN RSTB MN WN sg13_hv_pmos w=0.3u l=10u ng=x m=1",     "XMSN1 gives no plain ng"),
+])
+def test_bad_switch_fails(line, words):
+    text = re.sub(r"(?m)^XMSN1 .*$", line, NETLIST.read_text())
+    with pytest.raises(SolveError, match=words):
+        pseudo_r.unit_size(text, pseudo_r.SWITCH)
 
 
 @pytest.mark.parametrize("line, words", [
     ("",                                                          "0 instances"),
-    ("XMRN1 XN GPR MN MN sg13_hv_nmos w=0.3u l=10u ng=1 m=1",     "no sg13_hv_pmos"),
-    ("XMRN1 XN GPR MN MN sg13_hv_pmos w=0.3u l=10u m=1",          "no plain ng"),
-    ("XMRN1 XN GPR MN MN sg13_hv_pmos w=0.3u l=10uu ng=1 m=1",    "no plain l"),
-    ("XMRN1 XN GPR MN MN sg13_hv_pmos w={wpr} l=10u ng=1 m=1",    "no plain w"),
+    ("XMRN1 XN GPR MN WN sg13_hv_nmos w=0.3u l=10u ng=1 m=1",     "no sg13_hv_pmos"),
+    ("XMRN1 XN GPR MN WN sg13_hv_pmos w=0.3u l=10u m=1",          "no plain ng"),
+    ("XMRN1 XN GPR MN WN sg13_hv_pmos w=0.3u l=10uu ng=1 m=1",    "no plain l"),
+    ("XMRN1 XN GPR MN WN sg13_hv_pmos w={wpr} l=10u ng=1 m=1",    "no plain w"),
 ])
 def test_bad_unit_fails(line, words):
     text = re.sub(r"(?m)^XMRN1 .*$", line, NETLIST.read_text())

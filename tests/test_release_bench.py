@@ -33,7 +33,7 @@ def test_cmim_units_become_capacitors():
     text = release.ideal_capacitors((CASES / "dc_amplifier.spice").read_text())
     assert "CCIN1 XP INP cmim_core l=8.9 w=8.9 m=100 scale=1" in text
     assert "cap_cmim" not in text
-    assert "XMSP1 XP RST MP VSS sg13_hv_nmos" in text
+    assert "XMSP1 XP RSTB MP WP sg13_hv_pmos" in text
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -78,8 +78,29 @@ def test_header_of_slow_hot(tmp_path):
 
 
 def test_unknown_corner_or_kit_fails(tmp_path, monkeypatch):
-    with pytest.raises(release.ReleaseError, match="no corner nokit"):
+    with pytest.raises(release.ReleaseError, match="holds a corner nokit"):
         release.corner_of("nokit", tmp_path, CASES / "dc_amplifier.spice")
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(release.ReleaseError, match="PDK_ROOT is not set"):
         release.corner_of("tt", tmp_path, CASES / "dc_amplifier.spice")
+
+
+def test_crossed_corner_from_the_methods_configuration(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    corner = release.corner_of("slow_cold", tmp_path / "run", CASES / "dc_amplifier.spice")
+    assert (corner.temp, corner.vdd) == (-20.0, 2.97)
+    assert "mos_ss" in corner.header
+
+
+def test_fall_of_rst_in_pieces():
+    words = release.FALLING.split("pwl(", 1)[1].rstrip(")\n").split()
+    times = [float(word) for word in words[0::2]]
+    assert len(times) == release.PIECES + 2
+    assert times[1] == pytest.approx(release.EDGE) and times[-1] == pytest.approx(release.EDGE + release.FALL)
+    assert all(later > earlier for earlier, later in zip(times[1:], times[2:]))
+    assert words[-1] == "{vdd*0.0000}" and words[3] == "{vdd*1.0000}"
+
+
+def test_well_diodes_sit_on_the_driven_wells():
+    lines = release.WELLS.splitlines()
+    assert [line.split()[1] for line in lines] == ["xdut.wp", "xdut.wn"]

@@ -37,8 +37,10 @@ SIDE_FLOOR    = 0.01e-15        # A
 SHIFT_BOUND   = 1500e-6         # V, step B against step A
 
 NODES         = ("XP", "XN", "MP", "MN")
+WELLS         = {"MP": "WP", "MN": "WN"}
 PORTS         = ("INP", "INN", "OUT", "VREF", "IREF", "RST", "VDD", "VSS")
 INPUTS        = ("XP", "XN")
+GATED         = {"ota": INPUTS, "pr_well": tuple(WELLS)}
 
 CIRCUIT = f"""\
 Vdd   vdd  0    {{vdd}}
@@ -99,6 +101,9 @@ MIRRORS = (
     ("nd2",   "MD2", "MPD1", "pd1"),
     ("na",    "MPF", "MPD1", "pd1"),
     ("nd3",   "MPS", "MPD1", "pd1"),
+    ("vbw",   "MWS", "MNR",  "iref"),
+    ("tp",    "MTP", "MWB",  "vbw"),
+    ("tn",    "MTN", "MWB",  "vbw"),
 )
 
 
@@ -155,28 +160,33 @@ def aid_leaks(nodes):
 
 
 def split_inputs(text):
-    """The netlist with a 0 V source between each OTA input and the OTA's pin.
+    """The netlist with a 0 V source between each OTA input and the OTA's pin,
+    and between each middle node and its well follower's pin.
 
-    The OTA's gate resistance puts about 1 S on an input's row of the matrix,
-    and its roundoff, some 0.2 fA, then stands in the 1 GOhm aid's current.
-    Behind a source the input's row holds the aid, the pseudo-resistor and
-    the switch alone, and the gate's current is a variable of its own."""
+    The gate resistance of a large input device puts about 1 S on its net's
+    row of the matrix, and its roundoff, some 0.2 fA, then stands in the
+    1 GOhm aid's current. Behind a source the net's row holds the aid, the
+    pseudo-resistor and the switch alone, and the gate's current is a
+    variable of its own."""
     lines = operating.joined_lines(text)
-    inside, found, kept = False, 0, []
+    inside, found, kept = False, {block: 0 for block in GATED}, []
     for line in lines:
         words = line.split()
         if words[:2] and words[0].lower() == ".subckt":
             inside = words[1].lower() == "amplifier"
-        elif inside and words and words[0][0] in "Xx" and words[-1].lower() == "ota":
-            if [word.upper() for word in words[1:3]] != list(INPUTS):
-                raise BenchError(f"the OTA instance does not take XP and XN first: {line}")
-            found += 1
-            kept.append(" ".join([words[0], "XP_GATE", "XN_GATE"] + words[3:]))
-            kept += ["Vgate_xp XP XP_GATE 0", "Vgate_xn XN XN_GATE 0"]
+        elif inside and words and words[0][0] in "Xx" and words[-1].lower() in GATED:
+            block = words[-1].lower()
+            nets = GATED[block]
+            if [word.upper() for word in words[1:3]] != list(nets):
+                raise BenchError(f"the {block} instance does not take {' and '.join(nets)} first: {line}")
+            found[block] += 1
+            kept.append(" ".join([words[0]] + [f"{net}_GATE" for net in nets] + words[3:]))
+            kept += [f"Vgate_{net.lower()} {net} {net}_GATE 0" for net in nets]
             continue
         kept.append(line)
-    if found != 1:
-        raise BenchError(f"the amplifier holds {found} OTA instances, not one")
+    for block, count in found.items():
+        if count != 1:
+            raise BenchError(f"the amplifier holds {count} {block} instances, not one")
     return "\n".join(kept) + "\n"
 
 
@@ -185,11 +195,14 @@ def inner_volts(nodes, devices):
 
 
 def gate_only(text):
-    """Refuses an OTA whose inputs reach more than gates, which the budget leaves out."""
-    for device in junctions.subckt_devices(text, "ota"):
-        drain, _, source, bulk = device.nets
-        if {drain, source, bulk} & set(INPUTS):
-            raise BenchError(f"{device.name} of the OTA has a junction on an input, which the budget leaves out")
+    """Refuses an OTA or well follower whose inputs reach more than gates, which
+    the budget leaves out."""
+    for block, inputs in GATED.items():
+        for device in junctions.subckt_devices(text, block):
+            drain, _, source, bulk = device.nets
+            if {drain, source, bulk} & set(inputs):
+                raise BenchError(f"{device.name} of the {block} has a junction on an input, "
+                                 "which the budget leaves out")
 
 
 # ----------------------------------------------------------------------------
@@ -226,32 +239,11 @@ class Proof:
         return not self.misses
 
 
-def common_mode_shift(leaks, wells, resistance):
+def common_mode_shift(leaks, resistance):
     """Input shift in V after RST falls, from the leakage of the input and of the
-    middle node, the middle node's share through half the pair."""
-    return -(leaks["XP"] + (leaks["MP"] + wells["MP"]) / 2) * resistance
-
-
-def shift_limit(devices, cards, leaks, wells, resistance, temp_c):
-    """A floor in V under the input after RST falls, where the linear budget runs
-    past the rails.
-
-    All of the side's leakage then enters the middle node through the drain
-    junction of the pseudo-resistor unit on VREF, forward biased into the
-    node's well, and the input sits below the node by its own leakage through
-    half the pair's small-signal resistance. The release transient at
-    slow_hot fell about 100 mV further, because the unit's resistance grows
-    with its voltage (Amplifier dc bench, section 6)."""
-    units = [device for device in devices if device.nets[3] == "MP" and "VREF" in (device.nets[0], device.nets[2])]
-    if len(units) != 1:
-        raise BenchError(f"{len(units)} units join MP to VREF, not one")
-    total = leaks["XP"] + leaks["MP"] + wells["MP"]
-    if total <= 0:
-        return common_mode_shift(leaks, wells, resistance)
-    card = cards[units[0].model]
-    area, sti, gate, count = units[0].geometry(card)
-    forward = junctions.forward_voltage(card, temp_c, total, area, sti, gate, count)
-    return -(forward + leaks["XP"] * resistance / 2)
+    middle node, the middle node's share through half the pair. The well's own
+    leakage flows from its follower and is not counted."""
+    return -(leaks["XP"] + leaks["MP"] / 2) * resistance
 
 
 # ----------------------------------------------------------------------------
@@ -266,19 +258,19 @@ def figure(found, name, log):
 
 
 def well_leaks(corner, nodes):
-    """Current in A from MP and MN into the substrate through their pair tile's n-well."""
+    """Current in A from WP and WN into the substrate through their pair tile's n-well."""
     lines = []
-    for node in ("MP", "MN"):
-        lines.append(f"V{node.lower()} w{node.lower()} 0 {voltage(nodes, node):.9f}")
-        lines.append(f"x{node.lower()} w{node.lower()} 0 {WELL_DIODE} ab={WELL_AREA:.6e} pb={WELL_PERIM:.6e}")
+    for node in WELLS.values():
+        lines.append(f"V{node.lower()} n{node.lower()} 0 {voltage(nodes, node):.9f}")
+        lines.append(f"x{node.lower()} n{node.lower()} 0 {WELL_DIODE} ab={WELL_AREA:.6e} pb={WELL_PERIM:.6e}")
 
     # The diodes take gmin in parallel, 1.65 pA at the default.
-    control = "option gmin=1e-21 abstol=1e-21\nop\nlet well_mp = -i(vmp)\nlet well_mn = -i(vmn)\nprint well_mp well_mn"
+    control = "option gmin=1e-21 abstol=1e-21\nop\nlet well_wp = -i(vwp)\nlet well_wn = -i(vwn)\nprint well_wp well_wn"
     text = f"* n-well of the pseudo-resistor pairs\n{corner.header}\n" + "\n".join(lines) + \
            f"\n.control\n{control}\n.endc\n.end\n"
     log = operating.run_deck(corner.folder, "well", text)
     found = operating.figures(log)
-    return {node: figure(found, f"well_{node.lower()}", "well.log") for node in ("MP", "MN")}
+    return {node: figure(found, f"well_{node.lower()}", "well.log") for node in WELLS.values()}
 
 
 def margins(log):
@@ -333,15 +325,15 @@ def run(corner):
     wells = well_leaks(corner, exact)
     proof = Proof(leaks, budget, shift)
 
-    # margins with the shift counted, as far as the junction lets it go
-    cm_shift = common_mode_shift(leaks, wells, resistance)
-    cm_limit = shift_limit(devices, cards, leaks, wells, resistance, corner.temp)
-    shifted = CIRCUIT + SHIFT_AID.format(volts=voltage(exact, "VREF") + max(cm_shift, cm_limit))
+    # margins with the shift counted
+    cm_shift = common_mode_shift(leaks, resistance)
+    shifted = CIRCUIT + SHIFT_AID.format(volts=voltage(exact, "VREF") + cm_shift)
     start = operating.solve(bare, shifted, name="shift")
     _, log = operating.bare_op(bare, shifted, start, margin_control(), name="shift_op")
     margin = margins(log)
 
-    hand, branches = hand_current(schematic.ota_devices() + schematic.bias_devices())
+    hand, branches = hand_current(schematic.ota_devices() + schematic.bias_devices() +
+                                   schematic.well_devices())
     vref = voltage(exact, "VREF")
     return {
         "idd_ua":           idd * 1e6,
@@ -353,11 +345,10 @@ def run(corner):
         "step_b_shift_uv":  shift * 1e6,
         **{f"leak_{node.lower()}_fa": leaks[node] * FEMTO for node in NODES},
         **{f"budget_{node.lower()}_fa": budget[node] * FEMTO for node in NODES},
-        "well_mp_fa":       wells["MP"] * FEMTO,
-        "well_mn_fa":       wells["MN"] * FEMTO,
+        "well_wp_fa":       wells["WP"] * FEMTO,
+        "well_wn_fa":       wells["WN"] * FEMTO,
         "r_pair_tohm":      resistance / 1e12,
         "cm_shift_mv":      cm_shift * 1e3,
-        "cm_limit_mv":      cm_limit * 1e3,
         "pair_margin_mv":   margin["pair"] * 1e3,
         "tail_margin_mv":   margin["tail"] * 1e3,
         "balance_ok":       1 if proof.ok else 0,

@@ -470,19 +470,3 @@ def budget(devices, cards, volts, temp_c, nodes):
             if bulk in leaving:
                 leaving[bulk] -= flow
     return leaving
-
-
-def forward_voltage(card, temp_c, current, area, sti, gate, count=1.0, top=1.2):
-    """Forward voltage in V at which count junctions carry current in A, by bisection."""
-    if not current > 0:
-        raise JunctionError(f"a forward current of {current} A has no forward voltage")
-    if count * card.current(top, temp_c, area, sti, gate) < current:
-        raise JunctionError(f"the junction carries less than {current:.3e} A at {top} V")
-    low, high = 0.0, top
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if count * card.current(middle, temp_c, area, sti, gate) < current:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)

@@ -17,6 +17,7 @@ TERA        = 1e12
 HAND_WINDOW = (0.8, 1.25)       # pair over twice the unit alone
 BOUND_LIMIT = 1e-3              # share of the test current
 UNIT        = "XMRN1"           # feedback pair unit on XN
+SWITCH      = "XMSN1"           # its RST switch, in the same well
 SIZE        = re.compile(r"[0-9]*\.?[0-9]+(e[+-]?[0-9]+)?[munp]?")
 
 # ----------------------------------------------------------------------------
@@ -135,18 +136,19 @@ def control():
 # ----------------------------------------------------------------------------
 
 
-def unit_size(text):
-    """w, l and ng of the feedback pair's first unit, as the netlist writes them."""
-    units = [line.split() for line in operating.joined_lines(text) if line.split()[:1] == [UNIT]]
+def unit_size(text, instance=UNIT):
+    """w, l and ng of one instance, the feedback pair's first unit unless named, as
+    the netlist writes them."""
+    units = [line.split() for line in operating.joined_lines(text) if line.split()[:1] == [instance]]
     if len(units) != 1:
-        raise SolveError(f"the netlist holds {len(units)} instances {UNIT}, not one")
+        raise SolveError(f"the netlist holds {len(units)} instances {instance}, not one")
     words = units[0]
     if len(words) < 6 or words[5].lower() != "sg13_hv_pmos":
-        raise SolveError(f"{UNIT} is no sg13_hv_pmos: {' '.join(words)}")
+        raise SolveError(f"{instance} is no sg13_hv_pmos: {' '.join(words)}")
     size = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
     for name in ("w", "l", "ng"):
         if not SIZE.fullmatch(size.get(name, "")):
-            raise SolveError(f"{UNIT} gives no plain {name}: {' '.join(words)}")
+            raise SolveError(f"{instance} gives no plain {name}: {' '.join(words)}")
     return {name: size[name] for name in ("w", "l", "ng")}
 
 
@@ -162,15 +164,23 @@ def operating_point(nodes):
     }
 
 
-def unit_deck(corner, size, point):
-    """One unit, source and well on VREF, gate at the pair's V_SG, drain at VREF with 1 V AC."""
+def unit_deck(corner, size, switch, point):
+    """One unit with its RST switch across it, off with its gate on VDD, both
+    with source and well on VREF, the unit's gate at the pair's V_SG and the
+    drain at VREF with 1 V AC.
+
+    In the amplifier the well follows the middle node, so the switch's
+    diffusion on the outer node conducts across the unit as it does here."""
     gate = point["vref"] - point["vsg_pr"]
-    return (f"* pseudo_r, one pseudo-resistor unit alone\n{corner.header}\n"
+    return (f"* pseudo_r, one pseudo-resistor unit and its switch alone\n{corner.header}\n"
             f"Vsource  source  0       {point['vref']:.12g}\n"
             f"Vdrain   drain   source  0  ac 1\n"
             f"Vgate    gate    0       {gate:.12g}\n"
+            f"Voff     off     0       {corner.vdd:.12g}\n"
             f"Xunit    drain   gate    source  source  sg13_hv_pmos "
             f"w={size['w']} l={size['l']} ng={size['ng']} m=1\n"
+            f"Xswitch  drain   off     source  source  sg13_hv_pmos "
+            f"w={switch['w']} l={switch['l']} ng={switch['ng']} m=1\n"
             f".control\noption abstol={operating.ABSTOL:g} gmin={operating.GMIN:g}\n"
             f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
             f"let unit_g = -real(i(vdrain))\n"
@@ -234,6 +244,7 @@ def result(values, unit_g, point):
     return {
         "r_tohm":         r_fb / TERA,
         "r_ref_tohm":     r_ref / TERA,
+        "r_sides":        max(r_fb, r_ref) / min(r_fb, r_ref),
         "r_bound_ppm":    max(bound_fb, bound_ref) * 1e6,
         "r_bypass_ppm":   max(bypass_fb, bypass_ref) * 1e6,
         "r_unit_tohm":    unit / TERA,
@@ -251,7 +262,7 @@ def result(values, unit_g, point):
 def measure(corner):
     folder = Path(corner.folder)
     text = corner.netlist.read_text()
-    size = unit_size(text)
+    size, switch = unit_size(text), unit_size(text, SWITCH)
     netlist = folder / "amplifier_probed.spice"
     netlist.write_text(probed(text))
     probes = dataclasses.replace(corner, netlist=netlist)
@@ -263,7 +274,7 @@ def measure(corner):
     values = read(log, [f"{side}_{part}" for side in SIDES for part in PARTS], folder / "pseudo_r.log")
 
     # unit alone
-    log = operating.run_deck(folder, "pseudo_r_unit", unit_deck(corner, size, point))
+    log = operating.run_deck(folder, "pseudo_r_unit", unit_deck(corner, size, switch, point))
     unit_g = read(log, ["unit_g"], folder / "pseudo_r_unit.log")["unit_g"]
     return result(values, unit_g, point)
 

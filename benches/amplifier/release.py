@@ -21,10 +21,12 @@ import dc         # noqa: E402
 import operating  # noqa: E402
 
 LIMITS   = ROOT / "signoff" / "amplifier.limits.toml"
+CROSSED  = HERE / "methods.toml"
 KIT      = Path("ihp-sg13g2") / "libs.tech" / "ngspice"
 OSDI     = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 EDGE     = 1e-3                 # s, RST falls
 FALL     = 0.1e-3               # s
+PIECES   = 100                  # straight pieces of the fall
 STOP     = 3000.0               # s, some 25 R C at slow_hot
 MAX_STEP = 2.0                  # s
 GMIN     = 1e-21                # S, beside each diode of the wells
@@ -43,9 +45,14 @@ Cload out  0    5p
 xdut  inp inn out vref iref rst vdd vss amplifier
 """
 HELD    = "Vrst  rst  0    {vdd}\n"
-FALLING = f"Vrst  rst  0    pwl(0 {{vdd}} {EDGE:g} {{vdd}} {EDGE + FALL:g} 0)\n"
-WELLS   = (f"xwell_mp xdut.mp 0 {dc.WELL_DIODE} ab={dc.WELL_AREA:.6e} pb={dc.WELL_PERIM:.6e}\n"
-           f"xwell_mn xdut.mn 0 {dc.WELL_DIODE} ab={dc.WELL_AREA:.6e} pb={dc.WELL_PERIM:.6e}\n")
+# Each corner of the fall is a breakpoint, which holds ngspice's step short
+# while the switches let go of the middle nodes. With the fall in one piece
+# or in 20 the step grew across the edge and collapsed to picoseconds at tt
+# and slow_hot.
+FALLING = "Vrst  rst  0    pwl(0 {vdd} " + " ".join(
+    f"{EDGE + FALL * piece / PIECES:.9g} {{vdd*{1 - piece / PIECES:.4f}}}" for piece in range(PIECES + 1)) + ")\n"
+WELLS   = "".join(f"xwell_{well.lower()} xdut.{well.lower()} 0 {dc.WELL_DIODE} "
+                  f"ab={dc.WELL_AREA:.6e} pb={dc.WELL_PERIM:.6e}\n" for well in dc.WELLS.values())
 
 
 class ReleaseError(Exception):
@@ -84,9 +91,10 @@ def start_up(folder, kit):
 
 
 def corner_of(name, folder, netlist):
-    entries = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    entries = {entry["name"]: entry for path in (LIMITS, CROSSED)
+               for entry in tomllib.loads(path.read_text()).get("corner", [])}
     if name not in entries:
-        raise ReleaseError(f"{LIMITS} holds no corner {name}")
+        raise ReleaseError(f"neither {LIMITS.name} nor {CROSSED.name} holds a corner {name}")
     if not (root := os.environ.get("PDK_ROOT")):
         raise ReleaseError("PDK_ROOT is not set, so the kit cannot be found")
     kit = Path(root)
@@ -196,11 +204,9 @@ def main(argv=None):
         return 1
 
     # the dc bench's budget, fA times TOhm in mV
-    for name in ("out_offset_mv", "leak_xp_fa", "leak_mp_fa", "well_mp_fa", "r_pair_tohm", "cm_shift_mv",
-                 "cm_limit_mv", "balance_ok"):
+    for name in ("out_offset_mv", "leak_xp_fa", "leak_mp_fa", "well_wp_fa", "r_pair_tohm", "cm_shift_mv",
+                 "balance_ok"):
         print(f"{name} = {budget[name]:.6g}")
-    bare = -(budget["leak_xp_fa"] + budget["leak_mp_fa"] / 2) * budget["r_pair_tohm"]
-    print(f"cm_shift_no_well_mv = {bare:.6g}")
 
     # the transients
     for run, points in runs.items():
@@ -210,6 +216,7 @@ def main(argv=None):
             print("* " + "  ".join(f"{value:12.5g}" for value in row))
         before, end = rows[-2], rows[-1]
         print(f"{run}_cm_final_mv = {(end[1] + end[2]) / 2:.6g}")
+        print(f"{run}_input_final_mv = {max(end[1], end[2], key=abs):.6g}")
         print(f"{run}_out_final_mv = {end[5]:.6g}")
         print(f"{run}_cm_last_step_mv = {(end[1] + end[2]) / 2 - (before[1] + before[2]) / 2:.6g}")
     return 0

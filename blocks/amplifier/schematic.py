@@ -131,8 +131,26 @@ def bias_devices():
     return devices
 
 
+def well_devices():
+    p, n = "pmos_hv_unit", "nmos_hv_unit"
+    devices = []
+
+    # reference column from IREF, 0.1 uA
+    devices += stack("MWS", n, 2, "VBW", "IREF", "VSS", "VSS", 4)
+    devices += stack("MWB", p, 1, "VDD", "VBW", "VBW", "VDD", 4)
+
+    # one unity follower per pair, middle node in, well out
+    for side in ("P", "N"):
+        devices += stack(f"MT{side}", p, 2, "VDD", "VBW", f"T{side}", "VDD", 4)
+        devices.append((f"MF{side}1", p, 2, (f"D{side}", f"M{side}", f"T{side}", f"T{side}")))
+        devices.append((f"MF{side}2", p, 2, (f"W{side}", f"W{side}", f"T{side}", f"T{side}")))
+        devices += stack(f"ML{side}1", n, 2, f"D{side}", f"D{side}", "VSS", "VSS", 4)
+        devices += stack(f"ML{side}2", n, 2, f"W{side}", f"D{side}", "VSS", "VSS", 4)
+    return devices
+
+
 def amplifier_devices():
-    r, n, c = "pmos_hv_pr", "nmos_hv_unit", "cmim_unit"
+    p, r, n, c = "pmos_hv_unit", "pmos_hv_pr", "nmos_hv_unit", "cmim_unit"
     return [
         # input and feedback capacitors, top plates on the OTA inputs
         ("CIN1", c, 100, ("XP", "INP")),
@@ -140,17 +158,21 @@ def amplifier_devices():
         ("CFB1", c, 1,   ("XN", "OUT")),
         ("CFB2", c, 1,   ("XP", "VREF")),
 
-        # pseudo-resistor pairs, sources and well on the middle node
-        ("MRN1", r, 1, ("XN",   "GPR", "MN", "MN")),
-        ("MRN2", r, 1, ("OUT",  "GPR", "MN", "MN")),
-        ("MRP1", r, 1, ("XP",   "GPR", "MP", "MP")),
-        ("MRP2", r, 1, ("VREF", "GPR", "MP", "MP")),
+        # pseudo-resistor pairs, sources on the middle node, well driven
+        ("MRN1", r, 1, ("XN",   "GPR", "MN", "WN")),
+        ("MRN2", r, 1, ("OUT",  "GPR", "MN", "WN")),
+        ("MRP1", r, 1, ("XP",   "GPR", "MP", "WP")),
+        ("MRP2", r, 1, ("VREF", "GPR", "MP", "WP")),
 
-        # reset switches, one across each unit
-        ("MSN1", n, 1, ("XN", "RST", "MN",   "VSS")),
-        ("MSN2", n, 1, ("MN", "RST", "OUT",  "VSS")),
-        ("MSP1", n, 1, ("XP", "RST", "MP",   "VSS")),
-        ("MSP2", n, 1, ("MP", "RST", "VREF", "VSS")),
+        # reset switches, one across each unit, in the pair's well
+        ("MSN1", r, 1, ("XN", "RSTB", "MN",   "WN")),
+        ("MSN2", r, 1, ("MN", "RSTB", "OUT",  "WN")),
+        ("MSP1", r, 1, ("XP", "RSTB", "MP",   "WP")),
+        ("MSP2", r, 1, ("MP", "RSTB", "VREF", "WP")),
+
+        # reset inverter
+        ("MIP", p, 1, ("RSTB", "RST", "VDD", "VDD")),
+        ("MIN", n, 1, ("RSTB", "RST", "VSS", "VSS")),
     ]
 
 
@@ -169,13 +191,21 @@ SHEETS = {
         "devices": bias_devices,
         "blocks":  [],
     },
+    "pr_well": {
+        "title":   "well followers of the pseudo-resistor pairs",
+        "ports":   [("MP", "in"), ("MN", "in"), ("IREF", "in"), ("WP", "out"), ("WN", "out"),
+                    ("VDD", "inout"), ("VSS", "inout")],
+        "devices": well_devices,
+        "blocks":  [],
+    },
     "amplifier": {
         "title":   "capacitive-feedback biopotential amplifier",
         "ports":   [("INP", "in"), ("INN", "in"), ("OUT", "out"), ("VREF", "in"), ("IREF", "in"),
                     ("RST", "in"), ("VDD", "inout"), ("VSS", "inout")],
         "devices": amplifier_devices,
         "blocks":  [("xota", "ota", ("XP", "XN", "OUT", "VREF", "IREF", "VDD", "VSS")),
-                    ("xbias", "pr_bias", ("VREF", "IREF", "GPR", "VDD", "VSS"))],
+                    ("xbias", "pr_bias", ("VREF", "IREF", "GPR", "VDD", "VSS")),
+                    ("xwell", "pr_well", ("MP", "MN", "IREF", "WP", "WN", "VDD", "VSS"))],
     },
 }
 
