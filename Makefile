@@ -240,15 +240,21 @@ rectifier-crossings: $(MODELS) $(STAMP)
 # ----------------------------------------------------------------------------
 #  Amplifier release transient
 # ----------------------------------------------------------------------------
-# Outside CI. The dc bench runs at RELEASE_CORNER, then the amplifier runs
-# from its RST-asserted solution for 3000 s of circuit time after RST falls,
-# without aids, once bare and once with the n-well diodes of the pair tiles,
-# into build/release. It took about 30 s on one ngspice thread.
+# Outside CI. At each of RELEASE_CORNERS the dc bench runs, then the
+# amplifier runs from its RST-asserted solution for 3000 s of circuit time
+# after RST falls, without aids, once bare and once with the n-well diodes
+# of the pair tiles, into build/release/CORNER. A corner took 60 to 90 s on
+# one ngspice thread.
 
-RELEASE_CORNER := slow_hot
+RELEASE_CORNERS := tt slow_hot fast_cold slow_cold fast_hot
+RELEASE_JOBS    := 5
 
 amplifier-release: $(BUILD)/spice/amplifier.spice
-	python3 benches/amplifier/release.py $(BUILD)/release --corner $(RELEASE_CORNER)
+	@mkdir -p $(BUILD)/release
+	@printf '%s\n' $(RELEASE_CORNERS) | xargs -P $(RELEASE_JOBS) -I{} sh -c \
+	    'python3 benches/amplifier/release.py $(BUILD)/release/{} --corner {} > $(BUILD)/release/{}.txt 2>&1 \
+	     || { echo "release at {} failed, see $(BUILD)/release/{}.txt"; exit 255; }'
+	@for corner in $(RELEASE_CORNERS); do echo "* $$corner"; cat $(BUILD)/release/$$corner.txt; done
 
 clean:
 	rm -rf $(BUILD)
