@@ -26,7 +26,7 @@ $(error signoff/ holds no configuration)
 endif
 
 .PHONY: all setup build netlists rings antenna wiring wiring-trace signoff test pictures rectifier-model \
-        finger-study rectifier-crossings amplifier-methods amplifier-release clean
+        finger-study rectifier-crossings amplifier-methods amplifier-release amplifier-well-noise clean
 
 all: build rings antenna wiring signoff
 
@@ -249,6 +249,22 @@ RELEASE_CORNER := slow_hot
 
 amplifier-release: $(BUILD)/spice/amplifier.spice
 	python3 benches/amplifier/release.py $(BUILD)/release --corner $(RELEASE_CORNER)
+
+# ----------------------------------------------------------------------------
+#  Noise of the well followers
+# ----------------------------------------------------------------------------
+# Outside CI. Each follower's output noise from 1 Hz to 1 kHz and its
+# transfer to the amplifier's inputs, at each corner of WELL_NOISE_CORNERS,
+# each in a folder of its own under build/well_noise. A corner took about
+# 10 s on one ngspice thread.
+
+WELL_NOISE_CORNERS := tt slow_hot
+
+amplifier-well-noise: $(BUILD)/spice/amplifier.spice
+	@for corner in $(WELL_NOISE_CORNERS); do \
+	    echo "$$corner:"; \
+	    python3 benches/amplifier/well_noise.py $(BUILD)/well_noise/$$corner --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)
