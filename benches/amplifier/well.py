@@ -436,7 +436,7 @@ def unity(frequencies, loop):
 
 def bandwidth(frequencies, loop):
     """|T| f in Hz at the point whose phase lies nearest -90 degrees, where the loop
-    falls at 20 dB a decade; the first one wins a tie."""
+    falls at 20 dB a decade. The first one wins a tie."""
     if len(frequencies) != len(loop) or not loop:
         raise BenchError(f"{len(frequencies)} frequencies and {len(loop)} loop gains make no sweep")
     phases = unwrapped(loop)
@@ -448,7 +448,7 @@ def bandwidth(frequencies, loop):
 
 
 def worst(values):
-    """Name and value of the largest magnitude; the first one wins a tie."""
+    """Name and value of the largest magnitude. The first one wins a tie."""
     if not values:
         raise BenchError("no value to pick the worst of")
     name = max(values, key=lambda key: abs(values[key]))
@@ -456,7 +456,7 @@ def worst(values):
 
 
 def least(values):
-    """Name and value of the least; the first one wins a tie."""
+    """Name and value of the least. The first one wins a tie."""
     if not values:
         raise BenchError("no value to pick the least of")
     name = min(values, key=lambda key: values[key])
