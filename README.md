@@ -2,7 +2,7 @@
 
 geode-tiles is a Python library of laygo2 templates and grids for the IHP SG13G2 process, together with the analog blocks drawn with it for a wirelessly powered biopotential sensor node. Every transistor is one unit cell of the kit's SG13_dev PCells, loaded through KLayout and replicated by count. The first release brings a 24 GHz cross-coupled rectifier and a capacitive-feedback amplifier.
 
-The work stands at step 4 of the first release, whose steps are listed in doc/design_review.rst, section 1. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the hv input, load and pseudo-resistor units, the cmim unit, mos_array, cross_pair with its Metal5 plates, mirror with stacked units, diff_pair, the pseudo-resistor pair, cap_array, via stacks and the p and n guard rings, signed off tile by tile. The rectifier is drawn from the library by its layout generator and signed off at every corner by the pce24 bench on the project's netlist of its layout (doc/rectifier.rst). The finger study chose the lv unit of two 1 um fingers and settled that sign-off model (doc/finger_study.rst). The pce60 bench prints the rectifier's PCE at 60 GHz for the stretch row. The rectifier's corner crossings are run outside CI, and the kit's antenna deck runs on every layout in CI. The amplifier exists as an xschem schematic of the library's hv units, held on its schematic at every corner by the dc, pseudo_r and ota benches, which solve it by the two-step DC method of doc/amplifier_dc.rst. Its layout comes in step 5.
+The work stands at step 4 of the first release, whose steps are listed in doc/design_review.rst, section 1. The tile library holds the technology, the exporter, the lv NMOS and PMOS units, the hv input, load and pseudo-resistor units, the cmim unit, mos_array, cross_pair with its Metal5 plates, mirror with stacked units, diff_pair, the pseudo-resistor pair, cap_array, via stacks and the p and n guard rings, signed off tile by tile. The rectifier is drawn from the library by its layout generator and signed off at every corner by the pce24 bench on the project's netlist of its layout (doc/rectifier.rst). The finger study chose the lv unit of two 1 um fingers and settled that sign-off model (doc/finger_study.rst). The pce60 bench prints the rectifier's PCE at 60 GHz for the stretch row. The rectifier's corner crossings are run outside CI, and the kit's antenna deck runs on every layout in CI. The amplifier exists as an xschem schematic of the library's hv units, held on its schematic at every corner by the dc, pseudo_r, ota and well benches, which solve it by the two-step DC method of doc/amplifier_dc.rst. Its layout comes in step 5.
 
 ## 1 Commands
 
@@ -26,6 +26,7 @@ The work stands at step 4 of the first release, whose steps are listed in doc/de
 | `make rectifier-crossings` | runs pce24 on the rectifier's project netlist at the six crossed corners of `benches/rectifier/crossings.toml`, six at a time (`CROSSING_JOBS`), into `build/crossings`, outside CI. It took about 7 minutes on eight cores at commit 30b2ff8 (doc/rectifier.rst, section 8). |
 | `make amplifier-methods` | runs each DC method tried for the amplifier at the three corners and two crossings of `benches/amplifier/methods.toml`, into `build/methods`, outside CI (doc/amplifier_dc.rst, section 2) |
 | `make amplifier-release` | runs the release transient of the amplifier after RST falls, with and without the budgeted n-well leakage, at the three corners, outside CI (doc/amplifier_dc_bench.rst, section 6) |
+| `make amplifier-well-noise` | prints the well followers' output noise from 1 Hz to 1 kHz and its share at the amplifier's inputs, at tt and slow_hot, into `build/well_noise`, outside CI (doc/amplifier_well_bench.rst, section 8) |
 | `make clean` | removes `build/` |
 | `.ci/run` | the CI job. It runs the tests, rebuilds everything, runs the ring check, the antenna check and the wiring check, signs off every configuration and prints the sign-off tables and `signoff/pending`. |
 
@@ -61,11 +62,11 @@ The folders are listed below.
 | `geode_tiles/antenna.py` | the kit's antenna deck run on each built layout, and its report read |
 | `geode_tiles/gate_model.py` | GatPoly resistance added to an extracted netlist |
 | `blocks/rectifier`, `blocks/xschemrc` | rectifier schematic, symbol and layout generator, xschem set-up |
-| `blocks/amplifier` | the amplifier's sheets and symbols (amplifier, ota, pr_bias) and `schematic.py`, which writes them from its device tables |
+| `blocks/amplifier` | the amplifier's sheets and symbols (amplifier, ota, pr_bias, pr_well) and `schematic.py`, which writes them from its device tables |
 | `geode_tiles/block.py` | placement of primitives in a block and its upper-metal wiring |
 | `benches/tiles` | the balance bench of the cross-coupled pairs and the diff pair's gates, the caps bench of the capacitor tiles, and the hv bench of the hv gate against Cox W L of the kit's card and of the pseudo-resistor unit's resistance at slow_hot against the kit model's figures |
 | `benches/rectifier` | the pce24 bench with its drive search at 24 and 60 GHz, the secondary sweep, the wiring hand checks, the finger study, the unit gate figures and the configuration of the corner crossings |
-| `benches/amplifier` | the two-step DC solution shared by the amplifier benches (`operating.py`), the dc, pseudo_r and ota benches, the junction budget of the hv units from the kit's PSP card (`junctions.py`), the release transient (`release.py`), and the DC methods tried with their configuration `methods.toml` |
+| `benches/amplifier` | the two-step DC solution shared by the amplifier benches (`operating.py`), the dc, pseudo_r, ota and well benches, the junction budget of the hv units from the kit's PSP card (`junctions.py`), the release transient (`release.py`), the noise of the well followers at the inputs (`well_noise.py`), and the DC methods tried with their configuration `methods.toml` |
 | `signoff` | configurations, locked limits, cell lists read alone by extraction, pending items |
 | `tests`, `tests/cases`, `tests/faults` | pytest tests, their own inputs, fault patches |
 | `doc` | rectifier datasheet, study reports, library guide, design review, CI timing, pictures |
@@ -84,6 +85,7 @@ The documents are in `doc/` and cite each other by title and section. They are l
 | `doc/rectifier_model.rst` | Rectifier in the two lv device modes | the rectifier's PCE on its schematic in both device modes, with the secondary retuned for each |
 | `doc/amplifier_dc.rst` | Amplifier DC method | the amplifier's schematic, the DC methods tried, the two-step method in use, the proof of the operating point and the figures of the dc, pseudo_r and ota benches |
 | `doc/amplifier_dc_bench.rst` | Amplifier dc bench | the dc bench's solution, its balance proof, the junction budget, the n-well term, the common-mode shift and margins, the release transient, the supply current from the mirror ratios and the balance fault |
+| `doc/amplifier_well_bench.rst` | Amplifier well bench | the well bench's circuit and load, the loop gain by double injection against the break at the gate, the hand offset, gain-bandwidth and spread, the figures at five conditions, the 30 mismatch samples and the followers' noise at the inputs |
 | `doc/design_review.rst` | Design review | the order of work, and every finding with the test or run that covers it |
 | `doc/ci_time.rst` | CI time | the time of each sign-off and of the CI job on two cores |
 
