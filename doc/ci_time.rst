@@ -148,6 +148,14 @@ commit it ran at.
        with 390 s for its fault. The tiles ended SIGNOFF OPEN on the two
        ring tiles alone. The amplifier ended SIGNOFF OPEN, with 133 s for
        its benches and 22 s for its fault.
+   * - ``signoff run signoff/amplifier.toml``
+     - 5e9aef9
+     - 218 s
+     - one run on cores 0 and 1 at a load average of 3 to 3.5 on eight
+       cores, the dc, pseudo_r, ota and well benches, 197 s, then the
+       balance fault, 21 s. The well bench made 33 runs, three corners and
+       30 samples at tt, of 6.5 s each on average. SIGNOFF OPEN on the rows
+       that wait for the layout and the ac, noise and cmrr benches.
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
 were 20 to 24 s for the sign-off and 79 s for the CI job. A transient run
@@ -176,3 +184,6 @@ The amplifier's schematic and its three benches added about two and a half
 minutes to the job at commit 8e0d796, which used 25 of its 60 minutes. Its
 ac, noise and cmrr benches, with 30 mismatch samples for the last, come in
 the next issue and must fit the remaining budget.
+The well bench and its 30 mismatch samples added 215 s of one core's time
+to the amplifier's sign-off at commit 5e9aef9, about 40 s more wall time on
+two cores than at commit f268efb. The CI job was not timed again there.
