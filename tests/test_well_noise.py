@@ -101,6 +101,17 @@ def test_sums_that_cannot_be_made(frequencies, density, says):
         well_noise.integral(frequencies, density)
 
 
+@pytest.mark.parametrize("reported, passes", [(1.019, True), (0.981, True), (1.021, False), (0.979, False),
+                                              (0.0, False)])
+def test_own_total_against_ngspice(reported, passes):
+    # 1 V2/Hz over 1 Hz is 1 Vrms
+    if passes:
+        assert well_noise.checked_total("WP", [1.0, 2.0], [1.0, 1.0], reported) == pytest.approx(1.0)
+    else:
+        with pytest.raises(well_noise.NoiseError, match="ngspice reports"):
+            well_noise.checked_total("WP", [1.0, 2.0], [1.0, 1.0], reported)
+
+
 def test_contribution_of_an_integrator_on_flicker_noise():
     # S = K / f through H = H1 / f gives H1^2 K / 2 (1 - 1 / f_top^2)
     frequencies = [10 ** (index / 200) for index in range(601)]

@@ -157,6 +157,15 @@ def transfers(corner, text):
     return result
 
 
+def checked_total(net, frequencies, density, reported):
+    """rms noise in V of one follower over the band, which must agree with ngspice's total."""
+    own = math.sqrt(integral(frequencies, density))
+    if not reported > 0 or abs(own / reported - 1) > AGREE:
+        raise NoiseError(f"{net}: the spectrum sums to {own * 1e6:.4g} uVrms where ngspice reports "
+                         f"{reported * 1e6:.4g} uVrms")
+    return own
+
+
 def contribution(spectrum, transfer):
     """Input-referred power in V2 of one follower over the band, and the transfer at its start."""
     frequencies, density, _ = spectrum
@@ -184,11 +193,7 @@ def main(argv=None):
         paths = transfers(corner, text)
         figures, total = [], 0.0
         for _, net in well.SIDES.values():
-            frequencies, density, reported = spectra[net]
-            own = math.sqrt(integral(frequencies, density))
-            if abs(own / reported - 1) > AGREE:
-                raise NoiseError(f"{net}: the spectrum sums to {own * 1e6:.4g} uVrms where ngspice reports "
-                                 f"{reported * 1e6:.4g} uVrms")
+            own = checked_total(net, *spectra[net])
             power, start = contribution(spectra[net], paths[net])
             total += power
             lower = net.lower()
