@@ -26,7 +26,8 @@ $(error signoff/ holds no configuration)
 endif
 
 .PHONY: all setup build netlists rings antenna wiring wiring-trace signoff test pictures rectifier-model \
-        finger-study rectifier-crossings amplifier-methods amplifier-release clean
+        finger-study rectifier-crossings amplifier-methods amplifier-release amplifier-swing \
+        amplifier-overload amplifier-startup amplifier-rules amplifier-transients clean
 
 all: build rings antenna wiring signoff
 
@@ -249,6 +250,35 @@ RELEASE_CORNER := slow_hot
 
 amplifier-release: $(BUILD)/spice/amplifier.spice
 	python3 benches/amplifier/release.py $(BUILD)/release --corner $(RELEASE_CORNER)
+
+# ----------------------------------------------------------------------------
+#  Amplifier transients at the swing limit, in overload and at start-up
+# ----------------------------------------------------------------------------
+# Outside CI. benches/amplifier/swing.py runs each study at each of its
+# corners in a folder of its own under build/transients, from release's
+# RST-high solution with the n-well diodes, and prints its figures into
+# STUDY_CORNER.txt beside the folder (doc/amplifier_transients.rst). The
+# four runs of a swing corner, the two of an overload corner and the three
+# of a rules corner go side by side, TRANSIENT_JOBS at a time. A corner
+# took 15 to 30 s on one ngspice thread a run.
+
+TRANSIENTS       := $(BUILD)/transients
+TRANSIENT_JOBS   := 4
+SWING_CORNERS    := slow_hot fast_cold
+STARTUP_CORNERS  := slow_cold
+RULE_CORNERS     := slow_hot fast_cold slow_cold
+
+amplifier-swing amplifier-overload amplifier-startup amplifier-rules: amplifier-%: $(BUILD)/spice/amplifier.spice
+	@mkdir -p $(TRANSIENTS)
+	@case $* in swing|overload) corners="$(SWING_CORNERS)" ;; startup) corners="$(STARTUP_CORNERS)" ;; \
+	    *) corners="$(RULE_CORNERS)" ;; esac; \
+	for corner in $$corners; do \
+	    python3 benches/amplifier/swing.py $* $(TRANSIENTS)/$*_$$corner --corner $$corner \
+	        --jobs $(TRANSIENT_JOBS) > $(TRANSIENTS)/$*_$$corner.txt || { cat $(TRANSIENTS)/$*_$$corner.txt; exit 1; }; \
+	    cat $(TRANSIENTS)/$*_$$corner.txt; \
+	done
+
+amplifier-transients: amplifier-swing amplifier-overload amplifier-startup amplifier-rules
 
 clean:
 	rm -rf $(BUILD)
