@@ -407,33 +407,36 @@ def follower_figures(points, start, stop):
     return figures
 
 
+def short(key):
+    """XP of v(xdut.xp), OUT of v(out)."""
+    return key[2:-1].split(".")[-1]
+
+
 def hand_figures(setup, points, start, stop):
     """Greatest forward voltage of the OUT-side and XN-side diffusions of WN from
     start to stop, the hand current of each pair there, and WN's follower current
     at that point."""
-    temp = setup.corner.temp
     figures = {}
     for side, net in (("out", "v(out)"), ("xn", "v(xdut.xn)")):
-        forward = [dict(point, forward=value(point, net) - value(point, "v(xdut.wn)")) for point in points]
+        forward = [{"time": value(point, "time"), "forward": value(point, net) - value(point, "v(xdut.wn)")}
+                   for point in points]
         _, _, volts, at = peaks(forward, "forward", start, stop)
-        name = net[2:-1].split(".")[-1].upper()
         figures[f"{side}_forward_v"] = volts
         figures[f"{side}_forward_at_s"] = at - start
-        figures[f"{side}_hand_a"] = forward_current(setup.devices, setup.card, name, "WN", volts, temp)
+        figures[f"{side}_hand_a"] = forward_current(setup.devices, setup.card, short(net).upper(), "WN", volts,
+                                                    setup.corner.temp)
         figures[f"{side}_wn_current_a"] = value(release.at(points, at), PROBES["WN"])
     return figures
 
 
-def swing_case(setup, target, frequency, name):
-    """One burst of the sine with OUT's amplitude at target, and its figures."""
-    amp = target / gain() / 2
-    burst = sine(amp, frequency)
-    period = 1 / frequency
-    stop = START + PERIODS * period
-    points = transient(setup, drive(burst, [(t, -v) for t, v in burst]), stop, name)
-    before, last = (START - BEFORE, START), (stop - period, stop)
+def burst_figures(points, target, start, stop, period):
+    """OUT's amplitude and peaks over the last period of a burst from start to stop,
+    and the DC levels' shifts from the BEFORE s before start to that period."""
+    before, last = (start - BEFORE, start), (stop - period, stop)
     vref = value(points[-1], "v(vref)")
     low, _, high, _ = peaks(points, "v(out)", *last)
+    track = [{"time": value(point, "time"), "track": abs(value(point, "v(xdut.wn)") - value(point, "v(xdut.mn)"))}
+             for point in points]
     figures = {
         "target_v":         target,
         "amplitude_v":      amplitude(points, "v(out)", *last),
@@ -444,68 +447,101 @@ def swing_case(setup, target, frequency, name):
         "xn_shift_v":       level_shift(points, "v(xdut.xn)", before, last),
         "out_shift_v":      level_shift(points, "v(out)", before, last),
         "out_before_v":     mean(points, "v(out)", *before) - vref,
-        "wn_track_v":       peaks([{"time": p["time"], "track": abs(value(p, "v(xdut.wn)") - value(p, "v(xdut.mn)"))}
-                                   for p in points], "track", START, stop)[2],
-        "wn_rest_a":        value(release.at(points, START - BEFORE), PROBES["WN"]),
+        "wn_track_v":       peaks(track, "track", start, stop)[2],
+        "wn_rest_a":        value(release.at(points, before[0]), PROBES["WN"]),
     }
     figures["amplitude_ratio"] = figures["amplitude_v"] / target
-    figures |= follower_figures(points, START, stop)
-    figures |= hand_figures(setup, points, START, stop)
-    return figures
+    return figures | follower_figures(points, start, stop)
+
+
+def swing_case(setup, target, frequency, name):
+    """One burst of the sine with OUT's amplitude at target, and its figures."""
+    burst = sine(target / gain() / 2, frequency)
+    period = 1 / frequency
+    stop = START + PERIODS * period
+    points = transient(setup, drive_pair(burst), stop, name)
+    return burst_figures(points, target, START, stop, period) | hand_figures(setup, points, START, stop)
+
+
+def recovery_figures(points, sign, start, end, vdd):
+    """How far OUT went from start to end, and whether and when after end each
+    input came back within BAND of its mean over the BEFORE s before start."""
+    before = (start - BEFORE, start)
+    vref = value(points[-1], "v(vref)")
+    low, _, high, _ = peaks(points, "v(out)", start, end)
+    figures = {"out_reached_v": (high if sign > 0 else low) - vref,
+               "rail_gap_v": vdd - high if sign > 0 else low}
+    back = []
+    for key in INPUTS:
+        level = mean(points, key, *before)
+        at = returned_at(points, key, level, BAND, end)
+        low, _, high, _ = peaks(points, key, start, value(points[-1], "time"))
+        figures[f"{short(key)}_excursion_v"] = max(high - level, low - level, key=abs)
+        figures[f"{short(key)}_returned_s"] = math.nan if at is None else at - end
+        figures[f"{short(key)}_end_v"] = value(points[-1], key) - level
+        back.append(at)
+    figures["returned"] = 1 if all(at is not None for at in back) else 0
+    figures["returned_s"] = max(back) - end if figures["returned"] else math.nan
+    figures["out_end_v"] = value(points[-1], "v(out)") - mean(points, "v(out)", *before)
+    return figures | follower_figures(points, start, value(points[-1], "time"))
 
 
 def overload_case(setup, sign, name, drive=DRIVE):
     """One step that asks OUT for drive times its distance to a rail, and the
     inputs' return."""
-    amp = sign * drive * setup.corner.vdd / 2 / gain() / 2
-    pulse = step(amp)
-    end = START + OVERLOAD + EDGE
-    stop = START + RECOVERY
-    points = transient(setup, drive(pulse, [(t, -v) for t, v in pulse]), stop, name)
-    before = (START - BEFORE, START)
-    vref = value(points[-1], "v(vref)")
-    low, _, high, _ = peaks(points, "v(out)", START, end)
-    figures = {"out_reached_v": (high if sign > 0 else low) - vref,
-               "rail_gap_v": setup.corner.vdd - high if sign > 0 else low}
-    back = []
+    pulse = step(sign * drive * setup.corner.vdd / 2 / gain() / 2)
+    points = transient(setup, drive_pair(pulse), START + RECOVERY, name)
+    return recovery_figures(points, sign, START, START + OVERLOAD + EDGE, setup.corner.vdd)
+
+
+def drive_pair(points):
+    """The bench with INP at VDD/2 plus points and INN at VDD/2 less them."""
+    return drive(points, [(t, -v) for t, v in points])
+
+
+def settle_figures(points, reference, held, fall_at, bias=BIAS):
+    """The start-up run's bias against the held solution when RST falls at fall_at,
+    and its inputs' last step and end against the release run's."""
+    if missing := [key for key in bias + INPUTS if key not in held]:
+        raise SwingError(f"the held solution holds no {', '.join(missing)}")
+    at_fall = release.at(points, fall_at)
+    bias_key, bias_moved = worst({key: value(at_fall, key) - held[key] for key in bias + INPUTS})
+    figures = {"bias_worst": bias_key, "bias_moved_v": bias_moved}
+    earlier, stop = release.SAMPLES[-2], release.STOP
+    for run, trace, started in (("", points, fall_at), ("release_", reference, 0.0)):
+        end = release.at(trace, started + stop)
+        if abs(end["time"] - (started + stop)) > 1e-6 * stop:
+            raise SwingError(f"the {'release' if run else 'start-up'} run ends at {end['time']} s, "
+                             f"not at {started + stop:g} s")
+        for key in INPUTS + ("v(out)",):
+            figures[f"{short(key)}_{run}final_v"] = value(end, key) - value(end, "v(vref)")
+        for key in INPUTS:
+            figures[f"{short(key)}_{run}last_step_v"] = last_step(trace, key, started + earlier, started + stop)
     for key in INPUTS:
-        short = key[2:-1].split(".")[-1]
-        level = mean(points, key, *before)
-        at = returned_at(points, key, level, BAND, end)
-        low, _, high, _ = peaks(points, key, START, stop)
-        figures[f"{short}_excursion_v"] = max(high - level, level - low, key=abs)
-        figures[f"{short}_returned_s"] = math.nan if at is None else at - end
-        figures[f"{short}_end_v"] = value(points[-1], key) - level
-        back.append(at)
-    figures["returned"] = 1 if all(at is not None for at in back) else 0
-    figures["returned_s"] = max(at for at in back) - end if figures["returned"] else math.nan
-    figures["out_end_v"] = value(points[-1], "v(out)") - mean(points, "v(out)", *before)
-    figures |= follower_figures(points, START, stop)
+        figures[f"{short(key)}_against_release_v"] = (figures[f"{short(key)}_final_v"]
+                                                      - figures[f"{short(key)}_release_final_v"])
     return figures
 
 
 def startup_case(setup, name):
     """The start-up run and the release run from the held solution."""
-    stop = FALL_AT + release.STOP
-    points = transient(setup, startup_circuit(), stop, name, saved=SAVED + BIAS, held=False)
-    before_fall = release.at(points, FALL_AT)
-    if missing := [key for key in BIAS + INPUTS if key not in setup.held]:
-        raise SwingError(f"the held solution holds no {', '.join(missing)}")
-    keys = BIAS + INPUTS
-    moved = {key: value(before_fall, key) - setup.held[key] for key in keys}
-    bias_key, bias_moved = worst(moved)
+    points = transient(setup, startup_circuit(), FALL_AT + release.STOP, name, saved=SAVED + BIAS, held=False)
     reference = release.release(setup.corner, True, f"{name}_release")
-    figures = {"bias_worst": bias_key, "bias_moved_v": bias_moved}
+    return settle_figures(points, reference, setup.held, FALL_AT)
+
+
+def rules_figures(points):
+    """The inputs' and OUT's end, the inputs' last step and their move from START,
+    and the spread of WN's follower current over the last step."""
+    earlier, stop = release.SAMPLES[-2], release.STOP
+    figures = {}
+    for key in INPUTS + ("v(out)",):
+        figures[f"{short(key)}_final_v"] = value(points[-1], key) - value(points[-1], "v(vref)")
     for key in INPUTS:
-        short = key[2:-1].split(".")[-1]
-        earlier = FALL_AT + release.SAMPLES[-2]
-        figures[f"{short}_final_v"] = value(points[-1], key) - value(points[-1], "v(vref)")
-        figures[f"{short}_last_step_v"] = last_step(points, key, earlier, stop)
-        figures[f"{short}_release_final_v"] = value(reference[-1], key) - value(reference[-1], "v(vref)")
-        figures[f"{short}_against_release_v"] = figures[f"{short}_final_v"] - figures[f"{short}_release_final_v"]
-        figures[f"{short}_release_last_step_v"] = last_step(reference, key, release.SAMPLES[-2], release.STOP)
-    figures["out_final_v"] = value(points[-1], "v(out)") - value(points[-1], "v(vref)")
-    figures["out_release_final_v"] = value(reference[-1], "v(out)") - value(reference[-1], "v(vref)")
+        figures[f"{short(key)}_last_step_v"] = last_step(points, key, earlier, stop)
+        figures[f"{short(key)}_start_less_end_v"] = -last_step(points, key, START, stop)
+    low, _, high, _ = peaks(points, PROBES["WN"], earlier, stop)
+    figures["wn_least_a"], figures["wn_greatest_a"] = low, high
     return figures
 
 
@@ -513,18 +549,7 @@ def rules_case(setup, rule, name):
     """release's transient, 3000 s after RST falls, under one integration rule."""
     corner = replace(setup.corner, header=setup.corner.header + f".option {RULES[rule]}\n")
     points = transient(replace(setup, corner=corner), release.RELEASE + release.FALLING, release.STOP, name)
-    end, earlier = release.STOP, release.SAMPLES[-2]
-    figures = {}
-    for key in INPUTS + ("v(out)",):
-        short = key[2:-1].split(".")[-1]
-        figures[f"{short}_final_v"] = value(points[-1], key) - value(points[-1], "v(vref)")
-    for key in INPUTS:
-        short = key[2:-1].split(".")[-1]
-        figures[f"{short}_last_step_v"] = last_step(points, key, earlier, end)
-        figures[f"{short}_start_less_end_v"] = -last_step(points, key, START, end)
-    low, _, high, _ = peaks(points, PROBES["WN"], earlier, end)
-    figures["wn_least_a"], figures["wn_greatest_a"] = low, high
-    return figures
+    return rules_figures(points)
 
 
 # ----------------------------------------------------------------------------
