@@ -26,6 +26,7 @@ The work stands at step 4 of the first release, whose steps are listed in doc/de
 | `make rectifier-crossings` | runs pce24 on the rectifier's project netlist at the six crossed corners of `benches/rectifier/crossings.toml`, six at a time (`CROSSING_JOBS`), into `build/crossings`, outside CI. It took about 7 minutes on eight cores at commit 30b2ff8 (doc/rectifier.rst, section 8). |
 | `make amplifier-methods` | runs each DC method tried for the amplifier at the three corners and two crossings of `benches/amplifier/methods.toml`, into `build/methods`, outside CI (doc/amplifier_dc.rst, section 2) |
 | `make amplifier-release` | runs the release transient of the amplifier after RST falls, with and without the budgeted n-well leakage, at the three corners, outside CI (doc/amplifier_dc_bench.rst, section 6) |
+| `make amplifier-transients` | runs `make amplifier-swing`, `amplifier-overload`, `amplifier-startup` and `amplifier-rules`: the amplifier driven to the OTA's swing limit, overloaded towards each rail, started from zero at slow_cold and run under each integration rule, by `benches/amplifier/swing.py` into `build/transients`, outside CI. It took about 2 minutes on eight cores (doc/amplifier_transients.rst, section 9). |
 | `make clean` | removes `build/` |
 | `.ci/run` | the CI job. It runs the tests, rebuilds everything, runs the ring check, the antenna check and the wiring check, signs off every configuration and prints the sign-off tables and `signoff/pending`. |
 
@@ -84,6 +85,7 @@ The documents are in `doc/` and cite each other by title and section. They are l
 | `doc/rectifier_model.rst` | Rectifier in the two lv device modes | the rectifier's PCE on its schematic in both device modes, with the secondary retuned for each |
 | `doc/amplifier_dc.rst` | Amplifier DC method | the amplifier's schematic, the DC methods tried, the two-step method in use, the proof of the operating point and the figures of the dc, pseudo_r and ota benches |
 | `doc/amplifier_dc_bench.rst` | Amplifier dc bench | the dc bench's solution, its balance proof, the junction budget, the n-well term, the common-mode shift and margins, the release transient, the supply current from the mirror ratios and the balance fault |
+| `doc/amplifier_transients.rst` | Amplifier transients | the amplifier at the OTA's swing limit, in overload towards each rail and at start-up, the well followers' currents, and the integration rule of its long transients |
 | `doc/design_review.rst` | Design review | the order of work, and every finding with the test or run that covers it |
 | `doc/ci_time.rst` | CI time | the time of each sign-off and of the CI job on two cores |
 
