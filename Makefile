@@ -255,12 +255,13 @@ amplifier-release: $(BUILD)/spice/amplifier.spice
 #  Amplifier transients at the swing limit, in overload and at start-up
 # ----------------------------------------------------------------------------
 # Outside CI. benches/amplifier/swing.py runs each study at each of its
-# corners in a folder of its own under build/transients, from release's
-# RST-high solution with the n-well diodes, and prints its figures into
-# STUDY_CORNER.txt beside the folder (doc/amplifier_transients.rst). The
-# four runs of a swing corner, the two of an overload corner and the three
-# of a rules corner go side by side, TRANSIENT_JOBS at a time. A corner
-# took 15 to 30 s on one ngspice thread a run.
+# corners in a folder of its own under build/transients, with the n-well
+# diodes, all but the start-up from release's RST-high solution, and prints
+# its figures into STUDY_CORNER.txt beside the folder
+# (doc/amplifier_transients.rst). The four runs of a swing corner, the two
+# of an overload corner and the three of a rules corner go side by side,
+# TRANSIENT_JOBS at a time. A corner took 11 to 30 s, one ngspice thread a
+# run, and all four targets about 2 minutes on eight cores.
 
 TRANSIENTS       := $(BUILD)/transients
 TRANSIENT_JOBS   := 4

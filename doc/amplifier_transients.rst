@@ -644,7 +644,8 @@ whose decks differ only in the vectors saved and by 1e-10 V in their
 nodesets, ended 0.38 mV apart, +0.333 and +0.717 mV. At slow_cold the
 pair's 13.7 TOhm, the dc bench's r_pair_tohm, draws 73 aA from an input
 1 mV off VREF, below the solver's abstol of 1 fA, so the solver does not
-hold an input's level to a millivolt over thousands of seconds. In exploratory decks at 6eb8e58, a tighter abstol of 1e-18 A
+hold an input's level to a millivolt over thousands of seconds. In
+exploratory decks at 6eb8e58, a tighter abstol of 1e-18 A
 stopped with 'Timestep too small' under each rule at slow_cold, and
 reltol = 1e-5 ran past operating.py's limit of 600 s at slow_hot.
 
