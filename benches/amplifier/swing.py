@@ -408,7 +408,7 @@ def follower_figures(points, start, stop):
 
 
 def short(key):
-    """XP of v(xdut.xp), OUT of v(out)."""
+    """xp of v(xdut.xp), out of v(out)."""
     return key[2:-1].split(".")[-1]
 
 
