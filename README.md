@@ -27,6 +27,7 @@ The work stands at step 4 of the first release, whose steps are listed in doc/de
 | `make amplifier-methods` | runs each DC method tried for the amplifier at the three corners and two crossings of `benches/amplifier/methods.toml`, into `build/methods`, outside CI (doc/amplifier_dc.rst, section 2) |
 | `make amplifier-release` | runs the release transient of the amplifier after RST falls, with and without the n-well diodes of the pair tiles, at the three corners and the two crossings, five at a time (`RELEASE_JOBS`), into `build/release`, outside CI (doc/amplifier_dc_bench.rst, section 6) |
 | `make amplifier-well-noise` | prints the well followers' output noise from 1 Hz to 1 kHz and its share at the amplifier's inputs, at tt and slow_hot, into `build/well_noise`, outside CI (doc/amplifier_well_bench.rst, section 8) |
+| `make amplifier-transients` | runs `make amplifier-swing`, `amplifier-overload`, `amplifier-startup` and `amplifier-rules`: the amplifier driven to the OTA's swing limit, overloaded towards each rail, started from zero at slow_cold and run under each integration rule, by `benches/amplifier/swing.py` into `build/transients`, outside CI. It took about 2 minutes on eight cores (doc/amplifier_transients.rst, section 9). |
 | `make clean` | removes `build/` |
 | `.ci/run` | the CI job. It runs the tests, rebuilds everything, runs the ring check, the antenna check and the wiring check, signs off every configuration and prints the sign-off tables and `signoff/pending`. |
 
@@ -86,6 +87,7 @@ The documents are in `doc/` and cite each other by title and section. They are l
 | `doc/amplifier_dc.rst` | Amplifier DC method | the amplifier's schematic, the DC methods tried, the two-step method in use, the proof of the operating point and the figures of the dc, pseudo_r and ota benches |
 | `doc/amplifier_dc_bench.rst` | Amplifier dc bench | the dc bench's solution, its balance proof, the junction budget, the n-well term, the common-mode shift and margins, the release transient, the supply current from the mirror ratios and the balance fault |
 | `doc/amplifier_well_bench.rst` | Amplifier well bench | the well bench's circuit and load, the loop gain by double injection against the break at the gate, the hand offset, gain-bandwidth and spread, the figures at five conditions, the 30 mismatch samples and the followers' noise at the inputs |
+| `doc/amplifier_transients.rst` | Amplifier transients | the amplifier at the OTA's swing limit, in overload towards each rail and at start-up, the well followers' currents, and the integration rule of its long transients |
 | `doc/design_review.rst` | Design review | the order of work, and every finding with the test or run that covers it |
 | `doc/ci_time.rst` | CI time | the time of each sign-off and of the CI job on two cores |
 
