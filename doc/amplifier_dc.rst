@@ -14,9 +14,11 @@ The amplifier is a capacitive-feedback stage. INP drives C_IN into the
 non-inverting OTA input XP, and INN drives the other C_IN into the inverting
 input XN. C_FB closes the loop from OUT to XN and ties XP to VREF, so the
 midband gain is C_IN / C_FB = 100. A series pair of pseudo-resistors lies
-across each C_FB, and RST shorts each of their units at power-up. The block
-holds no ideal element. Every device is a count of one library unit with the
-unit's w, l and ng.
+across each C_FB, and RST shorts each of their units at power-up. The n-well
+of each pair is driven by a unity follower of the pair's middle node, so that
+no reverse-biased junction sits on an OTA input or a middle node (section 6).
+The block holds no ideal element. Every device is a count of one library
+unit with the unit's w, l and ng.
 
 The ports are listed below.
 
@@ -41,13 +43,14 @@ The ports are listed below.
      - 250 nA reference current, sunk by the block
    * - RST
      - input
-     - high during power-up, shorts each pseudo-resistor unit
+     - high during power-up, shorts each pseudo-resistor unit through its
+       PMOS switch
    * - VDD, VSS
      - supply
      - 3.3 V and ground
 
-The schematic is three xschem sheets, amplifier.sch with ota.sch and
-pr_bias.sch below it. blocks/amplifier/schematic.py writes them and their
+The schematic is four xschem sheets, amplifier.sch with ota.sch, pr_bias.sch
+and pr_well.sch below it. blocks/amplifier/schematic.py writes them and their
 symbols from its device tables, and the build refuses a sheet that differs
 from the tables. The devices that set the specification are listed below.
 
@@ -90,11 +93,27 @@ from the tables. The devices that set the specification are listed below.
    * - Pseudo-resistors
      - pmos_hv_pr (0.3/10)
      - 2 in series per side
-     - sources and well on the middle node MN or MP, gates on GPR
+     - sources on the middle node MN or MP, well on WN or WP, gates on GPR
    * - RST switches
-     - nmos_hv_unit
+     - pmos_hv_pr
      - 1 across each pseudo-resistor unit
-     - gates on RST
+     - in the pair's well, gates on RSTB
+   * - Reset inverter MIP, MIN
+     - pmos_hv_unit and nmos_hv_unit
+     - 1 and 1
+     - RSTB from RST
+   * - Well followers, tails MTP, MTN
+     - pmos_hv_unit
+     - 4 in series by 2 per side
+     - 0.2 uA per side from a reference column MWS, MWB of 0.1 uA
+   * - Well followers, pairs MFP1, MFP2, MFN1, MFN2
+     - pmos_hv_unit
+     - 2 per device
+     - wells on the tail, MF1 gate on the middle node, MF2 diode on the well
+   * - Well followers, mirrors MLP, MLN
+     - nmos_hv_unit
+     - 4 in series by 2 per device
+     - diode on the MF1 side
 
 The OTA is a PMOS-input telescopic cascode. XN drives the output-side pair
 device, so it is the inverting input. The wells of the input pair sit on
@@ -123,6 +142,16 @@ PTAT shift of two pmos_hv_unit at a density ratio of 6 moves GPR about
 50 mV above the replica's gate. The pair's resistance then follows the
 replica's current and the temperature instead of the threshold, whose spread
 across the corners spans two decades of resistance (design review H4).
+
+The wells of the pseudo-resistor pairs come from pr_well. Each pair's
+n-well, WN or WP, is driven by a unity follower whose input gate sits on
+the pair's middle node. A follower is a five-transistor OTA with a tail of
+four pmos_hv_unit in series by two at 0.2 uA, an input pair of two
+pmos_hv_unit per device with wells on the tail, and a mirror of four
+nmos_hv_unit in series by two. The tails mirror a reference column of
+0.1 uA on the IREF gate node. The RST switches are pmos_hv_pr units in the
+pair's well, and RSTB comes from an inverter of one pmos_hv_unit and one
+nmos_hv_unit.
 
 2 Methods tried
 ===============
@@ -193,14 +222,17 @@ the common-mode shift after RST is released in the pair and tail margins,
 and checks the supply current against the branch currents set by IREF and
 the mirror ratios (Amplifier dc bench, sections 3 to 7). The pseudo_r bench
 reads each pseudo-resistor pair at its operating point in the amplifier and
-compares the feedback pair with one unit alone at the same V_SG. The ota
-bench holds the OTA alone with its bias network at an output set by a DC
-servo, with both inputs within microvolts of VREF, and reads its open-loop
-gain at each output level.
+compares the feedback pair with one unit alone at the same V_SG, with its
+off switch across it and both wells on the unit's source. The ota bench
+holds the OTA alone with its bias network at an output set by a DC servo,
+with both inputs within microvolts of VREF, and reads its open-loop gain at
+each output level. The well bench holds the followers of section 6
+(Amplifier well bench).
 
 The figures below come from ``signoff run signoff/amplifier.toml`` at
-commit f268efb, which took 180 s on two cores. The saturation margin is the
-least over 2.97 and 3.63 V at each corner.
+commit 6eb8e58, before the well bench joined the configuration. It took
+111 s under ``taskset -c 6,7``. The saturation margin is the least over
+2.97 and 3.63 V at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -213,14 +245,14 @@ least over 2.97 and 3.63 V at each corner.
      - fast_cold
    * - Supply current (uA)
      - at most 5
-     - 3.951
-     - 3.940
-     - 3.972
+     - 4.455
+     - 4.443
+     - 4.480
    * - Supply current over its hand sum
      - 0.9 to 1.1
-     - 0.996
-     - 0.994
-     - 1.002
+     - 0.998
+     - 0.995
+     - 1.003
    * - OUT less VREF (mV)
      - -5 to 5
      - -0.0008
@@ -233,29 +265,34 @@ least over 2.97 and 3.63 V at each corner.
      - 1
    * - Pair margin after release (mV)
      - at least 0
-     - 19.0
-     - -123.1
-     - 39.0
+     - 61.6
+     - 85.9
+     - 43.5
    * - Tail margin after release (mV)
      - at least 0
      - 82.2
-     - 102.1
+     - 102.0
      - 67.1
    * - Feedback pseudo-resistor pair (TOhm)
      - 5 to 20
-     - 15.44
-     - 7.67
-     - 12.27
+     - 15.22
+     - 5.71
+     - 12.09
    * - Pseudo-resistor pair on XP (TOhm)
      - 5 to 20
-     - 15.01
-     - 6.73
-     - 12.23
-   * - Feedback pair over twice one unit
+     - 15.21
+     - 5.70
+     - 12.08
+   * - Larger over smaller pair
+     - 1 to 1.25
+     - 1.001
+     - 1.001
+     - 1.001
+   * - Feedback pair over twice one unit with its switch
      - 0.8 to 1.25
-     - 1.000
-     - 1.030
-     - 0.998
+     - 0.995
+     - 0.996
+     - 0.996
    * - OTA open-loop gain (dB)
      - at least 80
      - 120.0
@@ -277,25 +314,20 @@ least over 2.97 and 3.63 V at each corner.
      - 59.2
      - 36.7
 
-The pair's margin after release misses its row at slow_hot. The n-well of
-each pseudo-resistor pair lies on its middle node, and its leakage to the
-substrate, 3.6 pA at 85 C with the kit's nearest diode, takes both inputs
-about 0.45 V below VREF once RST is released. The RST switches' junctions
-alone would take them 0.24 V down (design review A7). The gate of the
-input-side cascodes follows VREF and not the inputs, so the pair's
-drain-source voltage loses what the inputs lose. The row stays open until
-the high-pass element is redesigned. The balance fault,
-which drops the RST switch from XP to MP, reads a balance proof of 0 at
-every corner and is caught by the row dc_balance.
+The balance fault, which drops the RST switch from XP to MP, reads a
+balance proof of 0 at slow_hot and is caught by the row dc_balance. At tt
+and fast_cold the diffusions that it removes carry less than the proof's
+floor of 0.01 fA, so the fault is seen at the hot corner alone (Amplifier
+dc bench, section 8).
 
 5 Crossings
 ===========
 
 The benches were also run outside CI at ss, -20 C, 2.97 V and at ff, 85 C,
-2.97 V, with ``signoff sim`` on a configuration that adds the two corners
-to the three of the specification. The pseudo_r figures are from commit
-a8aefcc and the ota figures from commit 0deb472, whose circuit and benches
-are those of this section.
+2.97 V, with ``signoff sim benches/amplifier/methods.toml BENCH --corner
+slow_cold`` and ``fast_hot``. The dc and pseudo_r figures are from commit
+6eb8e58 and the ota figures from commit 0deb472, whose OTA and bench are
+those of this section.
 
 .. list-table::
    :header-rows: 1
@@ -304,23 +336,163 @@ are those of this section.
    * - Figure
      - ss, -20 C, 2.97 V
      - ff, 85 C, 2.97 V
+   * - Supply current (uA)
+     - 4.447
+     - 4.447
+   * - Balance proof
+     - 1
+     - 1
+   * - Pair and tail margins after release (mV)
+     - 50.8 and 70.0
+     - 77.7 and 98.1
    * - Feedback pseudo-resistor pair (TOhm)
-     - 13.85
-     - 2.69
+     - 13.77
+     - 2.35
+   * - Larger over smaller pair
+     - 1.001
+     - 1.001
+   * - Feedback pair over twice one unit with its switch
+     - 0.999
+     - 0.995
    * - OTA open-loop gain (dB)
      - 120.6
      - 111.0
    * - Swing above and below VREF (V)
      - 0.721 and 0.744
      - 0.464 and 0.849
-   * - Tail margins MT and MTC (mV)
-     - 70.0 and 179.8
-     - 98.1 and 248.2
    * - Least saturation margin (mV)
      - 39.7
      - 47.1
 
-The tail keeps 70 mV of margin at ss, -20 C and 2.97 V, the check that the
-swing fix asks. The pseudo-resistor pair falls to 2.69 TOhm at ff, 85 C,
-below the 5 TOhm of the plan (design review A4). The full crossings, with
-the ac, noise and cmrr benches, come in the next issue.
+At ff, 85 C the pseudo-resistor pair reads 2.35 TOhm, below the 5 TOhm of
+the rows, which is a listed miss of this crossing (section 6.5). The full
+crossings, with the ac, noise and cmrr benches, come with those benches.
+
+6 High-pass element
+===================
+
+6.1 Leakage and the wells
+-------------------------
+
+Every current that a junction draws from XP, XN, MP or MN flows through
+terohms, so femtoamperes move the inputs by millivolts. Two effects set the
+element. A reverse-biased junction on one of those nodes leaks. The n-well
+of a pair tile on its middle node leaks 3.6 pA at 85 C with the kit's
+nearest diode, and with NMOS switches on those nodes the inputs fell 0.45 V
+at slow_hot after RST was released (design review A7). A p+ diffusion of a
+pmos_hv_pr unit also conducts about 7.9e-14 S at zero bias at 85 C, mostly
+through the model's gate-edge junction, although it carries no DC current
+at microvolts. A diffusion whose well sits on another node is therefore a
+shunt of about 12.6 TOhm, as large as the pair itself.
+
+Both effects are met when every diffusion on those nodes lies in a well
+that follows its own middle node, in DC and in AC. Each pair's well is
+driven by a unity follower of the middle node, and its RST switches are
+pmos_hv_pr units in the same well. The diffusions on a middle node then sit
+at the follower's offset, about 0.3 mV, and those on XP or XN at the drop
+across their half of the pair. The well's own leakage flows from the
+follower. Each outer diffusion still conducts across its half, so a pair
+reads lower than twice a unit alone, and the pseudo_r bench compares the
+pair with a unit that has its off switch across it.
+
+6.2 Variants tried
+------------------
+
+The variants below were tried for the high-pass element, each with its RST
+switches as pmos_hv_pr units in the pairs' wells, driven from an inverter.
+Variants a to c are the probes of the first-release plan (geode-tiles
+architecture, section 4.4) on the schematic at 08464fe, outside the
+repository, and the project has not run them again. Variant d is the
+schematic of this document. The figures are at slow_hot unless a corner is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Variant
+     - Figures
+     - Outcome
+   * - a, feedback well on OUT, XP well on VREF
+     - inputs -0.03 mV after release, both pairs 3.37 TOhm, pair over twice
+       one unit 0.453, pair margin 86.3 mV. Pairs 1.69 TOhm at ff, 85 C,
+       2.97 V.
+     - fails the pairs' 5 TOhm and the hand window
+   * - b, both wells on VREF
+     - inputs -0.03 mV, pairs 19.19 and 3.37 TOhm, ratio 2.579, margin
+       86.3 mV
+     - fails the side agreement and 5 TOhm on XP
+   * - c, each well on an ideal unity buffer of its middle node
+     - inputs -0.54 mV, pairs 5.73 and 5.73 TOhm, ratio 0.771, margin
+       85.9 mV. The transient at tt stopped with a time step too small.
+     - holds an ideal element, so it shows the direction only
+   * - d, each well on a unity follower of hv units (section 1)
+     - at the five corners of sections 4 and 5, at 6eb8e58: inputs within
+       2.8 mV of VREF after release, pairs 5.70 to 15.22 TOhm and 2.35
+       TOhm at ff, 85 C, sides within 0.12 %, pair over twice one unit with
+       its switch 0.995 to 0.999, pair margin 43.5 to 85.9 mV
+     - meets every row at the three corners. Misses 5 TOhm at ff, 85 C
+       (section 6.5).
+
+6.3 Followers
+-------------
+
+Each follower takes 0.2 uA, and pr_well draws 0.50 uA with its reference
+column, which the supply current and its hand sum include. In a probe of
+one follower outside the repository, with its tail mirrored from an ideal
+0.1 uA, the input pair ran at 0.63 V of V_SG at tt with its wells on the
+tail, and the tail's stack kept 0.74 V at ss, -20 C and 2.97 V. The well
+bench reads an offset
+of -0.26 to -0.39 mV at the five corners, a worst sample of 2.49 mV in 30
+mismatch samples at tt against the row's 10 mV, and a phase margin of 71 to
+72 degrees into the well's load against the row's 60 degrees (Amplifier
+well bench, sections 6 and 7). At the swing limit the followers sink and
+source at most 0.1 nA, and in an overload 7 nA, against their 0.2 uA
+(Amplifier transients, sections 3 and 4).
+
+6.4 Release, swing and start-up
+-------------------------------
+
+The release transient of ``make amplifier-release`` leaves the inputs
+within 2.8 mV of VREF at every corner and crossing, with the n-well diodes
+in the deck, against the 30 mV that the pair's margin allows (Amplifier dc
+bench, section 6). A run is good to a few millivolts, since 1 mV across a
+pair draws under 0.1 fA, below the solver's current tolerance. Driven to
+the OTA's swing limit at 1 Hz and 100 Hz, the inputs' DC level moves by
+0.6 mV at most. After an overload towards either rail the inputs return
+within 1 mV, in up to 89 s. Started from zero at ss, -20 C and 2.97 V, the
+inputs settle within 0.022 mV over the last 500 s and end 0.32 mV from the
+release run (Amplifier transients, sections 3 to 5).
+
+A burst at the swing limit pulls OUT's DC level down by 0.28 to 0.91 V.
+With its well on the middle node, each unit conducts as a diode from its
+outer node into the middle node, so the middle node charges up to OUT's
+upper peaks quickly and discharges at the unit's saturation current alone.
+The unit between the middle node and XN then carries that current into XN,
+and the loop lets OUT's DC level fall until its upper peaks sit about 0.1 to
+0.3 V above VREF. A signal near the swing limit therefore clips at the
+lower end. This is a serious open finding of the element (design review,
+section 11).
+
+6.5 Listed misses
+-----------------
+
+At ff, 85 C and 2.97 V the pairs read 2.35 TOhm, below the 5 TOhm of the
+rows. At 85 C the two diffusions on each outer node conduct about 2e-13 S
+across their half, so a half cannot exceed about 5 TOhm even with its
+channel off. The spread from tt to this crossing is 6.5 to 1 against the
+rows' 4 to 1, so no centre of the replica brings both inside. The crossing
+is not a corner of CI, and the rows stay as written.
+
+The large-signal walk of OUT's DC level in section 6.4 is the second listed
+miss.
+
+6.6 Noise of the element
+------------------------
+
+A follower's output noise from 1 Hz to 1 kHz is 9.2 uVrms at tt and
+10.8 uVrms at slow_hot. It reaches the inputs through the diffusions'
+conductance, with a transfer of 5.3e-3 at 1 Hz at slow_hot and 4.5e-5 at
+tt, and both followers add 0.022 uVrms at slow_hot to the input noise and
+0.0005 uVrms at tt, against the 5 uVrms of the row (``make
+amplifier-well-noise``, Amplifier well bench, section 8).

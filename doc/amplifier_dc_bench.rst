@@ -54,16 +54,16 @@ The runs of one corner are listed below, in their order.
        The supply current, the node shift against step A and the pair's
        resistance come from this run.
    * - well
-     - The n-well diode of each pair tile at the voltage of its middle node
-       (section 5.1).
+     - The n-well diode of each pair tile at the voltage of its well WP or
+       WN (section 5.1).
    * - shift
      - Step A of a copy whose aid from MP ends on a source at VREF plus the
        shift of section 5.2, then ``operating.bare_op``, an op of the
        capacitor-free netlist from those nodes that prints V_DS and vdss of
        M1, M2, MT and MTC.
 
-2.3 Roundoff at the OTA inputs
-------------------------------
+2.3 Roundoff at the gates
+-------------------------
 
 The PSP gate resistance of the 24-unit input device puts about 1 S on the
 row of an OTA input in the solver's matrix, beside the aid's 1e-9 S. The
@@ -72,6 +72,10 @@ changed with the solver's tolerances, while MP, with no gate on it, read
 its budget within 0.03 % at tt. With the 0 V source between the input and
 the OTA's pin, the gate's current is a variable of its own, and XP read
 1.30274 fA at tt against a budget of 1.30290 fA.
+
+The well followers put the same kind of entry on MP and MN through the
+gates of MFP1 and MFN1, so step A places a 0 V source between each middle
+node and its follower's pin as well.
 
 2.4 Pair resistance
 -------------------
@@ -109,15 +113,22 @@ that a fault copy is scored on its own row.
 3.2 Tolerances
 --------------
 
-The leakage at each node agreed with its budget within 0.05 % at all three
-corners (section 9), and the sides agreed within 0.05 %. A step A read
-without the sources of section 2.3 was off at the inputs by 0.24 fA at tt,
-18 % of the budget, by 0.006 and 0.015 fA at fast_cold, 2.5 and 6.3 %, and
-by 0.14 fA at slow_hot, 1.3 %. The tolerance of 5 % lies 100 times above
-the agreement seen and catches that reading at tt and on XN at fast_cold.
-The floor of 0.01 fA is 10 nV across an aid and serves a node whose budget
-is near zero, such as XP without its switch. The planted fault of section 8
-moves a side by 50 % or more at every corner.
+The tolerances were set on the element whose well sat on its middle node
+and whose switches were NMOS units, where the nodes drew 0.24 to 22.6 fA.
+There the leakage at each node agreed with its budget within 0.05 % at all
+three corners, and the sides within 0.05 %. A step A read without the
+sources of section 2.3 was off at the inputs by 0.24 fA at tt, 18 % of the
+budget, by 0.006 and 0.015 fA at fast_cold, 2.5 and 6.3 %, and by 0.14 fA
+at slow_hot, 1.3 %. The tolerance of 5 % lies 100 times above the agreement
+seen and catches that reading at tt and on XN at fast_cold. The floor of
+0.01 fA is 10 nV across an aid and serves a node whose budget is near zero.
+
+With the wells driven, every node draws under 0.11 fA. At slow_hot the
+nodes meet their budgets within 0.03 %. At tt and fast_cold they draw under
+0.001 fA, where the floor decides, and the aids read up to 0.00045 fA more
+than the budget (section 8). The follower's own input gates sit behind 0 V
+sources as the OTA's do, since without them MP read 0.131 fA and MN
+0.099 fA against a budget of 0.107 fA at slow_hot.
 
 The step B shift comes from the cmim's series resistor. Its floor of 0.3 pA
 at an input flows through the two aids from XP to VREF, 2 GOhm, and moves
@@ -171,15 +182,20 @@ edge the rest of the perimeter.
 ----------------------
 
 The budget sums every junction of the amplifier's own devices whose
-diffusion or bulk lies on the node. XP and XN hold the drain of their RST
-switch, n+ to the substrate at the node's voltage, and the drain of the
-first pseudo-resistor unit in the well of the middle node, at a few
-microvolts. MP and MN hold the source or drain of both switches on them and
-the drains of both units in their well. The OTA reaches XP and XN by gates
-alone, which the bench checks in the netlist. The card's gate current is
-zero (iginvlw, igovw and igovdw), which the budget checks, and the hv NMOS
-card has no GIDL (swgidl = 0). The channel of each unit beside its aid
-carries some 1e-4 of the aid's current and is left out.
+diffusion or bulk lies on the node. Every such junction is a p+ diffusion
+of a pmos_hv_pr unit in the pair's own well, WP or WN, which the well
+follower holds within a millivolt of the middle node. XP and XN hold the
+drain of the first pseudo-resistor unit and one side of its RST switch. MP
+and MN hold the sources of both units and one side of each switch. The OTA
+reaches XP and XN, and each follower its middle node, by gates alone, which
+the bench checks in the netlist. The card's gate current is zero (iginvlw,
+igovw and igovdw), which the budget checks. The channel of each unit beside
+its aid carries some 1e-4 of the aid's current and is left out.
+
+The currents are therefore set by the follower's offset, a few hundred
+microvolts, across the diffusions' conductance at zero bias. At slow_hot
+MP draws 0.107 fA and XP 0.053 fA, against 22.6 and 11.3 fA when the well
+sat on the middle node and NMOS switches on XP and MP.
 
 5 n-well, shift and margins
 ===========================
@@ -187,16 +203,17 @@ carries some 1e-4 of the aid's current and is left out.
 5.1 n-well of the pair tile
 ---------------------------
 
-The well of each pair tile sits on MP or MN, and no simulation holds its
-diode to the substrate, because the PSP bulk is the well itself. The kit
-holds no n-well diode of its own, and the nearest is ddnwpsub of
-diodes.lib, the outer junction of the isolation box. The bench runs it with
-the tile's NWell, 107.136 um2 and 44.16 um, as one polygon with the ring,
-at the node's voltage and with gmin at 1e-21 S. At the default gmin of
-1e-12 S each of its four diodes would add 1.65 pA. well_mp_fa and
-well_mn_fa stand apart from the balance, as listed below. At slow_hot the
-well draws 108 times the leakage of the switch junctions on its side, XP
-and MP together.
+The well of each pair tile sits on WP or WN, the output of its follower,
+and no simulation holds its diode to the substrate, because the PSP bulk is
+the well itself. The kit holds no n-well diode of its own, and the nearest
+is ddnwpsub of diodes.lib, the outer junction of the isolation box. The
+bench runs it with the tile's NWell, 107.136 um2 and 44.16 um, as one
+polygon with the ring, at the well's voltage and with gmin at 1e-21 S. At
+the default gmin of 1e-12 S each of its four diodes would add 1.65 pA.
+well_wp_fa and well_wn_fa are the follower's load. They stand apart from
+the balance and from the shift, because the follower and not the pair
+supplies them. The tile of step 5 must draw the well on a net of its own,
+with the two switches inside it.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +223,7 @@ and MP together.
      - tt
      - slow_hot
      - fast_cold
-   * - well_mp_fa
+   * - well_wp_fa
      - 2.444
      - 3644.9
      - 0.0064
@@ -217,24 +234,19 @@ and MP together.
 After RST falls, the input's own leakage flows through the whole pair and
 the middle node's leakage through its half to VREF. cm_shift_mv is
 
-    -(leak_xp + (leak_mp + well_mp) / 2) r_pair
+    -(leak_xp + leak_mp / 2) r_pair
 
 from the P side, which sets the common mode. It is linear in the pair's
-small-signal resistance at the solution. At slow_hot it reads -14 V,
-beyond the rails.
+small-signal resistance at the solution, which the bench reads with the
+follower in the loop, so the diffusions' conductance across each half is in
+it. At slow_hot it reads -0.61 mV.
 
-5.3 Floor of the shift
-----------------------
+The bench no longer takes a floor under the shift. That floor rested on the
+drain junction of the unit on VREF, forward biased into a well on the
+middle node. With the well driven, that junction's current flows into the
+follower and clamps nothing.
 
-cm_limit_mv stands where the linear budget runs past the rails. The side's
-whole leakage then enters the middle node through the drain junction of the
-unit on VREF, forward biased into the node's well, and the input sits below
-the node by its own leakage through half the pair. The margins are taken at
-the larger of cm_shift_mv and cm_limit_mv, the one nearer VREF. The release
-transient at slow_hot fell about 100 mV past cm_limit_mv (section 6), so
-the floor is not a bound.
-
-5.4 Margins
+5.3 Margins
 -----------
 
 pair_margin_mv is the smaller of V_DS less vdss, the PSP model's drain
@@ -247,15 +259,21 @@ in the solution of section 2.2 whose input sits at the shift.
 6.1 Run
 -------
 
-``make amplifier-release`` runs ``benches/amplifier/release.py`` at
-slow_hot into ``build/release``, and ``--corner`` selects another corner of
-the limits. The script runs the dc bench at the same corner, then solves
-the amplifier with RST high by the temperature continuation and runs a
-transient from that solution. RST falls at 1 ms in 0.1 ms, and the run
-lasts 3000 s with steps of at most 2 s, about 25 times r_pair C at
-slow_hot, with no aid on any node. It runs once as the netlist stands and
-once with the ddnwpsub diode of section 5.1 from MP and from MN to the
-substrate.
+``make amplifier-release`` runs ``benches/amplifier/release.py`` at tt,
+slow_hot, fast_cold and the two crossings of methods.toml, ss at -20 C and
+ff at 85 C with 2.97 V, each into ``build/release/CORNER``. The script runs
+the dc bench at the same corner, then solves the amplifier with RST high by
+the temperature continuation and runs a transient from that solution. RST
+falls at 1 ms in 0.1 ms, and the run lasts 3000 s with steps of at most
+2 s, about 25 times r_pair C at slow_hot, with no aid on any node. It runs
+once as the netlist stands and once with the ddnwpsub diode of section 5.1
+from WP and from WN to the substrate.
+
+The fall of RST is written as 100 straight pieces of 1 us. Each corner of
+the waveform is a breakpoint, and ngspice keeps its step short there while
+the switches let go of the middle nodes. With the fall as one piece, or as
+20, the step grew across the edge and collapsed to picoseconds at tt and
+slow_hot with 'Timestep too small'.
 
 The transient replaces each cap_cmim by the kit's cmim_core capacitor
 alone. With the 55 mOhm resistor of cap_cmim in series, the op with RST
@@ -267,54 +285,62 @@ time constant under a picosecond.
 -----------
 
 The ends of the runs are listed below against the bench's budget, with the
-inputs' common mode less VREF in mV. The budget without the well term is
--(leak_xp + leak_mp / 2) r_pair. Every run moved by less than 0.1 mV over
-its last 500 s. OUT ended within 5 mV of VREF in every run, against an
-out_offset_mv of -0.001 mV.
+inputs' common mode less VREF in mV. The last step is the change of the
+common mode from 2500 s to 3000 s.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 25 15 15 15 15 15
 
    * - Figure
      - tt
      - slow_hot
      - fast_cold
-   * - budget without the well
-     - -40.0
-     - -172.6
-     - -5.95
-   * - transient without the well
-     - -47.1
-     - -236.5
-     - -5.25
+     - ss, -20 C, 2.97 V
+     - ff, 85 C, 2.97 V
    * - cm_shift_mv
-     - -58.8
-     - -14114
-     - -5.99
-   * - cm_limit_mv
-     - -313.7
-     - -346.0
-     - -414.2
+     - -0.006
+     - -0.61
+     - -0.011
+     - -0.00001
+     - -0.34
+   * - transient without the well
+     - 0.03
+     - -1.84
+     - -2.73
+     - 1.86
+     - -0.41
    * - transient with the well
-     - -84.8
-     - -447.3
-     - -5.37
+     - 0.02
+     - -1.81
+     - -2.71
+     - 1.91
+     - -0.38
+   * - last step with the well
+     - 0.022
+     - -0.052
+     - 0.031
+     - -0.006
+     - 0.024
    * - OUT less VREF without and with the well
-     - -1.14, 4.87
-     - 0.56, 3.25
-     - -0.29, -1.47
+     - -1.29, -0.19
+     - 0.24, -0.07
+     - 0.34, 0.25
+     - 0.44, 1.15
+     - -0.38, 0.61
 
-At tt and slow_hot the transients ended 18 to 44 % beyond the linear
-budget, because a unit's resistance grows with its voltage. At fast_cold,
-with under 6 mV across the pair, they ended 10 and 12 % short of it. At
-slow_hot the input pair's margin at the transients' ends read
--74.6 mV without the well and -145.7 mV with it, from the margin solution
-of section 2.2 with the shift set to -236.5 and -447.3 mV.
+Every input ended within 2.8 mV of VREF, against the 30 mV that the pair's
+margin allows, and the well diodes moved the ends by less than 0.05 mV. The
+well's 3.6 pA at 85 C flows from its follower and not through the pair.
 
-Within 10 ms of RST falling the middle nodes had moved by 37 to 274 mV,
-charge from the switch gates on a node of a few femtofarads, and the
-inputs by 0.9 to 1.4 mV.
+The ends lie up to 2.7 mV from the budget, which is under 0.7 mV at every
+corner. Within 10 ms of RST falling the middle nodes had risen by 5 to
+54 mV and the inputs by 0.6 to 1.1 mV, charge from the switch gates on a
+node of a few femtofarads, and the pairs carry that charge away over
+minutes. With steps of up to 2 s a run is good to a few millivolts. A run
+of the same deck at slow_hot with ngspice's gear integration, outside the
+repository, ended the bare case at -0.33 mV against -1.84 mV with the
+default.
 
 7 Supply current from the mirror ratios
 =======================================
@@ -324,7 +350,7 @@ each the reference's current times the ratio of parallel over series unit
 counts of the two devices in the device tables of
 ``blocks/amplifier/schematic.py``. The branches are listed below. MS3 and
 MB10 carry parts of branch sr. idd_vs_hand is idd_ua over idd_hand_ua and
-read 0.994 to 1.002, so a factor of 2 in either stands out.
+read 0.995 to 1.003, so a factor of 2 in either stands out.
 
 .. list-table::
    :header-rows: 1
@@ -385,20 +411,35 @@ read 0.994 to 1.002, so a factor of 2 in either stands out.
      - MPD1
      - 1/16
      - 0.78
+   * - vbw
+     - MWS, 2 by 4
+     - MNR
+     - 2/5
+     - 100
+   * - tp
+     - MTP, 2 by 4
+     - MWB, 1 by 4
+     - 2
+     - 200
+   * - tn
+     - MTN, 2 by 4
+     - MWB
+     - 2
+     - 200
    * - total
      -
      -
      -
-     - 3964.9
+     - 4464.9
 
 8 Fault amplifier_unbalanced_leak
 =================================
 
 ``tests/faults/amplifier_unbalanced_leak.patch`` drops the RST switch MSP1
 from the device table and from amplifier.sch. XP then loses the switch's
-drain and MP its source, while XN and MN keep both. The bench's figures on
-a patched copy after ``make netlists`` are listed below next to the clean
-ones, in fA.
+diffusion and MP one of its own, while XN and MN keep both. The bench's
+figures on a patched copy after ``make netlists`` are listed below next to
+the clean ones, in fA.
 
 .. list-table::
    :header-rows: 1
@@ -412,53 +453,64 @@ ones, in fA.
      - fast_cold clean
      - fast_cold fault
    * - leak_xp_fa
-     - 1.3027
-     - 0.0000
-     - 11.284
-     - 0.000
-     - 0.24382
-     - 0.00000
+     - 0.00019
+     - 0.00010
+     - 0.05330
+     - 0.02665
+     - 0.00045
+     - 0.0000003
    * - leak_xn_fa
-     - 1.3027
-     - 1.3028
-     - 11.284
-     - 11.284
-     - 0.24382
-     - 0.24382
+     - 0.00019
+     - 0.00019
+     - 0.05330
+     - 0.05330
+     - 0.00045
+     - 0.00045
    * - leak_mp_fa
-     - 2.6052
-     - 1.3025
-     - 22.567
-     - 11.284
-     - 0.48793
-     - 0.24396
+     - 0.00036
+     - 0.00027
+     - 0.10662
+     - 0.07997
+     - 0.00091
+     - 0.00046
    * - leak_mn_fa
-     - 2.6052
-     - 2.6053
-     - 22.567
-     - 22.568
-     - 0.48768
-     - 0.48781
+     - 0.00037
+     - 0.00036
+     - 0.10662
+     - 0.10662
+     - 0.00091
+     - 0.00091
    * - balance_ok
      - 1
-     - 0
+     - 1
      - 1
      - 0
      - 1
-     - 0
+     - 1
+
+The fault is caught at slow_hot alone. The diffusions now sit within a
+millivolt of their well, so at tt and fast_cold the currents that the
+fault removes lie under the proof's floor of 0.01 fA. That floor is the
+agreement that the solver reaches, and it stays as written.
+
+At fast_cold the aids read 0.00045 fA on XP and XN against a budget of
+0.0000006 fA, and the fault copy, without MSP1, reads its budget. The
+difference is a current of the off switch that the budget leaves out. The
+hv PMOS card has GIDL switched on (swgidl = 1), which is its likely source,
+and the project has not separated it. It lies under the floor, and across
+12 TOhm it moves a node by 5 uV.
 
 9 Runs
 ======
 
-The bench's figures below come from ``signoff sim`` of a configuration
-that includes signoff/amplifier.limits.toml and holds this bench alone,
-``--corner`` tt, slow_hot and fast_cold, at commit 70a8fbe after ``make
-netlists``. The fault's came from the same command on a copy of that commit
-with the patch applied. The release figures of section 6 come from
-``make amplifier-release`` and from ``release.py --corner tt`` and
-``--corner fast_cold``, at commit 7fa5168. One dc run took 9.8 s at tt, 9.1
-s at slow_hot and 12.8 s at fast_cold, and a release run about 30 s, each
-on one ngspice thread.
+The bench's figures below come from ``signoff sim
+benches/amplifier/methods.toml dc --corner`` tt, slow_hot and fast_cold at
+commit 6eb8e58 after ``make netlists``. The fault's came from ``signoff sim
+signoff/amplifier.toml dc`` on a clone of that commit with the patch
+applied. The release figures of section 6 come from ``release.py
+--corner`` at each of the five corners at the same commit, as ``make
+amplifier-release`` now runs them. One dc run took about 9 s and a release
+run 30 to 90 s, each on one ngspice thread.
 
 .. list-table::
    :header-rows: 1
@@ -469,52 +521,60 @@ on one ngspice thread.
      - slow_hot
      - fast_cold
    * - idd_ua
-     - 3.9509
-     - 3.9399
-     - 3.9722
+     - 4.4552
+     - 4.4427
+     - 4.4795
    * - idd_hand_ua
-     - 3.9649
-     - 3.9649
-     - 3.9649
+     - 4.4649
+     - 4.4649
+     - 4.4649
    * - idd_vs_hand
-     - 0.99647
-     - 0.99371
-     - 1.0018
+     - 0.99784
+     - 0.99504
+     - 1.0033
    * - out_offset_mv
      - -0.00082
      - -0.00082
      - -0.00098
    * - xp_offset_mv
-     - -0.0052
-     - -0.0451
-     - -0.00098
+     - -0.0000007
+     - -0.00021
+     - -0.0000018
    * - xn_offset_mv
-     - -0.0060
-     - -0.0460
-     - -0.0020
+     - -0.00082
+     - -0.00103
+     - -0.00098
    * - step_b_shift_uv
-     - -571.9
-     - 179.3
-     - -516.1
+     - -571.8
+     - 179.4
+     - -508.4
    * - leak_xp_fa, budget_xp_fa
-     - 1.3027, 1.3029
-     - 11.284, 11.286
-     - 0.24382, 0.24386
+     - 0.00019, 0.00017
+     - 0.05330, 0.05331
+     - 0.00045, 0.0000006
    * - leak_mp_fa, budget_mp_fa
-     - 2.6052, 2.6058
-     - 22.567, 22.572
-     - 0.48793, 0.48773
+     - 0.00036, 0.00034
+     - 0.10662, 0.10665
+     - 0.00091, 0.0000012
+   * - well_wp_fa
+     - 2.444
+     - 3644.9
+     - 0.0064
    * - r_pair_tohm
-     - 15.37
-     - 7.650
-     - 12.19
+     - 15.15
+     - 5.700
+     - 12.02
+   * - cm_shift_mv
+     - -0.0056
+     - -0.61
+     - -0.011
    * - pair_margin_mv
-     - 18.96
-     - -123.1
-     - 39.04
+     - 61.55
+     - 85.89
+     - 43.47
    * - tail_margin_mv
      - 82.2
-     - 102.1
+     - 102.0
      - 67.1
    * - balance_ok
      - 1

@@ -44,8 +44,8 @@ refer to this table.
 The project is in step 4. The rectifier is signed off on the project's
 netlist of its layout, and the hv units, mirror, diff_pair and the
 pseudo-resistor pair are signed off as tiles. The amplifier's schematic is
-held at every corner by its dc, pseudo_r and ota benches. Its ac, noise and
-cmrr benches and its crossings follow in the next issue of step 4.
+held at every corner by its dc, pseudo_r, ota and well benches. Its ac,
+noise and cmrr benches and its crossings follow in step 4.
 
 2 Review of the first-release plan
 ==================================
@@ -793,8 +793,8 @@ will, and add those found while the schematic and its benches were built
        pair on XP 2.60 TOhm, below the 5 TOhm of the plan. The spread from
        tt to that crossing is 5.7 to 1, wider than the 4 to 1 window.
      - minor
-     - None yet. The crossings of the next issue decide between a new
-       centre of the replica and a row of its own.
+     - None. With the wells driven the crossing reads 2.35 TOhm, and no
+       centre of the replica brings it inside (L2).
      - pseudo_r bench at the crossing, outside CI
    * - A5
      - VREF sources the replica's current of about 0.2 pA, while the plan
@@ -829,18 +829,21 @@ will, and add those found while the schematic and its benches were built
        slow_hot and its unit check failed there, for a reason not yet
        found.
      - serious
-     - None yet. The high-pass element needs its wells and switches off
-       the high-impedance nodes, a new replica centre and a new review.
-       The row pair_margin_released stays open with its figure.
+     - Closed. Each pair's well is driven by a unity follower of its
+       middle node, and the RST switches are pmos_hv_pr units in that well
+       (section 11). The inputs end a release transient within 2.8 mV of
+       VREF at every corner and crossing, and the pair keeps 43.5 mV of
+       margin at fast_cold and 85.9 mV at slow_hot.
      - dc bench, rows pair_margin_released and tail_margin_released, and
-       the release transient of ``make amplifier-release``
+       the release transient of ``make amplifier-release`` at five corners
    * - A8
      - The linear budget of the common-mode shift is not conservative. The
        release transients ended 18 to 44 % beyond it at tt and slow_hot,
        because a pseudo-resistor unit's resistance grows with its voltage.
      - minor
-     - The dc bench bounds the shift by the forward-biased drain junction
-       of the unit on VREF, and the transient is run once per change.
+     - With the wells driven the budgeted shift is under a millivolt and
+       the bench keeps the linear budget alone. The transient is run once
+       per change at five corners.
      - ``make amplifier-release``
    * - A9
      - On the XP side, an AC reading of the pair's resistance through the
@@ -862,3 +865,150 @@ will, and add those found while the schematic and its benches were built
        any sign-off run judged it, since nothing in the specification asks
        more than saturation.
      - ota bench, row saturation_margin
+
+11 High-pass element with driven wells
+======================================
+
+The cases below came with the high-pass element of Amplifier DC method,
+section 6, whose pair wells follow their middle nodes (L1 to L9). The
+element was then read by one reviewer who had no part in it and had only
+the specification's rows and a description of the element, and who ran
+probes of its own outside the repository (E1 to E5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - A burst at the OTA's swing limit pulls OUT's DC level down. The
+       reviewer read -0.34 V after 0.4 s of a 10 Hz sine of 0.54 V at
+       slow_hot, still falling, and the project's runs read -0.28 to
+       -0.91 V after ten periods at 1 Hz and 100 Hz at slow_hot and
+       fast_cold. With its well on the middle node, each unit conducts as
+       a diode from its outer node into the middle node. The middle node
+       charges to OUT's upper peaks and the unit on XN carries the
+       rectified current into XN, so OUT's upper peaks end about 0.1 to
+       0.3 V above VREF and the signal clips at the lower end.
+     - serious
+     - None yet. Four units in series per pair, with the replica halved,
+       read -0.33 V against -0.34 V in the reviewer's deck, a probe
+       outside the repository. The element needs a pair whose conduction
+       does not grow exponentially with one outer node.
+     - ``make amplifier-swing``, OUT's DC shift, outside CI (Amplifier
+       transients, section 3). Open.
+   * - E2
+     - At ff, 85 C and 2.97 V the pairs read 2.35 TOhm, below 5 TOhm. At
+       85 C the replica sits 29 mV (slow_hot) and 9.9 mV (ff, 85 C) from
+       source to drain, near the thermal voltage, its current rises from
+       0.199 pA at tt to 0.33 pA, and at ff, 85 C 19 pA of the 51 pA in
+       the MD2 stack leaves through the bulk.
+     - major
+     - None in this change (L2).
+     - pseudo_r bench at the crossing, outside CI
+   * - E3
+     - The real part of the current at a source that forces XP reads the
+       pair at 5.08 TOhm at tt, where series probes read 15.2 TOhm.
+     - minor
+     - None needed. The pseudo_r bench divides each pair's voltage by its
+       own probed current (A9).
+     - pseudo_r bench figure r_bound_ppm
+   * - E4
+     - A single op of the closed loop with the DC aids lands in false
+       states at the cold corners, OUT 1.4 to 1.75 V below VREF.
+     - minor
+     - None needed. Every bench solves in two steps and proves the balance
+       (P1, A1, A2).
+     - dc bench, row dc_balance
+   * - E5
+     - The supply current peaks at 12.9 uA for about 10 us while RST
+       falls in 10 us.
+     - minor
+     - None needed. The row holds the static supply current.
+     - dc bench, row supply_current
+   * - L1
+     - A p+ diffusion of a pmos_hv_pr unit conducts about 7.9e-14 S at zero
+       bias at 85 C and carries no DC current at microvolts. A diffusion
+       whose well sits on another node shunts its node with some 12.6 TOhm.
+       With both wells on VREF the pairs read 19.2 and 3.4 TOhm at
+       slow_hot, and with the feedback well on OUT both read 3.4 TOhm.
+     - major
+     - Each pair's well follows its own middle node. The pseudo_r bench
+       compares the pair with one unit that has its off switch across it
+       and both wells on its source, and the row pseudo_resistance_sides
+       with its goal holds the two pairs within 1.25 of each other.
+     - pseudo_r bench at every corner, sides 1.001 and the unit check 0.995
+       to 0.996
+   * - L2
+     - At ff, 85 C and 2.97 V the pairs read 2.35 TOhm. The two diffusions
+       on each outer node conduct about 2e-13 S there, and the spread from
+       tt to this crossing is 6.5 to 1 against the rows' 4 to 1, so no
+       centre of the replica brings it inside.
+     - minor
+     - None. Listed with its best figure, 2.35 TOhm. The crossing is not a
+       corner of CI and the rows stay as written.
+     - pseudo_r bench at the crossing, outside CI
+   * - L3
+     - With OUT 0.54 V above VREF at slow_hot, the two OUT-side diffusions
+       in the feedback pair's well could carry 3.7 to 18 nA forward, more
+       than a follower of some 20 nA could sink.
+     - major
+     - Each follower takes 0.2 uA. The middle node and its well follow OUT
+       upwards, so those diffusions forward-bias by 28 to 149 mV only, and
+       the followers carry at most 0.11 nA at the swing limit and 7 nA in
+       an overload.
+     - ``make amplifier-swing`` and ``make amplifier-overload`` at
+       slow_hot and fast_cold, the inputs' DC level within 0.6 mV
+   * - L4
+     - The release transient stopped with 'Timestep too small' at the RST
+       edge at tt and slow_hot, with the fall as one piece and as 20. The
+       start-up from zero ran only under backward Euler.
+     - minor
+     - RST's fall is written as 100 pieces of 1 us. The start-up study and
+       its release run take gear of order 1.
+     - tests/test_release_bench.py, ``make amplifier-release``, ``make
+       amplifier-startup``
+   * - L5
+     - The balance fault amplifier_unbalanced_leak, which drops MSP1, is
+       caught at slow_hot alone. At tt and fast_cold the diffusion that it
+       removes carries under the proof's floor of 0.01 fA.
+     - minor
+     - None. The floor is the solver's agreement and stays as written.
+     - fault amplifier_unbalanced_leak in ``signoff run``
+   * - L6
+     - A long transient resolves the inputs' settled level to a few
+       millivolts. At 3000 s XP read -1.75, -0.67 and -0.69 mV at slow_hot
+       under the trapezoidal rule, gear and backward Euler, since 1 mV
+       across a pair draws under 0.1 fA, below the solver's current
+       tolerance.
+     - minor
+     - None. The criterion of 30 mV lies an order above.
+     - ``make amplifier-rules``
+   * - L7
+     - The well followers' loop broken at MF2's gate through an inductor
+       and a capacitor takes MF2's gate off the well's load and reads the
+       unity frequency 2.1 to 2.3 times too high.
+     - minor
+     - The row well_phase_margin reads the loop by double injection with
+       the loop closed. The break is printed beside it.
+     - well bench, figures fu_break and pm_break
+   * - L8
+     - At fast_cold the aids read 0.00045 fA on XP and XN against a
+       budget of 0.0000006 fA. The hv PMOS card has GIDL switched on,
+       which the junction budget leaves out.
+     - minor
+     - None. The current lies under the proof's floor and moves a node by
+       5 uV.
+     - dc bench, section 8 of Amplifier dc bench
+   * - L9
+     - tile_pmos_hv_pr_pair draws the pair's well on its middle node M,
+       while the schematic puts it on a net of its own with both switches
+       inside.
+     - minor
+     - Step 5 draws the tile with its well as a pin of its own and the two
+       switches in it.
+     - LVS of the amplifier in step 5

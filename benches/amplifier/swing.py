@@ -1,29 +1,10 @@
 # ============================================================================
 #  swing.py  --  swing, overload and start-up transients of the amplifier
 # ============================================================================
-# Outside CI, through make amplifier-swing, amplifier-overload,
-# amplifier-startup and amplifier-rules (doc/amplifier_transients.rst). Each
-# run of the script is one study at one corner of the limits or of
-# methods.toml:
-#
-#   swing     1000 s after RST falls, a differential sine drives OUT to the
-#             OTA's measured swing limit for ten periods. The inputs' and
-#             OUT's DC levels, OUT's amplitude and both well followers'
-#             currents are read.
-#   overload  1000 s after RST falls, a 10 ms differential step drives OUT
-#             to its upper limit, and another to its lower, and the inputs
-#             are followed for 2000 s after the step.
-#   startup   VDD, VREF and IREF ramp from zero with RST on VDD, RST falls
-#             once the bias has settled, and the run lasts 3000 s after it,
-#             against the release transient from the held DC solution.
-#   rules     release's transient under each of ngspice's integration rules,
-#             which sets the rule of the other three.
-#
-# Every run holds the n-well diodes of release.WELLS and runs on a copy of
-# the netlist with the cmim units as capacitors (release.ideal_capacitors)
-# and a 0 V source between each follower's output pin and its well. The
-# copy is a bench file in the run folder, never the product. All but the
-# start-up start from release's RST-high solution.
+# Outside CI (Amplifier transients). Each run copies the netlist with a 0 V
+# source between each follower's output pin and its well, to read the
+# follower's current. The copy is a bench file in the run folder, never the
+# product.
 
 import argparse
 import math

@@ -84,7 +84,7 @@ The documents are in `doc/` and cite each other by title and section. They are l
 | `doc/finger_study.rst` | Finger study of the lv unit | the chosen unit and the sign-off model, the gate figures of the lv units against hand figures, the PCE of each finger width, the pair sizes and the rectifier at 60 GHz |
 | `doc/rectifier_tuning.rst` | Rectifier tuning report | the secondary retuned on the extracted layout of step 2b and the cost of added OP to ON capacitance |
 | `doc/rectifier_model.rst` | Rectifier in the two lv device modes | the rectifier's PCE on its schematic in both device modes, with the secondary retuned for each |
-| `doc/amplifier_dc.rst` | Amplifier DC method | the amplifier's schematic, the DC methods tried, the two-step method in use, the proof of the operating point and the figures of the dc, pseudo_r and ota benches |
+| `doc/amplifier_dc.rst` | Amplifier DC method | the amplifier's schematic, the DC methods tried, the two-step method in use, the proof of the operating point, the figures of the dc, pseudo_r and ota benches, and the high-pass element with its driven wells, the variants tried and its listed misses |
 | `doc/amplifier_dc_bench.rst` | Amplifier dc bench | the dc bench's solution, its balance proof, the junction budget, the n-well term, the common-mode shift and margins, the release transient, the supply current from the mirror ratios and the balance fault |
 | `doc/amplifier_well_bench.rst` | Amplifier well bench | the well bench's circuit and load, the loop gain by double injection against the break at the gate, the hand offset, gain-bandwidth and spread, the figures at five conditions, the 30 mismatch samples and the followers' noise at the inputs |
 | `doc/amplifier_transients.rst` | Amplifier transients | the amplifier at the OTA's swing limit, in overload towards each rail and at start-up, the well followers' currents, and the integration rule of its long transients |
