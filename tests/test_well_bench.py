@@ -254,7 +254,7 @@ def test_complex_columns(tmp_path):
 
 
 @pytest.mark.parametrize("mangle, says", [
-    (lambda text: text.replace("-2.000000000000000e+00", "abc"), "no complex number"),
+    (lambda text: text.replace("-2.000000000000000e+00", "abc"), "value that is no number"),
     (lambda text: text.replace("Flags: complex", "Flags: real"), "no complex variables"),
     (lambda text: text[:text.rindex("\t")], "do not fill"),
     (lambda text: text.replace("v(gp)", "v(gn)"), "lacks v\\(gp\\)"),

@@ -145,14 +145,24 @@ def figures(text):
     return found
 
 
+def raw_value(word):
+    """One value of an ASCII raw file, real, or complex as 're,im'."""
+    if "," in word:
+        real, imaginary = (float(part) for part in word.split(","))
+        return complex(real, imaginary)
+    return float(word)
+
+
 def raw_table(path):
-    """Variable names and the rows of numbers of an ASCII raw file."""
+    """Variable names and the rows of values of an ASCII raw file, complex in
+    the rows of an AC run. A variable's line may carry entries after its
+    type, such as the grid of a noise run's frequency."""
     text = Path(path).read_text()
     if "\nValues:" not in text or "\nVariables:" not in text:
         raise SolveError(f"{path} holds no variables or values")
     head, values = text.split("\nValues:", 1)
     variables = head.split("\nVariables:", 1)[1]
-    names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", variables, re.MULTILINE)]
+    names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+.*$", variables, re.MULTILINE)]
     numbers = values.split()
     width = len(names) + 1
     if not names or not numbers or len(numbers) % width:
@@ -160,7 +170,7 @@ def raw_table(path):
     rows = []
     for start in range(0, len(numbers), width):
         try:
-            rows.append([float(value) for value in numbers[start + 1:start + width]])
+            rows.append([raw_value(value) for value in numbers[start + 1:start + width]])
         except ValueError:
             raise SolveError(f"{path}: point {start // width} holds a value that is no number") from None
     return names, rows

@@ -359,27 +359,14 @@ def read_complex(path):
     path = Path(path)
     if not path.exists():
         raise BenchError(f"{path} does not exist: the deck wrote no AC result")
-    text = path.read_text()
-    if "\nValues:" not in text or "\nVariables:" not in text or "\nFlags: complex" not in text:
+    if "\nFlags: complex" not in path.read_text():
         raise BenchError(f"{path} holds no complex variables and values")
-    head, values = text.split("\nValues:", 1)
-    variables = head.split("\nVariables:", 1)[1]
-    names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+.*$", variables, re.MULTILINE)]
-    words = values.split()
-    width = len(names) + 1
-    if not names or not words or len(words) % width:
-        raise BenchError(f"{path}: {len(words)} values do not fill points of {len(names)} variables")
-    rows = []
-    for start in range(0, len(words), width):
-        row = []
-        for word in words[start + 1:start + width]:
-            try:
-                real, imaginary = (float(part) for part in word.split(","))
-            except ValueError:
-                raise BenchError(f"{path}: point {start // width} holds {word!r}, which is no complex number") \
-                    from None
-            row.append(complex(real, imaginary))
-        rows.append(row)
+    try:
+        names, rows = operating.raw_table(path)
+    except operating.SolveError as reason:
+        raise BenchError(str(reason)) from None
+    if any(not isinstance(value, complex) for row in rows for value in row):
+        raise BenchError(f"{path} holds a value that is no complex number")
     return names, rows
 
 

@@ -71,26 +71,18 @@ def with_well_sources(text):
 
 
 def real_columns(path, wanted):
-    """Frequencies and the named columns of an ASCII raw file of a noise run.
-
-    The frequency's line among the variables carries a grid entry, which
-    the solution module's reader does not take."""
+    """Frequencies and the named columns of an ASCII raw file of a noise run."""
     path = Path(path)
     if not path.exists():
         raise NoiseError(f"{path} does not exist: the deck wrote no noise result")
-    text = path.read_text()
-    if "\nValues:" not in text or "\nVariables:" not in text or "\nFlags: real" not in text:
+    if "\nFlags: real" not in path.read_text():
         raise NoiseError(f"{path} holds no real variables and values")
-    head, values = text.split("\nValues:", 1)
-    names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+.*$", head.split("\nVariables:", 1)[1],
-                                                 re.MULTILINE)]
-    words, width = values.split(), len(names) + 1
-    if not names or not words or len(words) % width:
-        raise NoiseError(f"{path}: {len(words)} values do not fill points of {len(names)} variables")
     try:
-        rows = [[float(word) for word in words[start + 1:start + width]] for start in range(0, len(words), width)]
-    except ValueError:
-        raise NoiseError(f"{path} holds a value that is no number") from None
+        names, rows = operating.raw_table(path)
+    except operating.SolveError as reason:
+        raise NoiseError(str(reason)) from None
+    if any(isinstance(value, complex) for row in rows for value in row):
+        raise NoiseError(f"{path} holds a value that is no real number")
     if names[0] != "frequency":
         raise NoiseError(f"{path}: the first variable is {names[0]}, not frequency")
     if missing := [name for name in wanted if name not in names]:
