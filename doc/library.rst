@@ -797,6 +797,10 @@ either end. A and B are mirror images about the middle line, so the two
 units see the same surroundings without dummies, and the ring alone holds
 LU.a and LU.b.
 
+The amplifier's schematic puts the pair's well on a net of its own, driven
+by a follower of M, with the two RST switches inside it. Step 5 redraws
+this tile with the well as a pin of its own (design review L9).
+
 5 Tiles
 =======
 
