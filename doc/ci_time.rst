@@ -156,6 +156,20 @@ commit it ran at.
        balance fault, 21 s. The well bench made 33 runs, three corners and
        30 samples at tt, of 6.5 s each on average. SIGNOFF OPEN on the rows
        that wait for the layout and the ac, noise and cmrr benches.
+   * - ``signoff run signoff/amplifier.toml``
+     - 6eb8e58
+     - 111 s
+     - one run on cores 6 and 7, the dc, pseudo_r and ota benches on the
+       element with driven wells, before the well bench, and the balance
+       fault, 16 s. SIGNOFF OPEN.
+   * - ``bash .ci/run``
+     - 3009b5b
+     - 975 s
+     - one run on cores 0 and 1 with an empty HOME, exit status 0, 1263
+       tests in 64 s. Rings and antennas passed 19 of 19 layouts. The
+       amplifier ended SIGNOFF OPEN with 191 s for its benches and 18 s
+       for its fault, the rectifier SIGNOFF PASS and the tiles SIGNOFF
+       OPEN on the two ring tiles alone.
 
 The times at commit cb2596e, with five tiles and the balance bench alone,
 were 20 to 24 s for the sign-off and 79 s for the CI job. A transient run
