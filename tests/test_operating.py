@@ -68,6 +68,24 @@ def test_raw_garbled(tmp_path):
         operating.read_raw(word)
 
 
+def test_raw_table_of_the_kind_asked(tmp_path):
+    names, rows = operating.raw_table(CASES / "amplifier_step_a_raw.txt", "real")
+    assert names[0] == "temp-sweep" and rows[-1][1] == 1.650002
+    with pytest.raises(operating.SolveError, match="no complex variables"):
+        operating.raw_table(CASES / "amplifier_step_a_raw.txt", "complex")
+
+    # a complex value in a file that says real, and the other way round
+    text = (CASES / "amplifier_step_a_raw.txt").read_text()
+    mixed = tmp_path / "mixed.raw"
+    mixed.write_text(text.replace("1.650002", "1.650002,0.0"))
+    with pytest.raises(operating.SolveError, match="no real number"):
+        operating.raw_table(mixed, "real")
+    flipped = tmp_path / "flipped.raw"
+    flipped.write_text(text.replace("Flags: real", "Flags: complex"))
+    with pytest.raises(operating.SolveError, match="no complex number"):
+        operating.raw_table(flipped, "complex")
+
+
 def test_nodesets_leave_model_nodes_out():
     lines = operating.nodesets({"v(out)": 1.65, "v(n.xdut.xm1.nsg13_hv_pmos#di)": 2.1}).splitlines()
     assert lines == [".nodeset v(out)=1.65"]

@@ -153,13 +153,16 @@ def raw_value(word):
     return float(word)
 
 
-def raw_table(path):
+def raw_table(path, flags=None):
     """Variable names and the rows of values of an ASCII raw file, complex in
     the rows of an AC run. A variable's line may carry entries after its
-    type, such as the grid of a noise run's frequency."""
+    type, such as the grid of a noise run's frequency. With flags, 'real' or
+    'complex', the file must say so and every value must be of that kind."""
     text = Path(path).read_text()
     if "\nValues:" not in text or "\nVariables:" not in text:
         raise SolveError(f"{path} holds no variables or values")
+    if flags and f"\nFlags: {flags}" not in text:
+        raise SolveError(f"{path} holds no {flags} variables and values")
     head, values = text.split("\nValues:", 1)
     variables = head.split("\nVariables:", 1)[1]
     names = [name.lower() for name in re.findall(r"^\s*\d+\s+(\S+)\s+\S+.*$", variables, re.MULTILINE)]
@@ -173,6 +176,8 @@ def raw_table(path):
             rows.append([raw_value(value) for value in numbers[start + 1:start + width]])
         except ValueError:
             raise SolveError(f"{path}: point {start // width} holds a value that is no number") from None
+    if flags and any(isinstance(value, complex) != (flags == "complex") for row in rows for value in row):
+        raise SolveError(f"{path} holds a value that is no {flags} number")
     return names, rows
 
 

@@ -359,15 +359,10 @@ def read_complex(path):
     path = Path(path)
     if not path.exists():
         raise BenchError(f"{path} does not exist: the deck wrote no AC result")
-    if "\nFlags: complex" not in path.read_text():
-        raise BenchError(f"{path} holds no complex variables and values")
     try:
-        names, rows = operating.raw_table(path)
+        return operating.raw_table(path, "complex")
     except operating.SolveError as reason:
         raise BenchError(str(reason)) from None
-    if any(not isinstance(value, complex) for row in rows for value in row):
-        raise BenchError(f"{path} holds a value that is no complex number")
-    return names, rows
 
 
 def columns(path, wanted):

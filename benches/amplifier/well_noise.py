@@ -75,14 +75,10 @@ def real_columns(path, wanted):
     path = Path(path)
     if not path.exists():
         raise NoiseError(f"{path} does not exist: the deck wrote no noise result")
-    if "\nFlags: real" not in path.read_text():
-        raise NoiseError(f"{path} holds no real variables and values")
     try:
-        names, rows = operating.raw_table(path)
+        names, rows = operating.raw_table(path, "real")
     except operating.SolveError as reason:
         raise NoiseError(str(reason)) from None
-    if any(isinstance(value, complex) for row in rows for value in row):
-        raise NoiseError(f"{path} holds a value that is no real number")
     if names[0] != "frequency":
         raise NoiseError(f"{path}: the first variable is {names[0]}, not frequency")
     if missing := [name for name in wanted if name not in names]:
